@@ -1,0 +1,53 @@
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG = signoff/lastide.toml
+CONFIGS = $(wildcard signoff/*.toml)
+BLOCKS = build/blocks
+
+.PHONY: check test tables tables-check signoff loop injection bank quadrature sweep-injection \
+	blocks plots clean
+
+check: test tables-check signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# sizing tables
+tables:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/npn.py
+	$(PYTHON) sizing/cml_delay.py
+
+tables-check:
+	rm -rf build/sizing
+	$(PYTHON) sizing/gmid.py --out build/sizing
+	$(PYTHON) sizing/npn.py --out build/sizing
+	$(PYTHON) sizing/cml_delay.py --out build/sizing
+	diff -r sizing/tables build/sizing
+
+# the whole sign-off, every configuration
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+# one bench at one corner
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+injection bank quadrature:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# recorded sweeps, outside CI
+sweep-injection:
+	SWEEP=full signoff sim $(CONFIG) injection --corner $(CORNER)
+
+# block benches by hand
+blocks:
+	@for deck in benches/blocks/*.sp; do \
+		$(PYTHON) -m lastide.spice $$deck --corner $(CORNER) > /dev/null || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,95 @@
+bias outputs, pump reference and start-up
+vvcc vcc 0 dc {vcc} pwl(0 0 1u {vcc})
+vvdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+venin enin 0 dc 0
+xendrv en enin vdd 0 sg13g2_inv_1
+
+xbias en ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ibcp vcc vdd 0 bias
+
+* block references, npn diodes for the bipolar blocks
+vm1 ib1 l1 0
+xl1 l1 l1 0 0 npn13G2 Nx=1
+vm2 ib2 l2 0
+xl2 l2 l2 0 0 npn13G2 Nx=1
+vm3 ib3 l3 0
+xl3 l3 l3 0 0 npn13G2 Nx=1
+vm4 ib4 l4 0
+xl4 l4 l4 0 0 npn13G2 Nx=1
+vm5 ib5 l5 0
+xl5 l5 l5 0 0 npn13G2 Nx=1
+vm6 ib6 l6 0
+xl6 l6 l6 0 0 npn13G2 Nx=1
+vm7 ib7 l7 0
+xl7 l7 l7 0 0 npn13G2 Nx=1
+vm8 ib8 l8 0
+xl8 l8 l8 0 0 npn13G2 Nx=1
+vm9 ib9 l9 0
+xl9 l9 l9 0 0 npn13G2 Nx=1
+vm10 ib10 l10 0
+xl10 l10 l10 0 0 npn13G2 Nx=1
+
+* pump reference, the pump's own input stack on a separate supply
+vmcp ibcp lcp 0
+xpump vss vss vctrl vss vdd lcp vddpump 0 charge_pump
+vvss vss 0 dc 0
+vvddpump vddpump 0 dc {vdd}
+vctrl vctrl 0 dc 0.6
+
+* filter resistor of the same layout as in loop_filter
+xrfilter rtop rbot 0 rppd w=2u l=57.8u
+vrtop rtop 0 dc 1
+vrbot rbot 0 dc 0
+
+.control
+tran 5n 3u
+meas tran final find i(vm1) at=3u
+let target = 0.9*final
+meas tran settle when i(vm1)=$&target rise=1
+let tstart = (settle - 1u)*1e9
+echo "startup_ns_after_ramp = $&tstart"
+
+let rfilter = 1/i(vrbot)
+foreach supply 1.14 1.2 1.26
+  alter vvdd dc = $supply
+  op
+  let ilist = vector(11)
+  let ilist[0] = i(vm1)
+  let ilist[1] = i(vm2)
+  let ilist[2] = i(vm3)
+  let ilist[3] = i(vm4)
+  let ilist[4] = i(vm5)
+  let ilist[5] = i(vm6)
+  let ilist[6] = i(vm7)
+  let ilist[7] = i(vm8)
+  let ilist[8] = i(vm9)
+  let ilist[9] = i(vm10)
+  let ilist[10] = i(vmcp)
+  let imin = vecmin(ilist[0,9])*1e6
+  let imax = vecmax(ilist[0,9])*1e6
+  let icp = i(vmcp)*1e6
+  let icpr = i(vmcp)/i(vrbot)
+  let pinlow = vecmin(v(ib1))
+  let pincp = v(ibcp)
+  let idd = -i(vvdd)*1e6
+  let icc = -i(vvcc)*1e6
+  echo "vdd $supply"
+  echo "ib_min_ua = $&imin"
+  echo "ib_max_ua = $&imax"
+  echo "ib_cp_ua = $&icp"
+  echo "ib_cp_r_v = $&icpr"
+  echo "pin_v = $&pinlow"
+  echo "pin_cp_v = $&pincp"
+  echo "idd_ua = $&idd"
+  echo "icc_ua = $&icc"
+end
+let rfop = 1/i(vrbot)
+echo "rfilter_ohm = $&rfop"
+
+alter venin dc = 1.2
+op
+let ioff = vecmax(abs(i(vm1)))*1e9
+let iddoff = -i(vvdd)*1e6
+echo "off_ib_vco_na = $&ioff"
+echo "off_idd_ua = $&iddoff"
+.endc
+.end

@@ -1,0 +1,216 @@
+"""Decks of the whole transistor loop, shared by the loop and injection testbenches."""
+
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from lastide import edges, spice, waveform
+
+ROOT = spice.ROOT
+FREF = 250e6
+RATIO = 32
+TREF = 1 / FREF
+EDGE = 100e-12
+TMAX = 2.5e-12
+TOP_PORTS = (
+    "ref en inj_en det_en pump_en preset div_rst pfd_rst clear b0 b1 b2 b3 b4 "
+    "d0 d1 d2 d3 d4 d5 flag fb lclk out8p out8n ip in qp qn vcc vdd 0"
+)
+LEAF_CELLS = (
+    "bias ref_buffer delay_line pulse_generator vco cap_bank envelope_detector threshold "
+    "comparator output_buffer iq_divider cml_divider cml_to_cmos tspc_div2 pfd charge_pump "
+    "loop_filter"
+).split()
+
+
+@dataclass
+class Setup:
+    """Where a testbench runs, and the corner header and cell netlist that it includes."""
+
+    folder: Path
+    header: Path
+    netlist: Path
+    corner: str
+    vdd: float
+    vcc: float
+
+
+def setup(name, corner=None, behavioural=()):
+    """Take signoff's header and netlist when run by signoff, else build them for a hand run."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        return Setup(
+            folder,
+            Path(os.environ["SIGNOFF_HEADER"]),
+            Path(os.environ["SIGNOFF_NETLIST"]),
+            os.environ["SIGNOFF_CORNER"],
+            float(os.environ["SIGNOFF_VDD"]),
+            float(os.environ["SIGNOFF_VCC"]),
+        )
+    corner = corner or "tt"
+    folder = ROOT / "build" / name / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(spice.header(corner))
+    netlist = folder / "cells.spice"
+    netlist.write_text(spice.cells(LEAF_CELLS, behavioural))
+    values = spice.corners()[corner]
+    return Setup(folder, header, netlist, corner, values["vdd"], values["params"]["vcc"])
+
+
+@dataclass
+class Run:
+    """One transient of the top cell with the controls that the logic would drive."""
+
+    stop: float
+    band: int
+    delay: int
+    vctrl: float
+    injection: bool = True
+    detector: bool = True
+    pump: bool = True
+    release: float | None = None
+    close: float | None = None
+    step: float = 0.0
+    step_at: float | None = None
+    kick: float = 0.3
+    save_from: float = 0.0
+    clear: tuple = ()
+    extra: list = field(default_factory=list)
+
+
+def reference_edges(run):
+    """Rising reference edges at the source, with the phase step applied from step_at on."""
+    count = int(run.stop / TREF) + 2
+    rising = 1e-9 + np.arange(count) * TREF
+    if run.step_at is not None:
+        rising = np.where(rising >= run.step_at, rising + run.step, rising)
+    return rising
+
+
+def pwl(points):
+    return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+
+
+def reference_source(run, vdd):
+    # the source is inverted twice by kit inverters, so it has the reference's polarity
+    points = [(0.0, 0.0)]
+    for rising in reference_edges(run):
+        if rising + TREF / 2 + EDGE > run.stop + TREF:
+            break
+        points += [(rising, 0.0), (rising + EDGE, vdd), (rising + TREF / 2, vdd),
+                   (rising + TREF / 2 + EDGE, 0.0)]
+    return points
+
+
+def control(name, level, vdd, changes=()):
+    """A control pin: held ones through 1 kOhm, switched ones by a kit inverter from a PWL source."""
+    if not changes:
+        return (
+            f"v{name}_source {name}_source 0 {vdd if level else 0.0:g}\n"
+            f"r{name}_source {name}_source {name} 1k\n"
+        )
+    points = [(0.0, 0.0 if level else vdd)]
+    for time, value in changes:
+        previous = points[-1][1]
+        points += [(time, previous), (time + 50e-12, 0.0 if value else vdd)]
+    return (
+        f"v{name}_source {name}_source 0 pwl({pwl(points)})\n"
+        f"x{name}_driver {name} {name}_source vddb 0 sg13g2_inv_2\n"
+    )
+
+
+def deck(run, vdd, title="lastide loop"):
+    lines = [
+        title,
+        f'.include "{ROOT}/circuits/coil.sp"',
+        f'.include "{ROOT}/circuits/lastide.sp"',
+        "",
+        "* supplies",
+        "vvcc vcc 0 {vcc}",
+        "vvdd vdd 0 {vdd}",
+        "vvddb vddb 0 {vdd}",
+        "",
+        "* reference behind two kit inverters",
+        f"vref_source ref_source 0 pwl({pwl(reference_source(run, vdd))})",
+        "xref_first ref_mid ref_source vddb 0 sg13g2_inv_2",
+        "xref_second ref ref_mid vddb 0 sg13g2_inv_4",
+        "",
+        "* controls",
+    ]
+    lines.append(control("en", True, vdd))
+    lines.append(control("inj_en", run.injection, vdd))
+    lines.append(control("det_en", run.detector, vdd))
+    lines.append(control("pump_en", run.pump, vdd))
+    lines.append(control("preset", False, vdd))
+    lines.append(control("div_rst", True, vdd, [(run.release, False)] if run.release else []))
+    lines.append(control("pfd_rst", True, vdd, [(run.close, False)] if run.close else []))
+    clear = [(0.0, True), (2e-9, False)]
+    for time in run.clear:
+        clear += [(time, True), (time + 1e-9, False)]
+    lines.append(control("clear", True, vdd, clear[1:]))
+    for bit in range(5):
+        lines.append(control(f"b{bit}", bool(run.band >> bit & 1), vdd))
+    for bit in range(6):
+        lines.append(control(f"d{bit}", bool(run.delay >> bit & 1), vdd))
+    lines += [
+        "* top cell and its loads",
+        f"xtop {TOP_PORTS} lastide",
+        "cload_out8p out8p 0 100f",
+        "cload_out8n out8n 0 100f",
+        "cload_ip ip 0 50f",
+        "cload_in in 0 50f",
+        "cload_qp qp 0 50f",
+        "cload_qn qn 0 50f",
+        "* the logic's clock pins and flag input, as their capacitance, to keep the run short",
+        "cload_fb fb 0 8f",
+        "cload_lclk lclk 0 20f",
+        "cload_flag flag 0 5f",
+        "",
+        f".ic v(xtop.vctrl)={run.vctrl:.5f} v(xtop.tp)={{vcc{run.kick:+.3f}}} v(xtop.tn)={{vcc{-run.kick:+.3f}}}",
+        ".option method=trap",
+        *run.extra,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(xtop.tp) v(xtop.tn) v(xtop.refc) v(fb) v(xtop.vctrl) v(flag) i(vvcc) i(vvdd)",
+        f"tran 1p {run.stop:.6e} {run.save_from:.6e} {TMAX:.3e}",
+        "wrdata loop.txt v(xtop.tp) v(xtop.tn) v(xtop.refc) v(fb) v(xtop.vctrl) v(flag) i(vvcc) i(vvdd)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+class Result:
+    """Edges and levels of one loop run."""
+
+    def __init__(self, path, vdd):
+        self.t, columns = waveform.read_wrdata(path)
+        self.vdd = vdd
+        self.tank = columns["v(xtop.tp)"] - columns["v(xtop.tn)"]
+        self.refc = columns["v(xtop.refc)"]
+        self.fb = columns["v(fb)"]
+        self.vctrl = columns["v(xtop.vctrl)"]
+        self.flag = columns["v(flag)"]
+        self.icc = -columns["i(vvcc)"]
+        self.idd = -columns["i(vvdd)"]
+        self.osc_edges = edges.crossings(self.t, self.tank, 0.0, "rise")
+        self.ref_edges = edges.crossings(self.t, self.refc, vdd / 2, "rise")
+        self.fb_edges = edges.crossings(self.t, self.fb, vdd / 2, "rise")
+
+    def period(self, start, stop):
+        return 1 / edges.frequency(self.t, self.tank, 0.0, start, stop)
+
+    def offset(self, fb_edge):
+        """fb edge less the nearest reference edge at the pfd."""
+        nearest = self.ref_edges[np.argmin(np.abs(self.ref_edges - fb_edge))]
+        return fb_edge - nearest
+
+
+def simulate(setup, run, name):
+    folder = setup.folder / name
+    spice.run(deck(run, setup.vdd), folder, setup.header, setup.netlist)
+    return folder / "loop.txt"

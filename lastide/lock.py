@@ -1,0 +1,66 @@
+"""Lock time and divide count of the loop from its edge times."""
+
+from typing import NamedTuple
+
+import numpy as np
+
+FINAL_CYCLES = 8
+
+
+class Cycles(NamedTuple):
+    start: np.ndarray
+    count: np.ndarray
+    offset: np.ndarray
+
+
+def _edges(name, edges, minimum):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} edges, got shape {edges.shape}")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} edges must be finite and strictly increasing")
+    return edges
+
+
+def cycles(ref_edges, fb_edges, osc_edges):
+    """Per reference cycle: its start, the oscillator rising edges in it and the offset to the nearest fb edge.
+
+    The offset is positive when fb comes after the reference.
+    """
+    ref = _edges("ref", ref_edges, 2)
+    fb = _edges("fb", fb_edges, 1)
+    osc = _edges("oscillator", osc_edges, 1)
+
+    start = ref[:-1]
+    count = np.diff(np.searchsorted(osc, ref, side="left"))
+
+    after = np.clip(np.searchsorted(fb, start), 0, fb.size - 1)
+    before = np.clip(after - 1, 0, fb.size - 1)
+    early = fb[before] - start
+    late = fb[after] - start
+    offset = np.where(np.abs(early) < np.abs(late), early, late)
+    return Cycles(start, count, offset)
+
+
+def lock_time(cycles, count=32, tolerance=2e-12, minimum=32):
+    """Start of the run of locked cycles that lasts to the end of the record."""
+    start, counts, offset = (np.asarray(field) for field in cycles)
+    if start.size < max(minimum, FINAL_CYCLES):
+        raise ValueError(f"{start.size} reference cycles, at least {max(minimum, FINAL_CYCLES)} are needed")
+    final = np.median(offset[-FINAL_CYCLES:])
+    locked = (counts == count) & (np.abs(offset - final) <= tolerance)
+
+    unlocked = np.flatnonzero(~locked)
+    first = unlocked[-1] + 1 if unlocked.size else 0
+    if start.size - first < minimum:
+        raise ValueError(f"last {start.size - first} cycles are locked, at least {minimum} are needed")
+    return float(start[first])
+
+
+def count_error(cycles, start, count=32):
+    """Largest deviation from count over the reference cycles that begin at or after start."""
+    begin, counts, _ = (np.asarray(field) for field in cycles)
+    counts = counts[begin >= start]
+    if counts.size == 0:
+        raise ValueError(f"no reference cycle begins at or after {start}")
+    return int(np.max(np.abs(counts - count)))

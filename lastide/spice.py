@@ -1,0 +1,118 @@
+"""Run ngspice decks on the kit, by hand or inside a signoff command bench."""
+
+import argparse
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lastide.limits.toml"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
+STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def header(name, seed=1):
+    corner = corners()[name]
+    process = corner["process"]
+    res = corner.get("res", "typ")
+    cap = corner.get("cap", "typ")
+    hbt = corner.get("hbt", "typ")
+    lines = [
+        f"* {name}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{res}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}",
+        f".lib {MODELS}/cornerDIO.lib dio_{process}",
+        f".option seed={seed}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    lines.append(f'.include "{STDCELL}"')
+    return "\n".join(lines) + "\n"
+
+
+def cells(names=None, behavioural=()):
+    """Cell netlists from circuits/, with the named ones taken from model/behavioural/ instead."""
+    if names:
+        paths = [ROOT / "circuits" / f"{name}.sp" for name in names]
+    else:
+        paths = sorted((ROOT / "circuits").glob("*.sp"))
+    paths = [ROOT / "model" / "behavioural" / path.name if path.stem in behavioural else path
+             for path in paths]
+    return "".join(path.read_text() for path in paths)
+
+
+def spiceinit(folder):
+    text = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    text += [f"osdi {KIT}/libs.tech/ngspice/osdi/{name}.osdi" for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(text) + "\n")
+
+
+def compose(deck, header_path, netlist_path):
+    """Put the corner header and the cells under the deck's title line."""
+    title, _, body = deck.replace("$ROOT", str(ROOT)).partition("\n")
+    return f"{title}\n.include \"{header_path}\"\n.include \"{netlist_path}\"\n{body}"
+
+
+def run(deck, folder, header_path=None, netlist_path=None, corner="tt", names=None,
+        behavioural=(), timeout=3600):
+    """Run one deck in folder and return its log; raise when ngspice fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if header_path is None:
+        header_path = folder / "header.spice"
+        header_path.write_text(header(corner))
+    if netlist_path is None:
+        netlist_path = folder / "cells.spice"
+        netlist_path.write_text(cells(names, behavioural))
+    spiceinit(folder)
+    path = folder / "deck.sp"
+    path.write_text(compose(deck, header_path, netlist_path))
+    result = subprocess.run(
+        ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout
+    )
+    log = result.stdout + result.stderr
+    (folder / "deck.log").write_text(log)
+    failed = result.returncode != 0 or any(
+        marker in log for marker in ("Error", "error:", "Timestep too small", "doAnalyses")
+    )
+    if failed:
+        raise RuntimeError(f"ngspice failed in {folder}:\n{log[-3000:]}")
+    return log
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run a bench deck at one corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt", choices=sorted(corners()))
+    parser.add_argument("--out", help="run folder (default build/blocks/DECK/CORNER)")
+    parser.add_argument("--cells", help="comma-separated cells to include (default: all of circuits/)")
+    parser.add_argument("--behavioural", default="", help="comma-separated cells taken from model/behavioural/")
+    args = parser.parse_args()
+    deck = Path(args.deck)
+    folder = Path(args.out) if args.out else ROOT / "build" / "blocks" / deck.stem / args.corner
+    try:
+        names = args.cells.split(",") if args.cells else None
+        behavioural = [name for name in args.behavioural.split(",") if name]
+        log = run(deck.read_text(), folder, corner=args.corner, names=names, behavioural=behavioural)
+    except RuntimeError as error:
+        print(error, file=sys.stderr)
+        return 1
+    print(log)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

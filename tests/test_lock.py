@@ -1,0 +1,88 @@
+import numpy as np
+import pytest
+
+from lastide.lock import count_error, cycles, lock_time
+
+PERIOD = 4e-9
+FIRST = 1e-9
+
+
+def edges(offset, extra=None):
+    """Reference, fb and oscillator edges for per-cycle fb offsets; extra adds oscillator edges to cycles."""
+    offset = np.asarray(offset)
+    ref = FIRST + PERIOD * np.arange(offset.size + 1)
+    fb = ref[:-1] + offset
+    added = {} if extra is None else extra
+    osc = []
+    for k, start in enumerate(ref[:-1]):
+        number = 32 + added.get(k, 0)
+        osc.extend(start + 40e-12 + np.arange(number) * PERIOD / number)
+    return ref, fb, np.array(osc)
+
+
+def settling(size=200):
+    # 48 ps decaying with 25 cycles, so 48 exp(-k/25) is first within 2 ps at k = 80
+    return 20e-12 + 48e-12 * np.exp(-np.arange(size) / 25)
+
+
+def test_cycles_counts_and_offsets():
+    ref, fb, osc = edges([10e-12, -5e-12, 30e-12, 0.0], extra={2: 1})
+    result = cycles(ref, fb, osc)
+    assert result.start == pytest.approx(ref[:-1])
+    assert list(result.count) == [32, 32, 33, 32]
+    assert result.offset == pytest.approx([10e-12, -5e-12, 30e-12, 0.0], abs=1e-18)
+
+
+def test_offset_sign_and_nearest_edge():
+    ref = np.array([0.0, 4e-9, 8e-9])
+    fb = np.array([-0.1e-9, 3.95e-9, 5e-9])
+    osc = np.linspace(0.0, 8e-9, 65)[:-1]
+    result = cycles(ref, fb, osc)
+    assert result.offset == pytest.approx([-0.1e-9, -0.05e-9])
+    assert list(result.count) == [32, 32]
+
+
+def test_settling_lock_time():
+    result = cycles(*edges(settling()))
+    assert lock_time(result) == pytest.approx(FIRST + 80 * PERIOD)
+    assert count_error(result, lock_time(result)) == 0
+
+
+def test_slip_moves_lock_time():
+    result = cycles(*edges(settling(), extra={120: 1}))
+    assert lock_time(result) == pytest.approx(FIRST + 121 * PERIOD)
+    assert count_error(result, FIRST + 80 * PERIOD) == 1
+
+
+def test_never_settles():
+    offset = 20e-12 + 10e-12 * np.sin(np.arange(200) * 0.7)
+    with pytest.raises(ValueError, match="locked"):
+        lock_time(cycles(*edges(offset)))
+
+
+def test_lock_too_late_or_record_too_short():
+    with pytest.raises(ValueError, match="locked"):
+        lock_time(cycles(*edges(settling(100))))
+    with pytest.raises(ValueError, match="reference cycles"):
+        lock_time(cycles(*edges(np.full(20, 20e-12))))
+
+
+@pytest.mark.parametrize("extra", [{130: 1, 150: -2}, {130: -2, 150: 1}])
+def test_count_error_picks_the_largest(extra):
+    result = cycles(*edges(settling(), extra=extra))
+    assert count_error(result, FIRST + 100 * PERIOD) == 2
+    assert count_error(result, FIRST + 151 * PERIOD) == 0
+    with pytest.raises(ValueError):
+        count_error(result, FIRST + 300 * PERIOD)
+
+
+def test_garbled_edges():
+    ref, fb, osc = edges(settling(40))
+    with pytest.raises(ValueError):
+        cycles(ref[:1], fb, osc)
+    with pytest.raises(ValueError):
+        cycles(ref[::-1], fb, osc)
+    with pytest.raises(ValueError):
+        cycles(ref, [], osc)
+    with pytest.raises(ValueError):
+        cycles(ref, fb, np.append(osc, np.nan))
