@@ -4,8 +4,8 @@ CONFIG = signoff/lastide.toml
 CONFIGS = $(wildcard signoff/*.toml)
 BLOCKS = build/blocks
 
-.PHONY: check test tables tables-check signoff loop injection bank quadrature sweep-injection \
-	blocks plots clean
+.PHONY: check test tables tables-check signoff loop loop-check injection bank quadrature \
+	sweep-injection blocks clean
 
 check: test tables-check signoff
 
@@ -32,12 +32,14 @@ signoff:
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-# one bench at one corner
+# the whole transistor loop settling after the phase step, with the lock-transient plot
 loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) -m benches.loop --full --corner $(CORNER)
+	cp build/loop/$(CORNER)/lock.png doc/plots/lock_$(CORNER).png
 
-injection bank quadrature:
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+# one signoff bench at one corner
+loop-check injection bank quadrature:
+	signoff sim $(CONFIG) $(subst -check,,$@) --corner $(CORNER)
 
 # recorded sweeps, outside CI
 sweep-injection:

@@ -1,5 +1,6 @@
 lastide bank tuning over codes and vctrl
 .include $ROOT/circuits/coil.sp
+
 * supplies and bias
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
@@ -55,6 +56,8 @@ let vpoints[1] = vddv/2
 let vpoints[2] = vddv - 0.3
 
 * sweep
+* Codes and vctrl are set with alter after reset, because reset drops earlier alterations.
+* Changing them with alterparam and reset stopped ngspice partway through the sweep.
 let k = 0
 while k lt ncode
   let p = 0

@@ -1,17 +1,23 @@
 """Closed loop on transistors from preset codes, with a 50 ps phase error at the reference."""
 
 import argparse
+import os
+import resource
 import sys
+import time
 from functools import lru_cache
 
 import numpy as np
 
 from benches import loopdeck
 from benches.loopdeck import FREF, RATIO, TREF, Result, Run
-from lastide import lock
+from lastide import edges, lock
 
 STEP = 50e-12
 RELEASE = 40e-9
+SWITCH = 16e-9
+PERIOD = 1 / (RATIO * FREF)
+CHECK_CYCLES = 10
 SETTLE = 600e-9
 
 
@@ -20,11 +26,11 @@ def oscillator(setup):
 
     @lru_cache(maxsize=None)
     def frequency(band, vctrl):
-        run = Run(stop=8e-9, band=band, delay=32, vctrl=round(vctrl, 5), injection=False,
-                  detector=False, pump=False, save_from=2e-9)
+        run = Run(stop=5e-9, band=band, delay=32, vctrl=round(vctrl, 5), injection=False,
+                  detector=False, pump=False, save_from=1.5e-9)
         name = f"band{band:02d}_{vctrl:.4f}"
         result = Result(loopdeck.simulate(setup, run, name), setup.vdd)
-        return 1 / result.period(4e-9, 8e-9)
+        return 1 / result.period(2e-9, 5e-9)
 
     return frequency
 
@@ -62,137 +68,139 @@ def solve_vctrl(frequency, band, start, low, high):
     return points[-1], values[-1], slope
 
 
-def settle_offset(result, release):
-    """fb against the reference once the dividers run, and the tank period, with the pfd held."""
-    fb = result.fb_edges[result.fb_edges > release + 8e-9]
-    if fb.size < 3:
-        raise RuntimeError(f"only {fb.size} fb edges after the release at {release * 1e9:.1f} ns")
-    offsets = np.array([result.offset(edge) for edge in fb[-3:]])
-    period = result.period(result.t[-1] - 20e-9, result.t[-1])
-    if abs(period * RATIO * FREF - 1) > 1e-3:
-        raise RuntimeError(f"tank period {period * 1e12:.2f} ps is not locked to the injection")
-    return float(np.mean(offsets)), period
-
-
 def wrap(value, span):
     return (value + span / 2) % span - span / 2
 
 
 def calibrate(setup, band, vctrl):
-    """Delay code, divider release and start polarity that put fb on the reference under injection.
+    """Delay code, divider release and reference shift that start the loop in lock.
 
-    The pfd is held and injection is on, so the tank follows the pulses. Moving the release by whole
-    oscillator periods moves fb by the same, and the delay code moves the tank, and fb, by its own
-    step. Injection can hold the tank on either zero crossing, half a period apart, and which one it
-    takes depends on the starting phase, so the start polarity is the last choice.
+    One run with the pfd held and injection on gives where fb falls against the reference, where
+    the pulses fall against the tank's zero crossings, and, from a code change in the same run, the
+    delay step. The release then moves fb by whole oscillator periods and the reference moves by the
+    rest, and the code puts the pulses back on the zero crossings. The same start and kick give the
+    same tank in the next run, whether the injection pulls it or not.
     """
-    period = 1 / (RATIO * FREF)
+    switch = RELEASE + SWITCH
+    stop = switch + 8 * TREF
+    run = Run(stop=stop, band=band, delay=32, vctrl=vctrl, release=RELEASE,
+              delay_changes=((switch, 40),), save_from=RELEASE - 10e-9)
+    result = Result(loopdeck.simulate(setup, run, "calibrate"), setup.vdd)
 
-    def measure(delay, release, kick, attempt):
-        run = Run(stop=release + 28e-9, band=band, delay=delay, vctrl=vctrl, release=release,
-                  kick=kick, save_from=release - 5e-9)
-        result = Result(loopdeck.simulate(setup, run, f"calibrate{attempt}"), setup.vdd)
-        offset, _ = settle_offset(result, release)
-        print(f"calibration {attempt}: delay code {delay}, release {release * 1e9:.4f} ns, "
-              f"kick {kick:+.2f} V, fb offset {offset * 1e12:.1f} ps")
-        return offset
+    # fb against the reference before the code change
+    fb = result.fb_edges[(result.fb_edges > RELEASE + 6e-9) & (result.fb_edges < switch)]
+    if fb.size < 2:
+        raise RuntimeError(f"only {fb.size} fb edges between the release and the code change")
+    offset = result.offset(fb[-1])
+    whole = round(offset / PERIOD)
+    shift = offset - whole * PERIOD
 
-    # step of the delay code, on half periods
-    first = measure(32, RELEASE, 0.3, 0)
-    release = RELEASE - round(first / period) * period
-    second = measure(40, release, 0.3, 1)
-    slope = wrap(second - first, period / 2) / 8
+    # pulses against the tank, and the delay step
+    before = result.pulses(switch - 4 * TREF - 1e-12, switch)
+    after = result.pulses(switch + 2 * TREF, stop)
+    ref_before = result.ref_edges[np.searchsorted(result.ref_edges, before) - 1]
+    ref_after = result.ref_edges[np.searchsorted(result.ref_edges, after) - 1]
+    slope = (np.mean(after - ref_after) - np.mean(before - ref_before)) / 8
     if abs(slope) < 0.5e-12:
-        raise RuntimeError(f"delay code moves fb by only {slope * 1e12:.2f} ps a code")
+        raise RuntimeError(f"the delay code moves the pulse by only {slope * 1e12:.2f} ps a code")
+    crossings = edges.crossings(result.t, result.tank, 0.0, "both")
+    error = wrap(before[-1] - crossings[np.argmin(np.abs(crossings - before[-1]))], PERIOD / 2)
 
-    # code that cancels the residual, within the line's range
-    wanted = 32 - wrap(first, period / 2) / slope
+    # code that puts the shifted pulses on the zero crossings
+    move = wrap(error + shift, PERIOD / 2)
+    wanted = 32 - move / slope
     while wanted > 63:
-        wanted -= period / 2 / abs(slope)
+        wanted -= PERIOD / 2 / abs(slope)
     while wanted < 0:
-        wanted += period / 2 / abs(slope)
+        wanted += PERIOD / 2 / abs(slope)
     delay = int(round(wanted))
-
-    # start polarity that lands fb on the reference
-    for attempt, kick in enumerate((0.3, -0.3), start=2):
-        offset = measure(delay, release, kick, attempt)
-        whole = round(offset / period)
-        residual = offset - whole * period
-        if abs(residual) < period / 4:
-            break
-    else:
-        raise RuntimeError("neither start polarity puts fb within a quarter period of the reference")
-    release -= whole * period
-
-    # last trim of the code
-    if abs(residual) > 1.5 * abs(slope):
-        delay = int(np.clip(delay - round(residual / slope), 0, 63))
-        offset = measure(delay, release, kick, attempt + 1)
-        if abs(offset) > period / 4:
-            raise RuntimeError(f"trimmed code {delay} leaves fb {offset * 1e12:.1f} ps off")
-    return delay, release, kick, slope
+    print(f"calibration: fb {offset * 1e12:.1f} ps after the reference, pulse {error * 1e12:.1f} ps "
+          f"after a zero crossing, delay step {slope * 1e12:.2f} ps a code")
+    return delay, RELEASE - whole * PERIOD, shift, slope
 
 
 def main():
     parser = argparse.ArgumentParser(description="closed transistor loop at one corner")
     parser.add_argument("--corner", help="hand runs only; signoff sets the corner")
     parser.add_argument("--behavioural", default="", help="cells taken from model/behavioural/")
+    parser.add_argument("--out", help="run folder of a hand run (default build/loop/CORNER)")
+    parser.add_argument("--preset", help="hand runs only: BAND,VCTRL,DELAY,RELEASE_NS,SHIFT_PS,KVCO_MHZ_V "
+                        "from an earlier run of the same circuits, to skip the search and calibration")
+    parser.add_argument("--full", action="store_true",
+                        help="settle for 600 ns and print lock_ns (also LOOP_RUN=full)")
     args = parser.parse_args()
+    full = args.full or os.environ.get("LOOP_RUN") == "full"
     behavioural = [name for name in args.behavioural.split(",") if name]
-    setup = loopdeck.setup("loop", args.corner, behavioural)
+    setup = loopdeck.setup("loop", args.corner, behavioural, args.out)
+    started = time.process_time()
 
-    # band and vctrl from the held tank
-    frequency = oscillator(setup)
-    middle = setup.vdd / 2
-    band = band_search(frequency, middle)
-    vctrl, error, slope = solve_vctrl(frequency, band, middle, 0.3, setup.vdd - 0.3)
-    print(f"band code {band}, preset vctrl {vctrl:.4f} V, held error {error / 1e6:.2f} MHz, "
-          f"Kvco {slope / 1e6:.0f} MHz/V")
+    if args.preset:
+        values = [float(value) for value in args.preset.split(",")]
+        band, delay = int(values[0]), int(values[2])
+        vctrl, release, shift, kvco = values[1], values[3] * 1e-9, values[4] * 1e-12, values[5] * 1e6
+        print(f"preset from an earlier run: {args.preset}")
+    else:
+        # band and vctrl from the held tank
+        frequency = oscillator(setup)
+        band = band_search(frequency, setup.vdd / 2)
+        vctrl, error, kvco = solve_vctrl(frequency, band, setup.vdd / 2, 0.3, setup.vdd - 0.3)
+        print(f"band code {band}, preset vctrl {vctrl:.4f} V, held error {error / 1e6:.2f} MHz, "
+              f"Kvco {kvco / 1e6:.0f} MHz/V")
 
-    # delay code and release
-    delay, release, kick, step = calibrate(setup, band, vctrl)
-    print(f"delay code {delay} ({step * 1e12:.2f} ps a code), divider release {release * 1e9:.4f} ns, "
-          f"kick {kick:+.2f} V")
+        # delay code, release and reference shift
+        delay, release, shift, _ = calibrate(setup, band, vctrl)
+    print(f"delay code {delay}, divider release {release * 1e9:.4f} ns, "
+          f"reference moved {shift * 1e12:.1f} ps, preset {band},{vctrl:.5f},{delay},"
+          f"{release * 1e9:.4f},{shift * 1e12:.2f},{kvco / 1e6:.1f}")
 
     # closed loop with the phase step
-    first_fb = release + 20e-9
-    close = loopdeck.reference_edges(Run(stop=first_fb + TREF, band=0, delay=0, vctrl=0))
-    close = float(close[close > first_fb][0]) - TREF / 2
-    run = Run(stop=close + SETTLE, band=band, delay=delay, vctrl=vctrl, release=release,
-              close=close, step=STEP, step_at=close, kick=kick, save_from=close - 20e-9)
+    settle = SETTLE if full else (CHECK_CYCLES + 1) * TREF
+    edges = loopdeck.reference_edges(Run(stop=release + 20e-9, band=0, delay=0, vctrl=0, shift=shift))
+    close = float(edges[edges > release + 8e-9][0]) - TREF / 2
+    run = Run(stop=close + settle, band=band, delay=delay, vctrl=vctrl, release=release,
+              close=close, step=STEP, step_at=close, shift=shift, save_from=close - 20e-9)
     result = Result(loopdeck.simulate(setup, run, "closed"), setup.vdd)
-
     ref = result.ref_edges[result.ref_edges > close]
     cycles = lock.cycles(ref, result.fb_edges, result.osc_edges)
-    cells = f"behavioural {', '.join(behavioural)}" if behavioural else "every block on transistors"
-    print(f"source: lock_ns, count_error, correction_sign and power_mw come from the closed loop run "
-          f"at this corner, {cells}")
 
     # phase error and first corrections
     initial = cycles.offset[0]
     before = np.interp(close, result.t, result.vctrl)
     early = (result.t > close + TREF / 2) & (result.t < close + 4 * TREF)
     change = float(np.mean(result.vctrl[early]) - before)
-    wanted = np.sign(initial) * np.sign(slope)
+    wanted = np.sign(initial) * np.sign(kvco)
     sign = 1 if np.sign(change) == wanted and change != 0 else -1
     print(f"initial offset {initial * 1e12:.1f} ps, vctrl change over four cycles {change * 1e3:.3f} mV")
 
-    # supply power over the last 100 ns
-    late = result.t > result.t[-1] - 100e-9
+    # supply power, over the last 100 ns or the checked cycles
+    late = result.t > max(result.t[-1] - 100e-9, close)
     power = np.mean(setup.vcc * result.icc[late] + setup.vdd * result.idd[late])
 
-    try:
-        locked = lock.lock_time(cycles)
-    except ValueError as error:
-        print(f"no lock: {error}")
-        locked = None
-    if locked is not None:
-        print(f"lock_ns = {(locked - close) * 1e9:.1f}")
-        print(f"count_error = {lock.count_error(cycles, locked)}")
+    cells = f"behavioural {', '.join(behavioural)}" if behavioural else "every block on transistors"
+    if full:
+        print(f"source: every figure comes from the closed loop run of {settle * 1e9:.0f} ns after "
+              f"the phase step at this corner, {cells}")
+        try:
+            locked = lock.lock_time(cycles)
+        except ValueError as failure:
+            print(f"no lock: {failure}")
+            locked = None
+        if locked is not None:
+            print(f"lock_ns = {(locked - close) * 1e9:.1f}")
+            print(f"count_error = {lock.count_error(cycles, locked)}")
+        plot(result, cycles, close, setup.folder / "lock.png")
+    else:
+        print(f"source: count_error, correction_sign and power_mw come from {CHECK_CYCLES} reference "
+              f"cycles of the closed loop started in lock at this corner, {cells}; lock_ns needs "
+              f"the settling run, which this run does not make")
+        print(f"offsets over the checked cycles (ps): "
+              + " ".join(f"{value * 1e12:.1f}" for value in cycles.offset[:CHECK_CYCLES]))
+        print(f"count_error = {int(np.max(np.abs(cycles.count[:CHECK_CYCLES] - RATIO)))}")
     print(f"correction_sign = {sign}")
     print(f"power_mw = {power * 1e3:.2f}")
-
-    plot(result, cycles, close, setup.folder / "lock.png")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu: {time.process_time() - started + children.ru_utime + children.ru_stime:.0f} s "
+          f"with the ngspice runs")
     return 0
 
 
@@ -203,8 +211,7 @@ def plot(result, cycles, close, path):
     import matplotlib.pyplot as plt
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
-    time = (cycles.start - close) * 1e9
-    top.plot(time, cycles.offset * 1e12, ".-", markersize=3)
+    top.plot((cycles.start - close) * 1e9, cycles.offset * 1e12, ".-", markersize=3)
     top.set_ylabel("fb - ref (ps)")
     top.grid(True)
     keep = result.t >= close - 20e-9

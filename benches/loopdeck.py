@@ -18,6 +18,7 @@ TOP_PORTS = (
     "ref en inj_en det_en pump_en preset div_rst pfd_rst clear b0 b1 b2 b3 b4 "
     "d0 d1 d2 d3 d4 d5 flag fb lclk out8p out8n ip in qp qn vcc vdd 0"
 )
+SAVED = "v(xtop.tp) v(xtop.tn) v(xtop.refc) v(fb) v(xtop.vctrl) v(xtop.injp) v(flag) i(vvcc) i(vvdd)"
 LEAF_CELLS = (
     "bias ref_buffer delay_line pulse_generator vco cap_bank envelope_detector threshold "
     "comparator output_buffer iq_divider cml_divider cml_to_cmos tspc_div2 pfd charge_pump "
@@ -37,7 +38,7 @@ class Setup:
     vcc: float
 
 
-def setup(name, corner=None, behavioural=()):
+def setup(name, corner=None, behavioural=(), folder=None):
     """Take signoff's header and netlist when run by signoff, else build them for a hand run."""
     if os.environ.get("SIGNOFF_HEADER"):
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -50,7 +51,7 @@ def setup(name, corner=None, behavioural=()):
             float(os.environ["SIGNOFF_VCC"]),
         )
     corner = corner or "tt"
-    folder = ROOT / "build" / name / corner
+    folder = Path(folder).resolve() if folder else ROOT / "build" / name / corner
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(spice.header(corner))
@@ -76,6 +77,8 @@ class Run:
     step: float = 0.0
     step_at: float | None = None
     kick: float = 0.3
+    shift: float = 0.0
+    delay_changes: tuple = ()
     save_from: float = 0.0
     clear: tuple = ()
     extra: list = field(default_factory=list)
@@ -84,7 +87,7 @@ class Run:
 def reference_edges(run):
     """Rising reference edges at the source, with the phase step applied from step_at on."""
     count = int(run.stop / TREF) + 2
-    rising = 1e-9 + np.arange(count) * TREF
+    rising = 1e-9 + run.shift + np.arange(count) * TREF
     if run.step_at is not None:
         rising = np.where(rising >= run.step_at, rising + run.step, rising)
     return rising
@@ -105,12 +108,26 @@ def reference_source(run, vdd):
     return points
 
 
+def code_pin(name, levels, vdd):
+    """A code pin held through 1 kOhm, whose level may change at given times."""
+    (_, first), *rest = levels
+    points = [(0.0, vdd if first else 0.0)]
+    for time, level in rest:
+        points += [(time, points[-1][1]), (time + 50e-12, vdd if level else 0.0)]
+    return (
+        f"v{name}_source {name}_source 0 pwl({pwl(points)})\n"
+        f"r{name}_source {name}_source {name} 1k\n"
+        f"c{name}_wire {name} 0 5f\n"
+    )
+
+
 def control(name, level, vdd, changes=()):
     """A control pin: held ones through 1 kOhm, switched ones by a kit inverter from a PWL source."""
     if not changes:
         return (
             f"v{name}_source {name}_source 0 {vdd if level else 0.0:g}\n"
             f"r{name}_source {name}_source {name} 1k\n"
+            f"c{name}_wire {name} 0 5f\n"
         )
     points = [(0.0, 0.0 if level else vdd)]
     for time, value in changes:
@@ -153,8 +170,9 @@ def deck(run, vdd, title="lastide loop"):
     lines.append(control("clear", True, vdd, clear[1:]))
     for bit in range(5):
         lines.append(control(f"b{bit}", bool(run.band >> bit & 1), vdd))
+    codes = [(0.0, run.delay), *run.delay_changes]
     for bit in range(6):
-        lines.append(control(f"d{bit}", bool(run.delay >> bit & 1), vdd))
+        lines.append(code_pin(f"d{bit}", [(time, code >> bit & 1) for time, code in codes], vdd))
     lines += [
         "* top cell and its loads",
         f"xtop {TOP_PORTS} lastide",
@@ -175,9 +193,9 @@ def deck(run, vdd, title="lastide loop"):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(xtop.tp) v(xtop.tn) v(xtop.refc) v(fb) v(xtop.vctrl) v(flag) i(vvcc) i(vvdd)",
+        f"save {SAVED}",
         f"tran 1p {run.stop:.6e} {run.save_from:.6e} {TMAX:.3e}",
-        "wrdata loop.txt v(xtop.tp) v(xtop.tn) v(xtop.refc) v(fb) v(xtop.vctrl) v(flag) i(vvcc) i(vvdd)",
+        f"wrdata loop.txt {SAVED}",
         ".endc",
         ".end",
     ]
@@ -195,6 +213,7 @@ class Result:
         self.fb = columns["v(fb)"]
         self.vctrl = columns["v(xtop.vctrl)"]
         self.flag = columns["v(flag)"]
+        self.injp = columns["v(xtop.injp)"]
         self.icc = -columns["i(vvcc)"]
         self.idd = -columns["i(vvdd)"]
         self.osc_edges = edges.crossings(self.t, self.tank, 0.0, "rise")
@@ -203,6 +222,22 @@ class Result:
 
     def period(self, start, stop):
         return 1 / edges.frequency(self.t, self.tank, 0.0, start, stop)
+
+    def pulses(self, start, stop):
+        """Pulse centres: the largest excursion of injp from its median in each reference cycle."""
+        ref = self.ref_edges[(self.ref_edges >= start) & (self.ref_edges < stop)]
+        centres = []
+        for first, last in zip(ref[:-1], ref[1:]):
+            inside = (self.t >= first) & (self.t < last)
+            if np.count_nonzero(inside) < 20:
+                raise ValueError(f"too few samples between {first * 1e9:.3f} and {last * 1e9:.3f} ns")
+            time, level = self.t[inside], self.injp[inside]
+            deviation = np.abs(level - np.median(level))
+            peak = int(np.argmax(deviation))
+            if deviation[peak] < 5 * np.median(deviation) or deviation[peak] < 5e-3:
+                raise ValueError(f"no pulse on injp after {first * 1e9:.3f} ns")
+            centres.append(time[peak])
+        return np.array(centres)
 
     def offset(self, fb_edge):
         """fb edge less the nearest reference edge at the pfd."""
@@ -213,4 +248,36 @@ class Result:
 def simulate(setup, run, name):
     folder = setup.folder / name
     spice.run(deck(run, setup.vdd), folder, setup.header, setup.netlist)
+    return folder / "loop.txt"
+
+
+def switched_deck(run, vdd, changes, probes=(), title="lastide loop"):
+    """Deck of run with held control pins switched at set times, and extra vectors written.
+
+    changes maps a pin name to its (time, level) pairs, in order; the pin starts at the level that
+    run gives it. The switched pins get the PWL source and kit inverter of control(). Delay codes
+    change through run.delay_changes instead.
+    """
+    levels = {"inj_en": run.injection, "det_en": run.detector, "pump_en": run.pump}
+    levels.update({f"b{bit}": bool(run.band >> bit & 1) for bit in range(5)})
+    text = deck(run, vdd, title)
+    for name, points in changes.items():
+        if name not in levels:
+            raise ValueError(f"{name} is not a control pin that a run holds")
+        held = control(name, levels[name], vdd)
+        if text.count(held) != 1:
+            raise ValueError(f"{name} is not held once in the deck")
+        text = text.replace(held, control(name, levels[name], vdd, points))
+
+    # extra vectors on the save and wrdata lines
+    lines = text.split("\n")
+    for index, line in enumerate(lines):
+        if line.startswith("save ") or line.startswith("wrdata "):
+            lines[index] = " ".join([line, *probes])
+    return "\n".join(lines)
+
+
+def simulate_switched(setup, run, name, changes, probes=()):
+    folder = setup.folder / name
+    spice.run(switched_deck(run, setup.vdd, changes, probes), folder, setup.header, setup.netlist)
     return folder / "loop.txt"

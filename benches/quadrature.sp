@@ -5,8 +5,8 @@ quadrature of the i/q divider behind the output buffer
 * supplies and bias
 * the supplies ramp from zero under uic, because the operating point of the self-heating npn fails to converge for
 * some mismatch draws
-vvcc vcc 0 pwl(0 0 0.2n {vcc})
-vvdd vdd 0 pwl(0 0 0.2n {vdd})
+vvcc vcc 0 pwl(0 0 2n {vcc})
+vvdd vdd 0 pwl(0 0 2n {vdd})
 ven en 0 {vdd}
 iib_buffer vdd ibias_buffer 50u
 iib_divider vdd ibias_divider 50u

@@ -1,8 +1,8 @@
 .subckt bias en ib_vco ib_outbuf ib_iq ib_div ib_c2c ib_delay ib_ref ib_pulse ib_env ib_comp ib_cp vcc vdd vss
 
 * ptat core, dvbe over rppd
-xq1 a a vss vss npn13G2 Nx=1 ; unit emitter at 10 ua
-xq2 pb a e2 vss npn13G2 Nx=8 ; 8:1 emitters give vt ln 8, 54 mv at 27 c
+xq1 a a vss vss npn13G2 Nx=1 selft=0 ; unit emitter at 10 ua
+xq2 pb a e2 vss npn13G2 Nx=8 selft=0 ; 8:1 emitters give vt ln 8, 54 mv at 27 c
 xrp e2 vss vss rppd w=1u l=22.5u ; 5.9 kohm, 10 ua at 27 c
 xm1 a pb vcc vcc sg13_lv_pmos w=10u l=2u ng=2 ; long mirror, vsd stays under 1 v
 xm2 pb pb vcc vcc sg13_lv_pmos w=10u l=2u ng=2 ; q2 collector sits near its base, no saturation
@@ -34,8 +34,8 @@ xpt gt gt vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; wide so the outputs keep 0.19 v
 
 * pump reference, ptat plus ctat
 * the two shares are weighted so that ib_cp times an rppd resistor stays flat with temperature
-xmcp1 nc pb vcc vcc sg13_lv_pmos w=19u l=2u ng=2 ; ptat share, about 19 ua
-xmcp2 nc g vcc vcc sg13_lv_pmos w=42.5u l=2u ng=4 ; ctat share, about 28 ua
+xmcp1 nc pb vcc vcc sg13_lv_pmos w=19.5u l=2u ng=2 ; ptat share, about 20 ua
+xmcp2 nc g vcc vcc sg13_lv_pmos w=43.6u l=2u ng=4 ; ctat share, about 29 ua
 xnc nc nc vss vss sg13_lv_nmos w=4u l=2u m=4 ; 1:1 with xnc5
 xnc5 pump_tail nc vss vss sg13_lv_nmos w=4u l=2u m=4 ; 50 ua
 xenc gc en pump_tail vss sg13_lv_nmos w=4u l=0.13u ; same as xent

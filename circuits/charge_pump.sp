@@ -13,7 +13,7 @@ xeninv enb en vdd vss sg13g2_inv_1 ; static, smallest cell
 * nmos reference stack
 * the resistors lift the pin above the mirror's gate and set the cascode gate, so the sink keeps
 * about 0.15 v across it and the output still works at vctrl 0.3 v.
-xr1 ibias vcn vss rppd w=1u l=5u ; 1.4 kohm, lifts the pin above 0.5 v at fast
+xr1 ibias vcn vss rppd w=1u l=6.5u ; 1.8 kohm, lifts the pin above 0.5 v at fast and 125 c
 xr2 vcn gn vss rppd w=1u l=14u ; 3.7 kohm, cascode gate above the sink's gate
 xmcr gn vcn sr vss sg13_lv_nmos w=40u l=1u ng=8 ; cascode unit, weak inversion for low vdsat
 xmsr sr vdd br vss sg13_lv_nmos w=2u l=0.13u ; replica of the on switch

@@ -1,20 +1,20 @@
 .subckt cml_to_cmos inp inn out en ibias vcc vdd vss
 * bias reference
-xmref ibias ibias sen vss sg13_lv_nmos w=1.5u l=0.5u ; 50 uA, ibias near 0.6 V
+xmref ibias ibias sen vss sg13_lv_nmos w=1.5u l=0.5u ; 50 uA, ibias 0.58 to 0.71 V
 xmen sen en vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; en switch for every path
 
 * level shift
-xqfp vcc inp ap vss npn13G2 Nx=1 ; follower, shifts the cml down by one vbe
-xqfn vcc inn an vss npn13G2 Nx=1
+xqfp vcc inp ap vss npn13G2 Nx=1 selft=0 ; follower, one vbe of shift, npn13g2_tt ic=0.05m vbe 0.77 V
+xqfn vcc inn an vss npn13G2 Nx=1 selft=0
 xmfp ap ibias sen vss sg13_lv_nmos w=1.5u l=0.5u ; 50 uA
 xmfn an ibias sen vss sg13_lv_nmos w=1.5u l=0.5u
 
 * mirror amplifiers
 * two amplifiers in antiphase, so that each output edge pairs a fast pull-down with a slow mirrored
 * pull-up and the duty cycle does not depend on the mirror delay
-xmap o1 ap sen vss sg13_lv_nmos w=3u l=0.13u ; pseudo-differential pair
+xmap o1 ap sen vss sg13_lv_nmos w=3u l=0.13u ; pseudo-differential pair, follows 2 GHz at slow
 xman d1 an sen vss sg13_lv_nmos w=3u l=0.13u
-xmad d1 d1 vdd vdd sg13_lv_pmos w=6u l=0.13u ; mirror load
+xmad d1 d1 vdd vdd sg13_lv_pmos w=6u l=0.13u ; mirror load, o1 reaches 0.9 V at slow
 xmao o1 d1 vdd vdd sg13_lv_pmos w=6u l=0.13u
 xmbn o2 an sen vss sg13_lv_nmos w=3u l=0.13u
 xmbp d2 ap sen vss sg13_lv_nmos w=3u l=0.13u
@@ -34,7 +34,7 @@ xmknn xp xn vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmknp xp xn vdd vdd sg13_lv_pmos w=0.45u l=0.13u
 
 * output drivers
-xinvp1 yp xp vdd vss sg13g2_inv_1
+xinvp1 yp xp vdd vss sg13g2_inv_1 ; taper to the tspc clock load
 xinvp2 out yp vdd vss sg13g2_inv_2
 xinvn1 yn xn vdd vss sg13g2_inv_1
 xinvn2 dummy yn vdd vss sg13g2_inv_2 ; load twin of the out driver

@@ -1,10 +1,10 @@
 .subckt coil a b ct
 * winding halves
 la a ma 0.1667n
-ra ma ct 1.18
-lb mb b 0.1667n
+ra ma ct 1.18 ; q 10 at 8 ghz with the substrate loss
+lb mb b 0.1667n ; runs from the tap, so the coupled halves add
 rb mb ct 1.18
-kab la lb 0.5
+kab la lb 0.5 ; 0.5 nh between a and b
 
 * interwinding and oxide
 cab a b 4f

@@ -4,12 +4,13 @@
 xrlift ibias drain vss rppd w=1u l=15u ; 4 kohm lifts the pin above 0.5 v at the fast corner
 xmref drain nbias vss vss sg13_lv_nmos w=10u l=0.5u ; 50 ua diode
 xmen drain en nbias vss sg13_lv_nmos w=1u l=0.13u ; closes the diode only when en is high
-xroff nbias vss vss rhigh w=0.5u l=60u ; 160 kohm, holds the tails off when en is low
+xroff nbias vss vss rhigh w=0.5u l=60u ; 180 kohm, holds the tails off when en is low
 
 * input pair
-* the loads go to vdd, so the nmos gates after them stay below 1.32 v even with the pairs off
-xq1 c1 env tail1 vss npn13G2 Nx=1 ; 75 ua each, gm 2.9 ms
-xq2 c2 vth tail1 vss npn13G2 Nx=1 ; same as xq1
+* the loads go to vdd rather than vcc, so the nmos gates on c1 and c2 stay below 1.32 v
+* even when the pair is off
+xq1 c1 env tail1 vss npn13G2 Nx=1 selft=0 ; 75 ua each, gm 2.9 ms
+xq2 c2 vth tail1 vss npn13G2 Nx=1 selft=0 ; same as xq1
 xmt1 tail1 nbias vss vss sg13_lv_nmos w=10u l=0.5u m=3 ; 150 ua, saturated down to 0.2 v
 xrl1 vdd c1 vss rppd w=1u l=11.5u ; 3 kohm, gain near 9
 xrl2 vdd c2 vss rppd w=1u l=11.5u ; same as xrl1

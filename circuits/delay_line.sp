@@ -1,14 +1,16 @@
 .subckt delay_line inp inn outp outn d0 d1 d2 d3 d4 d5 en ibias vcc vss
 
-* bias reference
-xmref ibias ibias sref vss sg13_lv_nmos w=2u l=1u ng=1 ; 50 uA, pin at 0.57 to 0.74 V over corners
-xmrefen sref en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; same drop as the tail enables
+* bias reference and enable
+* the pin stays terminated in standby, and only the mirror gate line is switched. rhigh pulls the
+* line to vss when en is low because the block has no inverted enable.
+xmref ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 50 uA, pin at 0.57 to 0.74 V over corners
+xmon ibias en mirror vss sg13_lv_nmos w=10u l=0.13u ng=2 ; wide, so it still passes the line at ss, 125 C and 1.14 V
+xroff mirror vss vss rhigh w=0.5u l=180u ; 490 k, 1.3 uA from the reference when on
 
 * fine stage
-xq1 an inp e1 vss npn13G2 Nx=1 ; 0.32 mA, well below peak ft current
-xq2 ap inn e1 vss npn13G2 Nx=1 ; matched to xq1
-xmt1 e1 ibias s1 vss sg13_lv_nmos w=12.8u l=1u ng=4 ; 6.4 x reference
-xmen1 s1 en vss vss sg13_lv_nmos w=12.8u l=0.13u ng=4 ; enable, about 15 mV drop
+xq1 an inp e1 vss npn13G2 Nx=1 selft=0 ; 0.32 mA, well below peak ft current
+xq2 ap inn e1 vss npn13G2 Nx=1 selft=0 ; matched to xq1
+xmt1 e1 mirror vss vss sg13_lv_nmos w=12.8u l=1u ng=4 ; 6.4 x reference
 xcfp ap vss cap_cmim w=7u l=7u ; fixed load keeps the tap bits additive
 xcfn an vss cap_cmim w=7u l=7u ; matched to xcfp
 
@@ -54,10 +56,9 @@ xsn3 kn3 d3 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xbn3 kn3 vss vss rhigh w=0.5u l=20u
 
 * coarse stage
-xq3 bn ap e2 vss npn13G2 Nx=1 ; 0.32 mA
-xq4 bp an e2 vss npn13G2 Nx=1 ; matched to xq3
-xmt2 e2 ibias s2 vss sg13_lv_nmos w=12.8u l=1u ng=4 ; 6.4 x reference
-xmen2 s2 en vss vss sg13_lv_nmos w=12.8u l=0.13u ng=4 ; enable
+xq3 bn ap e2 vss npn13G2 Nx=1 selft=0 ; 0.32 mA
+xq4 bp an e2 vss npn13G2 Nx=1 selft=0 ; matched to xq3
+xmt2 e2 mirror vss vss sg13_lv_nmos w=12.8u l=1u ng=4 ; 6.4 x reference
 xrbp vcc bp vss rppd w=2u l=6.8u ; 940 ohm, 0.3 V swing
 xrbn vcc bn vss rppd w=2u l=6.8u ; matched to xrbp
 
@@ -75,11 +76,17 @@ xcn5 bn kn5 cap_cmim w=7u l=14u
 xsn5 kn5 d5 vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 xbn5 kn5 vss vss rhigh w=0.5u l=20u
 
+* first buffer
+xq5 cn bp e3 vss npn13G2 Nx=1 selft=0 ; 0.3 mA, restores the edge after the coarse loads
+xq6 cp bn e3 vss npn13G2 Nx=1 selft=0 ; matched to xq5
+xmt3 e3 mirror vss vss sg13_lv_nmos w=12u l=1u ng=4 ; 6 x reference
+xrcp vcc cp vss rppd w=2u l=7.48u ; 1 k, 0.3 V swing
+xrcn vcc cn vss rppd w=2u l=7.48u ; matched to xrcp
+
 * output buffer
-xq5 outn bp e3 vss npn13G2 Nx=1 ; 0.4 mA for the output edge
-xq6 outp bn e3 vss npn13G2 Nx=1 ; matched to xq5
-xmt3 e3 ibias s3 vss sg13_lv_nmos w=16u l=1u ng=4 ; 8 x reference
-xmen3 s3 en vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; enable
+xq7 outn cp e4 vss npn13G2 Nx=1 selft=0 ; 0.4 mA for the output edge
+xq8 outp cn e4 vss npn13G2 Nx=1 selft=0 ; matched to xq7
+xmt4 e4 mirror vss vss sg13_lv_nmos w=16u l=1u ng=4 ; 8 x reference
 xrop vcc outp vss rppd w=2u l=5.5u ; 750 ohm, 0.3 V swing
 xron vcc outn vss rppd w=2u l=5.5u ; matched to xrop
 
@@ -87,6 +94,8 @@ cw_ap ap vss 5f ; wire estimate
 cw_an an vss 5f ; wire estimate
 cw_bp bp vss 4f ; wire estimate
 cw_bn bn vss 4f ; wire estimate
+cw_cp cp vss 4f ; wire estimate
+cw_cn cn vss 4f ; wire estimate
 cw_outp outp vss 8f ; wire estimate
 cw_outn outn vss 8f ; wire estimate
 .ends

@@ -1,49 +1,57 @@
 .subckt iq_divider inp inn ip in qp qn rst en ibias vcc vss
 
+* clock buffer
+* the switch offsets turn directly into quadrature error, so this stage drives the gate lines with steep edges
+xqc_p clkn inp ec vss npn13G2 Nx=1 selft=0 ; 2 ma
+xqc_n clkp inn ec vss npn13G2 Nx=1 selft=0 ; matches xqc_p
+xrc_p vcc clkp vss rppd w=4u l=2.42u ; 175 ohm x 2 ma = 0.35 v swing
+xrc_n vcc clkn vss rppd w=4u l=2.42u ; matches xrc_p
+xmct ec ibias vss vss sg13_lv_nmos w=1u l=0.5u m=40 ; 2 ma
+
 * clock coupling
 * the clock is ac-coupled onto the switch gates, because a cml level near vcc would put them past 1.32 v
-xcclk_p inp gp cap_cmim w=14u l=14u ; 290 ff, about 7x the gate load
-xcclk_n inn gn cap_cmim w=14u l=14u ; matches xcclk_p
-xrclk_p vg gp vss rhigh w=0.5u l=1.84u ; 5 kohm, settles the gate bias within 2 ns
-xrclk_n vg gn vss rhigh w=0.5u l=1.84u ; matches xrclk_p
+xcclk_p clkp gp cap_cmim w=20u l=20u ; 600 ff, about 4x the gate line
+xcclk_n clkn gn cap_cmim w=20u l=20u ; matches xcclk_p
+xrclk_p vg gp vss rppd w=1u l=3.6u ; 1 kohm, settles the gate bias within 1 ns
+xrclk_n vg gn vss rppd w=1u l=3.6u ; matches xrclk_p
 
 * switch gate bias
 xrvg_top vcc vg vss rhigh w=0.5u l=12u ; about 30 kohm, 22 ua
-xmvg vg vg vs vss sg13_lv_nmos w=1u l=0.13u ; 1/16 replica of a clock switch at its half current
+xmvg vg vg vs vss sg13_lv_nmos w=2u l=0.13u ; 1/16 replica of a clock switch at its half current
 xrvg_bottom vs vss vss rppd w=1u l=35u ; 9 kohm, replica source about 0.2 v like the tails
 xcvg vg vss cap_cmim w=10u l=10u ; quiet gate bias
 
 * master latch, transparent while inp is high
 xrm_p vcc mp vss rppd w=2u l=3.0u ; 430 ohm x 0.7 ma = 0.3 v swing
 xrm_n vcc mn vss rppd w=2u l=3.0u ; matches xrm_p
-xqmd_p mn sn emd vss npn13G2 Nx=1 ; data pair, inverted slave feedback
-xqmd_n mp sp emd vss npn13G2 Nx=1 ; matches xqmd_p
-xqmh_p mn mp emh vss npn13G2 Nx=1 ; hold pair
-xqmh_n mp mn emh vss npn13G2 Nx=1 ; matches xqmh_p
-xmmd emd gp tm vss sg13_lv_nmos w=16u l=0.13u ng=8 ; low overdrive so 0.4 v of clock steers fully
-xmmh emh gn tm vss sg13_lv_nmos w=16u l=0.13u ng=8 ; matches xmmd
+xqmd_p mn sn emd vss npn13G2 Nx=1 selft=0 ; data pair, inverted slave feedback
+xqmd_n mp sp emd vss npn13G2 Nx=1 selft=0 ; matches xqmd_p
+xqmh_p mn mp emh vss npn13G2 Nx=1 selft=0 ; hold pair
+xqmh_n mp mn emh vss npn13G2 Nx=1 selft=0 ; matches xqmh_p
+xmmd emd gp tm vss sg13_lv_nmos w=32u l=0.13u ng=16 ; wide for low offset and low overdrive
+xmmh emh gn tm vss sg13_lv_nmos w=32u l=0.13u ng=16 ; matches xmmd
 xmmt tm ibias vss vss sg13_lv_nmos w=1u l=0.5u m=14 ; 0.7 ma
 
 * slave latch, transparent while inn is high
 xrs_p vcc sp vss rppd w=2u l=3.0u ; 430 ohm x 0.7 ma = 0.3 v swing
 xrs_n vcc sn vss rppd w=2u l=3.0u ; matches xrs_p
-xqsd_p sn mp esd vss npn13G2 Nx=1 ; data pair
-xqsd_n sp mn esd vss npn13G2 Nx=1 ; matches xqsd_p
-xqsh_p sn sp esh vss npn13G2 Nx=1 ; hold pair
-xqsh_n sp sn esh vss npn13G2 Nx=1 ; matches xqsh_p
-xmsd esd gn ts vss sg13_lv_nmos w=16u l=0.13u ng=8 ; as xmmd
-xmsh esh gp ts vss sg13_lv_nmos w=16u l=0.13u ng=8 ; as xmmd
+xqsd_p sn mp esd vss npn13G2 Nx=1 selft=0 ; data pair
+xqsd_n sp mn esd vss npn13G2 Nx=1 selft=0 ; matches xqsd_p
+xqsh_p sn sp esh vss npn13G2 Nx=1 selft=0 ; hold pair
+xqsh_n sp sn esh vss npn13G2 Nx=1 selft=0 ; matches xqsh_p
+xmsd esd gn ts vss sg13_lv_nmos w=32u l=0.13u ng=16 ; as xmmd
+xmsh esh gp ts vss sg13_lv_nmos w=32u l=0.13u ng=16 ; as xmmd
 xmst ts ibias vss vss sg13_lv_nmos w=1u l=0.5u m=14 ; 0.7 ma
 
 * reset
 * while rst is high the wide switch takes the tail from both clock switches and pulls mn and sn through the forcing
 * npn, so ip and qp start high. the npn on mp and sp are dummies that keep the four outputs loaded alike.
-xqmf mn vcc fm vss npn13G2 Nx=1 ; forcing npn, base at vcc keeps Vbc at the latch swing
-xqmf_dummy mp vcc fmd vss npn13G2 Nx=1 ; dummy of xqmf
-xmmr fm rst tm vss sg13_lv_nmos w=32u l=0.13u ng=16 ; twice a clock switch so that it wins at low vdd
-xqsf sn vcc fs vss npn13G2 Nx=1 ; forcing npn
-xqsf_dummy sp vcc fsd vss npn13G2 Nx=1 ; dummy of xqsf
-xmsr fs rst ts vss sg13_lv_nmos w=32u l=0.13u ng=16 ; as xmmr
+xqmf mn vcc fm vss npn13G2 Nx=1 selft=0 ; forcing npn, base at vcc keeps vbc at the latch swing
+xqmf_dummy mp vcc fmd vss npn13G2 Nx=1 selft=0 ; dummy of xqmf
+xmmr fm rst tm vss sg13_lv_nmos w=48u l=0.13u ng=24 ; wider than a clock switch so that it wins at low vdd
+xqsf sn vcc fs vss npn13G2 Nx=1 selft=0 ; forcing npn
+xqsf_dummy sp vcc fsd vss npn13G2 Nx=1 selft=0 ; dummy of xqsf
+xmsr fs rst ts vss sg13_lv_nmos w=48u l=0.13u ng=24 ; as xmmr
 
 * each forcing emitter leaks a few microamps to vss so that it cannot float more than 1.32 v above the off reset gate
 xrfm fm vss vss rhigh w=0.5u l=110u ; about 300 kohm
@@ -52,31 +60,33 @@ xrfs fs vss vss rhigh w=0.5u l=110u ; matches xrfm
 xrfsd fsd vss vss rhigh w=0.5u l=110u ; matches xrfm
 
 * i output buffer
-xqi_p in mp ei vss npn13G2 Nx=1 ; 1 ma
-xqi_n ip mn ei vss npn13G2 Nx=1 ; matches xqi_p
+xqi_p in mp ei vss npn13G2 Nx=1 selft=0 ; 1 ma
+xqi_n ip mn ei vss npn13G2 Nx=1 selft=0 ; matches xqi_p
 xri_p vcc ip vss rppd w=2u l=2.05u ; 300 ohm x 1 ma = 0.3 v swing
 xri_n vcc in vss rppd w=2u l=2.05u ; matches xri_p
 xmit ei ibias vss vss sg13_lv_nmos w=1u l=0.5u m=20 ; 1 ma
 
 * q output buffer
-xqq_p qn sp eq vss npn13G2 Nx=1 ; 1 ma
-xqq_n qp sn eq vss npn13G2 Nx=1 ; matches xqq_p
+xqq_p qn sp eq vss npn13G2 Nx=1 selft=0 ; 1 ma
+xqq_n qp sn eq vss npn13G2 Nx=1 selft=0 ; matches xqq_p
 xrq_p vcc qp vss rppd w=2u l=2.05u ; 300 ohm x 1 ma = 0.3 v swing
 xrq_n vcc qn vss rppd w=2u l=2.05u ; matches xrq_p
 xmqt eq ibias vss vss sg13_lv_nmos w=1u l=0.5u m=20 ; 1 ma
 
 * bias reference
-xmref ibias ibias vss vss sg13_lv_nmos w=1u l=0.5u ; takes the 50 ua pin current, pin near 0.65 v
+xmref ibias ibias vss vss sg13_lv_nmos w=1u l=0.5u ; takes the 50 ua pin current, pin at 0.6 to 0.8 v
 
 * enable
 xren_top vcc off vss rhigh w=0.5u l=22u ; about 60 kohm, keeps off near vcc/2
 xren_bottom off vss vss rhigh w=0.5u l=22u ; matches xren_top
 xmen off en vss vss sg13_lv_nmos w=0.5u l=0.13u ; pulls off low when en is high
-xmoff ibias off vss vss sg13_lv_nmos w=1u l=0.13u ; shorts the reference, so every tail stops
+xmoff ibias off vss vss sg13_lv_nmos w=8u l=0.13u ; shorts the reference hard enough that no tail leaks at 125 c
 
 * wire loads
-cw_gp gp vss 8f ; wire estimate
-cw_gn gn vss 8f ; wire estimate
+cw_clkp clkp vss 6f ; wire estimate
+cw_clkn clkn vss 6f ; wire estimate
+cw_gp gp vss 12f ; wire estimate
+cw_gn gn vss 12f ; wire estimate
 cw_mp mp vss 6f ; wire estimate
 cw_mn mn vss 6f ; wire estimate
 cw_sp sp vss 6f ; wire estimate

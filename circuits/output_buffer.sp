@@ -12,28 +12,28 @@ xrvb_bottom vb vss vss rppd w=1u l=124u ; 32 kohm, vb = 0.76 vcc
 xcvb vb vss cap_cmim w=10u l=10u ; holds vb against the common-mode ripple
 
 * 8 ghz output pair
-xqo_p outn xp eo vss npn13G2 Nx=1 ; 1 ma, well below peak ft current
-xqo_n outp xn eo vss npn13G2 Nx=1 ; matches xqo_p
+xqo_p outn xp eo vss npn13G2 Nx=1 selft=0 ; 1 ma, well below peak ft current
+xqo_n outp xn eo vss npn13G2 Nx=1 selft=0 ; matches xqo_p
 xro_p vcc outp vss rppd w=2u l=2.05u ; 300 ohm x 1 ma = 0.3 v swing
 xro_n vcc outn vss rppd w=2u l=2.05u ; matches xro_p
 xmo eo ibias vss vss sg13_lv_nmos w=1u l=0.5u m=20 ; 20 units of the reference, 1 ma
 
 * divider drive pair
-xqd_p dn xp ed vss npn13G2 Nx=1 ; 1.4 ma, fast edges set the clock timing spread
-xqd_n dp xn ed vss npn13G2 Nx=1 ; matches xqd_p
-xrd_p vcc dp vss rppd w=2u l=1.66u ; 250 ohm x 1.4 ma = 0.35 v swing
-xrd_n vcc dn vss rppd w=2u l=1.66u ; matches xrd_p
-xmd ed ibias vss vss sg13_lv_nmos w=1u l=0.5u m=28 ; 28 units of the reference, 1.4 ma
+xqd_p dn xp ed vss npn13G2 Nx=1 selft=0 ; 1 ma
+xqd_n dp xn ed vss npn13G2 Nx=1 selft=0 ; matches xqd_p
+xrd_p vcc dp vss rppd w=2u l=2.43u ; 350 ohm x 1 ma = 0.35 v swing
+xrd_n vcc dn vss rppd w=2u l=2.43u ; matches xrd_p
+xmd ed ibias vss vss sg13_lv_nmos w=1u l=0.5u m=20 ; 20 units of the reference, 1 ma
 
 * bias reference
-xmref ibias ibias vss vss sg13_lv_nmos w=1u l=0.5u ; takes the 50 ua pin current, pin near 0.65 v
+xmref ibias ibias vss vss sg13_lv_nmos w=1u l=0.5u ; takes the 50 ua pin current, pin at 0.6 to 0.8 v
 
 * enable
 * off is a divider of vcc so that the shorting gate sits near vcc/2 and never sees the full supply
 xren_top vcc off vss rhigh w=0.5u l=22u ; about 60 kohm
 xren_bottom off vss vss rhigh w=0.5u l=22u ; matches xren_top
 xmen off en vss vss sg13_lv_nmos w=0.5u l=0.13u ; pulls off low when en is high
-xmoff ibias off vss vss sg13_lv_nmos w=1u l=0.13u ; shorts the reference, so every tail stops
+xmoff ibias off vss vss sg13_lv_nmos w=8u l=0.13u ; shorts the reference hard enough that no tail leaks at 125 c
 
 * wire loads
 cw_xp xp vss 8f ; wire estimate

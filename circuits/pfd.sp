@@ -7,12 +7,12 @@ xdn dn dnb fb high resetb vdd vss sg13g2_dfrbp_1
 
 * coincidence
 xand andb up dn vdd vss sg13g2_nand2_1
-xboth both andb vdd vss sg13g2_inv_4 ; stiff drive so the rc below sets the delay
+xboth both andb vdd vss sg13g2_inv_8 ; stiff drive so the rc below, not the driver, sets the delay
 
 * reset delay
 * a resistor with negative tc against a mim cap is used because a gate chain alone spreads 1.9x from
 * fast to slow, while rhigh falls at 125 c and offsets the slower gates, keeping 150 to 250 ps.
-xrd both delayed vss rhigh w=1u l=0.8u ; about 1.3 kohm at typical
+xrd both delayed vss rhigh w=1u l=0.93u ; about 1.5 kohm at typical
 xcd delayed vss cap_cmim w=7u l=7u ; smallest legal mim, 75 ff
 cw_delayed delayed vss 2f ; wire estimate
 

@@ -8,12 +8,10 @@ xm_off ibias enb vss vss sg13_lv_nmos w=2u l=0.13u
 * bias mirror
 xm_ref ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u
 xm_ta ta ibias vss vss sg13_lv_nmos w=2u l=0.5u m=7 ; 0.35 ma delay stage
-xm_to to ibias vss vss sg13_lv_nmos w=2u l=0.5u m=40 ; 2 ma injection, ptat with ibias so gm and gamma hold
+xm_tg tg ibias vss vss sg13_lv_nmos w=2u l=0.5u m=20 ; 1 ma gate
 xm_tr vref ibias vss vss sg13_lv_nmos w=2u l=0.5u
-xm_fa ea ibias vss vss sg13_lv_nmos w=2u l=0.5u
-xm_fd ed ibias vss vss sg13_lv_nmos w=2u l=0.5u
-xm_fr er ibias vss vss sg13_lv_nmos w=2u l=0.5u
-xm_bleed injp ibias vss vss sg13_lv_nmos w=2u l=0.5u ; 50 ua holds injp near its pulse level between pulses
+xm_fk kick ibias vss vss sg13_lv_nmos w=2u l=0.5u m=12 ; 0.6 ma, sets the falling edge of the kick
+xm_hn injn ibias vss vss sg13_lv_nmos w=1u l=0.5u ; holds the dummy emitters
 
 * cml midpoint
 xr_ref vcc vref vss rppd w=0.5u l=5.4u ; 50 ua gives vcc - 0.15 v, tracking the cml swing
@@ -22,32 +20,35 @@ xc_ref vref vss cap_cmim w=10u l=10u
 * delayed copy of the input
 xqa1 dn inp ta vss npn13G2 Nx=1 selft=0
 xqa2 dp inn ta vss npn13G2 Nx=1 selft=0
-xr_a1 vcc dn vss rppd w=1u l=3.5u ; 950 ohm with its parasitics sets the pulse width
-xr_a2 vcc dp vss rppd w=1u l=3.5u
+xr_a1 vcc dn vss rppd w=1u l=3.9u ; 1.1 kohm and the device load set the pulse width
+xr_a2 vcc dp vss rppd w=1u l=3.9u
 cw_dp dp vss 5f ; wire estimate
 cw_dn dn vss 5f ; wire estimate
 
-* level shift by 0.55 vbe
-* The divider hangs between each input and its own follower, so both ends move together
-* and the shift tracks vbe, which keeps the output pair out of saturation at the cold corner.
-xq_fa vcc inn ea vss npn13G2 Nx=1 selft=0
-xr_1a inn ga vss rppd w=0.5u l=42u
-xr_2a ga ea vss rppd w=0.5u l=34u
-xc_fa inn ga cap_cmim w=15u l=15u
-xq_fd vcc dp ed vss npn13G2 Nx=1 selft=0
-xr_1d dp gd vss rppd w=0.5u l=42u
-xr_2d gd ed vss rppd w=0.5u l=34u
-xc_fd dp gd cap_cmim w=15u l=15u
-xq_fr vcc vref er vss npn13G2 Nx=1 selft=0
-xr_1r vref gr vss rppd w=0.5u l=42u
-xr_2r gr er vss rppd w=0.5u l=34u
-xc_fr gr vss cap_cmim w=12u l=12u
+* pulse gate, yb high while inp is high and dp is still low
+xqg1 yb inn tg vss npn13G2 Nx=1 selft=0
+xqg2 yb dp tg vss npn13G2 Nx=1 selft=0
+xqg3 ya vref tg vss npn13G2 Nx=1 selft=0
+xr_ga vcc ya vss rppd w=1.5u l=2u ; 0.38 v swing, fast enough that the short gate pulse nearly reaches it
+xr_gb vcc yb vss rppd w=1.5u l=2u
+cw_ya ya vss 5f ; wire estimate
+cw_yb yb vss 5f ; wire estimate
 
-* pulse gate, injp takes the tail while inp is high and dp is still low
-xqo_a injn ga to vss npn13G2 Nx=4 selft=0
-xqo_d injn gd to vss npn13G2 Nx=4 selft=0
-xqo_p injp gr to vss npn13G2 Nx=4 selft=0
-cw_to to vss 5f ; wire estimate
-cw_ga ga vss 3f ; wire estimate
-cw_gd gd vss 3f ; wire estimate
+* kick follower
+xq_fk vcc yb kick vss npn13G2 Nx=1 selft=0
+cw_kick kick vss 5f ; wire estimate
+
+* pulsed injection tail
+* injp is still the injection pair's emitter node, but no current is steered into injn any more. The
+* tail qt idles near 50 ua from its replica bias and conducts only while the kick lifts its base.
+xr_rep vcc vrep vss rppd w=0.5u l=45u ; about 60 ua, vcc - vbe holds within a few percent over the corners
+xq_rep vrep vrep erep vss npn13G2 Nx=2 selft=0
+xr_erep erep vss vss rppd w=60u l=1u ; matches xr_e
+xc_rep vrep vss cap_cmim w=10u l=10u
+xr_bt vrep bt vss rppd w=0.5u l=20u
+xc_k kick bt cap_cmim w=12u l=12u
+xq_t injp bt et vss npn13G2 Nx=8 selft=0 ; 7 ma peak near peak ft
+xr_e et vss vss rppd w=60u l=1u ; degeneration, ties the peak current to the kick height
+cw_bt bt vss 3f ; wire estimate
+cw_et et vss 3f ; wire estimate
 .ends

@@ -7,18 +7,20 @@ xm_off ibias enb vss vss sg13_lv_nmos w=2u l=0.13u ; shorts the mirror when en i
 
 * tail mirror
 xm_ref ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 50 ua reference, pin near 0.6 v
-xm_tail tail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=80 ; 4 ma tail, low vov keeps it out of triode at 0.15 v
+xm_tail tail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=90 ; 4.5 ma tail
 cw_tail tail vss 20f ; wire estimate
 
 * base bias
+* Self-heating is off (selft=0) in every npn13G2 because runs with it on stopped on a NaN
+* from the thermal node.
 xr_bt vcc vb vss rppd w=1u l=17u ; about 100 ua
 xq_bias vb vb eb vss npn13G2 Nx=1 selft=0
-xr_bs eb sb vss rppd w=1u l=9u ; sets the pair emitters near 0.2 v
+xr_bs eb sb vss rppd w=1u l=11u ; sets the pair emitters near 0.25 v
 xm_bias sb en vss vss sg13_lv_nmos w=4u l=0.13u
 xcb_vb vb vss cap_cmim w=20u l=20u
 
 * cross-coupled pair
-xq1 tp b1 tail vss npn13G2 Nx=4 selft=0 ; 2.4 ma each, peak 4.8 ma under the model's 3 ma per emitter
+xq1 tp b1 tail vss npn13G2 Nx=4 selft=0 ; 2.25 ma each, the 4.5 ma peak stays under 3 ma per emitter
 xq2 tn b2 tail vss npn13G2 Nx=4 selft=0
 xc_b1 tn b1 cap_cmim w=8.5u l=8.5u ; divides with the base input so the base swings about 0.6 of the tank
 xc_b2 tp b2 cap_cmim w=8.5u l=8.5u
@@ -26,7 +28,7 @@ xr_b1 b1 vb vss rppd w=0.5u l=7u
 xr_b2 b2 vb vss rppd w=0.5u l=7u
 
 * fixed tank capacitance
-xc_fix tp tn cap_cmim w=16.5u l=16.5u
+xc_fix tp tn cap_cmim w=16u l=16u ; puts code 0 near 8.8 ghz at typical
 
 * varactor
 xr_vgu vcc vg vss rhigh w=0.5u l=96u ; vg tracks the window centre and the varactor threshold between vcc and the reference pin
@@ -36,14 +38,19 @@ xc_vp tp sp cap_cmim w=20u l=20u ; large against the varactor, so mim spread mov
 xc_vn tn sn cap_cmim w=20u l=20u
 xr_sp sp vctrl vss rppd w=0.5u l=80u
 xr_sn sn vctrl vss rppd w=0.5u l=80u
-xm_vp sp vg sp vss sg13_lv_nmos w=2u l=0.18u m=18 rfmode=1 ; single fingers, the rf model's bulk resistance grows with ng
+xm_vp sp vg sp vss sg13_lv_nmos w=2u l=0.18u m=18 rfmode=1 ; kvco near 230 mhz/v at 8 ghz, single fingers because the rf model's bulk resistance grows with ng
 xm_vn sn vg sn vss sg13_lv_nmos w=2u l=0.18u m=18 rfmode=1
 
 * injection pair
-xq_ip tp bip injp vss npn13G2 Nx=2 selft=0 ; small, so injp settles within the pulse
+* Each base sees about half of its own collector swing through a mim divider to vcc. A larger
+* share lifts injp with the tank peaks, and the pulse would then spend its width pulling injp
+* down before the pair conducts.
+xq_ip tp bip injp vss npn13G2 Nx=2 selft=0
 xq_in tn bin injp vss npn13G2 Nx=2 selft=0
 xc_ip tp bip cap_cmim w=7u l=7u
+xs_ip bip vcc cap_cmim w=7u l=7u
 xc_in tn bin cap_cmim w=7u l=7u
+xs_in bin vcc cap_cmim w=7u l=7u
 xr_ip bip vcc vss rppd w=0.5u l=20u
 xr_in bin vcc vss rppd w=0.5u l=20u
 

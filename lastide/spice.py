@@ -55,7 +55,7 @@ def cells(names=None, behavioural=()):
 
 
 def spiceinit(folder):
-    text = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    text = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=15"]
     text += [f"osdi {KIT}/libs.tech/ngspice/osdi/{name}.osdi" for name in OSDI]
     (Path(folder) / ".spiceinit").write_text("\n".join(text) + "\n")
 

@@ -6,7 +6,7 @@ xendrv en enin vdd 0 sg13g2_inv_1
 
 xbias en ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ibcp vcc vdd 0 bias
 
-* block references, npn diodes for the bipolar blocks
+* block references, npn diodes for the bipolar blocks and nmos diodes for cml_to_cmos and the comparator
 vm1 ib1 l1 0
 xl1 l1 l1 0 0 npn13G2 Nx=1
 vm2 ib2 l2 0
@@ -16,7 +16,7 @@ xl3 l3 l3 0 0 npn13G2 Nx=1
 vm4 ib4 l4 0
 xl4 l4 l4 0 0 npn13G2 Nx=1
 vm5 ib5 l5 0
-xl5 l5 l5 0 0 npn13G2 Nx=1
+xl5 l5 l5 0 0 sg13_lv_nmos w=2u l=2u
 vm6 ib6 l6 0
 xl6 l6 l6 0 0 npn13G2 Nx=1
 vm7 ib7 l7 0
@@ -26,7 +26,7 @@ xl8 l8 l8 0 0 npn13G2 Nx=1
 vm9 ib9 l9 0
 xl9 l9 l9 0 0 npn13G2 Nx=1
 vm10 ib10 l10 0
-xl10 l10 l10 0 0 npn13G2 Nx=1
+xl10 l10 l10 0 0 sg13_lv_nmos w=2u l=2u
 
 * pump reference, the pump's own input stack on a separate supply
 vmcp ibcp lcp 0
@@ -47,8 +47,21 @@ let target = 0.9*final
 meas tran settle when i(vm1)=$&target rise=1
 let tstart = (settle - 1u)*1e9
 echo "startup_ns_after_ramp = $&tstart"
+let vccend = v(vcc)[length(v(vcc)) - 1]
+let vddend = v(vdd)[length(v(vdd)) - 1]
+set vccend = "$&vccend"
+set vddend = "$&vddend"
 
-let rfilter = 1/i(vrbot)
+* fast supply edge
+alter @vvcc[pwl] = [ 0 0 10n $vccend ]
+alter @vvdd[pwl] = [ 0 0 10n $vddend ]
+tran 0.5n 1u
+meas tran finalfast find i(vm1) at=1u
+let targetfast = 0.9*finalfast
+meas tran settlefast when i(vm1)=$&targetfast rise=1
+let tfast = (settlefast - 10n)*1e9
+echo "startup_ns_after_fast_edge = $&tfast"
+
 foreach supply 1.14 1.2 1.26
   alter vvdd dc = $supply
   op
@@ -69,9 +82,11 @@ foreach supply 1.14 1.2 1.26
   let icp = i(vmcp)*1e6
   let icpr = i(vmcp)/i(vrbot)
   let pinlow = vecmin(v(ib1))
+  let pinmos = v(ib5)
   let pincp = v(ibcp)
   let idd = -i(vvdd)*1e6
   let icc = -i(vvcc)*1e6
+  let ipump = -i(vvddpump)*1e6
   echo "vdd $supply"
   echo "ib_min_ua = $&imin"
   echo "ib_max_ua = $&imax"
@@ -79,8 +94,10 @@ foreach supply 1.14 1.2 1.26
   echo "ib_cp_r_v = $&icpr"
   echo "pin_v = $&pinlow"
   echo "pin_cp_v = $&pincp"
+  echo "pin_nmos_v = $&pinmos"
   echo "idd_ua = $&idd"
   echo "icc_ua = $&icc"
+  echo "pump_idd_ua = $&ipump"
 end
 let rfop = 1/i(vrbot)
 echo "rfilter_ohm = $&rfop"
@@ -89,7 +106,9 @@ alter venin dc = 1.2
 op
 let ioff = vecmax(abs(i(vm1)))*1e9
 let iddoff = -i(vvdd)*1e6
+let iccoff = -i(vvcc)*1e6
 echo "off_ib_vco_na = $&ioff"
 echo "off_idd_ua = $&iddoff"
+echo "off_icc_ua = $&iccoff"
 .endc
 .end

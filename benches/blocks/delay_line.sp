@@ -37,7 +37,7 @@ setplot const
 let delays = vector(64)
 let steps = vector(63)
 let currents = vector(3)
-let swing = vector(2)
+let output = vector(3)
 let supply = vector(3)
 let cold = vector(3)
 let hot = vector(3)
@@ -77,18 +77,25 @@ while code < 64
   if code = 0
     meas tran icc avg i(vvccd) from=0.4n to=2.4n
     let currents[0] = -icc*1e6
+    meas tran ohi max v(outp) from=1.5n to=3.6n
+    meas tran olo min v(outp) from=1.5n to=3.6n
+    let lo = olo + 0.2*(ohi - olo)
+    let hi = olo + 0.8*(ohi - olo)
+    meas tran t20 when v(outp)=lo rise=1 from=2.2n
+    meas tran t80 when v(outp)=hi rise=1 from=2.2n
+    let output[2] = (t80 - t20)*1e12
   end
   if code = 63
     meas tran icc avg i(vvccd) from=0.4n to=2.4n
     let currents[1] = -icc*1e6
     meas tran ohi max v(outp) from=1.5n to=3.6n
     meas tran olo min v(outp) from=1.5n to=3.6n
-    let swing[0] = (ohi - olo)*1e3
+    let output[0] = (ohi - olo)*1e3
     let lo = olo + 0.2*(ohi - olo)
     let hi = olo + 0.8*(ohi - olo)
     meas tran t20 when v(outp)=lo rise=1 from=2.2n
     meas tran t80 when v(outp)=hi rise=1 from=2.2n
-    let swing[1] = (t80 - t20)*1e12
+    let output[1] = (t80 - t20)*1e12
   end
   destroy
   let code = code + 1
@@ -152,15 +159,16 @@ let dnl = steps/lsb_ps - 1
 let dnl_max_lsb = vecmax(dnl)
 let dnl_min_lsb = vecmin(dnl)
 let dnl_worst_lsb = vecmax(abs(dnl))
-let out_swing_mv = swing[0]
-let out_rise_code63_ps = swing[1]
+let out_swing_mv = output[0]
+let out_rise_code0_ps = output[2]
+let out_rise_code63_ps = output[1]
 let icc_code0_ua = currents[0]
 let icc_code63_ua = currents[1]
 let icc_standby_ua = currents[2]
 let power_code0_mw = currents[0]*supply[1]*1e-3
 let ibias_v = supply[2]
 print delay_code0_ps range_ps lsb_ps dnl_max_lsb dnl_min_lsb dnl_worst_lsb monotonic
-print out_swing_mv out_rise_code63_ps icc_code0_ua icc_code63_ua icc_standby_ua power_code0_mw ibias_v
+print out_swing_mv out_rise_code0_ps out_rise_code63_ps icc_code0_ua icc_code63_ua icc_standby_ua power_code0_mw ibias_v
 if abs(supply[1] - 1.5) < 1e-3 & abs(supply[0] - 1.2) < 1e-3
   let shift_cold_code0_ps = cold[0] - delays[0]
   let shift_hot_code0_ps = hot[0] - delays[0]

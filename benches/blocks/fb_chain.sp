@@ -35,9 +35,13 @@ cw_fb fb 0 10f ; wire to the pfd
 .control
 set num_threads=1
 option method=trap
+* a 1 Tohm shunt on every node lets the transient operating point converge at -40 C
+option rshunt=1e12
 op
 set supply = "$&v(vcc)"
 set logic = "$&v(vdd)"
+echo "ibias_cml_divider_v = $&v(ibdiv)"
+echo "ibias_cml_to_cmos_v = $&v(ibc2c)"
 foreach fnow 3.92e9 4.08e9
 
   * clock and reset timing
@@ -87,6 +91,9 @@ foreach fnow 3.92e9 4.08e9
   meas tran ic2c avg i(vvccl) from=$&fb2 to=$&fb6
   meas tran idc2c avg i(vvdd) from=$&fb2 to=$&fb6
   meas tran itspc avg i(vvddl) from=$&fb2 to=$&fb6
+  meas tran dphigh max v(dp) from=$&fb2 to=$&fb6
+  meas tran dplow min v(dp) from=$&fb2 to=$&fb6
+  let swing_mv = (dphigh-dplow)*1e3
   let div_ma = -idiv*1e3
   let c2c_vcc_ma = -ic2c*1e3
   let c2c_vdd_ma = -idc2c*1e3
@@ -105,12 +112,23 @@ foreach fnow 3.92e9 4.08e9
   let release_cycles = floor((rin-12.5e-12)/period) - floor((rstfall-12.5e-12)/period)
   let release_ns = (fb1-rstfall)*1e9
 
+  * lv devices on vcc
+  * every lv device on the vcc side has its bulk at vss, so its highest node bounds every terminal pair
+  let lv_max_v = 0
+  foreach node xdiv.emr xdiv.esr xdiv.ems xdiv.emh xdiv.ess xdiv.esh xdiv.cgp xdiv.cgn xdiv.csm xdiv.css ibdiv xc2c.ap xc2c.an ibc2c rst
+    let peak = vecmax(v($node))
+    if peak > lv_max_v
+      let lv_max_v = peak
+    end
+  end
+
   echo "input_mhz = $&mhz"
   echo "division_$&mhz = $&division"
   echo "delay_ps_$&mhz = $&delay_ps"
   echo "delay_cml_divider_ps_$&mhz = $&div_ps"
   echo "delay_cml_to_cmos_ps_$&mhz = $&c2c_ps"
   echo "delay_tspc_ps_$&mhz = $&tspc_ps"
+  echo "cml_divider_swing_mv_$&mhz = $&swing_mv"
   echo "duty_pct_$&mhz = $&duty_pct"
   let fbrise_ps = fbrise*1e12
   let fbfall_ps = fbfall*1e12
@@ -123,6 +141,7 @@ foreach fnow 3.92e9 4.08e9
   echo "power_mw_$&mhz = $&power_mw"
   echo "release_cycles_$&mhz = $&release_cycles"
   echo "release_ns_$&mhz = $&release_ns"
+  echo "lv_max_v_$&mhz = $&lv_max_v"
 end
 .endc
 .end

@@ -35,9 +35,11 @@ let supply[1] = v(vcc)
 let supply[2] = v(ibias)
 destroy
 alter ven dc = 0
-op
-let standby[0] = -i(vvcc)*1e6
-let standby[1] = -i(vvdd)*1e6
+tran 2p 4.6n
+meas tran icc avg i(vvcc) from=0.6n to=4.6n
+meas tran idd avg i(vvdd) from=0.6n to=4.6n
+let standby[0] = -icc*1e6
+let standby[1] = -idd*1e6
 destroy
 alter ven dc = supply[0]
 

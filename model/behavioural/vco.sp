@@ -5,12 +5,11 @@ bneg tp tn i = -{gneg}*{swing}*tanh((v(tp)-v(tn))/{swing})*(v(en,vss) > 0.6 ? 1 
 cfix tp tn {cfix}
 cvar tp tn c = '{cvar}*(1 - 0.8*tanh((v(vctrl,vss) - 0.6)/0.6))'
 
-* injection pair: conductance proportional to the pulse current, held at 0.6 V
+* injection pair: conductance proportional to the pulse current, held near 0.6 V
 vhold hold vss 0.6
-vsense hold injp 0
-vholdn holdn vss 0.6
-vsensen holdn injn 0
-binj tp tn i = {kinj}*max(i(vsense), 0)*(v(tp)-v(tn))
+rhold hold injp 50
+rholdn hold injn 50
+binj tp tn i = {kinj}*max((v(hold,vss) - v(injp,vss))/50, 0)*(v(tp)-v(tn))
 
 rbias ibias vss 12k
 rleak tp vss 1g
