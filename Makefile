@@ -5,7 +5,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 BLOCKS = build/blocks
 
 .PHONY: check test tables tables-check signoff loop loop-check injection bank quadrature \
-	sweep-injection blocks clean
+	sweep-injection blocks plots clean
 
 check: test tables-check signoff
 
@@ -40,6 +40,11 @@ loop:
 # one signoff bench at one corner
 loop-check injection bank quadrature:
 	signoff sim $(CONFIG) $(subst -check,,$@) --corner $(CORNER)
+
+# tuning curves at the three corners, from the bank bench
+plots:
+	signoff sim $(CONFIG) bank
+	$(PYTHON) benches/bank_plot.py $(foreach corner,tt slow fast,$(corner)=build/signoff/lastide.sim.bank/spec/bank/$(corner)/tuning.txt)
 
 # recorded sweeps, outside CI
 sweep-injection:

@@ -206,13 +206,15 @@ def spur_run(setup, ledger, start, code, settle):
 # steps of the bench
 
 def begin(setup, ledger):
-    """Band code, vctrl, delay code, release and start polarity as the loop bench finds them."""
+    """Band code, vctrl, delay code, release and reference shift as the loop bench finds them."""
     frequency = loop.oscillator(setup)
     middle = setup.vdd / 2
     since, before = time.time(), cpu()
-    band = loop.band_search(frequency, middle)
-    vctrl, error, kvco = loop.solve_vctrl(frequency, band, middle, 0.3, setup.vdd - 0.3)
-    runs, simulated = ledger.phase("band and vctrl", since - 1, cpu() - before)
+    try:
+        band = loop.band_search(frequency, middle)
+        vctrl, error, kvco = loop.solve_vctrl(frequency, band, middle, 0.3, setup.vdd - 0.3)
+    finally:
+        runs, simulated = ledger.phase("band and vctrl", since - 1, cpu() - before)
     print(f"band code {band}, preset vctrl {vctrl:.4f} V, held error {error / 1e6:.2f} MHz, "
           f"Kvco {kvco / 1e6:.0f} MHz/V")
     per_ns = ledger.rows[-1][3] / (simulated * 1e9)
@@ -220,8 +222,10 @@ def begin(setup, ledger):
           f"{simulated / runs * 1e9:.0f} ns")
 
     since, before = time.time(), cpu()
-    delay, release, shift, step = loop.calibrate(setup, band, vctrl)
-    ledger.phase("calibration", since - 1, cpu() - before)
+    try:
+        delay, release, shift, step = loop.calibrate(setup, band, vctrl)
+    finally:
+        ledger.phase("calibration", since - 1, cpu() - before)
     print(f"start: delay code {delay}, divider release {release * 1e9:.4f} ns, reference moved "
           f"{shift * 1e12:.1f} ps; delay step {step * 1e12:.2f} ps a code, from the pulse times on "
           f"injp before and after a code change in the calibration run")
@@ -248,7 +252,8 @@ def plan(start, per_ns):
         minutes = count * length * 1e9 * per_ns / 60
         total += minutes
         print(f"  {label:16s} {count:3d} {length * 1e9:7.1f} {minutes:8.1f}")
-    print(f"  projected at most {total:.0f} cpu min after the band search, budget {BUDGET / 60:.0f} min")
+    print(f"  projected at most {total:.0f} cpu min for the runs after the band search, "
+          f"budget {BUDGET / 60:.0f} min")
     if total > BUDGET / 60:
         print("  the plan does not fit: the coarse scan stops at the first complete window, and the "
               "sweep settles for fewer cycles where a printed check allows it")
@@ -270,8 +275,8 @@ def hold(setup, ledger, start, kvco):
         drift = offsets - offsets[0]
         worst = float(drift[np.argmax(np.abs(drift))])
         error = 1 / result.period(start.off + 1e-9, start.close + TREF / 2) - RATIO * FREF
-        print(f"pll hold {attempt}: vctrl {start.vctrl:.4f} V, reference moved {start.hold_shift * 1e12:+.2f} ps, "
-              f"fb offset {offsets[0] * 1e12:+.2f} ps at closure and {offsets[-1] * 1e12:+.2f} ps after "
+        print(f"pll hold {attempt}: vctrl {start.vctrl:.4f} V, reference moved "
+              f"{start.hold_shift * 1e12:+.2f} ps, fb offset {offsets[0] * 1e12:+.2f} ps at closure and {offsets[-1] * 1e12:+.2f} ps after "
               f"{offsets.size} cycles, largest drift {worst * 1e12:+.2f} ps, free-running error "
               f"{error / 1e6:+.3f} MHz")
         if abs(worst) <= HOLD_LIMIT:

@@ -22,15 +22,18 @@ SETTLE = 600e-9
 
 
 def oscillator(setup):
-    """Tank frequency of a band code at a held vctrl, with injection, pump and dividers off."""
+    """Tank frequency of a band code at a held vctrl, with injection off and the pfd held.
+
+    The detector and dividers run as they do in lock, because their loading moves the tank.
+    """
 
     @lru_cache(maxsize=None)
     def frequency(band, vctrl):
-        run = Run(stop=5e-9, band=band, delay=32, vctrl=round(vctrl, 5), injection=False,
-                  detector=False, pump=False, save_from=1.5e-9)
+        run = Run(stop=8e-9, band=band, delay=32, vctrl=round(vctrl, 5), injection=False,
+                  release=0.5e-9, save_from=3.5e-9)
         name = f"band{band:02d}_{vctrl:.4f}"
         result = Result(loopdeck.simulate(setup, run, name), setup.vdd)
-        return 1 / result.period(2e-9, 5e-9)
+        return 1 / result.period(4e-9, 8e-9)
 
     return frequency
 
@@ -114,8 +117,10 @@ def calibrate(setup, band, vctrl):
     while wanted < 0:
         wanted += PERIOD / 2 / abs(slope)
     delay = int(round(wanted))
+    drift = 1 / result.period(RELEASE + 6e-9, switch) - RATIO * FREF
     print(f"calibration: fb {offset * 1e12:.1f} ps after the reference, pulse {error * 1e12:.1f} ps "
-          f"after a zero crossing, delay step {slope * 1e12:.2f} ps a code")
+          f"after a zero crossing, delay step {slope * 1e12:.2f} ps a code, tank "
+          f"{drift / 1e6:+.2f} MHz off N times the reference under injection")
     return delay, RELEASE - whole * PERIOD, shift, slope
 
 
@@ -157,7 +162,7 @@ def main():
     settle = SETTLE if full else (CHECK_CYCLES + 1) * TREF
     edges = loopdeck.reference_edges(Run(stop=release + 20e-9, band=0, delay=0, vctrl=0, shift=shift))
     close = float(edges[edges > release + 8e-9][0]) - TREF / 2
-    run = Run(stop=close + settle, band=band, delay=delay, vctrl=vctrl, release=release,
+    run = Run(stop=close + settle, band=band, delay=delay, vctrl=vctrl, release=release, hold=close,
               close=close, step=STEP, step_at=close, shift=shift, save_from=close - 20e-9)
     result = Result(loopdeck.simulate(setup, run, "closed"), setup.vdd)
     ref = result.ref_edges[result.ref_edges > close]
@@ -195,6 +200,11 @@ def main():
               f"the settling run, which this run does not make")
         print(f"offsets over the checked cycles (ps): "
               + " ".join(f"{value * 1e12:.1f}" for value in cycles.offset[:CHECK_CYCLES]))
+        fb = result.fb_edges[result.fb_edges > close][:CHECK_CYCLES + 1]
+        counts = np.diff(np.searchsorted(result.osc_edges, fb))
+        print("oscillator cycles per fb cycle: " + " ".join(str(count) for count in counts))
+        print("oscillator cycles per reference cycle: "
+              + " ".join(str(count) for count in cycles.count[:CHECK_CYCLES]))
         print(f"count_error = {int(np.max(np.abs(cycles.count[:CHECK_CYCLES] - RATIO)))}")
     print(f"correction_sign = {sign}")
     print(f"power_mw = {power * 1e3:.2f}")

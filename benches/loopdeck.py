@@ -16,9 +16,9 @@ EDGE = 100e-12
 TMAX = 2.5e-12
 TOP_PORTS = (
     "ref en inj_en det_en pump_en preset div_rst pfd_rst clear b0 b1 b2 b3 b4 "
-    "d0 d1 d2 d3 d4 d5 flag fb lclk out8p out8n ip in qp qn vcc vdd 0"
+    "d0 d1 d2 d3 d4 d5 flag fb lclk out8p out8n ip in qp qn vctrl vcc vdd 0"
 )
-SAVED = "v(xtop.tp) v(xtop.tn) v(xtop.refc) v(fb) v(xtop.vctrl) v(xtop.injp) v(flag) i(vvcc) i(vvdd)"
+SAVED = "v(xtop.tp) v(xtop.tn) v(xtop.refc) v(fb) v(vctrl) v(xtop.injp) v(flag) i(vvcc) i(vvdd)"
 LEAF_CELLS = (
     "bias ref_buffer delay_line pulse_generator vco cap_bank envelope_detector threshold "
     "comparator output_buffer iq_divider cml_divider cml_to_cmos tspc_div2 pfd charge_pump "
@@ -73,6 +73,7 @@ class Run:
     detector: bool = True
     pump: bool = True
     release: float | None = None
+    hold: float | None = None
     close: float | None = None
     step: float = 0.0
     step_at: float | None = None
@@ -140,6 +141,7 @@ def control(name, level, vdd, changes=()):
 
 
 def deck(run, vdd, title="lastide loop"):
+    hold = run.stop + 1e-9 if run.hold is None else run.hold
     lines = [
         title,
         f'.include "{ROOT}/circuits/coil.sp"',
@@ -187,7 +189,9 @@ def deck(run, vdd, title="lastide loop"):
         "cload_lclk lclk 0 20f",
         "cload_flag flag 0 5f",
         "",
-        f".ic v(xtop.vctrl)={run.vctrl:.5f} v(xtop.tp)={{vcc{run.kick:+.3f}}} v(xtop.tn)={{vcc{-run.kick:+.3f}}}",
+        "* vctrl test pin held through 1 kOhm until the hold ends, then left open",
+        f"bhold vctrl 0 i = (v(vctrl) - {run.vctrl:.5f})/1k*(time < {hold:.6e} ? 1 : 0)",
+        f".ic v(vctrl)={run.vctrl:.5f} v(xtop.tp)={{vcc{run.kick:+.3f}}} v(xtop.tn)={{vcc{-run.kick:+.3f}}}",
         ".option method=trap",
         *run.extra,
         ".control",
@@ -211,7 +215,7 @@ class Result:
         self.tank = columns["v(xtop.tp)"] - columns["v(xtop.tn)"]
         self.refc = columns["v(xtop.refc)"]
         self.fb = columns["v(fb)"]
-        self.vctrl = columns["v(xtop.vctrl)"]
+        self.vctrl = columns["v(vctrl)"]
         self.flag = columns["v(flag)"]
         self.injp = columns["v(xtop.injp)"]
         self.icc = -columns["i(vvcc)"]

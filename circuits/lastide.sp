@@ -1,5 +1,5 @@
 .subckt lastide ref en inj_en det_en pump_en preset div_rst pfd_rst clear b0 b1 b2 b3 b4
-+ d0 d1 d2 d3 d4 d5 flag fb lclk out8p out8n ip in qp qn vcc vdd vss
++ d0 d1 d2 d3 d4 d5 flag fb lclk out8p out8n ip in qp qn vctrl vcc vdd vss
 
 * bias
 xbias en ib_vco ib_outbuf ib_iq ib_div ib_c2c ib_delay ib_ref ib_pulse ib_env ib_comp ib_cp

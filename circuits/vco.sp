@@ -7,7 +7,7 @@ xm_off ibias enb vss vss sg13_lv_nmos w=2u l=0.13u ; shorts the mirror when en i
 
 * tail mirror
 xm_ref ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 50 ua reference, pin near 0.6 v
-xm_tail tail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=90 ; 4.5 ma tail
+xm_tail tail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=83 ; 4.15 ma tail keeps the fast tank peak near 1.95 v
 cw_tail tail vss 20f ; wire estimate
 
 * base bias
@@ -55,6 +55,8 @@ xr_ip bip vcc vss rppd w=0.5u l=20u
 xr_in bin vcc vss rppd w=0.5u l=20u
 
 * injection dummy
+* injn now carries only a small hold current from the pulse_generator, so the dummy never conducts
+* the pulse.
 xq_dp vcc bdp injn vss npn13G2 Nx=2 selft=0
 xq_dn vcc bdn injn vss npn13G2 Nx=2 selft=0
 xc_dp vcc bdp cap_cmim w=7u l=7u

@@ -18,3 +18,66 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - Each CML output pair was written as a differential source plus a common-mode source that read
        the differential voltage back, which is a loop of voltage sources.
      - Each output is now its own source to ground around vcc - 0.15 V.
+   * - coil, first cut
+     - The second winding's mutual inductance subtracted from the first, so the coil read Q 4.9.
+     - The second winding now runs from the centre tap, giving 0.508 nH and Q 9.99 at 8 GHz.
+   * - cap_bank, LSB
+     - The smallest kit MIM (7 um side, 73.5 fF) steps the tank too far for the least significant bits.
+     - Bits 0 and 1 use a series MIM into a shunt MIM.
+   * - cap_bank, drain bias
+     - The shared drain-bias node fell to 0.12 V with the switches on.
+     - A stiffer divider, and an rhigh resistor on each drain.
+   * - vco, varactor
+     - With rfmode=1 and many fingers the varactor's Q was 1 to 3, and with its gate on the tank the gate-to-bulk voltage exceeded 1.32 V.
+     - Single-finger devices with m, the gate held at a fixed bias and the tank coupled onto source and drain, which sit at vctrl.
+   * - vco, Kvco spread
+     - A varactor gate bias proportional to vcc moved the C-V step between corners, so Kvco ranged 133 to 380 MHz/V.
+     - The gate bias comes from an rhigh divider between vcc and the bias pin, with a larger coupling MIM; Kvco is 198 to 270 MHz/V.
+   * - every npn13G2
+     - The kit's VBIC self-heating returned NaN in ngspice and stopped runs, among them the operating point of the whole top cell at the bias block.
+     - Every npn13G2 instance sets selft=0. This departs from the kit's default and ignores the few kelvin of self-heating at these currents.
+   * - pulse_generator, gamma
+     - The 2 mA output tail collapsed during the pulse (about 1 mA peak, 28 fC a pulse), because Vbe of the injection pair, Vbe of the output pair and a tail do not fit in 1.425 V at the cold corner. Gamma was 0.013 to 0.019 against 0.08 to 0.12, and the pulse 21 to 48 ps wide.
+     - Being redesigned; until then ref_spur and timing_alignment stay pending.
+   * - delay_line, edges
+     - The CML edge was 34 ps because the complementary drives were 40 to 60 ps apart.
+     - A transmission gate matches the two drive paths.
+   * - delay_line, monotonicity
+     - Fine bits on the same node as the coarse cells interacted and the line went non-monotonic from code 31 to 32.
+     - The fine bits have their own first stage with a fixed MIM load and the coarse bits a second stage.
+   * - delay_line, standby gate
+     - The kit nand2 used for standby gating made the CML delay 324 ps.
+     - A NAND of lv devices at about 8 times the strength.
+   * - fb chain, duty
+     - cml_to_cmos gave 57, 72 and 54 percent duty at tt, slow and fast from a slow mirrored pull-up.
+     - An antiphase amplifier, a weak cross-coupled pair and own inverters whose trip point sits mid-swing: 49.6 to 50.4 percent.
+   * - cml_divider, release
+     - The divider ran 1:1 for about 1.3 ns after reset, because the AC-coupled clock gates held an offset with a 7 ns time constant.
+     - 3.5 kOhm and 0.22 pF (0.8 ns), and reset released after the clock has run.
+   * - iq_divider, mismatch
+     - About a third of the mismatch seeds failed their operating point, and a reset held through the operating point left a 0.4 percent duty skew.
+     - The quadrature testbench starts under uic with a 2 ns supply ramp and gives a short reset after 20 ns of running.
+   * - iq_divider, quadrature spread
+     - Clock-switch offsets gave about 1.0 degree rms (5 mV is 0.6 degree), and slow gate-bias settling left one 3.9 degree sample.
+     - A 2 mA clock buffer, 32 um switches, and 1 kOhm gate-bias resistors. The worst of 30 samples is 2.33 degrees, close to the limit.
+   * - envelope_detector, threshold depth
+     - A divider of the envelope to vss set 4 percent deep is about 42 mV, roughly a 10 percent tank dip, which the pulses of the plan never make.
+     - The divider returns to a zero-swing replica follower, so the depth scales with the tank swing, and its ratio is about 3 percent.
+   * - comparator, headroom
+     - With loads on vcc an idle pair put up to 1.575 V on NMOS gates.
+     - The loads go to vdd.
+   * - pfd, reset window
+     - The kit flip-flop's reset-to-Q and the AND already give 311 to 598 ps of up and down overlap.
+     - The 150 to 250 ps window is held by the inserted delay (rhigh against a MIM, 153 to 246 ps at the five required conditions); the overlap is 0.5 to 0.9 ns and is left for the model to use.
+   * - charge_pump, current over vctrl
+     - Plain and cascoded mirrors drifted 6.5 to 7 percent over the vctrl window.
+     - Wide weak-inversion sources and sinks kept saturated by resistors, switches at the low-voltage node, dump cascodes: mismatch at most 3.3 percent.
+   * - bias, start-up and standby
+     - The start-up released on a stalled core at a few nA, and shorting the NMOS diodes for standby put 1.575 V across lv PMOS devices.
+     - Start-up senses a copy of the core current, and the enable switches are in series on the vdd side.
+   * - loop bench, calibration
+     - Each calibration run restarts the tank, and injection can hold it on either zero crossing, so fb landed half a period off at some codes.
+     - One calibration run gives the fb offset, the pulses against the tank and the delay step; the reference is moved by the remainder so the next run starts in the same tank state.
+   * - whole loop, run time
+     - The whole transistor top cell costs about 20 to 25 ms a time step in ngspice (roughly 330 PSP and 70 VBIC instances), twenty times the plan's 1 ms, so the settling run takes about 100 CPU minutes at tt.
+     - The signoff loop bench runs ten reference cycles started in lock; the settling run is a make target (make loop) whose result is recorded.

@@ -105,6 +105,7 @@ while j lt 6
   meas tran tpeak min_at v(injp) from=$&tnow to=$&tlast
   let bump = vrest - vpeak
   let skew = tpeak - centre
+  * pulse_power_mw covers the block's own vcc pin only, because its tail current comes through the tank
   let ipulse = -i(vvcc_pulse)
   meas tran pulse_ma avg ipulse from=1n to=4.4n
   let vbc_ip = v(xvco.bip) - v(tp)
