@@ -192,7 +192,8 @@ def deck(run, vdd, title="lastide loop"):
         "* vctrl test pin held through 1 kOhm until the hold ends, then left open",
         f"bhold vctrl 0 i = (v(vctrl) - {run.vctrl:.5f})/1k*(time < {hold:.6e} ? 1 : 0)",
         f".ic v(vctrl)={run.vctrl:.5f} v(xtop.tp)={{vcc{run.kick:+.3f}}} v(xtop.tn)={{vcc{-run.kick:+.3f}}}",
-        ".option method=trap",
+        "* a larger gmin clears a VBIC time-step failure seen at the first few time points",
+        ".option method=trap gmin=1e-11",
         *run.extra,
         ".control",
         "set wr_singlescale",
@@ -204,6 +205,33 @@ def deck(run, vdd, title="lastide loop"):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def pulse_centres(t, level, ref_edges, start, stop):
+    """Pulse centres: the largest excursion of the level from its median in each reference cycle.
+
+    The extremum is refined by a parabola through the sample and its two neighbours.
+    """
+    ref = ref_edges[(ref_edges >= start) & (ref_edges < stop)]
+    if ref.size < 2:
+        raise ValueError(f"fewer than two reference edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    centres = []
+    for first, last in zip(ref[:-1], ref[1:]):
+        inside = np.flatnonzero((t >= first) & (t < last))
+        if inside.size < 20:
+            raise ValueError(f"too few samples between {first * 1e9:.3f} and {last * 1e9:.3f} ns")
+        deviation = np.abs(level[inside] - np.median(level[inside]))
+        peak = int(np.argmax(deviation))
+        if deviation[peak] < 5 * np.median(deviation) or deviation[peak] < 5e-3:
+            raise ValueError(f"no pulse after {first * 1e9:.3f} ns")
+        if 0 < peak < inside.size - 1:
+            times = t[inside[peak - 1:peak + 2]]
+            curve = np.polyfit(times - times[1], deviation[peak - 1:peak + 2], 2)
+            vertex = -curve[1] / (2 * curve[0]) if curve[0] < 0 else 0.0
+            centres.append(times[1] + float(np.clip(vertex, times[0] - times[1], times[2] - times[1])))
+        else:
+            centres.append(t[inside[peak]])
+    return np.array(centres)
 
 
 class Result:
@@ -228,20 +256,7 @@ class Result:
         return 1 / edges.frequency(self.t, self.tank, 0.0, start, stop)
 
     def pulses(self, start, stop):
-        """Pulse centres: the largest excursion of injp from its median in each reference cycle."""
-        ref = self.ref_edges[(self.ref_edges >= start) & (self.ref_edges < stop)]
-        centres = []
-        for first, last in zip(ref[:-1], ref[1:]):
-            inside = (self.t >= first) & (self.t < last)
-            if np.count_nonzero(inside) < 20:
-                raise ValueError(f"too few samples between {first * 1e9:.3f} and {last * 1e9:.3f} ns")
-            time, level = self.t[inside], self.injp[inside]
-            deviation = np.abs(level - np.median(level))
-            peak = int(np.argmax(deviation))
-            if deviation[peak] < 5 * np.median(deviation) or deviation[peak] < 5e-3:
-                raise ValueError(f"no pulse on injp after {first * 1e9:.3f} ns")
-            centres.append(time[peak])
-        return np.array(centres)
+        return pulse_centres(self.t, self.injp, self.ref_edges, start, stop)
 
     def offset(self, fb_edge):
         """fb edge less the nearest reference edge at the pfd."""

@@ -36,8 +36,8 @@ xr_vgd vg ibias vss rhigh w=0.5u l=124u ; adds 1.6 ua to the reference
 xcb_vg vg vss cap_cmim w=20u l=20u
 xc_vp tp sp cap_cmim w=20u l=20u ; large against the varactor, so mim spread moves kvco less
 xc_vn tn sn cap_cmim w=20u l=20u
-xr_sp sp vctrl vss rppd w=0.5u l=80u
-xr_sn sn vctrl vss rppd w=0.5u l=80u
+xr_sp sp vctrl vss rppd w=0.5u l=20u ; about 10 kohm, settles the varactor bias in a few ns after start-up
+xr_sn sn vctrl vss rppd w=0.5u l=20u
 xm_vp sp vg sp vss sg13_lv_nmos w=2u l=0.18u m=18 rfmode=1 ; kvco near 230 mhz/v at 8 ghz, single fingers because the rf model's bulk resistance grows with ng
 xm_vn sn vg sn vss sg13_lv_nmos w=2u l=0.18u m=18 rfmode=1
 

@@ -38,7 +38,7 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - Every npn13G2 instance sets selft=0. This departs from the kit's default and ignores the few kelvin of self-heating at these currents.
    * - pulse_generator, gamma
      - The 2 mA output tail collapsed during the pulse (about 1 mA peak, 28 fC a pulse), because Vbe of the injection pair, Vbe of the output pair and a tail do not fit in 1.425 V at the cold corner. Gamma was 0.013 to 0.019 against 0.08 to 0.12, and the pulse 21 to 48 ps wide.
-     - Being redesigned; until then ref_spur and timing_alignment stay pending.
+     - The steered output pair was replaced by one npn tail on injp, idle at about 0.1 mA, whose base is kicked through a coupling capacitor by a follower's edge, so it conducts 4 to 7 mA for the pulse with no standing tail. Gamma is 0.092 at tt, 0.072 at slow (below 0.08) and 0.107 at fast, and the pulse 14.7 to 23.9 ps (gamma block testbench).
    * - delay_line, edges
      - The CML edge was 34 ps because the complementary drives were 40 to 60 ps apart.
      - A transmission gate matches the two drive paths.
@@ -81,3 +81,15 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
    * - whole loop, run time
      - The whole transistor top cell costs about 20 to 25 ms a time step in ngspice (roughly 330 PSP and 70 VBIC instances), twenty times the plan's 1 ms, so the settling run takes about 100 CPU minutes at tt.
      - The signoff loop bench runs ten reference cycles started in lock; the settling run is a make target (make loop) whose result is recorded.
+   * - pulse_generator, gamma over temperature
+     - The kick is a fixed voltage while the thermal voltage grows with temperature, so gamma spread 0.063 to 0.133.
+     - A CTAT resistor takes about 70 percent of the replica feed: 0.071 to 0.107.
+   * - vco, tank peak at fast
+     - The tank reached 1.985 V at the fast corner.
+     - Tail current 4.5 to 4.15 mA: 1.941 V, with the bank rows still met.
+   * - vco, start-up of the varactor bias
+     - After start-up the varactor's source and drain settle to their rectified level through 41 kOhm with about 25 ns, so a short held-vctrl run read the tank 20 MHz fast and the preset missed.
+     - The bias resistors are 10 kOhm (about 6 ns), and the loop testbench holds vctrl through the top cell's vctrl test pin until the loop closes.
+   * - behavioural to transistor swaps
+     - The envelope detector, threshold and comparator on transistors against the behavioural tank stopped at the first time point (timestep too small in the comparator's input pair). The cause was not found; the same blocks run in the all-transistor loop.
+     - Listed as an open point; every other group (bias, pump and pfd, reference path, fb chain, output buffer and quadrature divider) kept the loop started in lock with 32 cycles a reference cycle and the right correction sign.
