@@ -38,8 +38,12 @@ loop:
 	cp build/loop/$(CORNER)/lock.png doc/plots/lock_$(CORNER).png
 
 # one signoff bench at one corner
-loop-check injection bank quadrature:
+loop-check bank quadrature:
 	signoff sim $(CONFIG) $(subst -check,,$@) --corner $(CORNER)
+
+# injection bench by hand: gated search, spur and least-spur sweep on the whole top cell
+injection:
+	$(PYTHON) -m benches.injection --corner $(CORNER)
 
 # tuning curves at the three corners, from the bank bench
 plots:
@@ -48,7 +52,7 @@ plots:
 
 # recorded sweeps, outside CI
 sweep-injection:
-	SWEEP=full signoff sim $(CONFIG) injection --corner $(CORNER)
+	SWEEP=full $(PYTHON) -m benches.injection --corner $(CORNER)
 
 # block benches by hand
 blocks:

@@ -24,6 +24,7 @@ HOLD_CYCLES = 2
 HOLD_LIMIT = 3e-12
 HOLD_ATTEMPTS = 3
 FREE_LIMIT = 0.1e6
+RECALIBRATE = 2e6
 SETTLE_TOLERANCE = 0.5
 READ = 1e-9
 BUDGET = 25 * 60
@@ -221,19 +222,24 @@ def begin(setup, ledger):
     print(f"cost of the top cell: {per_ns:.2f} cpu s a simulated ns, from {runs} runs of "
           f"{simulated / runs * 1e9:.0f} ns")
 
+    start = Start(band, vctrl, 0, 0.0, 0.0, 0.0)
+    calibrate(setup, ledger, start)
+    return start, per_ns, kvco
+
+
+def calibrate(setup, ledger, start):
+    """Delay code, divider release and reference shift from the loop bench, and the closing time."""
     since, before = time.time(), cpu()
     try:
-        delay, release, shift, step = loop.calibrate(setup, band, vctrl)
+        delay, release, shift, step = loop.calibrate(setup, start.band, start.vctrl)
     finally:
         ledger.phase("calibration", since - 1, cpu() - before)
     print(f"start: delay code {delay}, divider release {release * 1e9:.4f} ns, reference moved "
           f"{shift * 1e12:.1f} ps; delay step {step * 1e12:.2f} ps a code, from the pulse times on "
           f"injp before and after a code change in the calibration run")
-
-    start = Start(band, vctrl, delay, release, shift, step)
+    start.delay, start.release, start.shift, start.delay_step = delay, release, shift, step
     sources = loopdeck.reference_edges(Run(stop=release + 40e-9, band=0, delay=0, vctrl=0, shift=shift))
     start.close = float(sources[sources > release + 8e-9][0]) - TREF / 2
-    return start, per_ns, kvco
 
 
 def plan(start, per_ns):
@@ -241,7 +247,7 @@ def plan(start, per_ns):
     gated = start.test + GATE * TREF + READ
     held = start.test + (SETTLE + MEASURE) * TREF
     items = [
-        ("calibration", 1, loop.RELEASE + loop.SWITCH + 8 * TREF),
+        ("calibration", 2, loop.RELEASE + loop.SWITCH + 8 * TREF),
         ("pll hold check", HOLD_ATTEMPTS, held),
         ("gated search", CODES // COARSE + 2 * (COARSE - 1), gated),
         ("spur sweep", 2 * SWEEP + 1, held),
@@ -263,26 +269,32 @@ def hold(setup, ledger, start, kvco):
     """PLL alone from the start: fb against the reference over every cycle that the tests use.
 
     A failed check is retried twice. The first retry moves vctrl by the free-running error seen
-    while the pfd was still held, the next moves the reference to meet fb where the PLL took it.
+    while the pfd was still held, and calibrates again when that error is large; the next moves the
+    reference to meet fb where the PLL took it.
     """
     for attempt in range(HOLD_ATTEMPTS):
         result = hold_run(setup, ledger, start, f"hold{attempt}")
+        error = 1 / result.period(start.off + 1e-9, start.close + TREF / 2) - RATIO * FREF
         ref = result.ref_edges[result.ref_edges > start.close]
         cycles = lock.cycles(ref, result.fb_edges, result.osc_edges)
         counts, offsets = cycles.count, cycles.offset
-        if offsets.size < HOLD_CYCLES + SETTLE + MEASURE - 1 or np.any(counts != RATIO):
-            raise RuntimeError(f"PLL alone does not hold the count: {counts.tolist()}")
+        slipped = offsets.size < HOLD_CYCLES + SETTLE + MEASURE - 1 or np.any(counts != RATIO)
         drift = offsets - offsets[0]
         worst = float(drift[np.argmax(np.abs(drift))])
-        error = 1 / result.period(start.off + 1e-9, start.close + TREF / 2) - RATIO * FREF
         print(f"pll hold {attempt}: vctrl {start.vctrl:.4f} V, reference moved "
-              f"{start.hold_shift * 1e12:+.2f} ps, fb offset {offsets[0] * 1e12:+.2f} ps at closure and {offsets[-1] * 1e12:+.2f} ps after "
-              f"{offsets.size} cycles, largest drift {worst * 1e12:+.2f} ps, free-running error "
-              f"{error / 1e6:+.3f} MHz")
-        if abs(worst) <= HOLD_LIMIT:
+              f"{start.hold_shift * 1e12:+.2f} ps, fb offset {offsets[0] * 1e12:+.2f} ps at closure and "
+              f"{offsets[-1] * 1e12:+.2f} ps after {offsets.size} cycles, largest drift "
+              f"{worst * 1e12:+.2f} ps, free-running error {error / 1e6:+.3f} MHz"
+              + (f", counts {counts.tolist()}" if slipped else ""))
+        if not slipped and abs(worst) <= HOLD_LIMIT:
             return result, worst
+
         if attempt == 0 and abs(error) > FREE_LIMIT:
             start.vctrl = round(start.vctrl - error / kvco, 5)
+            if abs(error) > RECALIBRATE:
+                calibrate(setup, ledger, start)
+        elif slipped:
+            raise RuntimeError("PLL alone does not hold the count of 32 over the cycles of the tests")
         else:
             start.hold_shift += offsets[0] - offsets[-1]
     raise RuntimeError(f"PLL alone lets fb drift {worst * 1e12:.2f} ps, more than "

@@ -77,7 +77,7 @@ class Run:
     close: float | None = None
     step: float = 0.0
     step_at: float | None = None
-    kick: float = 0.3
+    kick: float = 0.15
     shift: float = 0.0
     delay_changes: tuple = ()
     save_from: float = 0.0
@@ -192,7 +192,7 @@ def deck(run, vdd, title="lastide loop"):
         "* vctrl test pin held through 1 kOhm until the hold ends, then left open",
         f"bhold vctrl 0 i = (v(vctrl) - {run.vctrl:.5f})/1k*(time < {hold:.6e} ? 1 : 0)",
         f".ic v(vctrl)={run.vctrl:.5f} v(xtop.tp)={{vcc{run.kick:+.3f}}} v(xtop.tn)={{vcc{-run.kick:+.3f}}}",
-        "* a larger gmin clears a VBIC time-step failure seen at the first few time points",
+        "* a larger gmin and a small kick clear a VBIC time-step failure at the first time points",
         ".option method=trap gmin=1e-11",
         *run.extra,
         ".control",
