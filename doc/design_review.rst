@@ -83,7 +83,10 @@ key given in the last column.
      - blocks CI
      - Injection runs start in lock and test codes with short runs, the loop bench sets its codes from
        block measurements, full sweeps are make targets.
-     - CI run time, recorded in the README at each landing
+     - CI run time, recorded in the README at each landing. The whole top cell measured about 20 ms a
+       time step, twenty times the estimate, so the settling run and the injection testbench stay
+       outside CI until the model carries them (``lastide:spec:lock_typical``,
+       ``lastide:spec:ref_spur``).
    * - R10
      - A 64-cycle window gives 1.15 counts a band step against one count of error, so the band search
        can keep a code a full step off.

@@ -93,3 +93,12 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
    * - behavioural to transistor swaps
      - The envelope detector, threshold and comparator on transistors against the behavioural tank stopped at the first time point (timestep too small in the comparator's input pair). The cause was not found; the same blocks run in the all-transistor loop.
      - Listed as an open point; every other group (bias, pump and pfd, reference path, fb chain, output buffer and quadrature divider) kept the loop started in lock with 32 cycles a reference cycle and the right correction sign.
+   * - loop testbench, first time points
+     - With a 0.3 V differential kick in the initial condition, some short runs of the whole top cell stopped at about 120 ps with a time step too small in the vco's core npn.
+     - A 0.15 V kick and gmin of 1e-11 S; the failing runs then completed.
+   * - loop testbench, free-running frequency
+     - The envelope detector's followers load the tank, so with the detector off in the band runs the tank read about 50 MHz higher than in the closed loop and the loop slipped.
+     - The band runs keep the detector and dividers running as they do in lock.
+   * - plan, CPU estimate
+     - The whole top cell costs about 20 ms a time step, not the 1 ms of the plan, so the settling run (about 100 CPU minutes at tt) and the injection testbench (about 540 CPU minutes a corner) cannot run in CI.
+     - CI runs ten closed cycles started in lock at each corner; both long runs are make targets, and their rows stay open.
