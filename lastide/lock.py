@@ -42,18 +42,33 @@ def cycles(ref_edges, fb_edges, osc_edges):
     return Cycles(start, count, offset)
 
 
-def lock_time(cycles, count=32, tolerance=2e-12, minimum=32):
-    """Start of the run of locked cycles that lasts to the end of the record."""
+def drift(offset):
+    """Mean of the last eight offsets less the mean of the first eight."""
+    offset = np.asarray(offset, dtype=float)
+    if offset.size < 2 * FINAL_CYCLES:
+        raise ValueError(f"{offset.size} offsets, at least {2 * FINAL_CYCLES} are needed for a drift")
+    return float(np.mean(offset[-FINAL_CYCLES:]) - np.mean(offset[:FINAL_CYCLES]))
+
+
+def lock_time(cycles, count=32, tolerance=2e-12, minimum=32, wander=1e-12):
+    """Start of the run of locked cycles that lasts to the end of the record.
+
+    A cycle is locked with exactly count oscillator cycles and its offset within tolerance of the
+    final offset. The first minimum cycles of the run may drift by at most wander, so that a slow
+    approach to a static offset does not read as lock.
+    """
     start, counts, offset = (np.asarray(field) for field in cycles)
-    if start.size < max(minimum, FINAL_CYCLES):
-        raise ValueError(f"{start.size} reference cycles, at least {max(minimum, FINAL_CYCLES)} are needed")
+    if start.size < max(minimum, 2 * FINAL_CYCLES):
+        raise ValueError(f"{start.size} reference cycles, at least {max(minimum, 2 * FINAL_CYCLES)} are needed")
     final = np.median(offset[-FINAL_CYCLES:])
     locked = (counts == count) & (np.abs(offset - final) <= tolerance)
 
     unlocked = np.flatnonzero(~locked)
     first = unlocked[-1] + 1 if unlocked.size else 0
+    while start.size - first >= minimum and abs(drift(offset[first:first + minimum])) > wander:
+        first += 1
     if start.size - first < minimum:
-        raise ValueError(f"last {start.size - first} cycles are locked, at least {minimum} are needed")
+        raise ValueError(f"last {start.size - first} cycles are locked without drift, at least {minimum} are needed")
     return float(start[first])
 
 

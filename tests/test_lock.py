@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lastide.lock import count_error, cycles, lock_time
+from lastide.lock import count_error, cycles, drift, lock_time
 
 PERIOD = 4e-9
 FIRST = 1e-9
@@ -43,9 +43,36 @@ def test_offset_sign_and_nearest_edge():
 
 
 def test_settling_lock_time():
+    # within 2 ps from cycle 80; the eight-cycle means at both ends of a 32-cycle window differ by
+    # 48 exp(-k/25) (1 - exp(-24/25)) (1 - exp(-8/25)) / (8 (1 - exp(-1/25))) = 25.9 exp(-k/25) ps,
+    # which first falls under 1 ps at cycle 82
     result = cycles(*edges(settling()))
-    assert lock_time(result) == pytest.approx(FIRST + 80 * PERIOD)
+    assert lock_time(result) == pytest.approx(FIRST + 82 * PERIOD)
     assert count_error(result, lock_time(result)) == 0
+
+
+def test_slow_drift_delays_lock():
+    # 1.95 ps above the final offset at cycle 60, falling 0.1 ps a cycle; the first eight of a
+    # window then average 1.6 - 0.1 (k - 60) ps against 0 for the last eight
+    offset = np.concatenate([np.full(60, 30e-12), 1.95e-12 - 0.1e-12 * np.arange(20), np.zeros(120)])
+    result = cycles(*edges(offset))
+    assert lock_time(result) == pytest.approx(FIRST + 66 * PERIOD)
+    assert lock_time(result, wander=3e-12) == pytest.approx(FIRST + 60 * PERIOD)
+
+
+def test_drift_sign_and_short_input():
+    ramp = np.arange(32) * 0.1e-12
+    assert drift(ramp) == pytest.approx(2.4e-12)
+    assert drift(-ramp) == pytest.approx(-2.4e-12)
+    with pytest.raises(ValueError):
+        drift(ramp[:10])
+
+
+def test_drift_toward_a_static_offset_is_not_lock():
+    # every cycle within 2 ps of the final value, but still moving 1.1 ps a 32 cycles
+    offset = -73e-12 + 1.8e-12 - np.arange(120) * 0.05e-12
+    with pytest.raises(ValueError, match="drift"):
+        lock_time(cycles(*edges(offset)))
 
 
 def test_slip_moves_lock_time():
