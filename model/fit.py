@@ -1,0 +1,164 @@
+"""Fit of the phase oscillator and divider chain to transistor runs of the same corner."""
+
+import subprocess
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from lastide import edges
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model" / "oscillator.va"
+FREF = 250e6
+RATIO = 32
+FNOM = RATIO * FREF
+
+
+@dataclass(frozen=True)
+class Oscillator:
+    """Parameters of model/oscillator.va and of the divider chain's toggles."""
+
+    f0: float
+    kv1: float
+    kv2: float = 0.0
+    vmid: float = 0.6
+    gamma: float = 0.0
+    charge: float = 100e-15
+    quiet: float = 0.0
+    idle: float = 0.0
+    theta0: float = 0.0
+    lag: float = 0.0
+    tspc: tuple = (50e-12, 50e-12, 50e-12)
+    fnom: float = FNOM
+
+    def frequency(self, vctrl):
+        offset = np.asarray(vctrl, dtype=float) - self.vmid
+        return self.f0 + self.kv1 * offset + self.kv2 * offset**2
+
+    def vctrl(self, frequency):
+        """vctrl that gives frequency, on the branch of the fit through vmid."""
+        if self.kv1 <= 0:
+            raise ValueError(f"the fitted tuning falls with vctrl ({self.kv1 / 1e6:.0f} MHz/V)")
+        error = frequency - self.f0
+        if self.kv2 == 0:
+            return self.vmid + error / self.kv1
+        root = self.kv1**2 + 4 * self.kv2 * error
+        if root < 0:
+            raise ValueError(f"the fitted tuning never reaches {frequency / 1e9:.4f} GHz")
+        return self.vmid + 2 * error / (self.kv1 + np.sqrt(root))
+
+    def with_(self, **changes):
+        return replace(self, **changes)
+
+    def cards(self):
+        names = ("fnom", "vmid", "f0", "kv1", "kv2", "gamma", "charge", "quiet", "idle", "theta0", "lag")
+        values = " ".join(f"{name}={getattr(self, name):.12g}" for name in names)
+        delays = " ".join(f"tspc{stage}={delay:.6g}" for stage, delay in enumerate(self.tspc, 1))
+        return [f".model oscillator_fit oscillator {values}", f".param {delays}"]
+
+    def theta(self, t, departure):
+        """Tank phase in cycles, rising zero crossings at whole numbers."""
+        return self.theta0 + self.fnom * np.asarray(t) + np.asarray(departure)
+
+
+def compile_model(folder):
+    """Build model/oscillator.va with OpenVAF into folder and return the OSDI file."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "oscillator.osdi"
+    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
+    if result.returncode != 0 or not target.is_file():
+        raise RuntimeError(f"openvaf failed on {SOURCE}:\n{result.stdout}{result.stderr}")
+    return target
+
+
+def tuning(points, vmid):
+    """f0, kv1 and kv2 about vmid from (vctrl, frequency) points of one band.
+
+    Two points give a line and three or more a parabola.
+    """
+    points = sorted({round(float(v), 6): float(f) for v, f in points}.items())
+    if len(points) < 2:
+        raise ValueError(f"the tuning fit needs two vctrl points, got {len(points)}")
+    v, f = (np.array(column) for column in zip(*points))
+    degree = min(2, len(points) - 1)
+    coefficients = np.polyfit(v - vmid, f, degree)[::-1]
+    f0, kv1, kv2 = (*coefficients, 0.0)[:3]
+    return float(f0), float(kv1), float(kv2)
+
+
+def misalignment(pulses, crossings, period):
+    """Pulse centre less the nearest tank zero crossing, in tank cycles."""
+    pulses = np.asarray(pulses, dtype=float)
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.size < 2 or pulses.size == 0:
+        raise ValueError(f"{pulses.size} pulses and {crossings.size} crossings, both are needed")
+    if pulses.min() < crossings[0] or pulses.max() > crossings[-1]:
+        raise ValueError("a pulse lies outside the recorded tank crossings")
+    index = np.clip(np.searchsorted(crossings, pulses), 1, crossings.size - 1)
+    before, after = crossings[index - 1], crossings[index]
+    nearest = np.where(pulses - before < after - pulses, before, after)
+    return (pulses - nearest) / period
+
+
+def wrap(value, span):
+    return (np.asarray(value) + span / 2) % span - span / 2
+
+
+def circular_mean(values, span=0.5):
+    """Mean of values that repeat every span, taken on the circle so the wrap does not split them."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise ValueError("no values to average")
+    vector = np.mean(np.exp(2j * np.pi * values / span))
+    if abs(vector) < 1e-3:
+        raise ValueError("the values spread evenly around the circle and have no mean")
+    return float(np.angle(vector) * span / (2 * np.pi))
+
+
+def injection(x, jumps):
+    """gamma, quiet point and drift from the misalignment x of successive pulses, in cycles.
+
+    jumps[k] is the move of pulse k + 1 against pulse k that the delay code made, in cycles. Each
+    pulse is taken to pull x by -gamma sin(4 pi (x - quiet)) / (4 pi), and the tank to drift by a
+    constant share of a cycle between pulses, so the step of x is linear in sin 4 pi x and cos 4 pi x.
+    """
+    x = np.asarray(x, dtype=float)
+    jumps = np.asarray(jumps, dtype=float)
+    if x.size < 5 or jumps.size != x.size - 1:
+        raise ValueError(f"{x.size} pulses with {jumps.size} jumps; at least 5 pulses and one jump each")
+    step = wrap(np.diff(x) - jumps, 0.5)
+    angle = 4 * np.pi * x[:-1]
+    basis = np.column_stack([np.ones_like(angle), np.sin(angle), np.cos(angle)])
+    (drift, a, b), *_ = np.linalg.lstsq(basis, step, rcond=None)
+    if np.linalg.matrix_rank(basis) < 3:
+        raise ValueError("the pulses do not spread over enough of the tank cycle to fit gamma")
+    gamma = 4 * np.pi * np.hypot(a, b)
+    quiet = np.arctan2(b, -a) / (4 * np.pi)
+    return float(gamma), float(quiet), float(drift)
+
+
+def delays(before, after):
+    """Mean time from each edge of after back to the latest edge of before."""
+    before = np.asarray(before, dtype=float)
+    after = np.asarray(after, dtype=float)
+    after = after[after > before[0]] if before.size else after
+    if before.size == 0 or after.size == 0:
+        raise ValueError("no edge pairs to measure a delay on")
+    index = np.searchsorted(before, after) - 1
+    return float(np.mean(after - before[index]))
+
+
+def chain(t, tank, c2, c4, c8, fb, vdd, start):
+    """lag of the c2 edges after the tank's rising crossings, in cycles, and the three tspc delays."""
+    tank_edges = edges.crossings(t, tank, 0.0, "rise")
+    rising = [edges.crossings(t, signal, vdd / 2, "rise") for signal in (c2, c4, c8)]
+    both = [edges.crossings(t, signal, vdd / 2, "both") for signal in (c4, c8, fb)]
+    tank_edges = tank_edges[tank_edges > start]
+    period = float(np.median(np.diff(tank_edges)))
+    c2_edges = rising[0][rising[0] > tank_edges[0]]
+    lag = np.mean(c2_edges - tank_edges[np.searchsorted(tank_edges, c2_edges) - 1]) / period
+    stages = tuple(delays(clock[clock > start], output[output > start])
+                   for clock, output in zip(rising, both))
+    return float(lag), stages

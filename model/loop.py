@@ -1,0 +1,243 @@
+"""Settling run of the loop with the fitted phase oscillator and toggle dividers."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from benches import loopdeck
+from benches.loopdeck import TREF, Run, pulse_centres
+from lastide import edges, spice, waveform
+from model.fit import FNOM, circular_mean, wrap
+
+RELEASE = 20e-9
+RSENSE = 1.0
+DELAY_CODES = 64
+
+
+class ModelResult:
+    """Edges and levels of one run of the settling top."""
+
+    def __init__(self, path, vdd, oscillator):
+        self.t, columns = waveform.read_wrdata(path)
+        self.vdd = vdd
+        self.oscillator = oscillator
+        self.theta = oscillator.theta(self.t, columns["v(xtop.phase)"])
+        if np.any(np.diff(self.theta) <= 0):
+            raise ValueError(f"{path}: the oscillator's phase does not advance at every sample")
+        self.refc = columns["v(xtop.refc)"]
+        self.fb = columns["v(fb)"]
+        self.vctrl = columns["v(vctrl)"]
+        self.injp = columns["v(xtop.injp)"]
+        self.current = (columns["v(vcc)"] - columns["v(xtop.xtank.sense)"]) / RSENSE
+        self.pin = columns.get("i(vpin)")
+        self.icc = -columns["i(vvcc)"]
+        self.idd = -columns["i(vvdd)"]
+        whole = np.arange(np.ceil(self.theta[0]), np.floor(self.theta[-1]) + 1)
+        self.osc_edges = np.interp(whole, self.theta, self.t)
+        self.ref_edges = edges.crossings(self.t, self.refc, vdd / 2, "rise")
+        self.fb_edges = edges.crossings(self.t, self.fb, vdd / 2, "rise")
+
+    def pulses(self, start, stop):
+        return pulse_centres(self.t, self.injp, self.ref_edges, start, stop)
+
+    def misalignment(self, times):
+        """Tank phase at the given times against the nearest zero crossing, in cycles."""
+        return wrap(np.interp(times, self.t, self.theta), 0.5)
+
+    def offset(self, fb_edge):
+        nearest = self.ref_edges[np.argmin(np.abs(self.ref_edges - fb_edge))]
+        return fb_edge - nearest
+
+    def windows(self, start, stop):
+        """Windows of one reference period centred on each reference edge between start and stop."""
+        ref = self.ref_edges[(self.ref_edges - TREF / 2 >= start) & (self.ref_edges + TREF / 2 <= stop)]
+        if ref.size == 0:
+            raise ValueError(f"no whole reference cycle between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+        return ref
+
+    def means(self, signal, start, stop):
+        """Mean of signal over the window of each reference edge, and those edges."""
+        ref = self.windows(start, stop)
+        means = []
+        for edge in ref:
+            inside = (self.t >= edge - TREF / 2) & (self.t <= edge + TREF / 2)
+            span = self.t[inside][-1] - self.t[inside][0]
+            means.append(np.trapezoid(signal[inside], self.t[inside]) / span)
+        return ref, np.array(means)
+
+    def fb_offsets(self, ref):
+        """Nearest fb edge less each reference edge."""
+        index = np.clip(np.searchsorted(self.fb_edges, ref), 1, self.fb_edges.size - 1)
+        before, after = self.fb_edges[index - 1], self.fb_edges[index]
+        return np.where(np.abs(before - ref) < np.abs(after - ref), before, after) - ref
+
+    def pulse_charge(self, start, stop):
+        """Charge of each injection pulse above the pair's standing current, and that current."""
+        inside = (self.t >= start) & (self.t <= stop)
+        idle = float(np.median(self.current[inside]))
+        _, means = self.means(np.maximum(self.current - idle, 0.0), start, stop)
+        return float(np.mean(means) * TREF), idle
+
+    def current_centres(self, start, stop, span=50e-12):
+        """Centroid of the injection current above its median within span of each cycle's peak."""
+        ref = self.ref_edges[(self.ref_edges >= start) & (self.ref_edges <= stop)]
+        idle = np.median(self.current[(self.t >= start) & (self.t <= stop)])
+        centres = []
+        for first, last in zip(ref[:-1], ref[1:]):
+            inside = np.flatnonzero((self.t >= first) & (self.t < last))
+            peak = self.t[inside[np.argmax(self.current[inside])]]
+            inside = inside[np.abs(self.t[inside] - peak) <= span]
+            weight = np.maximum(self.current[inside] - idle, 0.0)
+            total = np.trapezoid(weight, self.t[inside])
+            if total <= 0:
+                raise ValueError(f"no injection current after {first * 1e9:.3f} ns")
+            centres.append(np.trapezoid(weight * self.t[inside], self.t[inside]) / total)
+        return np.array(centres)
+
+
+@dataclass
+class Pump:
+    """The pump's static offset and net-charge gain, and the injection pulse seen by the model."""
+
+    static_offset: float
+    charge: float
+    idle: float
+    lead: float
+    fb_shift: float
+    pulse_shift: float
+
+
+@dataclass
+class Phase:
+    """fb and the pulses against a free-running oscillator at N times the reference."""
+
+    oscillator: object
+    delay: int
+    offset: float
+    error: float
+    result: object
+
+
+@dataclass
+class Start:
+    """Codes, divider release and oscillator phase that start the settling run in lock."""
+
+    oscillator: object
+    delay: int
+    release: float
+    vctrl: float
+    residual: float
+
+
+def close_time(release, wait=8e-9):
+    """Half a reference cycle before the first reference edge that comes wait after the release."""
+    reference = loopdeck.reference_edges(Run(stop=release + wait + 2 * TREF, band=0, delay=0, vctrl=0))
+    return float(reference[reference > release + wait][0]) - TREF / 2
+
+
+def aligned_code(code, error, slope, period):
+    """Delay code nearest the middle of the range that moves the pulses by -error modulo half a period."""
+    candidates = []
+    for half in range(-8, 9):
+        wanted = code - (error + half * period / 2) / slope
+        if 0 <= round(wanted) < DELAY_CODES:
+            candidates.append(int(round(wanted)))
+    if not candidates:
+        raise ValueError(f"no delay code moves the pulses by {error * 1e12:.1f} ps")
+    return min(candidates, key=lambda value: abs(value - DELAY_CODES / 2))
+
+
+def simulate(setup, run, name, timeout=3600):
+    folder = setup.folder / name
+    spice.run(loopdeck.deck(run, setup.vdd, "lastide settling"), folder, setup.header, setup.netlist,
+              timeout=timeout, osdi=[setup.osdi])
+    return ModelResult(folder / "loop.txt", setup.vdd, run.model)
+
+
+def phase(setup, oscillator, band, delay, vctrl, name="model_phase"):
+    """fb and the pulses against the oscillator, run at exactly N times the reference with no pull."""
+    free = oscillator.with_(gamma=0.0, theta0=0.0, f0=FNOM, vmid=vctrl)
+    stop = RELEASE + 6 * TREF
+    result = simulate(setup, Run(stop=stop, band=band, delay=delay, vctrl=vctrl, pinned=True,
+                                 release=RELEASE, model=free), name)
+    fb = result.fb_edges[result.fb_edges > RELEASE + 2e-9]
+    if fb.size < 2:
+        raise RuntimeError(f"only {fb.size} fb edges after the divider release in the model")
+    pulses = result.pulses(stop - 3 * TREF - 1e-12, stop)
+    return Phase(free, delay, result.offset(fb[-1]), circular_mean(result.misalignment(pulses)), result)
+
+
+def pump(setup, tuning, band, delay, vctrl, wait=56):
+    """The pump's static offset at vctrl, with the oscillator at exactly N times the reference there.
+
+    A first run puts fb on the reference with the pfd held. The second holds the filter's
+    integrating node with a source and runs the pfd, so vctrl ripples as in lock and its
+    proportional path pulls fb to where the pump's net charge is zero, the static offset. The
+    pump's bias lines take about 150 ns to settle after the pfd starts, so the offset is read
+    from the last cycles, and two successive windows must agree.
+    """
+    period = 1 / FNOM
+    first = phase(setup, tuning, band, delay, vctrl, "pump_phase")
+    window = (first.result.t[-1] - 3 * TREF - 1e-12, first.result.t[-1])
+    charge, idle = first.result.pulse_charge(*window)
+    lead = float(np.mean(first.result.current_centres(*window) - first.result.pulses(*window)))
+
+    # fb on the reference, then the pfd released
+    turn = first.offset / period
+    release = RELEASE - turn * period
+    close = close_time(release)
+    stop = close + wait * TREF
+    second = simulate(setup, Run(stop=stop, band=band, delay=delay, vctrl=vctrl, pinned=True,
+                                 release=release, close=close, model=first.oscillator.with_(theta0=turn)),
+                      "pump_charge")
+    if second.pin is None:
+        raise RuntimeError("the charge run did not write the test pin's current")
+
+    # offset and tank phase at the end against the held start
+    last = second.windows(stop - 8.5 * TREF, stop)
+    before = second.windows(stop - 16.5 * TREF, stop - 8 * TREF)
+    static = float(np.mean(second.fb_offsets(last)))
+    change = float(np.mean(second.fb_offsets(before))) - static
+    _, current = second.means(second.pin, stop - 8.5 * TREF, stop)
+    if abs(change) > 1e-12:
+        raise RuntimeError(f"fb still moves {change * 1e12:.2f} ps in eight cycles at the end of the charge run")
+    departure = np.interp(last, second.t, second.theta) - second.oscillator.theta0 - FNOM * last
+    moved = float(np.mean(departure))
+    fb_shift = static + moved * period
+    pulses = second.pulses(last[0] - TREF / 2, last[-1] + TREF / 2)
+    pulse_shift = float(wrap(circular_mean(second.misalignment(pulses)) - first.error - turn - moved, 0.5))
+    print(f"model pump: static offset {static * 1e12:.2f} ps with {np.mean(current) * 1e6:.3f} uA of net "
+          f"current left; the running pump moves fb {fb_shift * 1e12:+.2f} ps and the pulses "
+          f"{pulse_shift * period * 1e12:+.2f} ps against the tank; pulse charge {charge * 1e15:.1f} fC "
+          f"above {idle * 1e3:.3f} mA, current centre {lead * 1e12:+.2f} ps from the injp centre")
+    return Pump(static, charge, idle, lead, float(fb_shift), pulse_shift)
+
+
+def place(fitted, pump, phase, slope):
+    """Oscillator phase, divider release, delay code and vctrl for the settling run.
+
+    fb goes to the pump's static offset and the pulses to the fitted quiet point, each with the
+    shift that the running pump's ripple gives it against the held pfd of the phase run. Moving the
+    oscillator's phase and the divider release together keeps the same c2 edge first after the
+    release. The code leaves a residual of up to half a step, and vctrl is set so that the
+    injection's pull on that residual is balanced by the free-running frequency from the start.
+    """
+    period = 1 / FNOM
+    turn = (phase.offset + pump.fb_shift - pump.static_offset) / period
+    error = float(wrap(phase.error + pump.pulse_shift - fitted.quiet + turn, 0.5))
+    code = aligned_code(phase.delay, error * period, slope, period)
+    residual = float(wrap(error + (code - phase.delay) * slope / period, 0.5))
+    oscillator = fitted.with_(theta0=turn, idle=pump.idle, charge=pump.charge,
+                              quiet=fitted.quiet + pump.lead * FNOM)
+    pull = oscillator.gamma * np.sin(4 * np.pi * residual) / (4 * np.pi) / TREF
+    vctrl = oscillator.vctrl(FNOM + pull)
+    return Start(oscillator, code, RELEASE - turn * period, float(vctrl), residual * period)
+
+
+def settle(setup, begin, band, step, length, timeout=3600):
+    """Closed loop from begin with the reference moved by step at loop closure."""
+    close = close_time(begin.release, 16e-9)
+    run = Run(stop=close + length, band=band, delay=begin.delay, vctrl=begin.vctrl,
+              release=begin.release, hold=close, close=close, step=step, step_at=close,
+              save_from=close - 20e-9, model=begin.oscillator)
+    return simulate(setup, run, "model_settling", timeout), close

@@ -1,0 +1,105 @@
+import numpy as np
+import pytest
+
+from model.fit import Oscillator, chain, circular_mean, delays, injection, misalignment, tuning
+
+PERIOD = 125e-12
+
+
+def pulled(gamma, quiet, drift, start, jumps):
+    x = [start]
+    for jump in jumps:
+        x.append(x[-1] + drift + jump - gamma * np.sin(4 * np.pi * (x[-1] - quiet)) / (4 * np.pi))
+    return np.array(x)
+
+
+def test_tuning_recovers_a_parabola():
+    v = np.array([0.45, 0.55, 0.6, 0.7])
+    f = 8e9 + 330e6 * (v - 0.6) - 80e6 * (v - 0.6) ** 2
+    assert tuning(zip(v, f), 0.6) == pytest.approx((8e9, 330e6, -80e6), rel=1e-6)
+    assert tuning(zip(v[::-1], f[::-1]), 0.6) == pytest.approx((8e9, 330e6, -80e6), rel=1e-6)
+
+
+def test_tuning_from_two_points_is_a_line():
+    assert tuning([(0.5, 7.9e9), (0.7, 8.1e9)], 0.6) == pytest.approx((8e9, 1e9, 0.0))
+    with pytest.raises(ValueError):
+        tuning([(0.5, 7.9e9)], 0.6)
+
+
+def test_vctrl_inverts_the_tuning():
+    oscillator = Oscillator(f0=8e9, kv1=330e6, kv2=-80e6, vmid=0.6)
+    for v in (0.35, 0.6, 0.82):
+        assert oscillator.vctrl(oscillator.frequency(v)) == pytest.approx(v, abs=1e-9)
+    with pytest.raises(ValueError):
+        Oscillator(f0=8e9, kv1=-330e6).vctrl(8e9)
+
+
+def test_misalignment_sign_and_nearest_crossing():
+    crossings = np.arange(20) * PERIOD / 2
+    pulses = crossings[[3, 7, 12]] + np.array([3e-12, -5e-12, 20e-12])
+    assert misalignment(pulses, crossings, PERIOD) == pytest.approx(np.array([3, -5, 20]) / 125)
+    with pytest.raises(ValueError):
+        misalignment([crossings[-1] + 1e-12], crossings, PERIOD)
+    with pytest.raises(ValueError):
+        misalignment([], crossings, PERIOD)
+
+
+@pytest.mark.parametrize("quiet", [0.015, -0.015])
+def test_injection_recovers_gamma_quiet_and_drift(quiet):
+    jumps = np.zeros(15)
+    jumps[6] = 0.19
+    x = pulled(0.09, quiet, 0.004, 0.12, jumps)
+    gamma, found, drift = injection(x, jumps)
+    assert gamma == pytest.approx(0.09, rel=1e-6)
+    assert found == pytest.approx(quiet, abs=1e-9)
+    assert drift == pytest.approx(0.004, abs=1e-9)
+
+
+def test_injection_tells_a_doubled_gamma():
+    jumps = np.zeros(12)
+    jumps[5] = -0.15
+    gamma, _, _ = injection(pulled(0.18, 0.0, 0.0, 0.1, jumps), jumps)
+    assert gamma == pytest.approx(0.18, rel=1e-6)
+
+
+def test_injection_needs_spread_and_matching_jumps():
+    with pytest.raises(ValueError):
+        injection(np.full(10, 0.05), np.zeros(9))
+    with pytest.raises(ValueError):
+        injection(np.linspace(0, 0.1, 10), np.zeros(8))
+
+
+def test_delays_from_the_latest_earlier_edge():
+    clock = np.arange(10) * 500e-12
+    output = clock[1:] + 47e-12
+    assert delays(clock, output) == pytest.approx(47e-12)
+    assert delays(clock, output[::-1][::-1]) == pytest.approx(47e-12)
+    with pytest.raises(ValueError):
+        delays([], output)
+
+
+def test_chain_lag_and_stage_delays():
+    t = np.arange(0, 20e-9, 0.5e-12)
+    tank = np.sin(2 * np.pi * t / PERIOD)
+    vdd = 1.2
+
+    def square(period, delay):
+        return vdd * (((t - delay) % period) < period / 2) * (t >= delay)
+
+    c2 = square(4 * PERIOD, 60e-12)
+    c4 = square(8 * PERIOD, 60e-12 + 45e-12)
+    c8 = square(16 * PERIOD, 60e-12 + 45e-12 + 50e-12)
+    fb = square(32 * PERIOD, 60e-12 + 45e-12 + 50e-12 + 70e-12)
+    lag, stages = chain(t, tank, c2, c4, c8, fb, vdd, 2e-9)
+    assert lag == pytest.approx(60 / 125, abs=0.01)
+    assert stages == pytest.approx((45e-12, 50e-12, 70e-12), abs=1e-12)
+
+
+def test_circular_mean_across_the_wrap():
+    assert abs(circular_mean([0.24, -0.24])) == pytest.approx(0.25)
+    assert circular_mean([0.01, 0.03]) == pytest.approx(0.02)
+    assert circular_mean([-0.03, -0.01]) == pytest.approx(-0.02)
+    with pytest.raises(ValueError):
+        circular_mean([0.0, 0.25])
+    with pytest.raises(ValueError):
+        circular_mean([])
