@@ -4,7 +4,7 @@ CONFIG = signoff/lastide.toml
 CONFIGS = $(wildcard signoff/*.toml)
 BLOCKS = build/blocks
 
-.PHONY: check test tables tables-check signoff loop loop-check injection bank quadrature \
+.PHONY: check test tables tables-check signoff loop settle loop-check injection bank quadrature \
 	sweep-injection blocks plots clean
 
 check: test tables-check signoff
@@ -33,9 +33,15 @@ signoff:
 	done; exit $$status
 
 # the whole transistor loop settling after the phase step, with the lock-transient plot
+# (about 100 CPU minutes at tt, single-threaded)
 loop:
 	$(PYTHON) -m benches.loop --full --corner $(CORNER)
 	cp build/loop/$(CORNER)/lock.png doc/plots/lock_$(CORNER).png
+
+# the loop bench as signoff runs it, with the model's settling plot
+settle:
+	$(PYTHON) -m benches.loop --corner $(CORNER)
+	cp build/loop/$(CORNER)/lock.png doc/plots/settling_$(CORNER).png
 
 # one signoff bench at one corner
 loop-check bank quadrature:

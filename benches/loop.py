@@ -1,17 +1,20 @@
-"""Closed loop on transistors from preset codes, with a 50 ps phase error at the reference."""
+"""Closed loop from preset codes, with a 50 ps phase error at the reference."""
 
 import argparse
 import os
 import resource
 import sys
 import time
-from functools import lru_cache
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 import numpy as np
 
 from benches import loopdeck
 from benches.loopdeck import FREF, RATIO, TREF, Result, Run
 from lastide import edges, lock
+from model import fit
+from model import loop as model_loop
 
 STEP = 50e-12
 RELEASE = 40e-9
@@ -19,6 +22,8 @@ SWITCH = 16e-9
 PERIOD = 1 / (RATIO * FREF)
 CHECK_CYCLES = 10
 SETTLE = 600e-9
+MODEL_SETTLE = 700e-9
+FULL_TIMEOUT = 4 * 3600
 
 
 def oscillator(setup):
@@ -27,14 +32,22 @@ def oscillator(setup):
     The detector and dividers run as they do in lock, because their loading moves the tank.
     """
 
-    @lru_cache(maxsize=None)
+    points = {}
+
     def frequency(band, vctrl):
+        key = (band, round(vctrl, 5))
+        if key not in points:
+            points[key] = held(band, key[1])
+        return points[key]
+
+    def held(band, vctrl):
         run = Run(stop=8e-9, band=band, delay=32, vctrl=round(vctrl, 5), injection=False,
                   release=0.5e-9, save_from=3.5e-9)
         name = f"band{band:02d}_{vctrl:.4f}"
         result = Result(loopdeck.simulate(setup, run, name), setup.vdd)
         return 1 / result.period(4e-9, 8e-9)
 
+    frequency.points = points
     return frequency
 
 
@@ -120,114 +133,230 @@ def calibrate(setup, band, vctrl):
     drift = 1 / result.period(RELEASE + 6e-9, switch) - RATIO * FREF
     print(f"calibration: fb {offset * 1e12:.1f} ps after the reference, pulse {error * 1e12:.1f} ps "
           f"after a zero crossing, delay step {slope * 1e12:.2f} ps a code, tank "
-          f"{drift / 1e6:+.2f} MHz off N times the reference under injection")
-    return delay, RELEASE - whole * PERIOD, shift, slope
+          f"{drift / 1e6:+.2f} MHz off N times the reference under injection; delay code {delay}, "
+          f"divider release {(RELEASE - whole * PERIOD) * 1e9:.4f} ns, reference moved {shift * 1e12:.1f} ps")
+    return Calibration(delay, RELEASE - whole * PERIOD, shift, slope, result)
+
+
+@dataclass
+class Calibration:
+    delay: int
+    release: float
+    shift: float
+    slope: float
+    result: Result
+
+
+def fit_oscillator(points, vctrl, calibration):
+    """The phase oscillator and toggle dividers fitted to the held and calibration runs.
+
+    points are the held runs' (vctrl, frequency) at the band. The calibration run's pulses give
+    gamma, the quiet point and the tank's drift under injection, which moves f0 from the held fit.
+    """
+    f0, kv1, kv2 = fit.tuning(points, vctrl)
+    result = calibration.result
+    start = RELEASE - 8e-9
+    pulses = result.pulses(start, result.t[-1])
+    crossings = edges.crossings(result.t, result.tank, 0.0, "both")
+    period = result.period(start, result.t[-1])
+    x = fit.misalignment(pulses, crossings, period)
+    jumps = np.diff(pulses) - TREF
+    gamma, quiet, drift = fit.injection(x, jumps * fit.FNOM)
+    injected = fit.FNOM + drift / TREF
+    lag, tspc = fit.chain(result.t, result.tank, *result.chain, result.fb, result.vdd, start)
+    print(f"oscillator fit: f0 {f0 / 1e9:.5f} GHz held and {injected / 1e9:.5f} GHz under injection "
+          f"at {vctrl:.4f} V, Kvco {kv1 / 1e6:.1f} MHz/V, curvature {kv2 / 1e6:.1f} MHz/V2, gamma "
+          f"{gamma:.4f}, quiet point {quiet * period * 1e12:+.2f} ps after the pulse centre, lag "
+          f"{lag:.3f} cycles, tspc delays " + " ".join(f"{delay * 1e12:.1f}" for delay in tspc) + " ps")
+    return fit.Oscillator(f0=injected, kv1=kv1, kv2=kv2, vmid=vctrl, gamma=gamma,
+                          quiet=quiet, lag=lag, tspc=tspc)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="closed transistor loop at one corner")
+    parser = argparse.ArgumentParser(description="closed loop at one corner")
     parser.add_argument("--corner", help="hand runs only; signoff sets the corner")
     parser.add_argument("--behavioural", default="", help="cells taken from model/behavioural/")
     parser.add_argument("--out", help="run folder of a hand run (default build/loop/CORNER)")
-    parser.add_argument("--preset", help="hand runs only: BAND,VCTRL,DELAY,RELEASE_NS,SHIFT_PS,KVCO_MHZ_V "
-                        "from an earlier run of the same circuits, to skip the search and calibration")
     parser.add_argument("--full", action="store_true",
-                        help="settle for 600 ns and print lock_ns (also LOOP_RUN=full)")
+                        help="settle the whole transistor loop for 600 ns (also LOOP_RUN=full)")
     args = parser.parse_args()
     full = args.full or os.environ.get("LOOP_RUN") == "full"
     behavioural = [name for name in args.behavioural.split(",") if name]
     setup = loopdeck.setup("loop", args.corner, behavioural, args.out)
     started = time.process_time()
 
-    if args.preset:
-        values = [float(value) for value in args.preset.split(",")]
-        band, delay = int(values[0]), int(values[2])
-        vctrl, release, shift, kvco = values[1], values[3] * 1e-9, values[4] * 1e-12, values[5] * 1e6
-        print(f"preset from an earlier run: {args.preset}")
-    else:
-        # band and vctrl from the held tank
-        frequency = oscillator(setup)
-        band = band_search(frequency, setup.vdd / 2)
-        vctrl, error, kvco = solve_vctrl(frequency, band, setup.vdd / 2, 0.3, setup.vdd - 0.3)
-        print(f"band code {band}, preset vctrl {vctrl:.4f} V, held error {error / 1e6:.2f} MHz, "
-              f"Kvco {kvco / 1e6:.0f} MHz/V")
-
-        # delay code, release and reference shift
-        delay, release, shift, _ = calibrate(setup, band, vctrl)
-    print(f"delay code {delay}, divider release {release * 1e9:.4f} ns, "
-          f"reference moved {shift * 1e12:.1f} ps, preset {band},{vctrl:.5f},{delay},"
-          f"{release * 1e9:.4f},{shift * 1e12:.2f},{kvco / 1e6:.1f}")
-
-    # closed loop with the phase step
-    settle = SETTLE if full else (CHECK_CYCLES + 1) * TREF
-    edges = loopdeck.reference_edges(Run(stop=release + 20e-9, band=0, delay=0, vctrl=0, shift=shift))
-    close = float(edges[edges > release + 8e-9][0]) - TREF / 2
-    run = Run(stop=close + settle, band=band, delay=delay, vctrl=vctrl, release=release, hold=close,
-              close=close, step=STEP, step_at=close, shift=shift, save_from=close - 20e-9)
-    result = Result(loopdeck.simulate(setup, run, "closed"), setup.vdd)
-    ref = result.ref_edges[result.ref_edges > close]
-    cycles = lock.cycles(ref, result.fb_edges, result.osc_edges)
-
-    # phase error and first corrections
-    initial = cycles.offset[0]
-    before = np.interp(close, result.t, result.vctrl)
-    early = (result.t > close + TREF / 2) & (result.t < close + 4 * TREF)
-    change = float(np.mean(result.vctrl[early]) - before)
-    wanted = np.sign(initial) * np.sign(kvco)
-    sign = 1 if np.sign(change) == wanted and change != 0 else -1
-    print(f"initial offset {initial * 1e12:.1f} ps, vctrl change over four cycles {change * 1e3:.3f} mV")
-
-    # supply power, over the last 100 ns or the checked cycles
-    late = result.t > max(result.t[-1] - 100e-9, close)
-    power = np.mean(setup.vcc * result.icc[late] + setup.vdd * result.idd[late])
+    # band and vctrl from the held tank
+    frequency = oscillator(setup)
+    band = band_search(frequency, setup.vdd / 2)
+    vctrl, error, kvco = solve_vctrl(frequency, band, setup.vdd / 2, 0.3, setup.vdd - 0.3)
+    print(f"band code {band}, preset vctrl {vctrl:.4f} V, held error {error / 1e6:.2f} MHz, "
+          f"Kvco {kvco / 1e6:.0f} MHz/V")
 
     cells = f"behavioural {', '.join(behavioural)}" if behavioural else "every block on transistors"
     if full:
-        print(f"source: every figure comes from the closed loop run of {settle * 1e9:.0f} ns after "
-              f"the phase step at this corner, {cells}")
-        try:
-            locked = lock.lock_time(cycles)
-        except ValueError as failure:
-            print(f"no lock: {failure}")
-            locked = None
-        if locked is not None:
-            print(f"lock_ns = {(locked - close) * 1e9:.1f}")
-            print(f"count_error = {lock.count_error(cycles, locked)}")
-        plot(result, cycles, close, setup.folder / "lock.png")
+        calibration = calibrate(setup, band, vctrl)
+        closed = closed_loop(setup, band, vctrl, calibration, SETTLE, FULL_TIMEOUT)
+        report_full(setup, closed, cells)
     else:
-        print(f"source: count_error, correction_sign and power_mw come from {CHECK_CYCLES} reference "
-              f"cycles of the closed loop started in lock at this corner, {cells}; lock_ns needs "
-              f"the settling run, which this run does not make")
-        print(f"offsets over the checked cycles (ps): "
-              + " ".join(f"{value * 1e12:.1f}" for value in cycles.offset[:CHECK_CYCLES]))
-        fb = result.fb_edges[result.fb_edges > close][:CHECK_CYCLES + 1]
-        counts = np.diff(np.searchsorted(result.osc_edges, fb))
-        print("oscillator cycles per fb cycle: " + " ".join(str(count) for count in counts))
-        print("oscillator cycles per reference cycle: "
-              + " ".join(str(count) for count in cycles.count[:CHECK_CYCLES]))
-        print(f"count_error = {int(np.max(np.abs(cycles.count[:CHECK_CYCLES] - RATIO)))}")
-    print(f"correction_sign = {sign}")
-    print(f"power_mw = {power * 1e3:.2f}")
+        # the model's pump run, then the ten transistor cycles and the model's settling run, each
+        # beside a transistor run
+        setup.osdi = fit.compile_model(setup.folder)
+        points = [(v, f) for (code, v), f in frequency.points.items() if code == band]
+        held = fit.Oscillator(*fit.tuning(points, vctrl), vmid=vctrl)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            pump = pool.submit(model_loop.pump, setup, held, band, 32, vctrl)
+            calibration = calibrate(setup, band, vctrl)
+            fitted = fit_oscillator(points, vctrl, calibration)
+            transistors = pool.submit(closed_loop, setup, band, vctrl, calibration,
+                                      (CHECK_CYCLES + 1) * TREF)
+            settling = pool.submit(settle_model, setup, fitted, pump.result(), band, vctrl, calibration)
+            closed = transistors.result()
+            lock_ns = settling.result()
+        report_cycles(setup, closed, cells, kvco)
+        print(f"source: lock_ns comes from the settling run of the fitted phase oscillator and toggle "
+              f"dividers with every other block on transistors, {MODEL_SETTLE * 1e9:.0f} ns after "
+              f"the phase step")
+        if lock_ns is None:
+            print("no lock in the settling run")
+        else:
+            print(f"lock_ns = {lock_ns:.1f}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu: {time.process_time() - started + children.ru_utime + children.ru_stime:.0f} s "
           f"with the ngspice runs")
     return 0
 
 
-def plot(result, cycles, close, path):
+@dataclass
+class Closed:
+    result: Result
+    cycles: lock.Cycles
+    close: float
+    kvco: float = 0.0
+
+
+def closed_loop(setup, band, vctrl, calibration, settle, timeout=3600):
+    """The transistor loop started in lock, closed with the reference moved by STEP."""
+    edges = loopdeck.reference_edges(Run(stop=calibration.release + 20e-9, band=0, delay=0, vctrl=0,
+                                         shift=calibration.shift))
+    close = float(edges[edges > calibration.release + 8e-9][0]) - TREF / 2
+    run = Run(stop=close + settle, band=band, delay=calibration.delay, vctrl=vctrl,
+              release=calibration.release, hold=close, close=close, step=STEP, step_at=close,
+              shift=calibration.shift, save_from=close - 20e-9)
+    result = Result(loopdeck.simulate(setup, run, "closed", timeout), setup.vdd)
+    ref = result.ref_edges[result.ref_edges > close]
+    return Closed(result, lock.cycles(ref, result.fb_edges, result.osc_edges), close)
+
+
+def correction_sign(result, cycles, close, kvco):
+    """1 where vctrl first moves so as to undo the initial offset, else -1."""
+    initial = cycles.offset[0]
+    before = np.interp(close, result.t, result.vctrl)
+    early = (result.t > close + TREF / 2) & (result.t < close + 4 * TREF)
+    change = float(np.mean(result.vctrl[early]) - before)
+    wanted = np.sign(initial) * np.sign(kvco)
+    print(f"initial offset {initial * 1e12:.1f} ps, vctrl change over four cycles {change * 1e3:.3f} mV")
+    return 1 if np.sign(change) == wanted and change != 0 else -1
+
+
+def power(setup, result, close):
+    """Supply power over the last 100 ns or the whole closed part of the run."""
+    late = result.t > max(result.t[-1] - 100e-9, close)
+    return float(np.mean(setup.vcc * result.icc[late] + setup.vdd * result.idd[late]))
+
+
+def report_cycles(setup, closed, cells, kvco):
+    result, cycles = closed.result, closed.cycles
+    print(f"source: count_error, correction_sign and power_mw come from {CHECK_CYCLES} reference "
+          f"cycles of the closed loop started in lock at this corner, {cells}")
+    print("offsets over the checked cycles (ps): "
+          + " ".join(f"{value * 1e12:.1f}" for value in cycles.offset[:CHECK_CYCLES]))
+    fb = result.fb_edges[result.fb_edges > closed.close][:CHECK_CYCLES + 1]
+    counts = np.diff(np.searchsorted(result.osc_edges, fb))
+    print("oscillator cycles per fb cycle: " + " ".join(str(count) for count in counts))
+    print("oscillator cycles per reference cycle: "
+          + " ".join(str(count) for count in cycles.count[:CHECK_CYCLES]))
+    print(f"count_error = {int(np.max(np.abs(cycles.count[:CHECK_CYCLES] - RATIO)))}")
+    print(f"correction_sign = {correction_sign(result, cycles, closed.close, kvco)}")
+    print(f"power_mw = {power(setup, result, closed.close) * 1e3:.2f}")
+
+
+def report_full(setup, closed, cells):
+    result, cycles, close = closed.result, closed.cycles, closed.close
+    print(f"source: every figure comes from the closed loop run of {SETTLE * 1e9:.0f} ns after "
+          f"the phase step at this corner, {cells}")
+    try:
+        locked = lock.lock_time(cycles)
+    except ValueError as failure:
+        print(f"no lock: {failure}")
+        locked = None
+    if locked is not None:
+        print(f"lock_ns = {(locked - close) * 1e9:.1f}")
+        print(f"count_error = {lock.count_error(cycles, locked)}")
+    print(f"power_mw = {power(setup, result, close) * 1e3:.2f}")
+    plot(result.t, result.vctrl, cycles, close, setup.folder / "lock.png",
+         f"whole transistor loop at {setup.corner}")
+
+
+def settle_model(setup, fitted, pump, band, vctrl, calibration):
+    """Settling run of the fitted model after the phase step; lock time in ns, or None."""
+    phase = model_loop.phase(setup, fitted, band, calibration.delay, vctrl)
+    begin = model_loop.place(fitted, pump, phase, calibration.slope)
+    result, close = model_loop.settle(setup, begin, band, STEP, MODEL_SETTLE)
+
+    ref = result.ref_edges[result.ref_edges > close]
+    cycles = lock.cycles(ref, result.fb_edges, result.osc_edges)
+    print("model settling offsets every fourth cycle (ps): "
+          + " ".join(f"{value * 1e12:.1f}" for value in cycles.offset[::4]))
+    plot(result.t, result.vctrl, cycles, close, setup.folder / "lock.png",
+         f"settling run at {setup.corner}: phase oscillator and toggle dividers, other blocks on transistors")
+    try:
+        locked = lock.lock_time(cycles)
+        print(f"model settling: count error {lock.count_error(cycles, locked)} from lock on, final "
+              f"offset {np.median(cycles.offset[-8:]) * 1e12:.2f} ps")
+    except ValueError as failure:
+        print(f"model settling: {failure}")
+        locked = None
+
+    # the start, before the pfd is released
+    ref = result.ref_edges[(result.ref_edges > begin.release + 4e-9) & (result.ref_edges < close)]
+    offset = float(np.mean(result.fb_offsets(ref)))
+    pulses = result.pulses(ref[0], ref[-1] + TREF / 2)
+    error = fit.circular_mean(result.misalignment(pulses) - fitted.quiet) / fit.FNOM
+    print(f"model settling start: delay code {begin.delay}, vctrl {begin.vctrl:.5f} V, fb "
+          f"{offset * 1e12:.2f} ps after the reference against a pump static offset of "
+          f"{pump.static_offset * 1e12:.2f} ps, pulses {error * 1e12:+.2f} ps from the quiet point "
+          f"({begin.residual * 1e12:+.2f} ps planned)")
+    if abs(offset - pump.static_offset) > 5e-12 or abs(error - begin.residual) > 5e-12:
+        raise RuntimeError("the settling run did not start where it was placed")
+    return None if locked is None else (locked - close) * 1e9
+
+
+def plot(t, vctrl, cycles, close, path, title):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    # vctrl per reference cycle, because its ripple hides the slow movement
+    bounds = np.append(cycles.start, cycles.start[-1] + TREF)
+    rows = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        inside = (t >= first) & (t <= last)
+        rows.append((vctrl[inside].min(), np.trapezoid(vctrl[inside], t[inside]) / (t[inside][-1] - t[inside][0]),
+                     vctrl[inside].max()))
+    low, mean, high = (np.array(column) * 1e3 for column in zip(*rows))
+    x = (cycles.start - close) * 1e9
+
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
-    top.plot((cycles.start - close) * 1e9, cycles.offset * 1e12, ".-", markersize=3)
+    top.set_title(title, fontsize=9)
+    top.plot(x, cycles.offset * 1e12, ".-", markersize=3)
     top.set_ylabel("fb - ref (ps)")
     top.grid(True)
-    keep = result.t >= close - 20e-9
-    bottom.plot((result.t[keep] - close) * 1e9, result.vctrl[keep] * 1e3)
+    bottom.fill_between(x, low, high, alpha=0.3, label="range in the cycle")
+    bottom.plot(x, mean, label="mean over the cycle")
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time from loop closure (ns)")
+    bottom.legend(fontsize=8)
     bottom.grid(True)
     figure.tight_layout()
     figure.savefig(path, dpi=80)

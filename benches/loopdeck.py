@@ -18,7 +18,11 @@ TOP_PORTS = (
     "ref en inj_en det_en pump_en preset div_rst pfd_rst clear b0 b1 b2 b3 b4 "
     "d0 d1 d2 d3 d4 d5 flag fb lclk out8p out8n ip in qp qn vctrl vcc vdd 0"
 )
-SAVED = "v(xtop.tp) v(xtop.tn) v(xtop.refc) v(fb) v(vctrl) v(xtop.injp) v(flag) i(vvcc) i(vvdd)"
+SAVED = ("v(xtop.tp) v(xtop.tn) v(xtop.refc) v(fb) v(vctrl) v(xtop.injp) v(flag) i(vvcc) i(vvdd) "
+         "v(xtop.c2) v(xtop.c4) v(xtop.c8)")
+MODEL_SAVED = ("v(xtop.phase) v(xtop.refc) v(fb) v(vctrl) v(xtop.injp) v(xtop.xtank.sense) v(vcc) "
+               "i(vvcc) i(vvdd)")
+MODEL_TMAX = 200e-12
 LEAF_CELLS = (
     "bias ref_buffer delay_line pulse_generator vco cap_bank envelope_detector threshold "
     "comparator output_buffer iq_divider cml_divider cml_to_cmos tspc_div2 pfd charge_pump "
@@ -36,6 +40,7 @@ class Setup:
     corner: str
     vdd: float
     vcc: float
+    osdi: Path | None = None
 
 
 def setup(name, corner=None, behavioural=(), folder=None):
@@ -77,20 +82,26 @@ class Run:
     close: float | None = None
     step: float = 0.0
     step_at: float | None = None
+    moves: tuple = ()
     kick: float = 0.15
     shift: float = 0.0
     delay_changes: tuple = ()
     save_from: float = 0.0
     clear: tuple = ()
+    pinned: bool = False
+    model: object = None
     extra: list = field(default_factory=list)
 
 
 def reference_edges(run):
-    """Rising reference edges at the source, with the phase step applied from step_at on."""
+    """Rising reference edges at the source, with the phase step from step_at on and each move from its time on."""
     count = int(run.stop / TREF) + 2
     rising = 1e-9 + run.shift + np.arange(count) * TREF
+    steps = list(run.moves)
     if run.step_at is not None:
-        rising = np.where(rising >= run.step_at, rising + run.step, rising)
+        steps.append((run.step_at, run.step))
+    for time, size in steps:
+        rising = np.where(rising >= time, rising + size, rising)
     return rising
 
 
@@ -141,11 +152,15 @@ def control(name, level, vdd, changes=()):
 
 
 def deck(run, vdd, title="lastide loop"):
+    """Deck of the top cell, or of the settling top when run.model holds the oscillator's fit."""
     hold = run.stop + 1e-9 if run.hold is None else run.hold
+    if run.model is None:
+        tops = ["circuits/coil.sp", "circuits/lastide.sp"]
+    else:
+        tops = ["model/lastide.sp", "model/tank.sp", "model/divider.sp"]
     lines = [
         title,
-        f'.include "{ROOT}/circuits/coil.sp"',
-        f'.include "{ROOT}/circuits/lastide.sp"',
+        *(f'.include "{ROOT}/{top}"' for top in tops),
         "",
         "* supplies",
         "vvcc vcc 0 {vcc}",
@@ -189,18 +204,33 @@ def deck(run, vdd, title="lastide loop"):
         "cload_lclk lclk 0 20f",
         "cload_flag flag 0 5f",
         "",
-        "* vctrl test pin held through 1 kOhm until the hold ends, then left open",
-        f"bhold vctrl 0 i = (v(vctrl) - {run.vctrl:.5f})/1k*(time < {hold:.6e} ? 1 : 0)",
-        f".ic v(vctrl)={run.vctrl:.5f} v(xtop.tp)={{vcc{run.kick:+.3f}}} v(xtop.tn)={{vcc{-run.kick:+.3f}}}",
-        "* a larger gmin and a small kick clear a VBIC time-step failure at the first time points",
-        ".option method=trap gmin=1e-11",
+    ]
+    if run.pinned:
+        lines += ["* the filter's integrating node held by a source, whose current is the pump's net",
+                  "* current with vctrl rippling as it does in lock",
+                  f"vpin xtop.xfilter.nz 0 {run.vctrl:.6f}"]
+    else:
+        lines += ["* vctrl test pin held through 1 kOhm until the hold ends, then left open",
+                  f"bhold vctrl 0 i = (v(vctrl) - {run.vctrl:.6f})/1k*(time < {hold:.6e} ? 1 : 0)"]
+    if run.model is None:
+        saved, step, tmax = SAVED, 1e-12, TMAX
+        lines += [
+            f".ic v(vctrl)={run.vctrl:.5f} v(xtop.tp)={{vcc{run.kick:+.3f}}} v(xtop.tn)={{vcc{-run.kick:+.3f}}}",
+            "* a larger gmin and a small kick clear a VBIC time-step failure at the first time points",
+            ".option method=trap gmin=1e-11",
+        ]
+    else:
+        saved = MODEL_SAVED + (" i(vpin)" if run.pinned else "")
+        step, tmax = 10e-12, MODEL_TMAX
+        lines += [*run.model.cards(), f".ic v(vctrl)={run.vctrl:.6f}", ".option method=trap"]
+    lines += [
         *run.extra,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"save {SAVED}",
-        f"tran 1p {run.stop:.6e} {run.save_from:.6e} {TMAX:.3e}",
-        f"wrdata loop.txt {SAVED}",
+        f"save {saved}",
+        f"tran {step:.0e} {run.stop:.6e} {run.save_from:.6e} {tmax:.3e}",
+        f"wrdata loop.txt {saved}",
         ".endc",
         ".end",
     ]
@@ -246,6 +276,7 @@ class Result:
         self.vctrl = columns["v(vctrl)"]
         self.flag = columns["v(flag)"]
         self.injp = columns["v(xtop.injp)"]
+        self.chain = [columns[f"v(xtop.{name})"] for name in ("c2", "c4", "c8")]
         self.icc = -columns["i(vvcc)"]
         self.idd = -columns["i(vvdd)"]
         self.osc_edges = edges.crossings(self.t, self.tank, 0.0, "rise")
@@ -264,9 +295,9 @@ class Result:
         return fb_edge - nearest
 
 
-def simulate(setup, run, name):
+def simulate(setup, run, name, timeout=3600):
     folder = setup.folder / name
-    spice.run(deck(run, setup.vdd), folder, setup.header, setup.netlist)
+    spice.run(deck(run, setup.vdd), folder, setup.header, setup.netlist, timeout=timeout)
     return folder / "loop.txt"
 
 

@@ -54,9 +54,10 @@ def cells(names=None, behavioural=()):
     return "".join(path.read_text() for path in paths)
 
 
-def spiceinit(folder):
+def spiceinit(folder, osdi=()):
     text = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=15"]
     text += [f"osdi {KIT}/libs.tech/ngspice/osdi/{name}.osdi" for name in OSDI]
+    text += [f"osdi {path}" for path in osdi]
     (Path(folder) / ".spiceinit").write_text("\n".join(text) + "\n")
 
 
@@ -67,7 +68,7 @@ def compose(deck, header_path, netlist_path):
 
 
 def run(deck, folder, header_path=None, netlist_path=None, corner="tt", names=None,
-        behavioural=(), timeout=3600):
+        behavioural=(), timeout=3600, osdi=()):
     """Run one deck in folder and return its log; raise when ngspice fails."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -77,7 +78,7 @@ def run(deck, folder, header_path=None, netlist_path=None, corner="tt", names=No
     if netlist_path is None:
         netlist_path = folder / "cells.spice"
         netlist_path.write_text(cells(names, behavioural))
-    spiceinit(folder)
+    spiceinit(folder, osdi)
     path = folder / "deck.sp"
     path.write_text(compose(deck, header_path, netlist_path))
     result = subprocess.run(
