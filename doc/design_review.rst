@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases through it by reading, arithmetic and small
 cycle-by-cycle phase models, and reported only faults that they could show with a failing case. A second
-reading of the plan added R11 to R15. Every fix below is part of the plan that the circuits follow. Where
-the test or run that covers a finding is not built yet, the finding stands in signoff/pending under the
-key given in the last column.
+reading of the plan added R11 to R15. Later readings of the first transistor loop, of the changed plan and
+of the whole transistor settling run added R16 to R34. Every fix below is part of the plan that the
+circuits follow. Where the test or run that covers a finding is not built yet, the finding stands in
+signoff/pending under the key given in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -84,9 +85,9 @@ key given in the last column.
      - Injection runs start in lock and test codes with short runs, the loop bench sets its codes from
        block measurements, full sweeps are make targets.
      - CI run time, recorded in the README at each landing. The whole top cell measured about 20 ms a
-       time step, twenty times the estimate, so the settling run and the injection testbench stay
-       outside CI until the model carries them (``lastide:spec:lock_typical``,
-       ``lastide:spec:ref_spur``).
+       time step, twenty times the estimate, so the loop bench's settling run uses the fitted phase
+       oscillator (R26), and the injection testbench stays outside CI until the model holds its PLL
+       (``lastide:spec:ref_spur``).
    * - R10
      - A 64-cycle window gives 1.15 counts a band step against one count of error, so the band search
        can keep a code a full step off.
@@ -132,3 +133,185 @@ key given in the last column.
      - The release is retimed to the oscillator and the dividers get a starting count found during cold
        start and held in standby.
      - first fb edge after wake on transistors at every corner (not built: ``standby``)
+   * - R16
+     - At tt with code 15, the falling edge of inj_en lifts the kick follower by 0.38 V and the pulse
+       tail conducts about 5.7 mA for about 2 ns, some 24 pC against 0.1 pC for one pulse. The tank
+       drops from 0.568 to 0.076 V and is still 39 ps late 7 ns later. On enable the bias line needs
+       about 5 ns, and the first edges inject nothing.
+     - breaks every gated test and the in-lock check, and likely the injection testbench's hold check
+     - inj_en gates the edge at the input of the pulse gate, and every bias stays on.
+     - inj_en toggle case of the pulse testbench, which passes when the tank moves by less than 0.5 ps
+       and 1 percent (not built yet: ``review_r16``)
+   * - R17
+     - At fast with code 31 and vctrl 0.3 V, the bank testbench's 80 fF a side gives 7.744 GHz. The tank
+       with its real envelope detector, threshold, comparator, output_buffer and idle pulse generator
+       runs at 7.878 GHz, above the 7.84 GHz that band_low allows.
+     - a binding row reads met when it is not
+     - The bank testbench carries the real loads.
+     - bank testbench with the real loads (not built yet: ``review_r17``)
+   * - R18
+     - The envelope testbench drives 0.4 V at every corner, while the loaded tank reaches 0.21 V at slow
+       and 0.33 V at fast. At slow and 0.21 V the depth is 3.25 mV and no dip up to 10 percent sets the
+       flag. In the loaded tank the comparator tail sits at 0.12 to 0.14 V.
+     - no calibration at slow, nor at slow and -40 C
+     - The real tank drives the chain at each corner, the comparator inputs are level-shifted, and the
+       depth is sized against the comparator offset.
+     - envelope testbench driven by the tank at every corner, and the slow and cold crossing row (not
+       built yet: ``review_r18``)
+   * - R19
+     - The gamma testbench drives the pulse generator from 50 Ohm with 20 ps edges. Driven by the delay
+       line at slow, the pulse is 28.6 ps wide with gamma 0.054, and the dip reads 3.01 percent aligned,
+       3.06 percent at -10 ps and 4.34 percent at +11 ps. An aligned pulse then cannot be told from one
+       10 ps early.
+     - risks timing_alignment and ref_spur at slow
+     - The gamma testbench is driven through the delay line, the pulse is made shorter, and the dip is
+       printed against timing on both sides of alignment.
+     - gamma testbench through the delay line at every corner, and the injection testbench (not built
+       yet: ``review_r19``)
+   * - R20
+     - The bias block gives ib_vco from 34 uA at ss and -40 C to 76 uA at ff and 125 C. At ff, 125 C and
+       vcc 1.425 V the tail carries 6.2 mA and the core saturates with Vbc at 0.45 V, and at vcc 1.575 V
+       the tank peaks at 2.10 V. At ss and -40 C the swing falls to 0.35 V, and at slow the tail device
+       is in triode.
+     - blocks the crossing runs and stresses the detector followers
+     - A tail reference that is flat over temperature and has 0.3 V of headroom, with every block
+       testbench fed from the bias block.
+     - vco testbench at the corners and crossings, printing the tank peak and the core Vbc (not built
+       yet: ``review_r20``)
+   * - R21
+     - In the top cell only ip and in carry the cml_divider and 10 fF of wire. With that load and no
+       mismatch the quadrature testbench reads 5.08 degrees at tt and 8 GHz and 5.85 degrees at ss,
+       -40 C and 8.16 GHz, while its equal 65 fF loads read 0.00 degrees.
+     - fails quadrature_error
+     - Q gets a matched dummy input and wire, and the quadrature testbench is loaded by the real
+       cml_divider on I and the dummy on Q.
+     - quadrature testbench with the real loads, and later the extracted divider testbench (not built
+       yet: ``review_r21``)
+   * - R22
+     - With the measured Kvco of 331 to 352 MHz/V and pump current, the filter alone gives 4.5 to
+       4.7 MHz and 59 to 62 degrees. The pump drains and the varactor feed add 1.8 to 2.35 pF and a pole
+       on vctrl, and the real node gives 3.5 to 3.9 MHz and 37 to 43 degrees.
+     - fails phase_margin
+     - The loop is derived again from the measured impedance of the node, and the pole of the varactor
+       feed is moved above 100 MHz.
+     - model bench rows loop_bandwidth and phase_margin, fitted from the loaded node (not built yet:
+       ``review_r22``)
+   * - R23
+     - At ss and -40 C with supplies of 1.14 V and 1.425 V, the followers shift the signal down by about
+       0.84 V into lv gates, the latch stays high and fb never toggles. Typical process at -40 C with
+       both supplies 5 percent low fails in the same way.
+     - no fb and no lock at a crossing
+     - AC coupling onto self-biased inverters, or a smaller level shift.
+     - fb chain crossing row at slow and -40 C (not built yet: ``review_r23``)
+   * - R24
+     - The kit flip-flops already have a reset path of 311 to 598 ps, and with the added RC the
+       overlap is 0.5 to 0.9 ns. Unequal drive paths to the switches then leave a net charge worth -49
+       to +43 ps of phase offset over vctrl 0.3 to 0.84 V and the corners.
+     - moves the phase that the PLL holds far beyond the 6 ps alignment limit and the model's
+       assumptions, and explains the slow pull-back at fast in the ten-cycle run
+     - No reset delay beyond what the dead zone needs, matched switch drives, and net charge against
+       vctrl printed by the pfd testbench.
+     - pfd testbench at every corner, and the model fit (not built yet: ``review_r24``)
+   * - R25
+     - With en low at 125 C and vcc 1.575 V, the cml_to_cmos follower emitters put 1.365 V on lv gates,
+       an iq_divider emitter puts 1.436 V on the drains of the clock switches, and a cml_divider reset
+       emitter sits at 1.40 to 1.46 V.
+     - lv device stress in standby, where the IP spends most of its time
+     - Every such emitter gets a pull-down gated by en.
+     - standby operating point check at 125 C and 1.575 V (not built yet: ``review_r25``)
+   * - R26
+     - The top cell costs about 20 ms a time step, 85 percent of it in device evaluation, at about 400
+       steps a nanosecond, so a 650 ns settling run takes about 100 CPU minutes. With the oscillator and
+       dividers behavioural it costs about 6 CPU s a nanosecond. With every block behavioural it costs
+       0.36 ms a step, which puts a 40 us cold start at the carrier's step near 100 minutes. The
+       injection testbench as planned needs about 540 CPU minutes a corner.
+     - the lock, spur, timing, cold start and relock rows cannot run in CI
+     - The model keeps the oscillator phase as its state. The settling run uses that oscillator and
+       XSPICE dividers with every other block on transistors. The injection testbench keeps the
+       oscillator, pulse and delay path on transistors while the fitted model holds the PLL phase, with
+       one run a code in parallel.
+     - loop bench settling run (lock_typical, lock_corners). It uses the fitted phase oscillator built
+       by OpenVAF and toggle dividers, with every other block on transistors, and lock_ns comes from
+       it. The whole transistor settling run stays the make target ``make loop``. The injection
+       testbench's run time is followed under R28.
+   * - R27
+     - At typical process the fb chain moves 86 ps between -40 C at 1.26 V and 125 C at 1.14 V, about
+       28 codes, while the in-lock check re-centred over four codes and had no rule for the ends of the
+       delay range.
+     - ref_spur in use after a temperature change
+     - Re-centring from both window edges without a bound, and near either end of the range a move by
+       the measured half-period count with injection gated for one logic cycle.
+     - model drift case over the full 86 ps, and logic bench drift case with a wrap (not built yet:
+       ``review_r27``)
+   * - R28
+     - At about 4 CPU s a simulated nanosecond (45 percent of the top cell, with the step held at 2.5 ps
+       by the tank), one condition needs about 20 gated runs of 70 ns and 7 codes of at least two solve
+       runs of 130 ns. That is about 210 CPU minutes, and five conditions take more than 2 hours on
+       8 cores.
+     - ref_spur and timing_alignment cannot run in CI
+     - Every run starts from one saved state that the PLL holds, the fitted model predicts the steady
+       vctrl of each code for one transistor run to check, and the sweep of three codes each way runs
+       only at tt and its three temperatures, where timing_alignment is judged.
+     - recorded CPU time of the injection testbench (not built yet: ``review_r28``)
+   * - R29
+     - No time point falls on an fb crossing, and after a breakpoint the step grows to 32 ps. A crossing
+       is then read up to 32 ps late against a 0.5 ps target and a lock test of 2 ps.
+     - risks the relock, cold start, model agreement and drift figures
+     - The oscillator predicts the next crossing of its divided phase and bounds its time step, so a
+       time point lands within 0.1 ps after the crossing.
+     - oscillator unit tests (tests/test_oscillator.py). The oscillator places a time point 0.05 ps
+       after each half-cycle crossing of its divided phase, and a test puts a phase step next to an
+       edge and checks that edge.
+   * - R30
+     - The offset is the mismatch times the overlap, so 5 percent of 311 to 598 ps gives 16 to 30 ps and
+       the built pump's 3.3 percent gives 10 to 20 ps, against the 5 ps of R24. The drift case also
+       left vctrl where it was.
+     - the held phase moves after calibration
+     - A replica servo matches the up and down currents within 1 percent. The offset stays within 20 ps
+       and its change over the vctrl window within 5 ps, and the drift case moves vctrl.
+     - pfd testbench net charge against vctrl, and the model drift case (not built yet:
+       ``review_r30``)
+   * - R31
+     - At slow the delay step is 3.41 ps, so two steps make 6.8 ps. A floored window centre can sit one
+       step from the true centre, and a sweep of three codes each way read in whole codes can report
+       6.8 ps where the true error is 5.1 ps.
+     - risks timing_alignment
+     - The window centre is rounded from both edges, and the least-spur delay is interpolated by a
+       parabola through the three lowest codes.
+     - injection testbench and logic bench search cases (not built yet: ``review_r31``)
+   * - R32
+     - At fast, with 139 ps of range, a 2.21 ps step and the tank at 8.16 GHz, quiet windows repeat
+       every 27.8 codes, and two whole adjacent windows exist for only 68 to 88 percent of phases.
+     - the wrap of R27 fails at fast
+     - The half-period count is measured between like edges of adjacent windows, which a range of one
+       period always contains, and the edge search runs again after each wrap.
+     - logic bench drift case with a wrap at the delay step of the fast corner (not built yet:
+       ``review_r32``)
+   * - R33
+     - In lock vctrl swings 82 mV peak to peak at tt and 71 mV at slow. It drops about 65 mV within 1 ns
+       of each reference edge and ramps back over 3 ns, with a fundamental of 26.0 mV at tt and 26.7 mV
+       at slow. Through a Kvco of 330 to 350 MHz/V this is phase modulation near -35 dBc before the
+       injection helps.
+     - risks ref_spur at every corner
+     - The pfd overlap and pump matching of R24 and R30 and the filter on the loaded node of R22 are
+       sized to hold the ripple fundamental to at most 5 mV in lock at every corner, and the loop bench
+       prints it.
+     - ten transistor cycles and settling run of the loop bench, with the ripple printed (not built
+       yet: ``review_r33``)
+   * - R34
+     - At tt the reference-to-fb offset swings from -48 to +12 ps, falls to -45 ps at 370 ns and returns
+       to -13 ps at 560 ns, a lightly damped mode near 2 MHz, so only 17 cycles are within 2 ps of the
+       final value at 600 ns. At slow the offset overshoots to +87 ps with a slip, one reference cycle
+       holding 31 oscillator cycles, and still wanders by 13 ps after 600 ns. At fast the criterion
+       reads lock at 446 ns while the offset drifts from -62 to -73 ps over the last 400 ns toward
+       about -75 ps, because each cycle was judged against the final value of the run and drift was
+       not checked.
+     - blocks lock_typical, lock_corners and relock
+     - The joint dynamics of injection and PLL are analysed in the fitted model, which must reproduce
+       this run. The loop is sized again for phase margin on the loaded node and for the PLL gain while
+       the injection holds the phase, so that the offset settles within 2 ps in 1 us at every corner
+       with no slip. The lock criterion also bounds the drift over its 32 cycles.
+     - lock criterion only. The criterion in lastide/lock.py lets the first 32 locked cycles drift by
+       at most 1 ps (mean of the last eight less the mean of the first eight), and tests/test_lock.py
+       checks it. The re-sizing of the loop and the settling at every corner are judged by the lock
+       rows of the loop bench.

@@ -80,7 +80,7 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - One calibration run gives the fb offset, the pulses against the tank and the delay step; the reference is moved by the remainder so the next run starts in the same tank state.
    * - whole loop, run time
      - The whole transistor top cell costs about 20 to 25 ms a time step in ngspice (roughly 330 PSP and 70 VBIC instances), twenty times the plan's 1 ms, so the settling run takes about 100 CPU minutes at tt.
-     - The signoff loop bench runs ten reference cycles started in lock; the settling run is a make target (make loop) whose result is recorded.
+     - The signoff loop bench runs ten reference cycles started in lock, and its settling run uses the fitted phase oscillator and toggle dividers with every other block on transistors (about 1 CPU s a simulated ns). The whole transistor settling run is a make target (make loop).
    * - pulse_generator, gamma over temperature
      - The kick is a fixed voltage while the thermal voltage grows with temperature, so gamma spread 0.063 to 0.133.
      - A CTAT resistor takes about 70 percent of the replica feed: 0.071 to 0.107.
@@ -101,4 +101,36 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - The band runs keep the detector and dividers running as they do in lock.
    * - plan, CPU estimate
      - The whole top cell costs about 20 ms a time step, not the 1 ms of the plan, so the settling run (about 100 CPU minutes at tt) and the injection testbench (about 540 CPU minutes a corner) cannot run in CI.
-     - CI runs ten closed cycles started in lock at each corner; both long runs are make targets, and their rows stay open.
+     - CI runs ten closed cycles started in lock at each corner and takes lock_ns from the settling run of the fitted phase oscillator. The whole transistor settling run and the injection testbench are make targets, and the spur and timing rows stay open.
+   * - model, operating point
+     - The phase oscillator's departure node has no DC solution, because no frequency balances at DC,
+       and ngspice's transient operating point does not set OpenVAF's analysis("static"), so the
+       operating point failed on a singular matrix.
+     - The oscillator holds the node at zero while the simulation time is zero.
+   * - model, settling start
+     - The pump's charge run used other divider delays than the fitted chain, so the settling run
+       started about 150 ps from its placed fb offset and slipped twice before it settled.
+     - A short run with the fitted chain and the pfd held places fb and the pulses, and the
+       oscillator's phase and the divider release move together, so the same c2 edge stays first after
+       the release. The settling run checks its own start and fails if it is more than 5 ps off.
+   * - model, pulse placement
+     - The mean of pulse misalignments taken modulo half a tank period read zero for pulses sitting
+       on the tank's peaks, half of them just below and half just above the wrap.
+     - Misalignments are averaged on the circle.
+   * - model, pump static offset
+     - With vctrl held by a source the pump's static offset read -23 ps at tt, but the settling run
+       drifted on toward about -30 ps, because the ripple of vctrl during the pump's pulses changes the
+       up and down currents.
+     - The charge run holds the filter's integrating node instead, so vctrl ripples as in lock and the
+       proportional path pulls fb to the offset of zero net charge: -32.8 ps at tt (model charge run).
+   * - charge_pump, bias after the pfd starts
+     - The pump's net current moves by about 2 uA, some 25 ps of offset, over about 150 ns after the pfd
+       leaves reset, because the switching disturbs the cascode bias lines, which recover through
+       50 uA into large gates.
+     - Not fixed. The model's charge run reads the offset after 56 reference cycles. The settling run
+       and relock see the drift as it is.
+   * - vco, frequency under injection
+     - At tt the tank runs about 2 MHz slower with the injection enabled than in the held band runs,
+       which keep it disabled, so a vctrl preset from those runs leaves the tank off frequency when the
+       loop closes.
+     - The model's f0 comes from the tank's drift in the calibration run, which has the injection on.
