@@ -206,18 +206,21 @@ def main():
         with ThreadPoolExecutor(max_workers=2) as pool:
             pump = pool.submit(model_loop.pump, setup, held, band, 32, vctrl)
             calibration = calibrate(setup, band, vctrl)
-            fitted = fit_oscillator(points, vctrl, calibration)
             transistors = pool.submit(closed_loop, setup, band, vctrl, calibration,
                                       (CHECK_CYCLES + 1) * TREF)
-            settling = pool.submit(settle_model, setup, fitted, pump.result(), band, vctrl, calibration)
+            settling = pool.submit(settle_model, setup, points, pump, band, vctrl, calibration)
             closed = transistors.result()
-            lock_ns = settling.result()
+            try:
+                lock_ns = settling.result()
+            except (RuntimeError, ValueError) as failure:
+                print(f"model settling failed, so lock_ns is not measured: {failure}")
+                lock_ns = None
         report_cycles(setup, closed, cells, kvco)
         print(f"source: lock_ns comes from the settling run of the fitted phase oscillator and toggle "
               f"dividers with every other block on transistors, {MODEL_SETTLE * 1e9:.0f} ns after "
               f"the phase step")
         if lock_ns is None:
-            print("no lock in the settling run")
+            print("no lock_ns from the settling run")
         else:
             print(f"lock_ns = {lock_ns:.1f}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -297,8 +300,10 @@ def report_full(setup, closed, cells):
          f"whole transistor loop at {setup.corner}")
 
 
-def settle_model(setup, fitted, pump, band, vctrl, calibration):
+def settle_model(setup, points, pending_pump, band, vctrl, calibration):
     """Settling run of the fitted model after the phase step; lock time in ns, or None."""
+    fitted = fit_oscillator(points, vctrl, calibration)
+    pump = pending_pump.result()
     phase = model_loop.phase(setup, fitted, band, calibration.delay, vctrl)
     begin = model_loop.place(fitted, pump, phase, calibration.slope)
     result, close = model_loop.settle(setup, begin, band, STEP, MODEL_SETTLE)
