@@ -138,8 +138,8 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - Not measured, so there is no figure. On transistors at tt the testbench stopped at its check
        that the PLL alone holds fb within 3 ps. The testbench places fb on the reference, but the pfd
        and pump hold it at their static offset, -32.9 ps at tt by the model's charge run, and their
-       net current keeps moving for about 150 ns after the pfd starts. These are the likely causes
-       from that run, not shown by a rerun of the testbench. The whole testbench also plans about
+       net current keeps moving for about 150 ns after the pfd starts. These are the likely causes,
+       read from the check and the charge run, and no rerun of the testbench has shown them. The whole testbench also plans about
        540 CPU minutes a corner.
      - Open. The testbench must start from fb at the pump's static offset and from the model's
        PLL-held state, as the settling run does, and run its codes in parallel. Both rows stay in
