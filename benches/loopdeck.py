@@ -22,7 +22,7 @@ SAVED = ("v(xtop.tp) v(xtop.tn) v(xtop.refc) v(fb) v(vctrl) v(xtop.injp) v(flag)
          "v(xtop.c2) v(xtop.c4) v(xtop.c8)")
 MODEL_SAVED = ("v(xtop.phase) v(xtop.refc) v(fb) v(vctrl) v(xtop.injp) v(xtop.xtank.sense) v(vcc) "
                "i(vvcc) i(vvdd)")
-MODEL_TMAX = 200e-12
+MODEL_TMAX = 50e-12
 LEAF_CELLS = (
     "bias ref_buffer delay_line pulse_generator vco cap_bank envelope_detector threshold "
     "comparator output_buffer iq_divider cml_divider cml_to_cmos tspc_div2 pfd charge_pump "
@@ -222,7 +222,10 @@ def deck(run, vdd, title="lastide loop"):
     else:
         saved = MODEL_SAVED + (" i(vpin)" if run.pinned else "")
         step, tmax = 10e-12, MODEL_TMAX
-        lines += [*run.model.cards(), f".ic v(vctrl)={run.vctrl:.6f}", ".option method=trap"]
+        lines += [*run.model.cards(), f".ic v(vctrl)={run.vctrl:.6f}",
+                  "* the larger gmin and the 50 ps step limit clear a VBIC time-step failure in the",
+                  "* bias block at the slow corner",
+                  ".option method=trap gmin=1e-11"]
     lines += [
         *run.extra,
         ".control",
