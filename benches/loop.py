@@ -4,7 +4,6 @@ import argparse
 import os
 import resource
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -25,49 +24,31 @@ CHECK_CYCLES = 10
 SETTLE = 600e-9
 MODEL_SETTLE = 700e-9
 FULL_TIMEOUT = 4 * 3600
-SECANT_STEP = 0.05
 
 
-class HeldTank:
+def oscillator(setup):
     """Tank frequency of a band code at a held vctrl, with injection off and the pfd held.
 
-    The detector and dividers run as they do in lock, because their loading moves the tank. Runs
-    that a search may need next are started beside the one that it waits for.
+    The detector and dividers run as they do in lock, because their loading moves the tank.
     """
 
-    def __init__(self, measure, workers=3):
-        self.measure = measure
-        self.pool = ThreadPoolExecutor(max_workers=workers)
-        self.runs = {}
-        self.lock = threading.Lock()
+    points = {}
 
-    def start(self, band, vctrl):
+    def frequency(band, vctrl):
         key = (band, round(vctrl, 5))
-        with self.lock:
-            if key not in self.runs:
-                self.runs[key] = self.pool.submit(self.measure, *key)
-            return self.runs[key]
+        if key not in points:
+            points[key] = held(band, key[1])
+        return points[key]
 
-    def __call__(self, band, vctrl):
-        return self.start(band, vctrl).result()
-
-    def points(self, band):
-        """(vctrl, frequency) of every finished run of band."""
-        return [(vctrl, run.result()) for (code, vctrl), run in self.runs.items()
-                if code == band and run.done() and run.exception() is None]
-
-    def close(self):
-        self.pool.shutdown(wait=False, cancel_futures=True)
-
-
-def held_run(setup):
-    def measure(band, vctrl):
-        run = Run(stop=8e-9, band=band, delay=32, vctrl=vctrl, injection=False, release=0.5e-9,
-                  save_from=3.5e-9)
-        result = Result(loopdeck.simulate(setup, run, f"band{band:02d}_{vctrl:.5f}"), setup.vdd)
+    def held(band, vctrl):
+        run = Run(stop=8e-9, band=band, delay=32, vctrl=round(vctrl, 5), injection=False,
+                  release=0.5e-9, save_from=3.5e-9)
+        name = f"band{band:02d}_{vctrl:.4f}"
+        result = Result(loopdeck.simulate(setup, run, name), setup.vdd)
         return 1 / result.period(4e-9, 8e-9)
 
-    return measure
+    frequency.points = points
+    return frequency
 
 
 def band_search(frequency, vctrl):
@@ -76,26 +57,17 @@ def band_search(frequency, vctrl):
     code = 0
     for bit in reversed(range(5)):
         trial = code | 1 << bit
-        frequency.start(trial, vctrl)
-        if bit:
-            frequency.start(trial | 1 << (bit - 1), vctrl)
-            frequency.start(code | 1 << (bit - 1), vctrl)
         if frequency(trial, vctrl) >= target:
             code = trial
-    if code < 31:
-        # the secant's first step for either code starts beside the compare
-        frequency.start(code + 1, vctrl)
-        for band in (code, code + 1):
-            frequency.start(band, vctrl + SECANT_STEP)
-        if abs(frequency(code + 1, vctrl) - target) < abs(frequency(code, vctrl) - target):
-            code += 1
+    if code < 31 and abs(frequency(code + 1, vctrl) - target) < abs(frequency(code, vctrl) - target):
+        code += 1
     return code
 
 
 def solve_vctrl(frequency, band, start, low, high):
     """vctrl that puts the held tank on N times the reference, by the secant rule."""
     target = RATIO * FREF
-    points = [start, start + SECANT_STEP if start + SECANT_STEP < high else start - SECANT_STEP]
+    points = [start, start + 0.05 if start + 0.05 < high else start - 0.05]
     values = [frequency(band, point) - target for point in points]
     for _ in range(5):
         slope = (values[-1] - values[-2]) / (points[-1] - points[-2])
@@ -214,12 +186,9 @@ def main():
     started = time.process_time()
 
     # band and vctrl from the held tank
-    frequency = HeldTank(held_run(setup))
-    try:
-        band = band_search(frequency, setup.vdd / 2)
-        vctrl, error, kvco = solve_vctrl(frequency, band, setup.vdd / 2, 0.3, setup.vdd - 0.3)
-    finally:
-        frequency.close()
+    frequency = oscillator(setup)
+    band = band_search(frequency, setup.vdd / 2)
+    vctrl, error, kvco = solve_vctrl(frequency, band, setup.vdd / 2, 0.3, setup.vdd - 0.3)
     print(f"band code {band}, preset vctrl {vctrl:.4f} V, held error {error / 1e6:.2f} MHz, "
           f"Kvco {kvco / 1e6:.0f} MHz/V")
 
@@ -232,7 +201,7 @@ def main():
         # the model's pump run, then the ten transistor cycles and the model's settling run, each
         # beside a transistor run
         setup.osdi = fit.compile_model(setup.folder)
-        points = frequency.points(band)
+        points = [(v, f) for (code, v), f in frequency.points.items() if code == band]
         held = fit.Oscillator(*fit.tuning(points, vctrl), vmid=vctrl)
         with ThreadPoolExecutor(max_workers=2) as pool:
             pump = pool.submit(model_loop.pump, setup, held, band, 32, vctrl)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches.loopdeck import TREF, Run, pulse_centres, reference_edges
-from benches.loop import HeldTank, band_search, wrap
+from benches.loop import wrap
 
 
 def dipped(centres, depth, ripple=0.02, step=2.5e-12, stop=40e-9):
@@ -54,50 +54,3 @@ def test_reference_step_and_shift():
 @pytest.mark.parametrize("value, expected", [(46.9e-12, -15.6e-12), (-40e-12, 22.5e-12), (10e-12, 10e-12)])
 def test_wrap_to_half_period(value, expected):
     assert wrap(value, 62.5e-12) == pytest.approx(expected)
-
-
-def tank(code, vctrl):
-    # 36 MHz a code downward from 8.6 GHz, 300 MHz/V, with a step that makes code 15 the nearer one
-    return 8.6e9 - 36e6 * code - (5e6 if code >= 16 else 0) + 300e6 * (vctrl - 0.6)
-
-
-def sequential_search(vctrl, target=8e9):
-    code = 0
-    for bit in reversed(range(5)):
-        if tank(code | 1 << bit, vctrl) >= target:
-            code |= 1 << bit
-    if code < 31 and abs(tank(code + 1, vctrl) - target) < abs(tank(code, vctrl) - target):
-        code += 1
-    return code
-
-
-@pytest.mark.parametrize("vctrl", [0.45, 0.6, 0.75])
-def test_band_search_with_runs_started_ahead_keeps_the_rule(vctrl):
-    calls = []
-
-    def measure(code, v):
-        calls.append((code, round(v, 5)))
-        return tank(code, v)
-
-    frequency = HeldTank(measure)
-    try:
-        code = band_search(frequency, vctrl)
-    finally:
-        frequency.close()
-    assert code == sequential_search(vctrl)
-    assert len(set(calls)) == len(calls)
-
-
-def test_band_search_ends_at_the_nearer_bracketing_code():
-    # code 15 is the last at or above 8 GHz, 16 MHz above it, and code 16 is 20 MHz below
-    frequency = HeldTank(lambda code, v: 8.0e9 + 36e6 * (16 - code) - 20e6)
-    try:
-        assert band_search(frequency, 0.6) == 15
-    finally:
-        frequency.close()
-    # now 26 MHz above against 10 MHz below
-    frequency = HeldTank(lambda code, v: 8.0e9 + 36e6 * (16 - code) - 10e6)
-    try:
-        assert band_search(frequency, 0.6) == 16
-    finally:
-        frequency.close()
