@@ -124,11 +124,14 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - The charge run holds the filter's integrating node instead, so vctrl ripples as in lock and the
        proportional path pulls fb to the offset of zero net charge: -32.8 ps at tt (model charge run).
    * - charge_pump, bias after the pfd starts
-     - The pump's net current moves by about 2 uA, some 25 ps of offset, over about 150 ns after the pfd
-       leaves reset, because the switching disturbs the cascode bias lines, which recover through
-       50 uA into large gates.
-     - Not fixed. The model's charge run reads the offset after 56 reference cycles. The settling run
-       and relock see the drift as it is.
+     - The pump's net current moves by about 2 uA at tt, some 25 ps of offset, over about 150 ns after
+       the pfd leaves reset, because the switching disturbs the cascode bias lines, which recover
+       through 50 uA into large gates. At slow and fast it is slower: in the model's charge run fb
+       still moved 4.3 ps (slow) and 2.0 ps (fast) over the last eight of 56 cycles, toward static
+       offsets near +25 ps and -72 ps.
+     - Not fixed. The model's charge run reads the offset after 72 reference cycles and stops when fb
+       still moves more than 1.5 ps in eight cycles, which leaves lock_ns unmeasured at that corner.
+       The settling run and relock see the drift as it is.
    * - vco, frequency under injection
      - At tt the tank runs about 2 MHz slower with the injection enabled than in the held band runs,
        which keep it disabled, so a vctrl preset from those runs leaves the tank off frequency when the

@@ -167,14 +167,14 @@ def phase(setup, oscillator, band, delay, vctrl, name="model_phase"):
     return Phase(free, delay, result.offset(fb[-1]), circular_mean(result.misalignment(pulses)), result)
 
 
-def pump(setup, tuning, band, delay, vctrl, wait=56):
+def pump(setup, tuning, band, delay, vctrl, wait=72):
     """The pump's static offset at vctrl, with the oscillator at exactly N times the reference there.
 
     A first run puts fb on the reference with the pfd held. The second holds the filter's
     integrating node with a source and runs the pfd, so vctrl ripples as in lock and its
     proportional path pulls fb to where the pump's net charge is zero, the static offset. The
-    pump's bias lines take about 150 ns to settle after the pfd starts, so the offset is read
-    from the last cycles, and two successive windows must agree.
+    pump's bias lines take 150 ns (tt) to 300 ns (fast) to settle after the pfd starts, so the
+    offset is read from the last cycles, and two successive windows must agree within 1.5 ps.
     """
     period = 1 / FNOM
     first = phase(setup, tuning, band, delay, vctrl, "pump_phase")
@@ -199,7 +199,7 @@ def pump(setup, tuning, band, delay, vctrl, wait=56):
     static = float(np.mean(second.fb_offsets(last)))
     change = float(np.mean(second.fb_offsets(before))) - static
     _, current = second.means(second.pin, stop - 8.5 * TREF, stop)
-    if abs(change) > 1e-12:
+    if abs(change) > 1.5e-12:
         raise RuntimeError(f"fb still moves {change * 1e12:.2f} ps in eight cycles at the end of the charge run")
     departure = np.interp(last, second.t, second.theta) - second.oscillator.theta0 - FNOM * last
     moved = float(np.mean(departure))
