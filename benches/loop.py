@@ -12,7 +12,7 @@ import numpy as np
 
 from benches import loopdeck
 from benches.loopdeck import FREF, RATIO, TREF, Result, Run
-from lastide import edges, lock
+from lastide import edges, lock, spectrum
 from model import fit
 from model import loop as model_loop
 
@@ -281,6 +281,13 @@ def report_cycles(setup, closed, cells, kvco):
     print(f"count_error = {int(np.max(np.abs(cycles.count[:CHECK_CYCLES] - RATIO)))}")
     print(f"correction_sign = {correction_sign(result, cycles, closed.close, kvco)}")
     print(f"power_mw = {power(setup, result, closed.close) * 1e3:.2f}")
+    print(f"ripple_mv = {vctrl_ripple(result, closed.close) * 1e3:.2f}")
+
+
+def vctrl_ripple(result, close):
+    """vctrl's fundamental at the reference rate over the cycles after the first one of the closed loop."""
+    late = result.t >= close + TREF
+    return spectrum.ripple(result.t[late], result.vctrl[late], FREF)
 
 
 def report_full(setup, closed, cells):
@@ -296,6 +303,8 @@ def report_full(setup, closed, cells):
         print(f"lock_ns = {(locked - close) * 1e9:.1f}")
         print(f"count_error = {lock.count_error(cycles, locked)}")
     print(f"power_mw = {power(setup, result, close) * 1e3:.2f}")
+    late = result.t >= result.t[-1] - 16 * TREF
+    print(f"ripple_mv = {spectrum.ripple(result.t[late], result.vctrl[late], FREF) * 1e3:.2f}")
     plot(result.t, result.vctrl, cycles, close, setup.folder / "lock.png",
          f"whole transistor loop at {setup.corner}")
 

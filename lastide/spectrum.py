@@ -73,3 +73,24 @@ def spur_dbc(t, v, f_ref, f_carrier, cycles=None):
         raise ValueError(f"no carrier near {f_carrier} Hz, the tone there holds {100 * share:.1f}% of the power")
     spurs = [tone(carrier + sign * k * spacing) for k in range(1, HARMONICS + 1) for sign in (-1, 1)]
     return float(10 * np.log10(max(max(spurs), 1e-300 * reference) / reference))
+
+
+def ripple(t, v, f_ref, minimum=4):
+    """Amplitude of v's fundamental at f_ref over the whole reference cycles that end at its last sample.
+
+    A straight line is fitted with the tone, so the loop's own slow movement across the record does
+    not leak into the fundamental.
+    """
+    t, v = arrays(t, v)
+    count = int(np.floor((t[-1] - t[0]) * f_ref + 1e-6))
+    if count < minimum:
+        raise ValueError(f"record holds {(t[-1] - t[0]) * f_ref:.2f} reference cycles, at least {minimum} are needed")
+    start = t[-1] - count / f_ref
+    points = count * 256
+    grid = start + np.arange(points) * (count / f_ref / points)
+    samples = resample(t, v, grid)
+
+    phase = 2 * np.pi * f_ref * (grid - start)
+    basis = np.column_stack([np.ones(points), grid - start, np.cos(phase), np.sin(phase)])
+    solution, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(np.hypot(solution[2], solution[3]))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lastide.spectrum import spur_dbc
+from lastide.spectrum import ripple, spur_dbc
 
 F_REF = 250e6
 F_CARRIER = 8e9
@@ -65,3 +65,33 @@ def test_coarse_or_flat_record_fails():
         spur_dbc(t, np.full_like(t, 1.5), F_REF, F_CARRIER)
     with pytest.raises(ValueError):
         spur_dbc(t, v, F_REF, 0.5e9)
+
+
+def test_ripple_on_a_ramp():
+    t = np.linspace(0, 10 / F_REF, 20001)
+    ramp = 0.6 + 2e3 * t
+    tone = 5e-3 * np.sin(2 * np.pi * F_REF * t + 0.7)
+    second = 8e-3 * np.cos(4 * np.pi * F_REF * t)
+    assert ripple(t, ramp + tone + second, F_REF) == pytest.approx(5e-3, rel=0.01)
+    assert ripple(t, ramp + 2 * tone, F_REF) == pytest.approx(10e-3, rel=0.01)
+    assert ripple(t, ramp + second, F_REF) < 1e-4
+
+
+def test_ripple_of_a_reference_edge_drop():
+    # a drop after each reference edge and a ramp back, as the pump's overlap leaves on vctrl
+    t = np.linspace(0, 8 / F_REF, 40001)
+    phase = (t * F_REF) % 1
+    v = 0.6 - 0.065 * np.exp(-phase * 4) * (phase < 0.75)
+    expected = abs(2 * np.mean((v - v.mean()) * np.exp(-2j * np.pi * F_REF * t)))
+    assert ripple(t, v, F_REF) == pytest.approx(expected, rel=0.01)
+
+
+def test_ripple_needs_whole_cycles_and_a_clean_record():
+    t = np.linspace(0, 3.5 / F_REF, 2001)
+    with pytest.raises(ValueError):
+        ripple(t, np.sin(2 * np.pi * F_REF * t), F_REF)
+    t = np.linspace(0, 6 / F_REF, 2001)
+    v = np.sin(2 * np.pi * F_REF * t)
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        ripple(t, v, F_REF)
