@@ -70,7 +70,7 @@ def compose(deck, header_path, netlist_path):
 def run(deck, folder, header_path=None, netlist_path=None, corner="tt", names=None,
         behavioural=(), timeout=3600, osdi=()):
     """Run one deck in folder and return its log; raise when ngspice fails."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if header_path is None:
         header_path = folder / "header.spice"
