@@ -147,3 +147,19 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - Open. The testbench must start from fb at the pump's static offset and from the model's
        PLL-held state, as the settling run does, and run its codes in parallel. Both rows stay in
        signoff/pending.
+   * - comparator on the loaded tank, first attempt
+     - Driven by the real loaded tank at tt, env sits at 0.90 V and the npn input pair's tail at
+       0.085 V, so the tail starves at tt as well as at slow. The kit gives each npn13G2 about 10 % of
+       area spread, about 3.7 mV of offset sigma for a pair, against a threshold depth of 3 to 5 mV.
+     - Tried: an nmos input pair (tail 0.61 V at tt) and a threshold of 4 % of the envelope's swing
+       (2.80 mV at tt). In the envelope testbench on the real tank, env dropped 2.85 to 15.2 mV for
+       dips of 1.3 to 9.8 % and no dip set the flag, so this attempt was not taken into the design.
+       The cause of the missing flag was not found in that run.
+   * - vco tail from a flat reference, first attempt
+     - With ib_vco made flat (PTAT plus CTAT, 46 to 54 uA over corners and temperature), the core's
+       Vbc reached 0.377 V at fast and -40 C, where the tank swings 0.37 V. Cutting the base coupling
+       to hold Vbc at 0.29 V left too little loop gain at slow and 125 C, where the oscillator reached
+       only 0.062 V in 4 ns and the bank testbench at slow read no frequency (vco and bank testbenches,
+       schematic).
+     - Not taken into the design. The base bias must depend less on vcc, or ib_vco keep a mild PTAT
+       tilt for the tank's loss when hot, before the base coupling can be restored.
