@@ -1,6 +1,7 @@
 charge pump currents over the control window
 vvdd vdd 0 {vdd}
-ibias vdd ibias dc 50u
+vvcc vcc 0 dc {vcc}
+vpump vddp 0 {vdd}
 
 * controls behind kit inverters
 vupin upin 0 dc 0
@@ -12,25 +13,22 @@ xdndrv dn dnin vdd 0 sg13g2_inv_1
 xendrv en enin vdd 0 sg13g2_inv_1
 xpredrv preset prein vdd 0 sg13g2_inv_1
 
-xpump up dn vctrl preset en ibias vdd 0 charge_pump
-vctrl vctrl 0 dc 0.6
-
-* second pump on the bias block's own reference
-vvcc vcc 0 dc {vcc}
+* pump on the bias block's own reference
 xbias en ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ibcp vcc vdd 0 bias
-* dummy loads for the unused outputs
-rload1 ib1 0 15k
-rload2 ib2 0 15k
-rload3 ib3 0 15k
-rload4 ib4 0 15k
-rload5 ib5 0 15k
-rload6 ib6 0 15k
-rload7 ib7 0 15k
-rload8 ib8 0 15k
-rload9 ib9 0 15k
-rload10 ib10 0 15k
-xpumpbias up dn vctrlbias preset en ibcp vdd 0 charge_pump
-vctrlbias vctrlbias 0 dc 0.6
+* unused outputs into diode loads like the blocks' own mirrors
+xload1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=1u
+xload2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=1u
+xload3 ib3 ib3 0 0 sg13_lv_nmos w=2u l=1u
+xload4 ib4 ib4 0 0 sg13_lv_nmos w=2u l=1u
+xload5 ib5 ib5 0 0 sg13_lv_nmos w=2u l=1u
+xload6 ib6 ib6 0 0 sg13_lv_nmos w=2u l=1u
+xload7 ib7 ib7 0 0 sg13_lv_nmos w=2u l=1u
+xload8 ib8 ib8 0 0 sg13_lv_nmos w=2u l=1u
+xload9 ib9 ib9 0 0 sg13_lv_nmos w=2u l=1u
+xload10 ib10 ib10 0 0 sg13_lv_nmos w=2u l=1u
+xpump up dn vctrl preset en ibcp vddp 0 charge_pump
+vctrl vctrl 0 dc 0.6
+xfilter vctrl 0 loop_filter
 
 * filter resistor of the same layout as in loop_filter
 xrfilter rtop rbot 0 rppd w=2u l=57.8u
@@ -44,28 +42,31 @@ let top = supply - 0.3
 set top = "$&top"
 set high = "$&supply"
 let rfilter = 1/i(vrbot)
-let pin = v(ibias)
+let pin = v(ibcp)
+let idle_supply = -i(vpump)
+let idle_offset = v(xpump.idle) - v(vctrl)
 set rfilter = "$&rfilter"
 set pin = "$&pin"
+set idle_supply = "$&idle_supply"
+set idle_offset = "$&idle_offset"
+
+* both idle, the follower holds the idle node at vctrl
+dc vctrl 0.3 $top 0.01
+let follow = vecmax(abs(v(xpump.idle) - v(vctrl)))
+set follow = "$&follow"
 
 * up only
 alter vupin dc = 0
 alter vdnin dc = $high
 dc vctrl 0.3 $top 0.01
 let iup = i(vctrl)
-op
-let iupbias = i(vctrlbias)
-set iupbias = "$&iupbias"
 
 * down only
 alter vupin dc = $high
 alter vdnin dc = 0
-op
-let icpbias_r = ($iupbias - i(vctrlbias))/2*$rfilter
-set icpbias_r = "$&icpbias_r"
 dc vctrl 0.3 $top 0.01
 let idn = -i(vctrl)
-let iup = dc1.iup
+let iup = dc2.iup
 let last = length(idn) - 1
 let mismatch = 200*(iup - idn)/(iup + idn)
 let worst = vecmax(abs(mismatch))
@@ -90,7 +91,7 @@ alter vupin dc = 0
 alter vdnin dc = 0
 op
 let leak = i(vctrl)
-let standby = -i(vvdd)
+let standby = -i(vpump)
 set leak = "$&leak"
 set standby = "$&standby"
 
@@ -110,11 +111,13 @@ echo "iup_a_high = $iup_high"
 echo "idn_a_low = $idn_low"
 echo "idn_a_high = $idn_high"
 echo "mismatch_pct_max = $worst"
+echo "idle_follow_error_v = $follow"
+echo "idle_offset_v = $idle_offset"
 echo "rfilter_ohm = $rfilter"
 echo "icp_r_min_v = $icp_r_low"
 echo "icp_r_max_v = $icp_r_high"
-echo "icp_r_on_bias_v = $icpbias_r"
 echo "ibias_pin_v = $pin"
+echo "supply_idle_a = $idle_supply"
 echo "tristate_leak_a = $leak"
 echo "standby_supply_a = $standby"
 let preset_ohm = 0.6/($preset_low - $preset_high)
