@@ -6,12 +6,12 @@
 * the same time and each complementary pair crosses near mid supply.
 xupnand upn up en vdd vss sg13g2_nand2_2 ; drives the pass gate and the inverter
 xupinv updg upn vdd vss sg13g2_inv_2 ; idle pmos gate, high while up
-xuptn upn vdd upg vss sg13_lv_nmos w=1u l=0.13u ; pass gate to the up pmos, delay of xupinv
-xuptp upn vss upg vdd sg13_lv_pmos w=2u l=0.13u ; twice xuptn for mobility
+xuptn upn vdd upg vss sg13_lv_nmos w=0.5u l=0.13u ; small pass gate, slow enough that up and dn steer at the same instant
+xuptp upn vss upg vdd sg13_lv_pmos w=1u l=0.13u ; twice xuptn for mobility
 xdnnand dnn dn en vdd vss sg13g2_nand2_2 ; as on the up side
 xdninv dng dnn vdd vss sg13g2_inv_2 ; down nmos gate, high while dn
-xdntn dnn vdd dndg vss sg13_lv_nmos w=1u l=0.13u ; pass gate to the idle nmos
-xdntp dnn vss dndg vdd sg13_lv_pmos w=2u l=0.13u
+xdntn dnn vdd dndg vss sg13_lv_nmos w=0.5u l=0.13u ; pass gate to the idle nmos
+xdntp dnn vss dndg vdd sg13_lv_pmos w=1u l=0.13u
 cw_upg upg vss 4f ; wire estimate
 cw_updg updg vss 4f ; wire estimate
 cw_dng dng vss 4f ; wire estimate
