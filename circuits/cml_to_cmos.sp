@@ -3,11 +3,27 @@
 xmref ibias ibias sen vss sg13_lv_nmos w=1.5u l=0.5u ; 50 uA, ibias 0.58 to 0.71 V
 xmen sen en vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; en switch for every path
 
-* level shift
-xqfp vcc inp ap vss npn13G2 Nx=1 selft=0 ; follower, one vbe of shift, npn13g2_tt ic=0.05m vbe 0.77 V
-xqfn vcc inn an vss npn13G2 Nx=1 selft=0
-xmfp ap ibias sen vss sg13_lv_nmos w=1.5u l=0.5u ; 50 uA
-xmfn an ibias sen vss sg13_lv_nmos w=1.5u l=0.5u
+* gate bias replica
+* the amplifier gates sit at the vgs of a replica of their own length, so their current follows the
+* bias block and not the cml level or the vbe, which left them off at slow and -40 C
+xmcopy pd ibias sen vss sg13_lv_nmos w=1.5u l=0.5u ; 50 uA copy
+xmpd pd pd vdd vdd sg13_lv_pmos w=4u l=0.5u ; long mirror, vsd stays under 0.8 V
+xmpb vb pd vdd vdd sg13_lv_pmos w=4u l=0.5u
+xmvb vb vb sen vss sg13_lv_nmos w=1.5u l=0.13u ; half an amplifier device, 100 uA in each of those
+xcvb vb vss cap_cmim w=7u l=7u ; 75 fF, quiet bias
+
+* input coupling
+* the cml levels reach only the mim plates, so no lv device sees vcc
+xccp inp ap cap_cmim w=8u l=8u ; 96 fF, about 0.9 of the swing reaches the gates
+xccn inn an cap_cmim w=8u l=8u
+xrbp vb ap vss rhigh w=0.5u l=3.2u ; 9 kohm, 0.9 ns to remove the offset after a release
+xrbn vb an vss rhigh w=0.5u l=3.2u
+
+* standby
+* vb, and through the resistors ap and an, are pulled to vss while en is low, because they would
+* otherwise float with the bias block off
+xienb enb en vdd vss sg13g2_inv_1
+xmvboff vb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; static hold only
 
 * mirror amplifiers
 * two amplifiers in antiphase, so that each output edge pairs a fast pull-down with a slow mirrored
@@ -42,6 +58,7 @@ cdummy dummy vss 5f ; same as the wire on out
 
 cw_ap ap vss 2f ; wire estimate
 cw_an an vss 2f ; wire estimate
+cw_vb vb vss 2f ; wire estimate
 cw_o1 o1 vss 2f ; wire estimate
 cw_o2 o2 vss 2f ; wire estimate
 cw_d1 d1 vss 1f ; wire estimate
