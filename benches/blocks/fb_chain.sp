@@ -1,147 +1,187 @@
-fb chain from the quadrature divider output to fb
+fb chain from the 8 GHz tank through the i/q divider to the pfd
+.param fin=8g trst=5n
+
+* supplies
+* the cml_to_cmos and the tspc dividers have their own sources so that their currents can be read
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
-vvccl vccl 0 {vcc}
-vvddl vddl 0 {vdd}
-vvddb vddb 0 {vdd}
-.param per={1/3.92g} trst={40.5*per}
-
-* clock in
-* the iq_divider does not exist yet, so a cml source with its swing and 50 ohm per side stands in
-vclkp sp 0 pulse({vcc-0.3} {vcc} 0 25p 25p {per/2-25p} {per})
-vclkn sn 0 pulse({vcc} {vcc-0.3} 0 25p 25p {per/2-25p} {per})
-rclkp sp inp 50
-rclkn sn inn 50
-
-* bias and controls
-iibdiv vddb ibdiv 50u
-iibc2c vddb ibc2c 50u
+vvccc vccc 0 {vcc}
+vvddc vddc 0 {vdd}
+vvddt vddt 0 {vdd}
 ven en 0 {vdd}
-vrst rstin 0 pwl(0 {vdd} {trst} {vdd} {trst+30p} 0)
-xrstb rstb rstin vddb 0 sg13g2_inv_1
-xrst rst rstb vddb 0 sg13g2_inv_2
 
-* chain
-xdiv inp inn dp dn rst en ibdiv vcc 0 cml_divider
-xc2c dp dn c2c en ibc2c vccl vdd 0 cml_to_cmos
-xt1 c2c rst q1 vddl 0 tspc_div2
-xt2 q1 rst q2 vddl 0 tspc_div2
-xt3 q2 rst fb vddl 0 tspc_div2
+* bias
+xbias en ib_vco ib_outbuf ib_iq ib_div ib_c2c ib_delay ib_ref ib_pulse ib_env ib_comp ib_cp
++ vcc vdd 0 bias
 
-* pfd fb input
-xpfd fbq fbqn fb 0 vddb vddb 0 sg13g2_dfrbp_1
-cw_fb fb 0 10f ; wire to the pfd
+* tank
+* 0.4 V peak on each side and 125 ohm per side, as in the quadrature testbench
+vtank_p tank_p 0 sin({vcc} 0.4 {fin} 0 0 0)
+vtank_n tank_n 0 sin({vcc} 0.4 {fin} 0 0 180)
+rtank_p tank_p tp 125
+rtank_n tank_n tn 125
+
+* divider reset through kit inverters
+vrst rst_in 0 pwl(0 {vdd} {trst} {vdd} {trst+30p} 0)
+xrstb rstb rst_in vdd 0 sg13g2_inv_1
+xrst rst rstb vdd 0 sg13g2_inv_2
+
+* chain as in the top cell
+xout tp tn out8p out8n divp divn en ib_outbuf vcc 0 output_buffer
+xiq divp divn ip in qp qn rst en ib_iq vcc 0 iq_divider
+xdiv ip in d2p d2n rst en ib_div vcc 0 cml_divider
+xc2c d2p d2n c2 en ib_c2c vccc vddc 0 cml_to_cmos
+xdiv4 c2 rst c4 vddt 0 tspc_div2
+xdiv8 c4 rst c8 vddt 0 tspc_div2
+xdiv16 c8 rst fb vddt 0 tspc_div2
+
+* pfd as the fb load
+* ref and the pfd reset are held low, so fb clocks the dn flop as in the loop
+xpfd 0 fb 0 up dn vdd 0 pfd
+
+* top cell wire estimates
+cw_fb fb 0 15f ; wire estimate
+cw_ip ip 0 10f ; wire estimate
+cw_in in 0 10f ; wire estimate
 
 .control
 set num_threads=1
 option method=trap
 * a 1 Tohm shunt on every node lets the transient operating point converge at -40 C
 option rshunt=1e12
-op
-set supply = "$&v(vcc)"
-set logic = "$&v(vdd)"
-echo "ibias_cml_divider_v = $&v(ibdiv)"
-echo "ibias_cml_to_cmos_v = $&v(ibc2c)"
-foreach fnow 3.92e9 4.08e9
+tran 2p 24.8n 0 2p
+let period = 1/8e9
+let half = v(vdd)[0]/2
+let trst = 5e-9
 
-  * clock and reset timing
-  * the sources are altered in place because alterparam and reset lose the operating point here
-  let period = 1/$fnow
-  let clklow = $supply - 0.3
-  let width = period/2 - 25e-12
-  let trst = 40.5*period
-  let trstend = trst + 30e-12
-  alter @vclkp[pulse] = [ $&clklow $supply 0 25e-12 25e-12 $&width $&period ]
-  alter @vclkn[pulse] = [ $supply $&clklow 0 25e-12 25e-12 $&width $&period ]
-  alter @vrst[pwl] = [ 0 $logic $&trst $logic $&trstend 0 ]
-  tran 2p 34n 0 2p
-  let period = 1/$fnow
-  let mhz = $fnow/1e6
-  let half = $logic/2
-  let low10 = $logic*0.1
-  let high90 = $logic*0.9
+* fb edges
+let fb1 = -1
+let fb2 = -1
+let fb3 = -1
+let fb4 = -1
+let fb5 = -1
+meas tran fb1 when v(fb)=$&half rise=1 from=$&trst
+meas tran fb2 when v(fb)=$&half rise=2 from=$&trst
+meas tran fb3 when v(fb)=$&half rise=3 from=$&trst
+meas tran fb4 when v(fb)=$&half rise=4 from=$&trst
+meas tran fb5 when v(fb)=$&half rise=5 from=$&trst
+if fb5 lt 0
+  echo "fb_toggles_ok = 0"
+  echo "Error: fb made fewer than five rising edges after the release, no further figures"
+else
 
-  * division
-  meas tran fb2 when v(fb)=$&half rise=2
-  meas tran fb6 when v(fb)=$&half rise=6
-  let division = (fb6-fb2)/(4*period)
+  * count check
+  * each fb period must hold exactly 32 input cycles, the first one after the release included
+  let counts = vector(4)
+  let counts[0] = (fb2 - fb1)/period
+  let counts[1] = (fb3 - fb2)/period
+  let counts[2] = (fb4 - fb3)/period
+  let counts[3] = (fb5 - fb4)/period
+  let count_min = vecmin(counts)
+  let count_max = vecmax(counts)
+  let toggles_ok = (count_min gt 31.5) and (count_max lt 32.5)
+  let fb_period_ns = (fb5 - fb2)/3*1e9
+  let division = (fb5 - fb2)/(3*period)
+  meas tran rstfall when v(rst)=$&half fall=1
+  let release_cycles = floor((fb1 - rstfall)/period)
 
-  * edge trace, steady state
-  meas tran fb5 when v(fb)=$&half rise=5
-  meas tran tq2 when v(q2)=$&half rise=last to=$&fb5
-  meas tran tq1 when v(q1)=$&half rise=last to=$&tq2
-  meas tran tc when v(c2c)=$&half rise=last to=$&tq1
-  meas tran td when v(dp)=v(dn) rise=last to=$&tc
-  meas tran tin when v(inp)=v(inn) cross=last to=$&td
-  let delay_ps = (fb5-tin)*1e12
-  let div_ps = (td-tin)*1e12
-  let c2c_ps = (tc-td)*1e12
-  let tspc_ps = (fb5-tc)*1e12
+  * edge trace
+  * each stage is traced back to the last crossing of its input, and the tank's rising crossing is
+  * taken at least 5 ps before the ip edge
+  let t8 = -1
+  let t4 = -1
+  let t2 = -1
+  let td = -1
+  let tip = -1
+  let tin = -1
+  meas tran t8 when v(c8)=$&half rise=last to=$&fb4
+  meas tran t4 when v(c4)=$&half rise=last to=$&t8
+  meas tran t2 when v(c2)=$&half rise=last to=$&t4
+  meas tran td when v(d2p)=v(d2n) rise=last to=$&t2
+  meas tran tip when v(ip)=v(in) cross=last to=$&td
+  let tipearly = tip - 5e-12
+  meas tran tin when v(tank_p)=v(tank_n) rise=last to=$&tipearly
+  let traced = (t8 gt 0) and (t4 gt 0) and (t2 gt 0) and (td gt 0) and (tip gt 0) and (tin gt 0)
+  let delay_ps = (fb4 - tin)*1e12
+  let chain_delay_ps = (fb4 - tip)*1e12
+  let front_ps = (tip - tin)*1e12
+  let div_ps = (td - tip)*1e12
+  let c2c_ps = (t2 - td)*1e12
+  let tspc_ps = (fb4 - t2)*1e12
 
-  * duty and edges
-  meas tran cr when v(c2c)=$&half rise=1 from=$&fb5
-  meas tran cf when v(c2c)=$&half fall=1 from=$&cr
-  meas tran cr2 when v(c2c)=$&half rise=2 from=$&fb5
-  let duty_pct = 100*(cf-cr)/(cr2-cr)
-  meas tran fbrise trig v(fb) val=$&low10 rise=5 targ v(fb) val=$&high90 rise=5
-  meas tran fbfall trig v(fb) val=$&high90 fall=5 targ v(fb) val=$&low10 fall=5
+  * cml_to_cmos duty over four cycles
+  let cr1 = -1
+  let cr5 = -1
+  let cf1 = -1
+  let cf2 = -1
+  let cf3 = -1
+  let cf4 = -1
+  meas tran cr1 when v(c2)=$&half rise=1 from=$&fb3
+  meas tran cr5 when v(c2)=$&half rise=5 from=$&fb3
+  meas tran cf1 when v(c2)=$&half fall=1 from=$&cr1
+  meas tran cf2 when v(c2)=$&half fall=2 from=$&cr1
+  meas tran cf3 when v(c2)=$&half fall=3 from=$&cr1
+  meas tran cf4 when v(c2)=$&half fall=4 from=$&cr1
+  let cr2 = -1
+  let cr3 = -1
+  let cr4 = -1
+  meas tran cr2 when v(c2)=$&half rise=2 from=$&fb3
+  meas tran cr3 when v(c2)=$&half rise=3 from=$&fb3
+  meas tran cr4 when v(c2)=$&half rise=4 from=$&fb3
+  let duty_ok = (cr1 gt 0) and (cr5 gt 0) and (cf4 gt 0) and (cr4 gt 0)
+  let duty_pct = 100*((cf1 - cr1) + (cf2 - cr2) + (cf3 - cr3) + (cf4 - cr4))/(cr5 - cr1)
+  meas tran c2low min v(c2) from=$&fb3 to=$&fb5
+  meas tran c2high max v(c2) from=$&fb3 to=$&fb5
 
   * supply currents
-  meas tran idiv avg i(vvcc) from=$&fb2 to=$&fb6
-  meas tran ic2c avg i(vvccl) from=$&fb2 to=$&fb6
-  meas tran idc2c avg i(vvdd) from=$&fb2 to=$&fb6
-  meas tran itspc avg i(vvddl) from=$&fb2 to=$&fb6
-  meas tran dphigh max v(dp) from=$&fb2 to=$&fb6
-  meas tran dplow min v(dp) from=$&fb2 to=$&fb6
-  let swing_mv = (dphigh-dplow)*1e3
-  let div_ma = -idiv*1e3
+  meas tran ic2c avg i(vvccc) from=$&fb2 to=$&fb5
+  meas tran idc2c avg i(vvddc) from=$&fb2 to=$&fb5
+  meas tran itspc avg i(vvddt) from=$&fb2 to=$&fb5
   let c2c_vcc_ma = -ic2c*1e3
   let c2c_vdd_ma = -idc2c*1e3
   let tspc_ma = -itspc*1e3
-  let power_mw = (div_ma+c2c_vcc_ma)*$supply + (c2c_vdd_ma+tspc_ma)*$logic
-
-  * release
-  * input cycles are counted at the rising inp edges, which cross at 12.5 ps into each period
-  meas tran rstfall when v(rst)=$&half fall=1
-  meas tran fb1 when v(fb)=$&half rise=1
-  meas tran rq2 when v(q2)=$&half rise=last to=$&fb1
-  meas tran rq1 when v(q1)=$&half rise=last to=$&rq2
-  meas tran rc when v(c2c)=$&half rise=last to=$&rq1
-  meas tran rd when v(dp)=v(dn) rise=last to=$&rc
-  meas tran rin when v(inp)=v(inn) cross=last to=$&rd
-  let release_cycles = floor((rin-12.5e-12)/period) - floor((rstfall-12.5e-12)/period)
-  let release_ns = (fb1-rstfall)*1e9
+  meas tran d2high max v(d2p) from=$&fb2 to=$&fb5
+  meas tran d2low min v(d2p) from=$&fb2 to=$&fb5
+  let swing_mv = (d2high - d2low)*1e3
 
   * lv devices on vcc
   * every lv device on the vcc side has its bulk at vss, so its highest node bounds every terminal pair
   let lv_max_v = 0
-  foreach node xdiv.emr xdiv.esr xdiv.ems xdiv.emh xdiv.ess xdiv.esh xdiv.cgp xdiv.cgn xdiv.csm xdiv.css ibdiv xc2c.ap xc2c.an ibc2c rst
+  foreach node xdiv.emr xdiv.esr xdiv.ems xdiv.emh xdiv.ess xdiv.esh xdiv.cgp xdiv.cgn xdiv.csm xdiv.css ib_div xc2c.ap xc2c.an xc2c.vb xc2c.pd ib_c2c rst
     let peak = vecmax(v($node))
-    if peak > lv_max_v
+    if peak gt lv_max_v
       let lv_max_v = peak
     end
   end
 
-  echo "input_mhz = $&mhz"
-  echo "division_$&mhz = $&division"
-  echo "delay_ps_$&mhz = $&delay_ps"
-  echo "delay_cml_divider_ps_$&mhz = $&div_ps"
-  echo "delay_cml_to_cmos_ps_$&mhz = $&c2c_ps"
-  echo "delay_tspc_ps_$&mhz = $&tspc_ps"
-  echo "cml_divider_swing_mv_$&mhz = $&swing_mv"
-  echo "duty_pct_$&mhz = $&duty_pct"
-  let fbrise_ps = fbrise*1e12
-  let fbfall_ps = fbfall*1e12
-  echo "fb_rise_ps_$&mhz = $&fbrise_ps"
-  echo "fb_fall_ps_$&mhz = $&fbfall_ps"
-  echo "icc_cml_divider_ma_$&mhz = $&div_ma"
-  echo "icc_cml_to_cmos_ma_$&mhz = $&c2c_vcc_ma"
-  echo "idd_cml_to_cmos_ma_$&mhz = $&c2c_vdd_ma"
-  echo "idd_tspc_ma_$&mhz = $&tspc_ma"
-  echo "power_mw_$&mhz = $&power_mw"
-  echo "release_cycles_$&mhz = $&release_cycles"
-  echo "release_ns_$&mhz = $&release_ns"
-  echo "lv_max_v_$&mhz = $&lv_max_v"
+  if traced and duty_ok
+    echo "vcc_v = $&v(vcc)[0]"
+    echo "vdd_v = $&v(vdd)[0]"
+    echo "fb_toggles_ok = $&toggles_ok"
+    echo "fb_period_ns = $&fb_period_ns"
+    echo "division = $&division"
+    echo "count_min = $&count_min"
+    echo "count_max = $&count_max"
+    echo "release_cycles = $&release_cycles"
+    echo "delay_ps = $&delay_ps"
+    echo "chain_delay_ps = $&chain_delay_ps"
+    echo "delay_tank_to_ip_ps = $&front_ps"
+    echo "delay_cml_divider_ps = $&div_ps"
+    echo "delay_cml_to_cmos_ps = $&c2c_ps"
+    echo "delay_tspc_ps = $&tspc_ps"
+    echo "duty_pct = $&duty_pct"
+    echo "c2c_low_v = $&c2low"
+    echo "c2c_high_v = $&c2high"
+    echo "cml_divider_swing_mv = $&swing_mv"
+    echo "icc_cml_to_cmos_ma = $&c2c_vcc_ma"
+    echo "idd_cml_to_cmos_ma = $&c2c_vdd_ma"
+    echo "idd_tspc_ma = $&tspc_ma"
+    echo "lv_max_v = $&lv_max_v"
+  else
+    echo "fb_toggles_ok = $&toggles_ok"
+    echo "Error: the edge trace or the duty measures did not run, no further figures"
+  end
 end
+rusage all
 .endc
 .end
