@@ -1,4 +1,6 @@
 .subckt cml_to_cmos inp inn out en ibias vcc vdd vss
+* vcc reaches no device here, and the pin stays for the top cell's instance
+
 * bias reference
 xmref ibias ibias sen vss sg13_lv_nmos w=1.5u l=0.5u ; 50 uA, ibias 0.58 to 0.71 V
 xmen sen en vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; en switch for every path

@@ -155,8 +155,6 @@ else
   end
 
   if traced and duty_ok
-    echo "vcc_v = $&v(vcc)[0]"
-    echo "vdd_v = $&v(vdd)[0]"
     echo "fb_toggles_ok = $&toggles_ok"
     echo "fb_period_ns = $&fb_period_ns"
     echo "division = $&division"
