@@ -18,7 +18,7 @@ xcvb vb vss cap_cmim w=7u l=7u ; 75 fF, quiet bias
 * the cml levels reach only the mim plates, so no lv device sees vcc
 xccp inp ap cap_cmim w=8u l=8u ; 96 fF, about 0.9 of the swing reaches the gates
 xccn inn an cap_cmim w=8u l=8u
-xrbp vb ap vss rhigh w=0.5u l=3.2u ; 9 kohm, 0.9 ns to remove the offset after a release
+xrbp vb ap vss rhigh w=0.5u l=3.2u ; 9 kohm, 3 kohm left too little swing at slow and -40 C
 xrbn vb an vss rhigh w=0.5u l=3.2u
 
 * standby

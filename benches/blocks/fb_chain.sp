@@ -49,7 +49,7 @@ set num_threads=1
 option method=trap
 * a 1 Tohm shunt on every node lets the transient operating point converge at -40 C
 option rshunt=1e12
-tran 2p 24.8n 0 2p
+tran 2p 31n 0 2p
 let period = 1/8e9
 let half = v(vdd)[0]/2
 let trst = 5e-9
