@@ -33,6 +33,8 @@ cw_in in 0 10f ; wire estimate
 
 .control
 set num_threads=1
+* a 1 Tohm shunt on every node lets the operating point converge with every tail off
+option rshunt=1e12
 op
 echo "vcc_v = $&v(vcc)"
 echo "vdd_v = $&v(vdd)"
