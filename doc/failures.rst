@@ -163,3 +163,14 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        schematic).
      - Not taken into the design. The base bias must depend less on vcc, or ib_vco keep a mild PTAT
        tilt for the tank's loss when hot, before the base coupling can be restored.
+   * - comparator on the loaded tank, second attempt
+     - The nmos-pair comparator of the first attempt is too slow for dips of a few hundred
+       picoseconds: its second-stage pair sits in triode (about 0.1 V across it) behind 6 kohm loads
+       on about 150 fF, so only a 30 mV env drop set the flag. Its offset over eight seeded mismatch
+       samples is 0.99 mV sigma (2.08 mV worst) against a depth of 2 to 2.8 mV. A faster three-stage
+       candidate flagged only the 9.8 % dip on the real tank and had 4.96 mV of offset sigma. env
+       also moves 5.37 mV in a quiet slot 3 ns after a 9.8 % dip (envelope and comparator offset
+       testbenches, tt).
+     - Not taken into the design. A continuous comparator cannot resolve 2 to 3 mV within a few
+       hundred picoseconds at that offset, so the next attempt cancels the offset with a comparator
+       clocked by the reference.
