@@ -174,3 +174,12 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - Not taken into the design. A continuous comparator cannot resolve 2 to 3 mV within a few
        hundred picoseconds at that offset, so the next attempt cancels the offset with a comparator
        clocked by the reference.
+   * - comparator on the loaded tank, third attempt
+     - An auto-zeroed comparator clocked by the reference (a coupling capacitor switched from vth to
+       env, then four reset inverter stages of gain 7.6 each at 64 uA, into the kit flip-flop) set
+       the flag 1.21 ns after the edge for 3 mV of overdrive and not at all for 1 mV, while a 3 %
+       dip at tt leaves only about 1.2 mV above the threshold (scratch decks of the comparator on the
+       bias block at tt). Each stage's gain-bandwidth is near the device limit at that current.
+     - Not taken into the design. The next design holds env's lowest level during the window, so the
+       chain resolves a held value over the rest of the cycle, or an auto-zeroed preamplifier of gain
+       20 to 40 feeds a regenerative latch. R18 stays open after three recorded attempts.
