@@ -41,9 +41,18 @@ xnc5 pump_tail nc vss vss sg13_lv_nmos w=4u l=2u m=4 ; 50 ua
 xenc gc en pump_tail vss sg13_lv_nmos w=4u l=0.13u ; same as xent
 xpc gc gc vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; same as xpt
 
+* vco tail reference, ptat plus ctat
+* weighted for a flat current, because the tank's loss has no rppd in it
+xmv1 nv pb vcc vcc sg13_lv_pmos w=9.75u l=2u ; ptat share, about 10 ua
+xmv2 nv g vcc vcc sg13_lv_pmos w=21.8u l=2u ng=2 ; ctat share, about 15 ua
+xnv nv nv vss vss sg13_lv_nmos w=4u l=2u m=2 ; 1:1 with xnv5
+xnv5 vco_tail nv vss vss sg13_lv_nmos w=4u l=2u m=2 ; 25 ua
+xenv gv en vco_tail vss sg13_lv_nmos w=4u l=0.13u ; same as xent
+xpv gv gv vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ; half of xpt at half its current
+
 * outputs, 50 ua each
-xo1 ib_vco gt vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; copies of xpt
-xo2 ib_outbuf gt vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xo1 ib_vco gv vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; twice xpv
+xo2 ib_outbuf gt vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; copies of xpt
 xo3 ib_iq gt vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xo4 ib_div gt vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xo5 ib_c2c gt vdd vdd sg13_lv_pmos w=20u l=1u ng=4
@@ -57,5 +66,6 @@ xo11 ib_cp gc vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; copy of xpc
 * wire estimate
 cw_gt gt vss 60f ; wire estimate
 cw_gc gc vss 10f ; wire estimate
+cw_gv gv vss 10f ; wire estimate
 cw_pb pb vss 10f ; wire estimate
 .ends
