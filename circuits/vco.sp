@@ -7,23 +7,23 @@ xm_off ibias enb vss vss sg13_lv_nmos w=2u l=0.13u ; shorts the mirror when en i
 
 * tail mirror
 xm_ref ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 50 ua reference, pin near 0.6 v
-xm_tail tail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=83 ; 4.15 ma tail keeps the fast tank peak near 1.95 v
+xm_tail tail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=85 ; 4.3 ma, the fast and cold tank peaks near 1.93 v
 cw_tail tail vss 20f ; wire estimate
 
 * base bias
 * Self-heating is off (selft=0) in every npn13G2 because runs with it on stopped on a NaN
 * from the thermal node.
-xr_bt vcc vb vss rppd w=1u l=17u ; about 100 ua
+xr_bt vcc vb vss rppd w=1u l=8.4u ; about 100 ua
 xq_bias vb vb eb vss npn13G2 Nx=1 selft=0
-xr_bs eb sb vss rppd w=1u l=11u ; sets the pair emitters near 0.25 v
+xr_bs eb sb vss rppd w=1u l=16.4u ; 0.66 of vcc - vbe, keeps 0.3 v on the tail at slow, -40 c and low vcc
 xm_bias sb en vss vss sg13_lv_nmos w=4u l=0.13u
 xcb_vb vb vss cap_cmim w=20u l=20u
 
 * cross-coupled pair
 xq1 tp b1 tail vss npn13G2 Nx=4 selft=0 ; 2.25 ma each, the 4.5 ma peak stays under 3 ma per emitter
 xq2 tn b2 tail vss npn13G2 Nx=4 selft=0
-xc_b1 tn b1 cap_cmim w=8.5u l=8.5u ; divides with the base input so the base swings about 0.6 of the tank
-xc_b2 tp b2 cap_cmim w=8.5u l=8.5u
+xc_b1 tn b1 cap_cmim w=4.5u l=4.5u ; divides with the base input so the base swings about 0.4 of the tank
+xc_b2 tp b2 cap_cmim w=4.5u l=4.5u
 xr_b1 b1 vb vss rppd w=0.5u l=7u
 xr_b2 b2 vb vss rppd w=0.5u l=7u
 
@@ -34,12 +34,12 @@ xc_fix tp tn cap_cmim w=16u l=16u ; puts code 0 near 8.8 ghz at typical
 xr_vgu vcc vg vss rhigh w=0.5u l=96u ; vg tracks the window centre and the varactor threshold between vcc and the reference pin
 xr_vgd vg ibias vss rhigh w=0.5u l=124u ; adds 1.6 ua to the reference
 xcb_vg vg vss cap_cmim w=20u l=20u
-xc_vp tp sp cap_cmim w=20u l=20u ; large against the varactor, so mim spread moves kvco less
-xc_vn tn sn cap_cmim w=20u l=20u
-xr_sp sp vctrl vss rppd w=0.5u l=20u ; about 10 kohm, settles the varactor bias in a few ns after start-up
-xr_sn sn vctrl vss rppd w=0.5u l=20u
-xm_vp sp vg sp vss sg13_lv_nmos w=2u l=0.18u m=18 rfmode=1 ; kvco near 230 mhz/v at 8 ghz, single fingers because the rf model's bulk resistance grows with ng
-xm_vn sn vg sn vss sg13_lv_nmos w=2u l=0.18u m=18 rfmode=1
+xc_vp tp sp cap_cmim w=14u l=14u ; about twice the varactor, least feed capacitance for the tuning
+xc_vn tn sn cap_cmim w=14u l=14u
+xr_sp sp vctrl vss rppd w=0.5u l=4u ; about 2 kohm, feed pole above 100 mhz on vctrl
+xr_sn sn vctrl vss rppd w=0.5u l=4u
+xm_vp sp vg sp vss sg13_lv_nmos w=2u l=0.18u m=32 rfmode=1 ; kvco near 230 mhz/v at 8 ghz, single fingers because the rf model's bulk resistance grows with ng
+xm_vn sn vg sn vss sg13_lv_nmos w=2u l=0.18u m=32 rfmode=1
 
 * injection pair
 * Each base sees about half of its own collector swing through a mim divider to vcc. A larger
