@@ -6,9 +6,9 @@ xendrv en enin vdd 0 sg13g2_inv_1
 
 xbias en ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ibcp vcc vdd 0 bias
 
-* block references, npn diodes for the bipolar blocks and nmos diodes for cml_to_cmos and the comparator
+* block references, npn diodes for the bipolar blocks and nmos diodes for the vco, cml_to_cmos and the comparator
 vm1 ib1 l1 0
-xl1 l1 l1 0 0 npn13G2 Nx=1
+xl1 l1 l1 0 0 sg13_lv_nmos w=2u l=0.5u ; the vco's reference diode
 vm2 ib2 l2 0
 xl2 l2 l2 0 0 npn13G2 Nx=1
 vm3 ib3 l3 0
@@ -77,8 +77,9 @@ foreach supply 1.14 1.2 1.26
   let ilist[8] = i(vm9)
   let ilist[9] = i(vm10)
   let ilist[10] = i(vmcp)
-  let imin = vecmin(ilist[0,9])*1e6
-  let imax = vecmax(ilist[0,9])*1e6
+  let ivco = ilist[0]*1e6
+  let imin = vecmin(ilist[1,9])*1e6
+  let imax = vecmax(ilist[1,9])*1e6
   let icp = i(vmcp)*1e6
   let icpr = i(vmcp)/i(vrbot)
   let pinlow = vecmin(v(ib1))
@@ -88,6 +89,7 @@ foreach supply 1.14 1.2 1.26
   let icc = -i(vvcc)*1e6
   let ipump = -i(vvddpump)*1e6
   echo "vdd $supply"
+  echo "ib_vco_ua = $&ivco"
   echo "ib_min_ua = $&imin"
   echo "ib_max_ua = $&imax"
   echo "ib_cp_ua = $&icp"
@@ -110,5 +112,40 @@ let iccoff = -i(vvcc)*1e6
 echo "off_ib_vco_na = $&ioff"
 echo "off_idd_ua = $&iddoff"
 echo "off_icc_ua = $&iccoff"
+
+* outputs against temperature
+alter venin dc = 0
+alter vvdd dc = $vddend
+foreach t -40 27 125
+  option temp=$t
+  op
+  let ivco = i(vm1)*1e6
+  let iout = vector(9)
+  let iout[0] = i(vm2)
+  let iout[1] = i(vm3)
+  let iout[2] = i(vm4)
+  let iout[3] = i(vm5)
+  let iout[4] = i(vm6)
+  let iout[5] = i(vm7)
+  let iout[6] = i(vm8)
+  let iout[7] = i(vm9)
+  let iout[8] = i(vm10)
+  let iothers_min = vecmin(iout)*1e6
+  let iothers_max = vecmax(iout)*1e6
+  let icp = i(vmcp)*1e6
+  let icpr = i(vmcp)/i(vrbot)
+  let pinvco = v(ib1)
+  let idd = -i(vvdd)*1e6
+  let icc = -i(vvcc)*1e6
+  echo "temp_c = $t"
+  echo "ib_vco_ua = $&ivco"
+  echo "ib_others_min_ua = $&iothers_min"
+  echo "ib_others_max_ua = $&iothers_max"
+  echo "ib_cp_ua = $&icp"
+  echo "ib_cp_r_v = $&icpr"
+  echo "pin_vco_v = $&pinvco"
+  echo "idd_ua = $&idd"
+  echo "icc_ua = $&icc"
+end
 .endc
 .end
