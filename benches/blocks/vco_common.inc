@@ -199,7 +199,10 @@ end
 * varactor tuning over the control window
 let vlow = 0.3
 let vhigh = vdd_v - 0.3
+* A second transient without reset stopped on its first time point, and reset drops alter, so
+* vctrl is set after it.
 foreach vset $&vlow $&vhigh
+  reset
   alter vvctrl dc = $vset
   tran 0.625p 3.5n 0 0.625p
   let vdiff = v(tp) - v(tn)
