@@ -42,9 +42,10 @@ xenc gc en pump_tail vss sg13_lv_nmos w=4u l=0.13u ; same as xent
 xpc gc gc vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; same as xpt
 
 * vco tail reference, ptat plus ctat
-* weighted for a flat current, because the tank's loss has no rppd in it
-xmv1 nv pb vcc vcc sg13_lv_pmos w=9.75u l=2u ; ptat share, about 10 ua
-xmv2 nv g vcc vcc sg13_lv_pmos w=21.8u l=2u ng=2 ; ctat share, about 15 ua
+* The ptat share is weighted so that ib_vco rises about 20% from -40 to 125 c, because the tank
+* loses q and the core's gain falls when hot.
+xmv1 nv pb vcc vcc sg13_lv_pmos w=16.5u l=2u ng=2 ; ptat share, about 17 ua
+xmv2 nv g vcc vcc sg13_lv_pmos w=11.8u l=2u ng=2 ; ctat share, about 8 ua
 xnv nv nv vss vss sg13_lv_nmos w=4u l=2u m=2 ; 1:1 with xnv5
 xnv5 vco_tail nv vss vss sg13_lv_nmos w=4u l=2u m=2 ; 25 ua
 xenv gv en vco_tail vss sg13_lv_nmos w=4u l=0.13u ; same as xent
