@@ -7,7 +7,7 @@ xm_off ibias enb vss vss sg13_lv_nmos w=2u l=0.13u ; shorts the mirror when en i
 
 * tail mirror
 xm_ref ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 50 ua reference, pin near 0.6 v
-xm_tail tail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=85 ; 4.3 ma, the fast and cold tank peaks near 1.93 v
+xm_tail tail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=78 ; 3.9 ma at 27 c, the fast corners keep vbc and the tank peak in bounds
 cw_tail tail vss 20f ; wire estimate
 
 * base bias
@@ -22,8 +22,8 @@ xcb_vb vb vss cap_cmim w=20u l=20u
 * cross-coupled pair
 xq1 tp b1 tail vss npn13G2 Nx=4 selft=0 ; 2.25 ma each, the 4.5 ma peak stays under 3 ma per emitter
 xq2 tn b2 tail vss npn13G2 Nx=4 selft=0
-xc_b1 tn b1 cap_cmim w=4.5u l=4.5u ; divides with the base input so the base swings about 0.4 of the tank
-xc_b2 tp b2 cap_cmim w=4.5u l=4.5u
+xc_b1 tn b1 cap_cmim w=6u l=6u ; base swings about 0.65 of the tank, enough loop gain to start at slow and 125 c
+xc_b2 tp b2 cap_cmim w=6u l=6u
 xr_b1 b1 vb vss rppd w=0.5u l=7u
 xr_b2 b2 vb vss rppd w=0.5u l=7u
 
