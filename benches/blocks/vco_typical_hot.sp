@@ -1,0 +1,5 @@
+lastide vco on the bias block with the tank's real loads, code 15, typical process at 125 c
+.temp 125
+.include $ROOT/circuits/coil.sp
+.include $ROOT/benches/blocks/vco_common.inc
+.end
