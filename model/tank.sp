@@ -12,12 +12,12 @@ xm_ref ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xr_vgu vcc vg vss rhigh w=0.5u l=96u
 xr_vgd vg ibias vss rhigh w=0.5u l=124u
 xcb_vg vg vss cap_cmim w=20u l=20u
-xc_vp vcc sp cap_cmim w=20u l=20u
-xc_vn vcc sn cap_cmim w=20u l=20u
-xr_sp sp vctrl vss rppd w=0.5u l=20u
-xr_sn sn vctrl vss rppd w=0.5u l=20u
-xm_vp sp vg sp vss sg13_lv_nmos w=2u l=0.18u m=18 rfmode=1
-xm_vn sn vg sn vss sg13_lv_nmos w=2u l=0.18u m=18 rfmode=1
+xc_vp vcc sp cap_cmim w=14u l=14u
+xc_vn vcc sn cap_cmim w=14u l=14u
+xr_sp sp vctrl vss rppd w=0.5u l=4u
+xr_sn sn vctrl vss rppd w=0.5u l=4u
+xm_vp sp vg sp vss sg13_lv_nmos w=2u l=0.18u m=32 rfmode=1
+xm_vn sn vg sn vss sg13_lv_nmos w=2u l=0.18u m=32 rfmode=1
 
 * injection pair, collectors into the oscillator's current sense
 xq_ip sense bip injp vss npn13G2 Nx=2 selft=0
