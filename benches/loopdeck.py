@@ -216,8 +216,10 @@ def deck(run, vdd, title="lastide loop"):
         saved, step, tmax = SAVED, 1e-12, TMAX
         lines += [
             f".ic v(vctrl)={run.vctrl:.5f} v(xtop.tp)={{vcc{run.kick:+.3f}}} v(xtop.tn)={{vcc{-run.kick:+.3f}}}",
-            "* a larger gmin and a small kick clear a VBIC time-step failure at the first time points",
-            ".option method=trap gmin=1e-11",
+            "* a larger gmin and a small kick clear a VBIC time-step failure at the first time points,",
+            "* and the operating point under the kick needs more than the default 100 iterations",
+            "* in the bias core at some band codes",
+            ".option method=trap gmin=1e-11 itl1=500",
         ]
     else:
         saved = MODEL_SAVED + (" i(vpin)" if run.pinned else "")
@@ -225,7 +227,7 @@ def deck(run, vdd, title="lastide loop"):
         lines += [*run.model.cards(), f".ic v(vctrl)={run.vctrl:.6f}",
                   "* the larger gmin and the 50 ps step limit clear a VBIC time-step failure in the",
                   "* bias block at the slow corner",
-                  ".option method=trap gmin=1e-11"]
+                  ".option method=trap gmin=1e-11 itl1=500"]
     lines += [
         *run.extra,
         ".control",

@@ -183,3 +183,10 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - Not taken into the design. The next design holds env's lowest level during the window, so the
        chain resolves a held value over the rest of the cycle, or an auto-zeroed preamplifier of gain
        20 to 40 feeds a regenerative latch. R18 stays open after three recorded attempts.
+   * - loop testbench, operating point with the new vco reference
+     - With the vco's reference branch added to the bias block, the operating point of the whole top
+       cell under the tank's starting kick failed at band code 18 at tt (gmin and source stepping and
+       the transient operating point all stopped in the bias core), while codes 16, 20 and 24 solved.
+       A plain operating point without the kick solved, and so did the kicked one with more
+       iterations.
+     - The loop testbench's decks allow 500 operating point iterations (itl1), which solved code 18.
