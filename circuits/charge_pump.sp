@@ -1,17 +1,21 @@
 .subckt charge_pump up dn vctrl preset en ibias vdd vss
 
 * switch drive
-* every switch gate is two stages from up or dn (nand, then an inverter or a pass gate of equal
-* delay), and every gate carries the same 32 um of switch, so the up and down switches change at
-* the same time and each complementary pair crosses near mid supply.
-xupnand upn up en vdd vss sg13g2_nand2_2 ; drives the pass gate and the inverter
-xupinv updg upn vdd vss sg13g2_inv_2 ; idle pmos gate, high while up
-xuptn upn vdd upg vss sg13_lv_nmos w=0.5u l=0.13u ; small pass gate, slow enough that up and dn steer at the same instant
-xuptp upn vss upg vdd sg13_lv_pmos w=1u l=0.13u ; twice xuptn for mobility
+* both main switches are driven by an inverter and both idle switches by a transmission gate from
+* that inverter's input, and every such node is driven by an inv_2 with the same load, so the two
+* pairs steer alike at every corner. the down side carries two more inverters for its polarity,
+* which delay its whole pulse and leave its width alone.
+xupnand upn up en vdd vss sg13g2_nand2_2 ; same cell as on the down side
+xupbuf upa upn vdd vss sg13g2_inv_2 ; high while up
+xupinv upg upa vdd vss sg13g2_inv_2 ; up pmos gate, low while up
+xuptn upa vdd updg vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; transmission gate of the inv_2 devices
+xuptp upa vss updg vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ; idle pmos gate, high while up
 xdnnand dnn dn en vdd vss sg13g2_nand2_2 ; as on the up side
-xdninv dng dnn vdd vss sg13g2_inv_2 ; down nmos gate, high while dn
-xdntn dnn vdd dndg vss sg13_lv_nmos w=0.5u l=0.13u ; pass gate to the idle nmos
-xdntp dnn vss dndg vdd sg13_lv_pmos w=1u l=0.13u
+xdnbuf dna dnn vdd vss sg13g2_inv_2 ; high while dn
+xdnlow dnl dna vdd vss sg13g2_inv_2 ; low while dn, drives what upa drives
+xdninv dng dnl vdd vss sg13g2_inv_2 ; down nmos gate, high while dn
+xdntn dnl vdd dndg vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; equal to xuptn
+xdntp dnl vss dndg vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ; idle nmos gate, low while dn
 cw_upg upg vss 4f ; wire estimate
 cw_updg updg vss 4f ; wire estimate
 cw_dng dng vss 4f ; wire estimate
@@ -26,34 +30,73 @@ xeninv enb en vdd vss sg13g2_inv_1 ; static, smallest cell
 * about 0.15 v across it and the output still works at vctrl 0.3 v.
 xr1 ibias vcn vss rppd w=1u l=6.5u ; 1.8 kohm, lifts the pin above 0.5 v at fast and 125 c
 xr2 vcn gn vss rppd w=1u l=14u ; 3.7 kohm, cascode gate above the sink's gate
-xmcr gn vcn sr vss sg13_lv_nmos w=80u l=2u ng=16 ; cascode unit, long for gain, weak inversion for low vdsat
+xmcr gn vcn sr vss sg13_lv_nmos w=20u l=0.3u ng=4 ; cascode unit, short so its source node stays small and fast
 xmsr sr vdd br vss sg13_lv_nmos w=4u l=0.13u ; replica of the on switch
 xmr br gn vss vss sg13_lv_nmos w=40u l=2u ng=8 ; sink unit, 50 ua, wide for about 0.1 v vdsat
 
 * nmos copy feeding the pmos reference
-xmcc vcp vcn sc vss sg13_lv_nmos w=80u l=2u ng=16 ; same units as the reference stack
+xmcc vcp vcn sc vss sg13_lv_nmos w=20u l=0.3u ng=4 ; same units as the reference stack
 xmsc sc vdd bc vss sg13_lv_nmos w=4u l=0.13u ; replica of the on switch
 xmc bc gn vss vss sg13_lv_nmos w=40u l=2u ng=8 ; 50 ua to the pmos side
 
 * pmos reference stack
-xr3 gp vcp vss rppd w=1u l=18u ; 4.7 kohm, pmos cascode gate below the source's gate
-xmcpr gp vcp spr vdd sg13_lv_pmos w=80u l=1u ng=8 ; cascode unit, twice the nmos width
+* gpb is the plain mirror gate. it sets the pmos cascode gate and the servo's pmos tail, while the
+* sources themselves take gp from the servo below.
+xr3 gpb vcp vss rppd w=1u l=18u ; 4.7 kohm, pmos cascode gate below the source's gate
+xmcpr gpb vcp spr vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; cascode unit, twice the nmos width
 xmspr spr vss bpr vdd sg13_lv_pmos w=4u l=0.13u ; replica of the on switch
-xmpr bpr gp vdd vdd sg13_lv_pmos w=100u l=1u ng=10 ; source unit, 50 ua, vsd about 0.15 v at slow
+xmpr bpr gpb vdd vdd sg13_lv_pmos w=100u l=1u ng=10 ; source unit, 50 ua, vsd about 0.15 v at slow
+
+* replica branch
+* one unit of each output stack with its switch on, meeting at rep. the servo moves gp until rep
+* sits at vctrl, so up and down carry equal current at the output's own voltage.
+xmrp brp gp vdd vdd sg13_lv_pmos w=100u l=1u ng=10 ; source unit
+xmsrp srp vss brp vdd sg13_lv_pmos w=4u l=0.13u ; on switch
+xmcrp rep vcp srp vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; cascode unit
+xmcrn rep vcn srn vss sg13_lv_nmos w=20u l=0.3u ng=4 ; cascode unit
+xmsrn srn vdd brn vss sg13_lv_nmos w=4u l=0.13u ; on switch
+xmrn brn gn vss vss sg13_lv_nmos w=40u l=2u ng=8 ; sink unit
+
+* replica servo
+* an nmos and a pmos input pair in parallel cover vctrl 0.3 v to vdd - 0.3 v. each pair's two drain
+* currents are summed crosswise into one diode on each rail, so the output at gp is balanced
+* whichever pair conducts, and rep above vctrl raises gp.
+xsnt snt gn vss vss sg13_lv_nmos w=2.5u l=2u ; tail, 3 ua
+xsn1 sna rep snt vss sg13_lv_nmos w=4u l=0.5u ; weak inversion pair for low vgs
+xsn2 snb vctrl snt vss sg13_lv_nmos w=4u l=0.5u
+xspt spt gpb vdd vdd sg13_lv_pmos w=6u l=1u ; tail, 3 ua
+xsp1 ssn rep spt vdd sg13_lv_pmos w=8u l=0.5u ; weak inversion pair for low vgs
+xsp2 spb vctrl spt vdd sg13_lv_pmos w=8u l=0.5u
+xsps sna sna vdd vdd sg13_lv_pmos w=2u l=1u ; source diode, rep side of the nmos pair
+xspd snb snb vdd vdd sg13_lv_pmos w=2u l=1u ; vctrl side of the nmos pair
+xspc ssn snb vdd vdd sg13_lv_pmos w=2u l=1u ; copies it into the sink diode
+xsns ssn ssn vss vss sg13_lv_nmos w=1u l=1u ; sink diode, rep side of the pmos pair
+xsnd spb spb vss vss sg13_lv_nmos w=1u l=1u ; vctrl side of the pmos pair
+xsnc sna spb vss vss sg13_lv_nmos w=1u l=1u ; copies it into the source diode
+xsop gp sna vdd vdd sg13_lv_pmos w=2u l=1u ; output, sources the source diode's current
+xson gp ssn vss vss sg13_lv_nmos w=1u l=1u ; output, sinks the sink diode's current
+xsc gp rep cap_cmim w=36.5u l=36.5u ; 2 pf miller cap, keeps the servo well below the gp pole of the sources
+xsoff gp en vdd vdd sg13_lv_pmos w=1u l=0.13u ; holds the sources off in standby, when the servo has no tail
+cw_rep rep vss 5f ; wire estimate
+cw_gpb gpb vss 5f ; wire estimate
 
 * down current, steered
 xmn bn gn vss vss sg13_lv_nmos w=40u l=2u ng=8 m=8 ; 8 sink units, 400 ua
 xmsn cn dng bn vss sg13_lv_nmos w=4u l=0.13u m=8 ; same gate area as the pmos switches
 xmsnd cnd dndg bn vss sg13_lv_nmos w=4u l=0.13u m=8 ; equal to xmsn
-xmcn vctrl vcn cn vss sg13_lv_nmos w=80u l=2u ng=16 m=8 ; 8 cascode units, saturated from vctrl 0.3 v
-xmcnd idle vcn cnd vss sg13_lv_nmos w=80u l=2u ng=16 m=8 ; equal to xmcn, drains to the idle node
+xmcn vctrl vcn cn vss sg13_lv_nmos w=20u l=0.3u ng=4 m=8 ; 8 cascode units, saturated from vctrl 0.3 v
+xmcnd idle vcn cnd vss sg13_lv_nmos w=20u l=0.3u ng=4 m=8 ; equal to xmcn, drains to the idle node
+xmkn cn gn vss vss sg13_lv_nmos w=10u l=2u ng=2 ; keeps the cascode on while its switch is off, a quarter unit
+xmknd cnd gn vss vss sg13_lv_nmos w=10u l=2u ng=2 ; equal to xmkn
 
 * up current, steered
 xmp bp gp vdd vdd sg13_lv_pmos w=100u l=1u ng=10 m=8 ; 8 source units, 400 ua
 xmsp cp upg bp vdd sg13_lv_pmos w=4u l=0.13u m=8 ; about 10 mv drop
 xmspd cpd updg bp vdd sg13_lv_pmos w=4u l=0.13u m=8 ; equal to xmsp
-xmcp vctrl vcp cp vdd sg13_lv_pmos w=80u l=1u ng=8 m=8 ; 8 cascode units, saturated to vdd - 0.3 v
-xmcpd idle vcp cpd vdd sg13_lv_pmos w=80u l=1u ng=8 m=8 ; equal to xmcp
+xmcp vctrl vcp cp vdd sg13_lv_pmos w=20u l=0.3u ng=4 m=8 ; 8 cascode units, saturated to vdd - 0.3 v
+xmcpd idle vcp cpd vdd sg13_lv_pmos w=20u l=0.3u ng=4 m=8 ; equal to xmcp
+xmkp cp gp vdd vdd sg13_lv_pmos w=25u l=1u ng=4 ; keeps the cascode on, a quarter unit, servoed with the sources
+xmkpd cpd gp vdd vdd sg13_lv_pmos w=25u l=1u ng=4 ; equal to xmkp
 
 * idle node follower
 * the steered current always sees vctrl, so the sources and sinks do not move when the switches
@@ -63,7 +106,7 @@ xfn1 fna vctrl ft vss sg13_lv_nmos w=10u l=0.5u ng=2 ; weak inversion pair for l
 xfn2 idle idle ft vss sg13_lv_nmos w=10u l=0.5u ng=2
 xfn3 fna fna vdd vdd sg13_lv_pmos w=4u l=1u ; mirror load
 xfn4 idle fna vdd vdd sg13_lv_pmos w=4u l=1u
-xfpt fpt gp vdd vdd sg13_lv_pmos w=25u l=1u ng=4 ; tail, a quarter source unit, 12 ua
+xfpt fpt gpb vdd vdd sg13_lv_pmos w=25u l=1u ng=4 ; tail, a quarter source unit, 12 ua
 xfp1 fpa vctrl fpt vdd sg13_lv_pmos w=20u l=0.5u ng=4 ; weak inversion pair for low vgs
 xfp2 idle idle fpt vdd sg13_lv_pmos w=20u l=0.5u ng=4
 xfp3 fpa fpa vss vss sg13_lv_nmos w=2u l=1u ; mirror load

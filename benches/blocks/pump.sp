@@ -50,10 +50,12 @@ set pin = "$&pin"
 set idle_supply = "$&idle_supply"
 set idle_offset = "$&idle_offset"
 
-* both idle, the follower holds the idle node at vctrl
+* both idle, the follower holds the idle node and the servo the replica at vctrl
 dc vctrl 0.3 $top 0.01
 let follow = vecmax(abs(v(xpump.idle) - v(vctrl)))
+let servo = vecmax(abs(v(xpump.rep) - v(vctrl)))
 set follow = "$&follow"
+set servo = "$&servo"
 
 * up only
 alter vupin dc = 0
@@ -112,6 +114,7 @@ echo "idn_a_low = $idn_low"
 echo "idn_a_high = $idn_high"
 echo "mismatch_pct_max = $worst"
 echo "idle_follow_error_v = $follow"
+echo "servo_error_v = $servo"
 echo "idle_offset_v = $idle_offset"
 echo "rfilter_ohm = $rfilter"
 echo "icp_r_min_v = $icp_r_low"

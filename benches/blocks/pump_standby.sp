@@ -43,7 +43,7 @@ xfilter vctrl 0 loop_filter
 op
 let highest = 0
 let lowest = 0
-foreach node bc bn bp bpr br cn cnd cp cpd dbot dndg dng dnn dtop enb fna fpa fpt ft gn gp idle mid presetb sc spr sr updg upg upn vcn vcp
+foreach node bc bn bp bpr br brn brp cn cnd cp cpd dbot dna dndg dng dnl dnn dtop enb fna fpa fpt ft gn gp gpb idle mid presetb rep sc sna snb snt spb spr spt sr srn srp ssn upa updg upg upn vcn vcp
   let value = v(xpump.$node)
   if value > highest
     let highest = value
