@@ -2,20 +2,29 @@
 
 * switch drive
 * both main switches are driven by an inverter and both idle switches by a transmission gate from
-* that inverter's input, and every such node is driven by an inv_2 with the same load, so the two
-* pairs steer alike at every corner. the down side carries two more inverters for its polarity,
-* which delay its whole pulse and leave its width alone.
+* that inverter's input, and each such node is driven alike, so the two pairs steer alike at every
+* corner. the down side carries two more inverters for its polarity, which delay its pulse. the
+* inverters after the nands have the pmos twice the nmos, the drive ratio at mid supply at every
+* corner, so that rise and fall match and no stage narrows one pulse more than the other.
 xupnand upn up en vdd vss sg13g2_nand2_2 ; same cell as on the down side
-xupbuf upa upn vdd vss sg13g2_inv_2 ; high while up
-xupinv upg upa vdd vss sg13g2_inv_2 ; up pmos gate, low while up
-xuptn upa vdd updg vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; transmission gate of the inv_2 devices
-xuptp upa vss updg vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ; idle pmos gate, high while up
+xupbufn upa upn vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; high while up, inv_2 nmos
+xupbufp upa upn vdd vdd sg13_lv_pmos w=2.96u l=0.13u ng=2 ; twice the nmos for equal edges
+xupinvn upg upa vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; up pmos gate, low while up
+xupinvp upg upa vdd vdd sg13_lv_pmos w=2.96u l=0.13u ng=2
+xuptn upa vdd updg vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; transmission gate of the inverter devices
+xuptp upa vss updg vdd sg13_lv_pmos w=2.96u l=0.13u ng=2 ; idle pmos gate, high while up
 xdnnand dnn dn en vdd vss sg13g2_nand2_2 ; as on the up side
-xdnbuf dna dnn vdd vss sg13g2_inv_2 ; high while dn
-xdnlow dnl dna vdd vss sg13g2_inv_2 ; low while dn, drives what upa drives
-xdninv dng dnl vdd vss sg13g2_inv_2 ; down nmos gate, high while dn
+xdnbufn dna dnn vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; high while dn
+xdnbufp dna dnn vdd vdd sg13_lv_pmos w=2.96u l=0.13u ng=2
+xdnlown dnl dna vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; low while dn, drives what upa drives
+xdnlowp dnl dna vdd vdd sg13_lv_pmos w=2.96u l=0.13u ng=2
+xdninvn dng dnl vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; down nmos gate, high while dn
+xdninvp dng dnl vdd vdd sg13_lv_pmos w=2.96u l=0.13u ng=2
 xdntn dnl vdd dndg vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; equal to xuptn
-xdntp dnl vss dndg vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ; idle nmos gate, low while dn
+xdntp dnl vss dndg vdd sg13_lv_pmos w=2.96u l=0.13u ng=2 ; idle nmos gate, low while dn
+cw_upa upa vss 2f ; wire estimate
+cw_dna dna vss 2f ; wire estimate
+cw_dnl dnl vss 2f ; wire estimate
 cw_upg upg vss 4f ; wire estimate
 cw_updg updg vss 4f ; wire estimate
 cw_dng dng vss 4f ; wire estimate
