@@ -10,16 +10,16 @@ xupnand upn up en vdd vss sg13g2_nand2_2 ; same cell as on the down side
 xupbufn upa upn vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; high while up, inv_2 nmos
 xupbufp upa upn vdd vdd sg13_lv_pmos w=2.96u l=0.13u ng=2 ; twice the nmos for equal edges
 xupinvn upg upa vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; up pmos gate, low while up
-xupinvp upg upa vdd vdd sg13_lv_pmos w=2.96u l=0.13u ng=2
+xupinvp upg upa vdd vdd sg13_lv_pmos w=2.96u l=0.13u ng=2 ; as xupbufp
 xuptn upa vdd updg vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; transmission gate of the inverter devices
 xuptp upa vss updg vdd sg13_lv_pmos w=2.96u l=0.13u ng=2 ; idle pmos gate, high while up
 xdnnand dnn dn en vdd vss sg13g2_nand2_2 ; as on the up side
 xdnbufn dna dnn vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; high while dn
-xdnbufp dna dnn vdd vdd sg13_lv_pmos w=2.96u l=0.13u ng=2
+xdnbufp dna dnn vdd vdd sg13_lv_pmos w=2.96u l=0.13u ng=2 ; as xupbufp
 xdnlown dnl dna vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; low while dn, drives what upa drives
-xdnlowp dnl dna vdd vdd sg13_lv_pmos w=2.96u l=0.13u ng=2
+xdnlowp dnl dna vdd vdd sg13_lv_pmos w=2.96u l=0.13u ng=2 ; as xupbufp
 xdninvn dng dnl vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; down nmos gate, high while dn
-xdninvp dng dnl vdd vdd sg13_lv_pmos w=2.96u l=0.13u ng=2
+xdninvp dng dnl vdd vdd sg13_lv_pmos w=2.96u l=0.13u ng=2 ; as xupbufp
 xdntn dnl vdd dndg vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; equal to xuptn
 xdntp dnl vss dndg vdd sg13_lv_pmos w=2.96u l=0.13u ng=2 ; idle nmos gate, low while dn
 cw_upa upa vss 2f ; wire estimate
@@ -52,7 +52,7 @@ xmc bc gn vss vss sg13_lv_nmos w=40u l=2u ng=8 ; 50 ua to the pmos side
 * gpb is the plain mirror gate. it sets the pmos cascode gate and the servo's pmos tail, while the
 * sources themselves take gp from the servo below.
 xr3 gpb vcp vss rppd w=1u l=18u ; 4.7 kohm, pmos cascode gate below the source's gate
-xmcpr gpb vcp spr vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; cascode unit, twice the nmos width
+xmcpr gpb vcp spr vdd sg13_lv_pmos w=20u l=0.3u ng=4 ; cascode unit, as small as the nmos one
 xmspr spr vss bpr vdd sg13_lv_pmos w=4u l=0.13u ; replica of the on switch
 xmpr bpr gpb vdd vdd sg13_lv_pmos w=100u l=1u ng=10 ; source unit, 50 ua, vsd about 0.15 v at slow
 
@@ -72,10 +72,10 @@ xmrn brn gn vss vss sg13_lv_nmos w=40u l=2u ng=8 ; sink unit
 * whichever pair conducts, and rep above vctrl raises gp.
 xsnt snt gn vss vss sg13_lv_nmos w=2.5u l=2u ; tail, 3 ua
 xsn1 sna rep snt vss sg13_lv_nmos w=4u l=0.5u ; weak inversion pair for low vgs
-xsn2 snb vctrl snt vss sg13_lv_nmos w=4u l=0.5u
+xsn2 snb vctrl snt vss sg13_lv_nmos w=4u l=0.5u ; matched to xsn1
 xspt spt gpb vdd vdd sg13_lv_pmos w=6u l=1u ; tail, 3 ua
 xsp1 ssn rep spt vdd sg13_lv_pmos w=8u l=0.5u ; weak inversion pair for low vgs
-xsp2 spb vctrl spt vdd sg13_lv_pmos w=8u l=0.5u
+xsp2 spb vctrl spt vdd sg13_lv_pmos w=8u l=0.5u ; matched to xsp1
 xsps sna sna vdd vdd sg13_lv_pmos w=2u l=1u ; source diode, rep side of the nmos pair
 xspd snb snb vdd vdd sg13_lv_pmos w=2u l=1u ; vctrl side of the nmos pair
 xspc ssn snb vdd vdd sg13_lv_pmos w=2u l=1u ; copies it into the sink diode
