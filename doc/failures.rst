@@ -190,3 +190,35 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        A plain operating point without the kick solved, and so did the kicked one with more
        iterations.
      - The loop testbench's decks allow 500 operating point iterations (itl1), which solved code 18.
+   * - pfd and pump, switch timing
+     - With the reset delay removed and every switch two stages from up or dn, the pfd testbench at tt
+       read +26 to +44 ps of static offset, because the two switches of each pair steered at
+       different instants and the up and down sides did so in opposite directions. Pass gates led the
+       inverter path by 135 ps at slow, the down nand drove a heavier load than the up nand, and the
+       kit inverter's rising edge is slow (its pmos is 1.5 times its nmos).
+     - Both main switches are driven by inverters with the pmos twice the nmos, the idle switches by
+       transmission gates from the same nodes, and the down side carries two extra inverters so both
+       sides load their gates alike. tt then reads +3.5 to +5.0 ps (pfd testbench).
+   * - pump, cascode sources
+     - The first cascodes (80/2 and 80/1 um) put about 10 pF on their source nodes, which collapsed
+       each time a switch opened, so the current pulses peaked at 107 to 135 uA instead of 400 uA and
+       trailed into later cycles. This gave the corner-dependent offset and the slow creep after the
+       pfd leaves reset (scratch pump runs at tt and slow).
+     - Short cascodes (20/0.3 um) kept on by a quarter-unit bleed, and a replica servo that trims the
+       pmos source gate until the replica's midpoint sits at vctrl. Mismatch is at most 0.6 percent
+       over the window at every corner, and slow reads -1.9 to +2.2 ps. Fast still reads +27.6 to
+       +30.1 ps, over the 20 ps limit, and stays open.
+   * - cml_to_cmos, slow and -40 C
+     - With the followers replaced by AC coupling onto replica-biased mirror amplifiers, fb toggles at
+       every corner and crossing, but at slow, -40 C and both supplies 5 percent low the cml_divider
+       swings only 133 mV, the gates see about 60 mV a side, and the duty is 63.7 percent. 3 kohm bias
+       resistors lowered the gate swing further and fb made only two edges (fb chain testbench).
+     - 9 kohm bias resistors keep fb toggling. The duty at the cold crossing is open, as the row
+       fb_chain_cold_duty, until more gain follows the coupling.
+   * - vco, start-up at slow and the fast corners' Vbc
+     - A flat ib_vco with the base coupling cut to hold Vbc at fast left too little loop gain at slow
+       and 125 C (see the first attempt above). Restored coupling gave Vbc 0.34 to 0.42 V and a tank
+       peak up to 2.01 V at the fast corners (vco testbench).
+     - ib_vco rises about 20 percent from -40 to 125 C, the base coupling is 6 um, and the tail mirror
+       is m=78. Slow settles in 1.9 ns, and fast reads Vbc 0.281 V and a 1.893 V peak (1.932 V at
+       125 C with high supplies). The tt amplitude fell from 0.299 to 0.263 V.
