@@ -222,3 +222,12 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - ib_vco rises about 20 percent from -40 to 125 C, the base coupling is 6 um, and the tail mirror
        is m=78. Slow settles in 1.9 ns, and fast reads Vbc 0.281 V and a 1.893 V peak (1.932 V at
        125 C with high supplies). The tt amplitude fell from 0.299 to 0.263 V.
+   * - cml_to_cmos duty, second attempt
+     - A candidate with one mirror amplifier AC-coupled into a self-biased inverter pair (50 kohm
+       feedback) held the duty at 49.5 to 51.2 percent at tt, slow, fast and the three crossings, but
+       it starts 9 to 10 cycles after the release instead of up to 72, and so passes on the
+       cml_divider's own start drift (54 ps in the first 2 ns at slow and -40 C) and its own settling:
+       the first fb period read 32.59 to 32.76 tank cycles at five of the six cases, and
+       fb_chain_cold failed (fb chain testbench).
+     - Not taken into the design. A fix must hold c2 quiet until the divider and the converter have
+       settled, or settle the divider faster.
