@@ -176,8 +176,9 @@ signoff/pending under the key given in the last column.
      - blocks the crossing runs and stresses the detector followers
      - A tail reference that is flat over temperature and has 0.3 V of headroom, with every block
        testbench fed from the bias block.
-     - vco testbench at the corners and crossings, printing the tank peak and the core Vbc (not built
-       yet: ``review_r20``)
+     - vco testbench on the bias block with the tank's real loads, printing the tank peak, core Vbc
+       and tail headroom at tt, slow and fast and in copies for the crossings. Met at the three
+       corners; four crossings are not yet rerun on the final circuit (``review_r20``).
    * - R21
      - In the top cell only ip and in carry the cml_divider and 10 fF of wire. With that load and no
        mismatch the quadrature testbench reads 5.08 degrees at tt and 8 GHz and 5.85 degrees at ss,
@@ -194,7 +195,8 @@ signoff/pending under the key given in the last column.
      - fails phase_margin
      - The loop is derived again from the measured impedance of the node, and the pole of the varactor
        feed is moved above 100 MHz.
-     - model bench rows loop_bandwidth and phase_margin, fitted from the loaded node (not built yet:
+     - the vco testbench's sweep of the feed impedance (pole 130 to 224 MHz at every corner), and the
+       model bench rows loop_bandwidth and phase_margin fitted from the loaded node (not built yet:
        ``review_r22``)
    * - R23
      - At ss and -40 C with supplies of 1.14 V and 1.425 V, the followers shift the signal down by about
@@ -202,7 +204,9 @@ signoff/pending under the key given in the last column.
        both supplies 5 percent low fails in the same way.
      - no fb and no lock at a crossing
      - AC coupling onto self-biased inverters, or a smaller level shift.
-     - fb chain crossing row at slow and -40 C (not built yet: ``review_r23``)
+     - fb chain testbench from the tank to the pfd, and its rows fb_chain_cold (met) and
+       fb_chain_cold_duty (63.7 percent, open) at slow and -40 C with both supplies 5 percent low
+       (``review_r23``)
    * - R24
      - The kit flip-flops already have a reset path of 311 to 598 ps, and with the added RC the
        overlap is 0.5 to 0.9 ns. Unequal drive paths to the switches then leave a net charge worth -49
@@ -211,14 +215,17 @@ signoff/pending under the key given in the last column.
        assumptions, and explains the slow pull-back at fast in the ten-cycle run
      - No reset delay beyond what the dead zone needs, matched switch drives, and net charge against
        vctrl printed by the pfd testbench.
-     - pfd testbench at every corner, and the model fit (not built yet: ``review_r24``)
+     - pfd testbench on the real reference buffer, divider, pump, filter and bias block, printing the
+       offset at three vctrl points at every corner: +3.5, -1.9 and +28.9 ps at mid vctrl at tt, slow
+       and fast, so fast stays open (``review_r24``)
    * - R25
      - With en low at 125 C and vcc 1.575 V, the cml_to_cmos follower emitters put 1.365 V on lv gates,
        an iq_divider emitter puts 1.436 V on the drains of the clock switches, and a cml_divider reset
        emitter sits at 1.40 to 1.46 V.
      - lv device stress in standby, where the IP spends most of its time
      - Every such emitter gets a pull-down gated by en.
-     - standby operating point check at 125 C and 1.575 V (not built yet: ``review_r25``)
+     - standby operating point checks of the pump, pfd and cml_to_cmos at 125 C and 1.575 V (at most
+       1.26 V), and of the top cell (not built yet: ``review_r25``)
    * - R26
      - The top cell costs about 20 ms a time step, 85 percent of it in device evaluation, at about 400
        steps a nanosecond, so a 650 ns settling run takes about 100 CPU minutes. With the oscillator and
@@ -269,8 +276,8 @@ signoff/pending under the key given in the last column.
      - the held phase moves after calibration
      - A replica servo matches the up and down currents within 1 percent. The offset stays within 20 ps
        and its change over the vctrl window within 5 ps, and the drift case moves vctrl.
-     - pfd testbench net charge against vctrl, and the model drift case (not built yet:
-       ``review_r30``)
+     - pfd testbench net charge against vctrl (spread at most 4.1 ps, mismatch at most 0.6 percent)
+       and the pump testbench, and the model drift case (not built yet: ``review_r30``)
    * - R31
      - At slow the delay step is 3.41 ps, so two steps make 6.8 ps. A floored window centre can sit one
        step from the true centre, and a sweep of three codes each way read in whole codes can report
@@ -296,8 +303,8 @@ signoff/pending under the key given in the last column.
      - The pfd overlap and pump matching of R24 and R30 and the filter on the loaded node of R22 are
        sized to hold the ripple fundamental to at most 5 mV in lock at every corner, and the loop bench
        prints it.
-     - ten transistor cycles and settling run of the loop bench, with the ripple printed (not built
-       yet: ``review_r33``)
+     - ten transistor cycles of the loop testbench, which print ripple_mv for the project row
+       vctrl_ripple (at most 5 mV, open until the loop is re-sized: ``lastide:spec:vctrl_ripple``)
    * - R34
      - At tt the reference-to-fb offset swings from -48 to +12 ps, falls to -45 ps at 370 ns and returns
        to -13 ps at 560 ns, a lightly damped mode near 2 MHz, so only 17 cycles are within 2 ps of the
