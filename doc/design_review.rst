@@ -156,8 +156,8 @@ signoff/pending under the key given in the last column.
      - no calibration at slow, nor at slow and -40 C
      - The real tank drives the chain at each corner, the comparator inputs are level-shifted, and the
        depth is sized against the comparator offset.
-     - envelope testbench driven by the tank at every corner, and the slow and cold crossing row (not
-       built yet: ``review_r18``)
+     - envelope testbench driven by the tank at every corner, and the slow and cold crossing row. Open
+       after three recorded attempts at the comparator (``review_r18``)
    * - R19
      - The gamma testbench drives the pulse generator from 50 Ohm with 20 ps edges. Driven by the delay
        line at slow, the pulse is 28.6 ps wide with gamma 0.054, and the dip reads 3.01 percent aligned,
