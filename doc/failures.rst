@@ -231,3 +231,15 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        fb_chain_cold failed (fb chain testbench).
      - Not taken into the design. A fix must hold c2 quiet until the divider and the converter have
        settled, or settle the divider faster.
+   * - pulse_generator gating and width, first and second attempts
+     - Gating the edge with a fourth input of the pulse gate, whose hold node inj_en pulls to vcc
+       through a cascoded switch, kept every bias on, and the toggle case moved the tank by 0.125,
+       0.339 and 0.198 ps and 0.16 to 0.22 percent at tt, slow and fast. But the hold node sits on the
+       drain of an lv cascode whose bulk is at vss, so it sees 1.49 V at tt and 1.57 V at fast with
+       injection off, and 1.48 V on enable. Driven through the delay line, gamma read 0.078, 0.048 and
+       0.088 with pulses of 19.8, 28.0 and 16.2 ps, because at slow the tail carries less charge per
+       pulse and the delay line's edge is 1.75 times slower (pulse, gamma and stress testbenches). The
+       present circuit driven through the delay line reads 22.2 ps and gamma 0.079 at tt.
+     - Not taken into the design. The hold level must not land on an lv drain (an npn input held at
+       vcc with an nmos in series with its emitter), and the kick's height must not depend on device
+       speed (a flat-topped gate pulse whose height is set by the bias current through a resistor).
