@@ -1,45 +1,58 @@
-quadrature of the i/q divider behind the output buffer
+quadrature of the i/q divider behind the output buffer, loaded as in the top cell
 .param fin=8g
 .csparam fin={fin}
 
-* supplies and bias
-* the supplies ramp from zero under uic, because the operating point of the self-heating npn fails to converge for
-* some mismatch draws
-vvcc vcc 0 pwl(0 0 2n {vcc})
-vvdd vdd 0 pwl(0 0 2n {vdd})
+* supplies
+vvcc vcc 0 {vcc}
+vvcc_divider vcc_divider 0 {vcc}
+vvdd vdd 0 {vdd}
 ven en 0 {vdd}
-iib_buffer vdd ibias_buffer 50u
-iib_divider vdd ibias_divider 50u
 
-* reset pulse through a kit inverter
-* the pulse is short and comes after the npn temperatures have settled, because a held reset heats one side of each
-* pair and the self-heating then skews the duty cycle for several thermal time constants
-vrst_in rst_in 0 pulse({vdd} 0 20n 30p 30p 0.2n 1u)
+* bias block
+xbias en ib_vco ib_outbuf ib_iq ib_div ib_c2c ib_delay ib_ref ib_pulse ib_env ib_comp ib_cp vcc vdd 0 bias
+xspare ib_spare ib_spare 0 0 sg13_lv_nmos w=7u l=0.5u ; sinks the unused outputs
+vspare_vco ib_vco ib_spare 0
+vspare_delay ib_delay ib_spare 0
+vspare_ref ib_ref ib_spare 0
+vspare_pulse ib_pulse ib_spare 0
+vspare_env ib_env ib_spare 0
+vspare_comp ib_comp ib_spare 0
+vspare_cp ib_cp ib_spare 0
+
+* divider reset through a kit inverter
+* the transient starts from the operating point, because the bias block needs far longer than the run to start up
+* from zero. the reset falls 2 ns later, once the coupling capacitors hold the average of the clock.
+vrst_in rst_in 0 pwl(0 0 2n 0 2.03n {vdd})
 xrst_driver rst rst_in vdd 0 sg13g2_inv_1
 
-* tank, 125 ohm per side
+* tank, 0.4 v peak and 125 ohm per side
 vtank_p tank_p 0 sin({vcc} 0.4 {fin} 0 0 0)
 vtank_n tank_n 0 sin({vcc} 0.4 {fin} 0 0 180)
 rtank_p tank_p tp 125
 rtank_n tank_n tn 125
 
-* blocks
-xbuffer tp tn outp outn dp dn en ibias_buffer vcc 0 output_buffer
-xdivider dp dn ip in qp qn rst en ibias_divider vcc 0 iq_divider
-
-* loads
+* output buffer and divider
+xbuffer tp tn outp outn dp dn en ib_outbuf vcc 0 output_buffer
+xdivider dp dn ip in qp qn rst en ib_iq vcc_divider 0 iq_divider
 cout_p outp 0 100f ; output route estimate
 cout_n outn 0 100f ; output route estimate
-cl_ip ip 0 65f ; cml_divider input 15 ff and route 50 ff, estimates
-cl_in in 0 65f ; cml_divider input 15 ff and route 50 ff, estimates
-cl_qp qp 0 65f ; cml_divider input 15 ff and route 50 ff, estimates
-cl_qn qn 0 65f ; cml_divider input 15 ff and route 50 ff, estimates
+
+* i load, as in the top cell
+xdiv ip in d2p d2n rst en ib_div vcc 0 cml_divider
+xc2c d2p d2n c2 en ib_c2c vcc vdd 0 cml_to_cmos
+xdiv4 c2 rst c4 vdd 0 tspc_div2
+cw_ip ip 0 10f ; wire estimate, as cw_ip in lastide
+cw_in in 0 10f ; wire estimate, as cw_in in lastide
 
 .control
 * window of 20 input cycles, starting 24 input cycles after the reset is released
-let start = 20.26e-9+24/fin
+let start = 2.26e-9+24/fin
 let stop = start+20/fin
-tran 0.5p $&stop $&start 1p uic
+tran 0.5p $&stop $&start 1p
+let idivider = -i(vvcc_divider)
+meas tran icc avg idivider from=$&start to=$&stop
+let icc_ma = 1000*icc
+echo "icc_ma = $&icc_ma"
 set wr_singlescale
 set wr_vecnames
 wrdata quadrature.txt v(ip) v(in) v(qp) v(qn)

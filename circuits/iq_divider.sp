@@ -82,6 +82,44 @@ xren_bottom off vss vss rhigh w=0.5u l=22u ; matches xren_top
 xmen off en vss vss sg13_lv_nmos w=0.5u l=0.13u ; pulls off low when en is high
 xmoff ibias off vss vss sg13_lv_nmos w=8u l=0.13u ; shorts the reference hard enough that no tail leaks at 125 c
 
+* standby pull-downs
+* with the tails off every emitter floats to within a leakage vbe of vcc, which is more than 1.32 v on the lv drains
+* at 125 c. each pull-down sinks about a microamp, enough to set a real vbe, because its npn base stays at vcc.
+xmpd_ec ec off vss vss sg13_lv_nmos w=0.15u l=10u ; long, about 1 ua
+xmpd_emd emd off vss vss sg13_lv_nmos w=0.15u l=10u ; as xmpd_ec
+xmpd_emh emh off vss vss sg13_lv_nmos w=0.15u l=10u ; as xmpd_ec
+xmpd_esd esd off vss vss sg13_lv_nmos w=0.15u l=10u ; as xmpd_ec
+xmpd_esh esh off vss vss sg13_lv_nmos w=0.15u l=10u ; as xmpd_ec
+xmpd_ei ei off vss vss sg13_lv_nmos w=0.15u l=10u ; as xmpd_ec
+xmpd_eq eq off vss vss sg13_lv_nmos w=0.15u l=10u ; as xmpd_ec
+
+* q load dummy
+* a copy of the cml_divider's clock input on qp and qn, because the top cell hangs the cml_divider on ip and in only
+xcqd_p qp qdp cap_cmim w=12u l=12u ; as xcckp of the cml_divider
+xcqd_n qn qdn cap_cmim w=12u l=12u ; as xcckn
+xrqd_p qdbias qdp vss rhigh w=0.5u l=1.1u ; as xrckp
+xrqd_n qdbias qdn vss rhigh w=0.5u l=1.1u ; as xrckn
+xmqd_ms qde_ms qdp qdtm vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as xmms
+xmqd_mh qde_mh qdn qdtm vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as xmmh
+xmqd_ss qde_ss qdn qdts vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as xmss
+xmqd_sh qde_sh qdp qdts vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as xmsh
+xmqd_mt qdtm qdbias qdsen vss sg13_lv_nmos w=16u l=0.5u ng=4 ; as xmmt
+xmqd_st qdts qdbias qdsen vss sg13_lv_nmos w=16u l=0.5u ng=4 ; as xmst
+xmqd_en qdsen en vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ; as the cml_divider's en switch
+xqqd_ms vcc vcc qde_ms vss npn13G2 Nx=1 selft=0 ; stands in for the latch emitters
+xqqd_mh vcc vcc qde_mh vss npn13G2 Nx=1 selft=0 ; as xqqd_ms
+xqqd_ss vcc vcc qde_ss vss npn13G2 Nx=1 selft=0 ; as xqqd_ms
+xqqd_sh vcc vcc qde_sh vss npn13G2 Nx=1 selft=0 ; as xqqd_ms
+xmpd_qde_ms qde_ms off vss vss sg13_lv_nmos w=0.15u l=10u ; as xmpd_ec
+xmpd_qde_mh qde_mh off vss vss sg13_lv_nmos w=0.15u l=10u ; as xmpd_ec
+xmpd_qde_ss qde_ss off vss vss sg13_lv_nmos w=0.15u l=10u ; as xmpd_ec
+xmpd_qde_sh qde_sh off vss vss sg13_lv_nmos w=0.15u l=10u ; as xmpd_ec
+
+* dummy bias
+* vg sits within 20 mv of the cml_divider's ibias, and the resistor keeps the dummy's ripple off the clock switch gates
+xrqd_bias vg qdbias vss rhigh w=0.5u l=11u ; about 28 kohm
+xcqd_bias qdbias vss cap_cmim w=10u l=10u ; 150 ff
+
 * wire loads
 cw_clkp clkp vss 6f ; wire estimate
 cw_clkn clkn vss 6f ; wire estimate
@@ -97,4 +135,10 @@ cw_ip ip vss 4f ; wire estimate
 cw_in in vss 4f ; wire estimate
 cw_qp qp vss 4f ; wire estimate
 cw_qn qn vss 4f ; wire estimate
+cw_qdp qdp vss 3f ; wire estimate, as cw_cgp of the cml_divider
+cw_qdn qdn vss 3f ; wire estimate, as cw_cgn
+cw_qdtm qdtm vss 2f ; wire estimate, as cw_csm
+cw_qdts qdts vss 2f ; wire estimate, as cw_css
+cw_qd_route_p qp vss 10f ; wire estimate, route to the dummy as long as cw_ip in lastide
+cw_qd_route_n qn vss 10f ; wire estimate, as cw_qd_route_p
 .ends iq_divider
