@@ -46,6 +46,19 @@ xmmr emr rst csm vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as a clock switch, wins by
 xqsr outn vcc esr vss npn13G2 Nx=1 selft=0
 xmsr esr rst css vss sg13_lv_nmos w=4u l=0.13u ng=2
 
+* standby pull-downs
+* with en low every emitter floats to within a leakage vbe of vcc, which is more than 1.32 v on the lv drains at
+* 125 c. each pull-down sinks about a microamp, enough to set a real vbe, because the npn bases stay at vcc.
+xren_top vcc off vss rhigh w=0.5u l=44u ; about 120 kohm, keeps off near vcc/2
+xren_bottom off vss vss rhigh w=0.5u l=44u ; matches xren_top
+xmoff off en vss vss sg13_lv_nmos w=0.5u l=0.13u ; pulls off low when en is high
+xmpd_ms ems off vss vss sg13_lv_nmos w=0.15u l=10u ; long, about 1 ua
+xmpd_mh emh off vss vss sg13_lv_nmos w=0.15u l=10u ; as xmpd_ms
+xmpd_ss ess off vss vss sg13_lv_nmos w=0.15u l=10u ; as xmpd_ms
+xmpd_sh esh off vss vss sg13_lv_nmos w=0.15u l=10u ; as xmpd_ms
+xmpd_mr emr off vss vss sg13_lv_nmos w=0.15u l=10u ; as xmpd_ms
+xmpd_sr esr off vss vss sg13_lv_nmos w=0.15u l=10u ; as xmpd_ms
+
 cw_mp mp vss 3f ; wire estimate
 cw_mn mn vss 3f ; wire estimate
 cw_cgp cgp vss 3f ; wire estimate
