@@ -19,6 +19,10 @@ vspare_env ib_env ib_spare 0
 vspare_comp ib_comp ib_spare 0
 vspare_cp ib_cp ib_spare 0
 
+* the bias core's operating point fails for some mismatch draws unless it starts near its nominal state
+.nodeset v(xbias.a)=0.73 v(xbias.pb)=0.95 v(xbias.g)=0.98 v(xbias.e5)=0.61 v(xbias.d)=0.28 v(xbias.gt)=0.6
++ v(xbias.gc)=0.6
+
 * divider reset through a kit inverter
 * the transient starts from the operating point, because the bias block needs far longer than the run to start up
 * from zero. the reset falls 2 ns later, once the coupling capacitors hold the average of the clock.

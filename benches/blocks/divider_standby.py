@@ -60,10 +60,11 @@ def operating_points(log):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--deck", default=str(DECK))
     parser.add_argument("--out", default=str(spice.ROOT / "build" / "blocks" / "divider_standby"))
     args = parser.parse_args()
 
-    deck = DECK.read_text()
+    deck = Path(args.deck).read_text()
     try:
         log = spice.run(deck, args.out, corner="tt")
     except RuntimeError as error:
