@@ -116,7 +116,7 @@ xmpd_qde_ss qde_ss off vss vss sg13_lv_nmos w=0.15u l=10u ; as xmpd_ec
 xmpd_qde_sh qde_sh off vss vss sg13_lv_nmos w=0.15u l=10u ; as xmpd_ec
 
 * dummy bias
-* vg sits within 20 mv of the cml_divider's ibias, and the resistor keeps the dummy's ripple off the clock switch gates
+* at tt vg sits 12 mv below the cml_divider's ibias, and the resistor keeps the dummy's ripple off the clock switch gates
 xrqd_bias vg qdbias vss rhigh w=0.5u l=11u ; about 28 kohm
 xcqd_bias qdbias vss cap_cmim w=10u l=10u ; 150 ff
 
