@@ -10,38 +10,38 @@ xmct ec ibias vss vss sg13_lv_nmos w=1u l=0.5u m=40 ; 2 ma
 
 * clock coupling
 * the clock is ac-coupled onto the switch gates, because a cml level near vcc would put them past 1.32 v
-xcclk_p clkp gp cap_cmim w=20u l=20u ; 600 ff, about 4x the gate line
-xcclk_n clkn gn cap_cmim w=20u l=20u ; matches xcclk_p
+xcclk_p clkp gp cap_cmim w=24u l=24u ; 860 ff, about 4x the gate line
+xcclk_n clkn gn cap_cmim w=24u l=24u ; matches xcclk_p
 xrclk_p vg gp vss rppd w=1u l=3.6u ; 1 kohm, settles the gate bias within 1 ns
 xrclk_n vg gn vss rppd w=1u l=3.6u ; matches xrclk_p
 
 * switch gate bias
 xrvg_top vcc vg vss rhigh w=0.5u l=12u ; about 30 kohm, 22 ua
-xmvg vg vg vs vss sg13_lv_nmos w=2u l=0.13u ; 1/16 replica of a clock switch at its half current
+xmvg vg vg vs vss sg13_lv_nmos w=2u l=0.13u ; sets vg near 0.73 v, which the q dummy needs to match the cml_divider input
 xrvg_bottom vs vss vss rppd w=1u l=35u ; 9 kohm, replica source about 0.2 v like the tails
 xcvg vg vss cap_cmim w=10u l=10u ; quiet gate bias
 
 * master latch, transparent while inp is high
-xrm_p vcc mp vss rppd w=2u l=3.0u ; 430 ohm x 0.7 ma = 0.3 v swing
-xrm_n vcc mn vss rppd w=2u l=3.0u ; matches xrm_p
+xrm_p vcc mp vss rppd w=2u l=2.05u ; 300 ohm x 1 ma = 0.3 v swing, low r keeps the hold pair's miller mismatch small
+xrm_n vcc mn vss rppd w=2u l=2.05u ; matches xrm_p
 xqmd_p mn sn emd vss npn13G2 Nx=1 selft=0 ; data pair, inverted slave feedback
 xqmd_n mp sp emd vss npn13G2 Nx=1 selft=0 ; matches xqmd_p
 xqmh_p mn mp emh vss npn13G2 Nx=1 selft=0 ; hold pair
 xqmh_n mp mn emh vss npn13G2 Nx=1 selft=0 ; matches xqmh_p
-xmmd emd gp tm vss sg13_lv_nmos w=32u l=0.13u ng=16 ; wide for low offset and low overdrive
-xmmh emh gn tm vss sg13_lv_nmos w=32u l=0.13u ng=16 ; matches xmmd
-xmmt tm ibias vss vss sg13_lv_nmos w=1u l=0.5u m=14 ; 0.7 ma
+xmmd emd gp tm vss sg13_lv_nmos w=32u l=0.2u ng=16 ; wide for low offset, off minimum length where vt rolls off
+xmmh emh gn tm vss sg13_lv_nmos w=32u l=0.2u ng=16 ; matches xmmd
+xmmt tm ibias vss vss sg13_lv_nmos w=1u l=0.5u m=20 ; 1 ma
 
 * slave latch, transparent while inn is high
-xrs_p vcc sp vss rppd w=2u l=3.0u ; 430 ohm x 0.7 ma = 0.3 v swing
-xrs_n vcc sn vss rppd w=2u l=3.0u ; matches xrs_p
+xrs_p vcc sp vss rppd w=2u l=2.05u ; as xrm_p
+xrs_n vcc sn vss rppd w=2u l=2.05u ; matches xrs_p
 xqsd_p sn mp esd vss npn13G2 Nx=1 selft=0 ; data pair
 xqsd_n sp mn esd vss npn13G2 Nx=1 selft=0 ; matches xqsd_p
 xqsh_p sn sp esh vss npn13G2 Nx=1 selft=0 ; hold pair
 xqsh_n sp sn esh vss npn13G2 Nx=1 selft=0 ; matches xqsh_p
-xmsd esd gn ts vss sg13_lv_nmos w=32u l=0.13u ng=16 ; as xmmd
-xmsh esh gp ts vss sg13_lv_nmos w=32u l=0.13u ng=16 ; as xmmd
-xmst ts ibias vss vss sg13_lv_nmos w=1u l=0.5u m=14 ; 0.7 ma
+xmsd esd gn ts vss sg13_lv_nmos w=32u l=0.2u ng=16 ; as xmmd
+xmsh esh gp ts vss sg13_lv_nmos w=32u l=0.2u ng=16 ; as xmmd
+xmst ts ibias vss vss sg13_lv_nmos w=1u l=0.5u m=20 ; 1 ma
 
 * reset
 * while rst is high the wide switch takes the tail from both clock switches and pulls mn and sn through the forcing
