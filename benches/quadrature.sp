@@ -23,6 +23,9 @@ vspare_cp ib_cp ib_spare 0
 .nodeset v(xbias.a)=0.73 v(xbias.pb)=0.95 v(xbias.g)=0.98 v(xbias.e5)=0.61 v(xbias.d)=0.28 v(xbias.gt)=0.6
 + v(xbias.gc)=0.6 v(xbias.e2)=0.056 v(xbias.nt)=0.38 v(xbias.nc)=0.4 v(xbias.sense)=0.44 v(xbias.kick)=0.01
 .option itl1=500
+* the direct newton solve runs into nan in the bias core for some draws (tt sample 18), so the operating point
+* starts with gmin stepping instead
+.option noopiter
 
 * divider reset through a kit inverter
 * the transient starts from the operating point, because the bias block needs far longer than the run to start up
