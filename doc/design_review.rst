@@ -186,8 +186,9 @@ signoff/pending under the key given in the last column.
      - fails quadrature_error
      - Q gets a matched dummy input and wire, and the quadrature testbench is loaded by the real
        cml_divider on I and the dummy on Q.
-     - quadrature testbench with the real loads, and later the extracted divider testbench (not built
-       yet: ``review_r21``)
+     - quadrature testbench driven by the real output_buffer, with the real cml_divider on I and the
+       dummy on Q: worst of 30 mismatch samples 2.116 degrees at tt, and 0.044 degrees with no
+       mismatch at ss, -40 C and 8.16 GHz; later the extracted divider testbench
    * - R22
      - With the measured Kvco of 331 to 352 MHz/V and pump current, the filter alone gives 4.5 to
        4.7 MHz and 59 to 62 degrees. The pump drains and the varactor feed add 1.8 to 2.35 pF and a pole
@@ -224,8 +225,8 @@ signoff/pending under the key given in the last column.
        emitter sits at 1.40 to 1.46 V.
      - lv device stress in standby, where the IP spends most of its time
      - Every such emitter gets a pull-down gated by en.
-     - standby operating point checks of the pump, pfd and cml_to_cmos at 125 C and 1.575 V (at most
-       1.26 V), and of the top cell (not built yet: ``review_r25``)
+     - standby operating point checks of the pump, pfd, cml_to_cmos and both CML dividers at 125 C
+       and 1.575 V (at most 1.26 V), and of the top cell (not built yet: ``review_r25``)
    * - R26
      - The top cell costs about 20 ms a time step, 85 percent of it in device evaluation, at about 400
        steps a nanosecond, so a 650 ns settling run takes about 100 CPU minutes. With the oscillator and

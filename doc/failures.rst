@@ -243,3 +243,17 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - Not taken into the design. The hold level must not land on an lv drain (an npn input held at
        vcc with an nmos in series with its emitter), and the kick's height must not depend on device
        speed (a flat-topped gate pulse whose height is set by the bias current through a resistor).
+   * - iq_divider, mismatch with I and Q equally loaded
+     - With the dummy on Q and the real loads, the worst of 30 samples read 2.505 degrees against the
+       2.5 degree limit. Moving one device at a time by one sigma on that sample showed the clock
+       switches' threshold and 2 nm length mismatch at minimum length and the hold npn's area spread,
+       acting through the Miller capacitance on 430 ohm loads, as the largest terms. Splitting each
+       hold npn in two made it worse, because every npn13G2 instance draws its own area spread.
+     - Clock switches at 0.2 um, latches at 1 mA on 300 ohm loads and larger gate coupling. The worst
+       sample reads 2.116 degrees (quadrature testbench, tt), at 0.5 mA more supply current.
+   * - quadrature testbench, operating point of some mismatch samples
+     - With the bias block driving the divider, four of 30 samples failed the operating point in the
+       bias core's npn, and one still did with a nodeset, because the direct Newton solve went to NaN
+       before gmin stepping began.
+     - The testbench skips the direct solve (noopiter) and starts from gmin stepping, with a nodeset
+       of the bias core. Every sample converges in the testbench.
