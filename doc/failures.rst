@@ -257,3 +257,12 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        before gmin stepping began.
      - The testbench skips the direct solve (noopiter) and starts from gmin stepping, with a nodeset
        of the bias core. Every sample converges in the testbench.
+   * - loop testbench, oscillator count per reference cycle
+     - At slow, in the clean-clone run of the configuration before this fix, the ten transistor
+       cycles read 31 oscillator cycles in one reference cycle while every fb cycle held 32 and the
+       offset moved smoothly from -51.6 to -9.2 ps, so lock_count failed. The count was the number of
+       rising edges inside each reference cycle, and an oscillator edge 4 ps from the reference edge
+       crossed it as the loop pulled the phase.
+     - The count is now the oscillator's phase advance over the reference cycle, interpolated
+       between its edges and rounded. On that run's saved waveform the advances are 31.93 to 31.99
+       cycles, so every count reads 32, and a removed oscillator edge still reads 31 (lock tests).

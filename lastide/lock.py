@@ -22,17 +22,35 @@ def _edges(name, edges, minimum):
     return edges
 
 
-def cycles(ref_edges, fb_edges, osc_edges):
-    """Per reference cycle: its start, the oscillator rising edges in it and the offset to the nearest fb edge.
+def phase(osc, times):
+    """Oscillator phase in cycles at each time, interpolated between its rising edges.
 
+    A time at most one period beyond either end of the edges takes the end period; farther out fails.
+    """
+    index = np.arange(osc.size, dtype=float)
+    first, last = osc[1] - osc[0], osc[-1] - osc[-2]
+    if np.any(times < osc[0] - first) or np.any(times > osc[-1] + last):
+        raise ValueError("a reference edge lies more than one oscillator period outside its edges")
+    inside = np.interp(times, osc, index)
+    before = (times - osc[0]) / first
+    after = osc.size - 1 + (times - osc[-1]) / last
+    return np.where(times < osc[0], before, np.where(times > osc[-1], after, inside))
+
+
+def cycles(ref_edges, fb_edges, osc_edges):
+    """Per reference cycle: its start, the oscillator cycles in it and the offset to the nearest fb edge.
+
+    The count is the oscillator's phase advance over the reference cycle, rounded. Counting the
+    rising edges inside the cycle instead gives 31 or 33 whenever an edge drifts across the
+    reference edge, which a loop pulling its phase does without any slip.
     The offset is positive when fb comes after the reference.
     """
     ref = _edges("ref", ref_edges, 2)
     fb = _edges("fb", fb_edges, 1)
-    osc = _edges("oscillator", osc_edges, 1)
+    osc = _edges("oscillator", osc_edges, 2)
 
     start = ref[:-1]
-    count = np.diff(np.searchsorted(osc, ref, side="left"))
+    count = np.rint(np.diff(phase(osc, ref))).astype(int)
 
     after = np.clip(np.searchsorted(fb, start), 0, fb.size - 1)
     before = np.clip(after - 1, 0, fb.size - 1)

@@ -113,3 +113,29 @@ def test_garbled_edges():
         cycles(ref, [], osc)
     with pytest.raises(ValueError):
         cycles(ref, fb, np.append(osc, np.nan))
+
+
+def test_edge_drifting_across_the_reference_is_no_slip():
+    # the oscillator runs 1 ps a cycle slow, with an edge 4.5 ps ahead of a reference edge, so the
+    # edge crosses it in the fifth cycle while the phase moves smoothly
+    ref = FIRST + PERIOD * np.arange(11)
+    slow = PERIOD / 32 + 1e-12 / 32
+    osc = FIRST - 4.5e-12 - PERIOD / 32 + slow * np.arange(32 * 10 + 2)
+    inside = np.diff(np.searchsorted(osc, ref))
+    assert 31 in inside
+    result = cycles(ref, ref[:-1], osc)
+    assert list(result.count) == [32] * 10
+
+
+def test_missing_oscillator_cycle_still_counts_31():
+    ref = FIRST + PERIOD * np.arange(6)
+    osc = FIRST + 40e-12 + PERIOD / 32 * np.arange(32 * 5 + 1)
+    osc = np.delete(osc, 70)
+    assert list(cycles(ref, ref[:-1], osc).count) == [32, 32, 31, 32, 32]
+
+
+def test_reference_far_outside_the_oscillator_edges_fails():
+    ref = FIRST + PERIOD * np.arange(4)
+    osc = FIRST + 40e-12 + PERIOD / 32 * np.arange(64)
+    with pytest.raises(ValueError, match="outside"):
+        cycles(ref, ref[:-1], osc)
