@@ -24,8 +24,9 @@ vspare_cp ib_cp ib_spare 0
 + v(xbias.gc)=0.6 v(xbias.e2)=0.056 v(xbias.nt)=0.38 v(xbias.nc)=0.4 v(xbias.sense)=0.44 v(xbias.kick)=0.01
 .option itl1=500
 * the direct newton solve runs into nan in the bias core for some draws (tt sample 18), so the operating point
-* starts with gmin stepping instead
-.option noopiter
+* starts with gmin stepping instead, and a larger gmin lets that stepping finish for the rest (tt sample 28
+* with the kit's full corner libraries)
+.option noopiter gmin=1e-11
 
 * divider reset through a kit inverter
 * the transient starts from the operating point, because the bias block needs far longer than the run to start up

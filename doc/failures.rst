@@ -266,3 +266,11 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - The count is now the oscillator's phase advance over the reference cycle, interpolated
        between its edges and rounded. On that run's saved waveform the advances are 31.93 to 31.99
        cycles, so every count reads 32, and a removed oscillator edge still reads 31 (lock tests).
+   * - quadrature testbench, operating point under the full corner libraries
+     - In the clean-clone run of the configuration, which loads the kit's corner libraries in full,
+       sample 28 of 30 failed its operating point in the bias core's npn although every sample had
+       solved through the quicker single-bench command, so quadrature_error and duty_cycle had no
+       figure for it.
+     - The testbench adds gmin 1e-11, as the loop decks do. With it all 30 samples of that run's
+       decks solve and simulate (run by hand from its saved decks): worst error 1.50 degrees at sample
+       18, duty 49.17 to 51.10 percent, and the 29 other samples read as in the failed run.
