@@ -141,7 +141,8 @@ signoff/pending under the key given in the last column.
      - breaks every gated test and the in-lock check, and likely the injection testbench's hold check
      - inj_en gates the edge at the input of the pulse gate, and every bias stays on.
      - inj_en toggle case of the pulse testbench, which passes when the tank moves by less than 0.5 ps
-       and 1 percent (not built yet: ``review_r16``)
+       and 1 percent. Two attempts passed it at every corner but overstressed an lv cascode, so neither
+       is in the design yet (``review_r16``)
    * - R17
      - At fast with code 31 and vctrl 0.3 V, the bank testbench's 80 fF a side gives 7.744 GHz. The tank
        with its real envelope detector, threshold, comparator, output_buffer and idle pulse generator
@@ -166,8 +167,9 @@ signoff/pending under the key given in the last column.
      - risks timing_alignment and ref_spur at slow
      - The gamma testbench is driven through the delay line, the pulse is made shorter, and the dip is
        printed against timing on both sides of alignment.
-     - gamma testbench through the delay line at every corner, and the injection testbench (not built
-       yet: ``review_r19``)
+     - gamma testbench through the delay line at every corner, and the injection testbench. Two
+       attempts read gamma 0.048 at slow through the delay line, so neither is in the design yet
+       (``review_r19``)
    * - R20
      - The bias block gives ib_vco from 34 uA at ss and -40 C to 76 uA at ff and 125 C. At ff, 125 C and
        vcc 1.425 V the tail carries 6.2 mA and the core saturates with Vbc at 0.45 V, and at vcc 1.575 V
