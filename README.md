@@ -49,7 +49,7 @@ areas and estimated wire loads. "Worst" is the worst corner or mismatch sample.
 | loop_bandwidth, phase_margin, jitter, relock, cold_start | | not measured | | the model bench is not built yet |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not measured | | the logic and its flow are not built yet |
 
-The figures come from the clean-clone run of `.ci/run` at the commit before the last two fixes below,
+The figures come from the clean-clone run of `.ci/run` at commit b64f11e, before the last two fixes below,
 which ended SIGNOFF FAIL on two items that those fixes mend, each checked on that run's own saved
 decks and waveforms. In that run one quadrature mismatch sample (28) failed its operating point;
 with gmin 1e-11 added to the testbench all 30 saved decks solve, and the table gives their figures.
@@ -120,7 +120,7 @@ CPU times are single-threaded ngspice runs with the Python around them.
 | vco testbench (block, by hand) | about 3.5 CPU min a corner with its tuning runs |
 | sizing tables (make tables-check) | 85 s |
 
-`.ci/run` on a clean clone at the commit before the last two fixes took 81 minutes of wall clock and
+`.ci/run` on a clean clone at b64f11e took 81 minutes of wall clock and
 285 CPU minutes on 8 cores (`nproc` 8), while two hand runs of the loop testbench shared the cores
 for its first 25 minutes. That is over the 60 minutes that CI must stay under. The loop testbench at
 the fast corner is the longest path, because its band search and calibration run the whole top cell
