@@ -56,7 +56,8 @@ with gmin 1e-11 added to the testbench all 30 saved decks solve, and the table g
 At slow the ten transistor cycles read one reference cycle of 31 oscillator cycles while every fb
 cycle held 32 and the offset moved smoothly; the count is now the oscillator's phase advance over
 the reference cycle, which reads 31.93 to 31.99 cycles on that waveform, so lock_count is 0 at every
-corner. The configuration was not run again after these two fixes.
+corner. A clean-clone run of the final tree was stopped after its quadrature testbench, whose 30
+samples all solved and read as above; its loop testbench did not run to the end.
 
 The loop testbench finds the band code by the logic's binary search at vctrl = vdd/2 and the preset
 vctrl by secant steps on short transients of the whole top cell, calibrates the delay code, the
