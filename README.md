@@ -119,6 +119,8 @@ CPU times are single-threaded ngspice runs with the Python around them.
 | fb chain testbench (cold crossing row) | about 3.5 CPU min |
 | pfd testbench (block, by hand) | about 9 to 10 CPU min a corner |
 | vco testbench (block, by hand) | about 3.5 CPU min a corner with its tuning runs |
+| pump testbench (block, by hand) | 9 to 20 CPU s a corner |
+| standby checks of the pump, cml_to_cmos and dividers (block, by hand) | 2 to 4 CPU s each |
 | sizing tables (make tables-check) | 85 s |
 
 `.ci/run` on a clean clone at b64f11e took 81 minutes of wall clock and
