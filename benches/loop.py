@@ -211,10 +211,10 @@ def main():
             settling = pool.submit(settle_model, setup, points, pump, band, vctrl, calibration)
             closed = transistors.result()
             try:
-                lock_ns = settling.result()
+                lock_ns, model_offsets = settling.result()
             except (RuntimeError, ValueError) as failure:
-                print(f"model settling failed, so lock_ns is not measured: {failure}")
-                lock_ns = None
+                print(f"model settling failed, so lock_ns and step_error_pct are not measured: {failure}")
+                lock_ns, model_offsets = None, None
         report_cycles(setup, closed, cells, kvco)
         print(f"source: lock_ns comes from the settling run of the fitted phase oscillator and toggle "
               f"dividers with every other block on transistors, {MODEL_SETTLE * 1e9:.0f} ns after "
@@ -223,6 +223,8 @@ def main():
             print("no lock_ns from the settling run")
         else:
             print(f"lock_ns = {lock_ns:.1f}")
+        if model_offsets is not None:
+            report_agreement(closed.cycles.offset, model_offsets)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu: {time.process_time() - started + children.ru_utime + children.ru_stime:.0f} s "
           f"with the ngspice runs")
@@ -342,7 +344,17 @@ def settle_model(setup, points, pending_pump, band, vctrl, calibration):
           f"({begin.residual * 1e12:+.2f} ps planned)")
     if abs(offset - pump.static_offset) > 5e-12 or abs(error - begin.residual) > 5e-12:
         raise RuntimeError("the settling run did not start where it was placed")
-    return None if locked is None else (locked - close) * 1e9
+    return (None if locked is None else (locked - close) * 1e9), cycles.offset
+
+
+def report_agreement(transistor, model):
+    """The model's response to the phase step against the transistors' over the checked cycles."""
+    print(f"source: step_error_pct compares the offsets of the first {CHECK_CYCLES} cycles after the "
+          f"{STEP * 1e12:.0f} ps step in the ten transistor cycles and in the settling run, each less "
+          f"its first cycle; both start in lock, from their own calibration")
+    print("model offsets over the checked cycles (ps): "
+          + " ".join(f"{value * 1e12:.1f}" for value in model[:CHECK_CYCLES]))
+    print(f"step_error_pct = {lock.step_error(transistor, model, STEP, CHECK_CYCLES):.1f}")
 
 
 def plot(t, vctrl, cycles, close, path, title):

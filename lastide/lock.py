@@ -97,3 +97,21 @@ def count_error(cycles, start, count=32):
     if counts.size == 0:
         raise ValueError(f"no reference cycle begins at or after {start}")
     return int(np.max(np.abs(counts - count)))
+
+
+def step_error(reference, model, step, cycles=10):
+    """Largest difference of two runs' responses to the same phase step, as a percentage of the step.
+
+    Each response is the offset of every cycle less that of the first cycle after the step, where
+    neither loop has acted yet, so the runs' differing static offsets drop out.
+    """
+    reference = np.asarray(reference, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if step == 0 or not np.isfinite(step):
+        raise ValueError(f"the step must be finite and non-zero, got {step}")
+    for name, offset in (("reference", reference), ("model", model)):
+        if offset.ndim != 1 or offset.size < cycles or not np.all(np.isfinite(offset[:cycles])):
+            raise ValueError(f"the {name} run needs {cycles} finite offsets, got {offset.size}")
+    response = reference[:cycles] - reference[0]
+    fitted = model[:cycles] - model[0]
+    return float(np.max(np.abs(fitted - response)) / abs(step) * 100)

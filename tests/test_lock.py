@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lastide.lock import count_error, cycles, drift, lock_time
+from lastide.lock import count_error, cycles, drift, lock_time, step_error
 
 PERIOD = 4e-9
 FIRST = 1e-9
@@ -139,3 +139,32 @@ def test_reference_far_outside_the_oscillator_edges_fails():
     osc = FIRST + 40e-12 + PERIOD / 32 * np.arange(64)
     with pytest.raises(ValueError, match="outside"):
         cycles(ref, ref[:-1], osc)
+
+
+def test_step_error_compares_responses_not_offsets():
+    step = 50e-12
+    decay = np.exp(-np.arange(10) / 6)
+    reference = -step * decay - 1.3e-12
+    model = -step * decay + 3.2e-12
+    assert step_error(reference, model, step) == pytest.approx(0, abs=1e-9)
+
+
+def test_step_error_is_the_largest_difference_in_either_order():
+    step = 50e-12
+    reference = -step * np.exp(-np.arange(10) / 6)
+    model = reference.copy()
+    model[4] += 5e-12
+    model[7] -= 2e-12
+    assert step_error(reference, model, step) == pytest.approx(10)
+    assert step_error(model, reference, step) == pytest.approx(10)
+    assert step_error(reference, model, -step) == pytest.approx(10)
+
+
+def test_step_error_needs_ten_cycles_of_each_run():
+    reference = np.linspace(-50e-12, -10e-12, 10)
+    with pytest.raises(ValueError):
+        step_error(reference, reference[:9], 50e-12)
+    with pytest.raises(ValueError):
+        step_error(reference, np.where(np.arange(10) == 3, np.nan, reference), 50e-12)
+    with pytest.raises(ValueError):
+        step_error(reference, reference, 0.0)
