@@ -208,12 +208,9 @@ def spur_run(setup, ledger, start, code, settle):
 
 def begin(setup, ledger):
     """Band code, vctrl, delay code, release and reference shift as the loop bench finds them."""
-    frequency = loop.oscillator(setup)
-    middle = setup.vdd / 2
     since, before = time.time(), cpu()
     try:
-        band = loop.band_search(frequency, middle)
-        vctrl, error, kvco = loop.solve_vctrl(frequency, band, middle, 0.3, setup.vdd - 0.3)
+        band, vctrl, error, kvco, _ = loop.preset(setup)
     finally:
         runs, simulated = ledger.phase("band and vctrl", since - 1, cpu() - before)
     print(f"band code {band}, preset vctrl {vctrl:.4f} V, held error {error / 1e6:.2f} MHz, "

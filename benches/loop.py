@@ -13,7 +13,7 @@ import numpy as np
 from benches import loopdeck
 from benches.loopdeck import FREF, RATIO, TREF, Result, Run
 from lastide import edges, lock, spectrum
-from model import fit
+from model import fit, tuning
 from model import loop as model_loop
 
 STEP = 50e-12
@@ -26,62 +26,38 @@ MODEL_SETTLE = 900e-9
 FULL_TIMEOUT = 4 * 3600
 
 
-def oscillator(setup):
-    """Tank frequency of a band code at a held vctrl, with injection off and the pfd held.
+def preset(setup, workers=2):
+    """Band code, vctrl and Kvco from the loaded tank's tuning, as the logic's band search reaches it.
 
-    The detector and dividers run as they do in lock, because their loading moves the tank.
+    The band comes from the search on the loaded tank at vdd/2. Four more points of that code
+    give a parabola, and each solved vctrl is measured again until the tank is within 0.2 MHz of
+    N times the reference, at most three times.
     """
-
-    points = {}
-
-    def frequency(band, vctrl):
-        key = (band, round(vctrl, 5))
-        if key not in points:
-            points[key] = held(band, key[1])
-        return points[key]
-
-    def held(band, vctrl):
-        run = Run(stop=8e-9, band=band, delay=32, vctrl=round(vctrl, 5), injection=False,
-                  release=0.5e-9, save_from=3.5e-9)
-        name = f"band{band:02d}_{vctrl:.4f}"
-        result = Result(loopdeck.simulate(setup, run, name), setup.vdd)
-        return 1 / result.period(4e-9, 8e-9)
-
-    frequency.points = points
-    return frequency
-
-
-def band_search(frequency, vctrl):
-    """The logic's rule: binary search at vdd/2, then the nearer of the two bracketing codes."""
     target = RATIO * FREF
-    code = 0
-    for bit in reversed(range(5)):
-        trial = code | 1 << bit
-        if frequency(trial, vctrl) >= target:
-            code = trial
-    if code < 31 and abs(frequency(code + 1, vctrl) - target) < abs(frequency(code, vctrl) - target):
-        code += 1
-    return code
+    middle = setup.vdd / 2
+    band, surface = tuning.search(setup, target, middle, workers)
+    around = [round(middle + step, 4) for step in (-0.1, -0.05, 0.05, 0.1)]
+    surface.update(tuning.measure(setup, [(band, value) for value in around], workers))
 
-
-def solve_vctrl(frequency, band, start, low, high):
-    """vctrl that puts the held tank on N times the reference, by the secant rule."""
-    target = RATIO * FREF
-    points = [start, start + 0.05 if start + 0.05 < high else start - 0.05]
-    values = [frequency(band, point) - target for point in points]
-    for _ in range(5):
-        slope = (values[-1] - values[-2]) / (points[-1] - points[-2])
-        if not np.isfinite(slope) or slope == 0:
-            raise RuntimeError(f"band {band} does not tune: {values} Hz off at {points} V")
-        nearest = float(np.clip(points[-1] - values[-1] / slope, low, high))
-        points.append(nearest)
-        values.append(frequency(band, nearest) - target)
-        if abs(values[-1]) < 0.2e6:
+    guess = middle
+    for _ in range(3):
+        points = sorted(((v, f) for (code, v), f in surface.items() if code == band),
+                        key=lambda point: abs(point[0] - guess))[:3]
+        vctrl = round(tuning.vctrl({(band, v): f for v, f in points}, band, target), 5)
+        surface.update(tuning.measure(setup, [(band, vctrl)], workers))
+        error = surface[(band, vctrl)] - target
+        guess = vctrl
+        if abs(error) < 0.2e6:
             break
-    if abs(values[-1]) > 1e6:
-        raise RuntimeError(f"band {band} stays {values[-1] / 1e6:.1f} MHz off at vctrl {points[-1]:.4f} V")
-    slope = (values[-1] - values[-2]) / (points[-1] - points[-2])
-    return points[-1], values[-1], slope
+    else:
+        raise RuntimeError(f"band {band} stays {error / 1e6:.2f} MHz off at vctrl {vctrl:.5f} V")
+
+    points = sorted((v, f) for (code, v), f in surface.items() if code == band)
+    nearest = sorted(points, key=lambda point: abs(point[0] - vctrl))[:3]
+    curve = np.polyfit([v - vctrl for v, _ in nearest], [f for _, f in nearest], 2)
+    print("tuning points of the loaded tank (code, vctrl V, GHz): "
+          + "; ".join(f"{code} {v:.4f} {f / 1e9:.5f}" for (code, v), f in sorted(surface.items())))
+    return band, vctrl, error, float(curve[1]), points
 
 
 def wrap(value, span):
@@ -150,7 +126,7 @@ class Calibration:
 def fit_oscillator(points, vctrl, calibration):
     """The phase oscillator and toggle dividers fitted to the held and calibration runs.
 
-    points are the held runs' (vctrl, frequency) at the band. The calibration run's pulses give
+    points are the loaded tank's (vctrl, frequency) at the band. The calibration run's pulses give
     gamma, the quiet point and the tank's drift under injection, which moves f0 from the held fit.
     """
     f0, kv1, kv2 = fit.tuning(points, vctrl)
@@ -185,11 +161,9 @@ def main():
     setup = loopdeck.setup("loop", args.corner, behavioural, args.out)
     started = time.process_time()
 
-    # band and vctrl from the held tank
-    frequency = oscillator(setup)
-    band = band_search(frequency, setup.vdd / 2)
-    vctrl, error, kvco = solve_vctrl(frequency, band, setup.vdd / 2, 0.3, setup.vdd - 0.3)
-    print(f"band code {band}, preset vctrl {vctrl:.4f} V, held error {error / 1e6:.2f} MHz, "
+    # band and vctrl from the loaded tank
+    band, vctrl, error, kvco, points = preset(setup)
+    print(f"band code {band}, preset vctrl {vctrl:.4f} V, loaded tank error {error / 1e6:.2f} MHz, "
           f"Kvco {kvco / 1e6:.0f} MHz/V")
 
     cells = f"behavioural {', '.join(behavioural)}" if behavioural else "every block on transistors"
@@ -201,7 +175,6 @@ def main():
         # the model's pump run, then the ten transistor cycles and the model's settling run, each
         # beside a transistor run
         setup.osdi = fit.compile_model(setup.folder)
-        points = [(v, f) for (code, v), f in frequency.points.items() if code == band]
         held = fit.Oscillator(*fit.tuning(points, vctrl), vmid=vctrl)
         with ThreadPoolExecutor(max_workers=2) as pool:
             pump = pool.submit(model_loop.pump, setup, held, band, 32, vctrl)
