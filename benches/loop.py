@@ -30,8 +30,8 @@ def preset(setup, workers=2):
     """Band code, vctrl and Kvco from the loaded tank's tuning, as the logic's band search reaches it.
 
     The band comes from the search on the loaded tank at vdd/2. Four more points of that code
-    give a parabola, and each solved vctrl is measured again until the tank is within 0.2 MHz of
-    N times the reference, at most three times.
+    give a parabola, and each solved vctrl is measured until the tank is within 0.2 MHz of N times
+    the reference, at most three times.
     """
     target = RATIO * FREF
     middle = setup.vdd / 2
@@ -39,10 +39,11 @@ def preset(setup, workers=2):
     around = [round(middle + step, 4) for step in (-0.1, -0.05, 0.05, 0.1)]
     surface.update(tuning.measure(setup, [(band, value) for value in around], workers))
 
-    guess = middle
+    # the first solve takes every point of the code, later ones the three nearest the last solve
+    guess = None
     for _ in range(3):
         points = sorted(((v, f) for (code, v), f in surface.items() if code == band),
-                        key=lambda point: abs(point[0] - guess))[:3]
+                        key=lambda point: abs(point[0] - guess) if guess else 0)[:3 if guess else None]
         vctrl = round(tuning.vctrl({(band, v): f for v, f in points}, band, target), 5)
         surface.update(tuning.measure(setup, [(band, vctrl)], workers))
         error = surface[(band, vctrl)] - target
