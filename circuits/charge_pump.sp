@@ -90,20 +90,20 @@ cw_rep rep vss 5f ; wire estimate
 cw_gpb gpb vss 5f ; wire estimate
 
 * down current, steered
-xmn bn gn vss vss sg13_lv_nmos w=40u l=2u ng=8 m=8 ; 8 sink units, 400 ua
-xmsn cn dng bn vss sg13_lv_nmos w=4u l=0.13u m=8 ; same gate area as the pmos switches
-xmsnd cnd dndg bn vss sg13_lv_nmos w=4u l=0.13u m=8 ; equal to xmsn
-xmcn vctrl vcn cn vss sg13_lv_nmos w=20u l=0.3u ng=4 m=8 ; 8 cascode units, saturated from vctrl 0.3 v
-xmcnd idle vcn cnd vss sg13_lv_nmos w=20u l=0.3u ng=4 m=8 ; equal to xmcn, drains to the idle node
+xmn bn gn vss vss sg13_lv_nmos w=40u l=2u ng=8 m=13 ; 13 sink units, 650 ua, sets the loop gain with the filter on the loaded vctrl node
+xmsn cn dng bn vss sg13_lv_nmos w=4u l=0.13u m=13 ; same gate area as the pmos switches
+xmsnd cnd dndg bn vss sg13_lv_nmos w=4u l=0.13u m=13 ; equal to xmsn
+xmcn vctrl vcn cn vss sg13_lv_nmos w=20u l=0.3u ng=4 m=13 ; 13 cascode units, saturated from vctrl 0.3 v
+xmcnd idle vcn cnd vss sg13_lv_nmos w=20u l=0.3u ng=4 m=13 ; equal to xmcn, drains to the idle node
 xmkn cn gn vss vss sg13_lv_nmos w=10u l=2u ng=2 ; keeps the cascode on while its switch is off, a quarter unit
 xmknd cnd gn vss vss sg13_lv_nmos w=10u l=2u ng=2 ; equal to xmkn
 
 * up current, steered
-xmp bp gp vdd vdd sg13_lv_pmos w=100u l=1u ng=10 m=8 ; 8 source units, 400 ua
-xmsp cp upg bp vdd sg13_lv_pmos w=4u l=0.13u m=8 ; about 10 mv drop
-xmspd cpd updg bp vdd sg13_lv_pmos w=4u l=0.13u m=8 ; equal to xmsp
-xmcp vctrl vcp cp vdd sg13_lv_pmos w=20u l=0.3u ng=4 m=8 ; 8 cascode units, saturated to vdd - 0.3 v
-xmcpd idle vcp cpd vdd sg13_lv_pmos w=20u l=0.3u ng=4 m=8 ; equal to xmcp
+xmp bp gp vdd vdd sg13_lv_pmos w=100u l=1u ng=10 m=13 ; 13 source units, 650 ua, as xmn
+xmsp cp upg bp vdd sg13_lv_pmos w=4u l=0.13u m=13 ; about 10 mv drop
+xmspd cpd updg bp vdd sg13_lv_pmos w=4u l=0.13u m=13 ; equal to xmsp
+xmcp vctrl vcp cp vdd sg13_lv_pmos w=20u l=0.3u ng=4 m=13 ; 13 cascode units, saturated to vdd - 0.3 v
+xmcpd idle vcp cpd vdd sg13_lv_pmos w=20u l=0.3u ng=4 m=13 ; equal to xmcp
 xmkp cp gp vdd vdd sg13_lv_pmos w=25u l=1u ng=4 ; keeps the cascode on, a quarter unit, servoed with the sources
 xmkpd cpd gp vdd vdd sg13_lv_pmos w=25u l=1u ng=4 ; equal to xmkp
 

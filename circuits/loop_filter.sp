@@ -1,16 +1,29 @@
 .subckt loop_filter vctrl vss
 
 * series zero
-xr1 vctrl nz vss rppd w=2u l=57.8u ; 7.5 kohm at typical, 2 um wide for matching and low 1/f
+* r, c1 and the pump's 13 units were chosen together on the measured node impedance: 12 c1 plates
+* put the zero far enough below the crossover for 58 to 66 degrees over kvco 200 to 450 mhz/v at
+* tt, slow and fast, and r sets the crossover near 3.2 mhz at the middle of that range.
+xr1 vctrl nz vss rppd w=2u l=20.6u ; 2.7 kohm at typical, 2 um wide for matching and low 1/f
 
 * integrating capacitor
-xc1a nz vss cap_cmim w=66.4u l=66.4u ; four of 6.62 pf make c1 26.5 pf within the 75 um side limit
+xc1a nz vss cap_cmim w=66.4u l=66.4u ; twelve of 6.62 pf make c1 79.4 pf within the 75 um side limit
 xc1b nz vss cap_cmim w=66.4u l=66.4u
 xc1c nz vss cap_cmim w=66.4u l=66.4u
 xc1d nz vss cap_cmim w=66.4u l=66.4u
+xc1e nz vss cap_cmim w=66.4u l=66.4u
+xc1f nz vss cap_cmim w=66.4u l=66.4u
+xc1g nz vss cap_cmim w=66.4u l=66.4u
+xc1h nz vss cap_cmim w=66.4u l=66.4u
+xc1i nz vss cap_cmim w=66.4u l=66.4u
+xc1j nz vss cap_cmim w=66.4u l=66.4u
+xc1k nz vss cap_cmim w=66.4u l=66.4u
+xc1l nz vss cap_cmim w=66.4u l=66.4u
 
 * ripple pole
-xc2 vctrl vss cap_cmim w=33.1u l=33.1u ; 1.65 pf, with cw_vctrl makes c2 1.7 pf
+* kept at its first size, because the vctrl ripple at the reference rate scales with the node's
+* capacitance and the pump now carries 13 units
+xc2 vctrl vss cap_cmim w=33.1u l=33.1u ; 1.65 pf, with cw_vctrl makes c2 1.7 pf, the pump and varactor feed add about 1.2 pf
 cw_vctrl vctrl vss 50f ; wire estimate
-cw_nz nz vss 20f ; wire estimate
+cw_nz nz vss 60f ; wire estimate, three times the first cut's for the larger c1
 .ends
