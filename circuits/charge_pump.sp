@@ -90,20 +90,22 @@ cw_rep rep vss 5f ; wire estimate
 cw_gpb gpb vss 5f ; wire estimate
 
 * down current, steered
-xmn bn gn vss vss sg13_lv_nmos w=40u l=2u ng=8 m=13 ; 13 sink units, 650 ua, sets the loop gain with the filter on the loaded vctrl node
-xmsn cn dng bn vss sg13_lv_nmos w=4u l=0.13u m=13 ; same gate area as the pmos switches
-xmsnd cnd dndg bn vss sg13_lv_nmos w=4u l=0.13u m=13 ; equal to xmsn
-xmcn vctrl vcn cn vss sg13_lv_nmos w=20u l=0.3u ng=4 m=13 ; 13 cascode units, saturated from vctrl 0.3 v
-xmcnd idle vcn cnd vss sg13_lv_nmos w=20u l=0.3u ng=4 m=13 ; equal to xmcn, drains to the idle node
+* with the real pfd the net charge a cycle rises by 0.63 fc a ps of phase at tt with 10 units, and
+* by more than the static current once the units exceed about 11, so the pump stays at 10.
+xmn bn gn vss vss sg13_lv_nmos w=40u l=2u ng=8 m=10 ; 10 sink units, 500 ua static
+xmsn cn dng bn vss sg13_lv_nmos w=4u l=0.13u m=10 ; same gate area as the pmos switches
+xmsnd cnd dndg bn vss sg13_lv_nmos w=4u l=0.13u m=10 ; equal to xmsn
+xmcn vctrl vcn cn vss sg13_lv_nmos w=20u l=0.3u ng=4 m=10 ; 10 cascode units, saturated from vctrl 0.3 v
+xmcnd idle vcn cnd vss sg13_lv_nmos w=20u l=0.3u ng=4 m=10 ; equal to xmcn, drains to the idle node
 xmkn cn gn vss vss sg13_lv_nmos w=10u l=2u ng=2 ; keeps the cascode on while its switch is off, a quarter unit
 xmknd cnd gn vss vss sg13_lv_nmos w=10u l=2u ng=2 ; equal to xmkn
 
 * up current, steered
-xmp bp gp vdd vdd sg13_lv_pmos w=100u l=1u ng=10 m=13 ; 13 source units, 650 ua, as xmn
-xmsp cp upg bp vdd sg13_lv_pmos w=4u l=0.13u m=13 ; about 10 mv drop
-xmspd cpd updg bp vdd sg13_lv_pmos w=4u l=0.13u m=13 ; equal to xmsp
-xmcp vctrl vcp cp vdd sg13_lv_pmos w=20u l=0.3u ng=4 m=13 ; 13 cascode units, saturated to vdd - 0.3 v
-xmcpd idle vcp cpd vdd sg13_lv_pmos w=20u l=0.3u ng=4 m=13 ; equal to xmcp
+xmp bp gp vdd vdd sg13_lv_pmos w=100u l=1u ng=10 m=10 ; 10 source units, 500 ua, as xmn
+xmsp cp upg bp vdd sg13_lv_pmos w=4u l=0.13u m=10 ; about 10 mv drop
+xmspd cpd updg bp vdd sg13_lv_pmos w=4u l=0.13u m=10 ; equal to xmsp
+xmcp vctrl vcp cp vdd sg13_lv_pmos w=20u l=0.3u ng=4 m=10 ; 10 cascode units, saturated to vdd - 0.3 v
+xmcpd idle vcp cpd vdd sg13_lv_pmos w=20u l=0.3u ng=4 m=10 ; equal to xmcp
 xmkp cp gp vdd vdd sg13_lv_pmos w=25u l=1u ng=4 ; keeps the cascode on, a quarter unit, servoed with the sources
 xmkpd cpd gp vdd vdd sg13_lv_pmos w=25u l=1u ng=4 ; equal to xmkp
 
@@ -125,7 +127,7 @@ xcidle idle vss cap_cmim w=30u l=30u ; 1.4 pf, holds idle through edge skew, set
 * preset to mid supply
 xprinv presetb preset vdd vss sg13g2_inv_1 ; static, smallest cell
 xmdt dtop presetb vdd vdd sg13_lv_pmos w=4u l=0.13u ; divider off outside preset, 60 ua when on
-xrdt dtop mid vss rppd w=1u l=18u ; 4.7 kohm, settles the filter in about 0.1 us
+xrdt dtop mid vss rppd w=1u l=18u ; 4.7 kohm, a time constant of about 0.4 us with the 79 pf filter
 xrdb mid dbot vss rppd w=1u l=18u ; equal to xrdt for vdd/2
 xmdb dbot preset vss vss sg13_lv_nmos w=2u l=0.13u ; same drop as xmdt
 xmtn vctrl preset mid vss sg13_lv_nmos w=8u l=0.13u ; transmission gate, both halves see only 0.6 v of drive

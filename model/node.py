@@ -14,9 +14,8 @@ NODE_DECK = ROOT / "benches" / "blocks" / "loop_filter.sp"
 TREF = 4e-9
 RELEASE = 20e-9
 FIRST_EDGE = 1e-9
-# The skew is kept small, because a sustained skew leaves the idle node a net current of the pump
-# current times the skew each cycle, and beyond the idle follower's 12 ua tails that inflates the
-# charge (1.5 times the static current at 100 ps with 13 units).
+# the skew stays near the phase errors of lock, because the net charge is not linear in the skew
+# far from it
 SKEW = 25e-12
 # reference cycles after the release at each fb skew, and how many at the end of each are read
 SEGMENTS = ((0.0, 10), (SKEW, 10), (-SKEW, 10))

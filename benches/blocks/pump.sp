@@ -31,7 +31,7 @@ vctrl vctrl 0 dc 0.6
 xfilter vctrl 0 loop_filter
 
 * filter resistor of the same layout as in loop_filter
-xrfilter rtop rbot 0 rppd w=2u l=20.6u
+xrfilter rtop rbot 0 rppd w=2u l=24.5u
 vrtop rtop 0 dc 1
 vrbot rbot 0 dc 0
 
