@@ -37,8 +37,7 @@ def given_kvco(value):
     return kvco
 
 
-def tuned_kvco(setup, frequency, cache={}):
-    """Kvco where the loaded tank's tuning surface meets frequency, at the band the logic would pick."""
+def load_tuning():
     try:
         tuning = importlib.import_module("model.tuning")
     except ModuleNotFoundError as missing:
@@ -46,6 +45,12 @@ def tuned_kvco(setup, frequency, cache={}):
                             "of the loaded tank to take Kvco from; give --kvco for a hand run") from missing
     if not hasattr(tuning, "measure"):
         raise TuningMissing("model.tuning has no measure(setup, points)")
+    return tuning
+
+
+def tuned_kvco(setup, frequency, cache={}):
+    """Kvco where the loaded tank's tuning surface meets frequency, at the band the logic would pick."""
+    tuning = load_tuning()
     known = cache.setdefault(str(setup.folder), {})
 
     def at(points):
@@ -137,6 +142,14 @@ def main():
     setup = loopdeck.setup("model", args.corner, (), args.out)
     started = time.process_time()
     kvco = given_kvco(args.kvco) if args.kvco else tuned_kvco
+
+    # the tuning surface is checked before the long runs, so a missing one fails at once
+    if not args.kvco:
+        try:
+            load_tuning()
+        except TuningMissing as missing:
+            print(f"Error: {missing}", file=sys.stderr)
+            return 1
 
     pumps, tables = node.measure(setup)
     report(pumps, tables)

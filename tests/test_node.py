@@ -102,3 +102,16 @@ def test_figures_read_printed_lines_only():
     assert need(found, ["swing"], "deck") == [-1.5e-3]
     with pytest.raises(RuntimeError, match="feed_cap_running_pf"):
         need(found, ["feed_cap_running_pf"], "deck")
+
+
+def test_node_deck_sets_the_vctrl_point(tmp_path, monkeypatch):
+    from model import node
+
+    text = node.node_deck(0.3)
+    assert ".param vctl=0.300000 vstep=0.02" in text
+    assert "vctl={vdd/2}" not in text
+    broken = tmp_path / "deck.sp"
+    broken.write_text(node.NODE_DECK.read_text().replace(".param vctl={vdd/2}", ".param vctl=0.6"))
+    monkeypatch.setattr(node, "NODE_DECK", broken)
+    with pytest.raises(RuntimeError, match="vctl"):
+        node.node_deck(0.3)
