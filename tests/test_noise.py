@@ -1,0 +1,240 @@
+import numpy as np
+import pytest
+
+from model import noise
+from model.noise import FREF, RATIO, START, STOP
+
+CARRIER = RATIO * FREF
+
+
+def quiet_loop():
+    """A PLL too weak to act anywhere in the band."""
+    loop = noise.hand_loop()
+    loop.icp = 1e-15
+    return loop
+
+
+def synthetic_sources(pump=1e-22, timing=(100e-15) ** 2, carrier=1e-22):
+    sensitivity = noise.Sensitivity(np.array([0.5, 2.0]), np.array([2e12, -1e12]), 1 / CARRIER)
+    phases = 12
+    frequencies = np.logspace(3, 9, 61)
+    return noise.Sources(
+        sensitivity=sensitivity,
+        carrier=np.full(phases, carrier),
+        baseband_f=frequencies,
+        baseband=np.zeros((phases, frequencies.size)),
+        steering=np.ones(phases),
+        pump_f=frequencies,
+        pump=np.full(frequencies.size, pump),
+        filter=np.full(frequencies.size, 1e-30),
+        timing=timing,
+    )
+
+
+# integration
+
+def test_flat_spectrum_integrates_to_closed_form():
+    f = np.logspace(np.log10(START), np.log10(STOP), 2001)
+    level = 1e-14
+    expected = np.sqrt(level * (STOP - START)) / (2 * np.pi * CARRIER)
+    assert noise.jitter_seconds(f, np.full(f.size, level)) == pytest.approx(expected, rel=1e-6)
+
+
+def test_inverse_square_spectrum_integrates_to_closed_form():
+    f = np.logspace(np.log10(START), np.log10(STOP), 4001)
+    a = 1e-3
+    expected = np.sqrt(a * (1 / START - 1 / STOP)) / (2 * np.pi * CARRIER)
+    assert noise.jitter_seconds(f, a / f**2) == pytest.approx(expected, rel=1e-3)
+
+
+def test_integration_needs_the_whole_band():
+    f = np.logspace(5, 8, 100)
+    with pytest.raises(ValueError):
+        noise.jitter_seconds(f, np.ones(f.size))
+    f = np.logspace(4, 8, 100)
+    spectrum = np.ones(f.size)
+    spectrum[3] = np.nan
+    with pytest.raises(ValueError):
+        noise.jitter_seconds(f, spectrum)
+
+
+# transfers
+
+def test_injection_alpha_limits():
+    assert noise.injection_alpha(1.0, 0.1) == pytest.approx(1.0, abs=1e-6)
+    # for w T << gamma, 1 - alpha is about j w T (1 / gamma - 1 / 2)
+    f = 100e3
+    expected = 2 * np.pi * f / FREF * (1 / 0.1 - 0.5)
+    assert abs(1 - noise.injection_alpha(f, 0.1)) == pytest.approx(expected, rel=0.03)
+    with pytest.raises(ValueError):
+        noise.injection_alpha(f, 0.0)
+
+
+def test_loop_suppresses_a_source_below_its_bandwidth_only():
+    loop = noise.hand_loop()
+    # injection too weak to act, so the PLL alone shapes the oscillator
+    low, high = noise.transfers(np.array([100e3, 60e6]), loop, 1e-6)["oscillator"]
+    assert abs(low) ** 2 < 1e-3
+    assert abs(high) ** 2 == pytest.approx(1.0, abs=0.05)
+
+
+def test_injection_suppresses_the_oscillator_below_its_bandwidth_only():
+    low, high = noise.transfers(np.array([100e3, 80e6]), quiet_loop(), 0.1)["oscillator"]
+    assert abs(low) ** 2 < 1e-3
+    assert abs(high) ** 2 > 0.8
+
+
+def test_injection_passes_the_pulse_timing_inside_its_bandwidth():
+    w0 = 2 * np.pi * CARRIER
+    low, high = noise.transfers(np.array([100e3, 80e6]), quiet_loop(), 0.1)["timing"]
+    assert abs(low) == pytest.approx(w0, rel=0.01)
+    assert abs(high) < 0.1 * w0
+
+
+def test_open_loop_crossover_of_the_hand_loop():
+    loop = noise.hand_loop()
+    f = np.logspace(5, 8, 3001)
+    gain = np.abs(loop.open_loop(f))
+    crossover = f[np.argmin(np.abs(gain - 1))]
+    assert 2e6 < crossover < 6e6
+    # phase margin of the first-cut filter on the loaded node is low, as the design review found
+    margin = 180 + np.degrees(np.angle(loop.open_loop(crossover)))
+    assert 20 < margin < 60
+
+
+# shares scale with their sources
+
+def test_doubling_a_current_density_doubles_its_jitter():
+    loop = noise.hand_loop()
+    _, base, _, _ = noise.budget(synthetic_sources(pump=1e-22), loop, 0.1)
+    _, doubled, _, _ = noise.budget(synthetic_sources(pump=4e-22), loop, 0.1)
+    assert doubled["pump"] / base["pump"] == pytest.approx(2.0, rel=1e-9)
+    assert doubled["oscillator"] == pytest.approx(base["oscillator"], rel=1e-12)
+
+
+def test_doubling_a_power_density_raises_jitter_by_root_two():
+    loop = noise.hand_loop()
+    _, base, _, _ = noise.budget(synthetic_sources(carrier=1e-22), loop, 0.1)
+    _, doubled, _, _ = noise.budget(synthetic_sources(carrier=2e-22), loop, 0.1)
+    assert doubled["oscillator"] / base["oscillator"] == pytest.approx(np.sqrt(2), rel=1e-9)
+    _, base, _, _ = noise.budget(synthetic_sources(timing=1e-26), loop, 0.1)
+    _, doubled, _, _ = noise.budget(synthetic_sources(timing=2e-26), loop, 0.1)
+    assert doubled["pulse path"] / base["pulse path"] == pytest.approx(np.sqrt(2), rel=1e-9)
+
+
+def test_pulse_timing_passes_whole_with_full_injection():
+    # gamma 1 and no PLL: the output follows every edge, held for a reference period
+    sigma = 200e-15
+    sources = synthetic_sources(timing=sigma**2)
+    _, shares, _, _ = noise.budget(sources, quiet_loop(), 1.0, points=2000)
+    f = np.linspace(START, STOP, 200001)
+    expected = np.sqrt(np.sum(np.sinc(f / FREF) ** 2) * (f[1] - f[0]) * 2 * sigma**2 / FREF)
+    assert shares["pulse path"] == pytest.approx(expected, rel=0.01)
+
+
+def test_white_oscillator_noise_follows_the_sensitivity():
+    sources = synthetic_sources(carrier=1e-22)
+    h = sources.sensitivity.at(sources.phases())
+    f = np.array([1e6])
+    expected = np.mean(h**2) * 1e-22 / (2 * np.pi * 1e6) ** 2
+    assert sources.oscillator(f)[0] == pytest.approx(expected, rel=1e-9)
+
+
+# impulse sensitivity from kicked waveforms
+
+def kicked_waveform(kicks, shifts, period=125e-12, stop=None, step=0.25e-12):
+    stop = stop or kicks[-1] + 0.7e-9
+    t = np.arange(0, stop, step)
+    phase = 2 * np.pi * t / period
+    for kick, shift in zip(kicks, shifts):
+        phase = phase + np.where(t > kick, shift, 0.0)
+    return t, 0.5 * np.sin(phase)
+
+
+def test_phase_steps_read_known_shifts_and_phases():
+    period = 125e-12
+    kicks = np.array([1.0e-9 + 0.25 * period, 1.75e-9 + 0.6 * period, 2.5e-9 + 0.9 * period])
+    shifts = np.array([0.01, -0.02, 0.005])
+    t, difference = kicked_waveform(kicks - noise.noise_decks.KICK_WIDTH / 2, shifts, period)
+    result = noise.phase_steps(t, difference, kicks - noise.noise_decks.KICK_WIDTH / 2, 5e-15)
+    assert result.values * 5e-15 == pytest.approx(shifts, rel=0.01)
+    assert result.phases / (2 * np.pi) == pytest.approx([0.25, 0.6, 0.9], abs=0.01)
+    assert result.period == pytest.approx(period, rel=1e-4)
+
+
+def test_phase_steps_need_crossings_after_each_kick():
+    kicks = np.array([1.0e-9, 1.7e-9])
+    t, difference = kicked_waveform(kicks, [0.01, 0.01], stop=1.75e-9)
+    with pytest.raises(ValueError):
+        noise.phase_steps(t, difference, kicks, 5e-15)
+
+
+def test_folded_sensitivity_is_odd_over_half_a_cycle():
+    sensitivity = noise.Sensitivity(np.array([0.3, 1.2]), np.array([3.0, -1.0]), 1e-10)
+    assert sensitivity.at(0.3 + np.pi) == pytest.approx(-3.0)
+    assert sensitivity.at(1.2 + np.pi) == pytest.approx(1.0)
+
+
+# simulator output
+
+def test_missing_spectrum_fails(tmp_path):
+    with pytest.raises(ValueError):
+        noise.read_spectrum(tmp_path / "absent.txt")
+
+
+def test_garbled_spectrum_fails(tmp_path):
+    path = tmp_path / "pump_on.txt"
+    path.write_text(" frequency onoise_spectrum\n 1.0e4 2.0e-11\n 1.6e4 nan\n")
+    with pytest.raises(ValueError):
+        noise.read_spectrum(path)
+    path.write_text(" frequency inoise_spectrum\n 1.0e4 2.0e-11\n")
+    with pytest.raises(ValueError):
+        noise.read_spectrum(path)
+    path.write_text(" frequency onoise_spectrum\n 1.0e4 2.0e-11\n 1.6e4 oops\n")
+    with pytest.raises(ValueError):
+        noise.read_spectrum(path)
+
+
+LOG = """stage 0 begin
+inoise_total = 4.0e+09
+onoise_total = 5.0e-04
+onoise_total_q.xdelay.xq1.qnpn13g2 = 3.0e-04
+onoise_total_q.xdelay.xq1.qnpn13g2_ic = 2.9e-04
+onoise_total_n.xdelay.xrp0.nr1 = 4.0e-04
+onoise_total_n.xdelay.xrp0.nr1_body thermal noise = 4.0e-04
+onoise_total_n.xpulse.xqa1.qnpn13g2 = 1.0e-03
+stage 0 end
+"""
+
+
+def test_stage_noise_sums_the_named_devices_in_power():
+    totals = noise.integrated_contributions(LOG, 0)
+    assert set(totals) == {"q.xdelay.xq1.qnpn13g2", "n.xdelay.xrp0.nr1", "n.xpulse.xqa1.qnpn13g2"}
+    assert noise.stage_noise(totals, "xdelay", ("xq1", "xrp0")) == pytest.approx(5e-4)
+    assert noise.stage_noise(totals, "xdelay", ("xrp0",)) == pytest.approx(4e-4)
+
+
+def test_missing_or_garbled_noise_summary_fails():
+    with pytest.raises(ValueError):
+        noise.integrated_contributions(LOG, 1)
+    with pytest.raises(ValueError):
+        noise.integrated_contributions(LOG.replace("onoise_total = 5.0e-04\n", ""), 0)
+    with pytest.raises(ValueError):
+        noise.integrated_contributions(LOG.replace("3.0e-04\n", "3.0e-0x\n"), 0)
+    totals = noise.integrated_contributions(LOG, 0)
+    with pytest.raises(ValueError):
+        noise.stage_noise(totals, "xref", ("xq1",))
+
+
+def test_slew_at_reads_a_ramp():
+    t = np.linspace(0, 1e-9, 1001)
+    signal = np.clip((t - 0.4e-9) * 3e9, -0.3, 0.3)
+    assert noise.slew_at(t, signal, 0.0, 0.1e-9) == pytest.approx(3e9, rel=1e-6)
+    with pytest.raises(ValueError):
+        noise.slew_at(t, signal, 0.0, 0.5e-9)
+
+
+def test_pulse_middle_is_halfway_through_the_excursion():
+    t = np.linspace(0, 1e-9, 1001)
+    signal = 0.4 - 0.35 * np.exp(-(((t - 0.6e-9) / 0.05e-9) ** 2))
+    assert noise.pulse_middle(t, signal, 0.3e-9) == pytest.approx(0.225, abs=1e-3)
