@@ -199,17 +199,21 @@ LOG = """stage 0 begin
 inoise_total = 4.0e+09
 onoise_total = 5.0e-04
 onoise_total_q.xdelay.xq1.qnpn13g2 = 3.0e-04
-onoise_total_q.xdelay.xq1.qnpn13g2_ic = 2.9e-04
-onoise_total_n.xdelay.xrp0.nr1 = 4.0e-04
+onoise_total_q.xdelay.xq1.qnpn13g2_ic = 2.4e-04
+onoise_total_q.xdelay.xq1.qnpn13g2_rb = 1.8e-04
+onoise_total_n.xdelay.xrp0.nr1 = 5.0e+05
 onoise_total_n.xdelay.xrp0.nr1_body thermal noise = 4.0e-04
+onoise_total_n.xdelay.xrp0.nr1_body 1/f noise = 0.0e+00
 onoise_total_n.xpulse.xqa1.qnpn13g2 = 1.0e-03
 stage 0 end
 """
 
 
 def test_stage_noise_sums_the_named_devices_in_power():
+    # the resistor's own line holds an input-referred figure, so its parts count instead
     totals = noise.integrated_contributions(LOG, 0)
     assert set(totals) == {"q.xdelay.xq1.qnpn13g2", "n.xdelay.xrp0.nr1", "n.xpulse.xqa1.qnpn13g2"}
+    assert totals["q.xdelay.xq1.qnpn13g2"] == pytest.approx(3e-4)
     assert noise.stage_noise(totals, "xdelay", ("xq1", "xrp0")) == pytest.approx(5e-4)
     assert noise.stage_noise(totals, "xdelay", ("xrp0",)) == pytest.approx(4e-4)
 
@@ -220,7 +224,7 @@ def test_missing_or_garbled_noise_summary_fails():
     with pytest.raises(ValueError):
         noise.integrated_contributions(LOG.replace("onoise_total = 5.0e-04\n", ""), 0)
     with pytest.raises(ValueError):
-        noise.integrated_contributions(LOG.replace("3.0e-04\n", "3.0e-0x\n"), 0)
+        noise.integrated_contributions(LOG.replace("2.4e-04\n", "2.4e-0x\n"), 0)
     totals = noise.integrated_contributions(LOG, 0)
     with pytest.raises(ValueError):
         noise.stage_noise(totals, "xref", ("xq1",))
