@@ -9,20 +9,18 @@ import resource
 import sys
 import time
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
 from lastide import edges, spice, waveform
 from model import noise_decks
 
-BOLTZMANN = 1.380649e-23
 FREF = 250e6
 RATIO = 32
 START = 10e3
 STOP = 100e6
 KICK_CHARGE = 5e-15
-KICK_COUNT = 24
+KICK_COUNT = 20
 KICK_START = 3.5e-9
 KICK_SPACING = 0.7e-9
 SETTLE = 0.3e-9
@@ -42,6 +40,11 @@ class Loop:
 
     def z(self, f):
         f = np.asarray(f, dtype=float)
+        table = np.asarray(self.frequencies, dtype=float)
+        if np.any(np.diff(table) <= 0) or table[0] <= 0:
+            raise ValueError("the impedance table's frequencies must be positive and rising")
+        if np.min(f) < table[0] * (1 - 1e-9) or np.max(f) > table[-1] * (1 + 1e-9):
+            raise ValueError(f"Z(f) is tabulated from {table[0]:g} to {table[-1]:g} Hz only")
         real = np.interp(np.log(f), np.log(self.frequencies), self.impedance.real)
         imag = np.interp(np.log(f), np.log(self.frequencies), self.impedance.imag)
         return real + 1j * imag
@@ -91,7 +94,8 @@ def injection_alpha(f, gamma, fref=FREF):
 def transfers(f, loop, gamma):
     """Transfers to the output phase of the oscillator, of a current into vctrl and of the pulse timing.
 
-    The dissertation's chapter 4 (Phase Noise Analysis) gives the tank's output phase as
+    Frequency Locking Techniques Based on Envelope Detection for Injection-Locked Signal Sources,
+    chapter 4, Phase Noise Analysis, gives the tank's output phase under pulse injection as
     alpha N theta_inj + (1 - alpha) theta_vco. Here theta_vco is the oscillator's own phase,
     which the PLL steers through the pfd on the divided output:
         theta_vco = theta_n + K_i i_n - G theta_out,   K_i = Z 2 pi Kvco / s,
@@ -312,7 +316,7 @@ class Sources:
     stages: dict = field(default_factory=dict)
     notes: dict = field(default_factory=dict)
 
-    def oscillator(self, f):
+    def oscillator(self, f, baseband=True):
         """Free-running phase noise S_phi (rad^2/Hz) of the tank.
 
         With h(theta) the phase shift per coulomb of a differential kick, white noise of density
@@ -325,7 +329,7 @@ class Sources:
         white = np.mean(h**2 * self.carrier)
         root = np.sqrt(np.array([np.interp(np.log(f), np.log(self.baseband_f), row) for row in self.baseband]))
         dc = np.mean(h[:, None] * self.steering[:, None] * root, axis=0)
-        return (white + dc**2) / (2 * np.pi * f) ** 2
+        return (white + (dc**2 if baseband else 0)) / (2 * np.pi * f) ** 2
 
     def phases(self):
         return 2 * np.pi * np.arange(self.carrier.size) / self.carrier.size
@@ -401,23 +405,35 @@ def run_tank(setup, full=False, count=KICK_COUNT):
     return sensitivity, np.array(carrier), baseband_f, np.array(baseband), steering, notes
 
 
-def run_pump(setup, overlap):
+def gated(on, idle, duty):
+    """Baseband density of a current that is on for a share duty of every reference cycle.
+
+    Gating a noise with a periodic window of duty d folds its density at every harmonic of the
+    window onto baseband. Its slow (flicker) part keeps d^2 of its density, and the white part,
+    taken as each density's last point, comes to d in all, so d (1 - d) of it arrives by folding.
+    """
+    on = np.asarray(on, dtype=float)
+    idle = np.asarray(idle, dtype=float)
+    if not 0 < duty < 1:
+        raise ValueError(f"duty must be in (0, 1), got {duty}")
+    return (duty**2 * on + duty * (1 - duty) * on[-1]
+            + (1 - duty) ** 2 * idle + duty * (1 - duty) * idle[-1])
+
+
+def run_pump(setup, overlap, top=1e9):
     """Pump and filter noise into vctrl held at vdd/2, the pump's on share set by the pfd overlap."""
     folder = setup.folder / "noise" / "pump"
-    spice.run(noise_decks.pump_noise_deck(start=START, stop=STOP), folder, setup.header, setup.netlist)
+    spice.run(noise_decks.pump_noise_deck(start=START, stop=top), folder, setup.header, setup.netlist)
     f, idle = read_spectrum(folder / "pump_idle.txt", minimum=2)
     f_on, on = read_spectrum(folder / "pump_on.txt", minimum=2)
     f_filter, filtered = read_spectrum(folder / "filter.txt", minimum=2)
-    if not (np.allclose(f, f_on) and np.allclose(f, f_filter)):
-        raise ValueError("the pump's and filter's grids differ")
-    duty = overlap * FREF
-    if not 0 < duty < 1:
-        raise ValueError(f"the overlap of {overlap * 1e12:.0f} ps is not a share of the reference cycle")
+    if not (np.allclose(f, f_on) and np.allclose(f, f_filter)) or f[-1] < top * (1 - 1e-6):
+        raise ValueError("the pump's and filter's grids differ or stop short")
     # both currents reach vctrl only while up and dn overlap
-    return f, duty * on + (1 - duty) * idle, filtered
+    return f, gated(on, idle, overlap * FREF), filtered
 
 
-def run_pulse_path(setup, edge_at=1.5e-9):
+def run_pulse_path(setup, edge_at=0.5e-9):
     """Timing variance of the injected edge, and each stage's share in s rms."""
     folder = setup.folder / "noise" / "pulse"
     log = spice.run(noise_decks.pulse_path_deck(setup.netlist.read_text(), edge_at=edge_at, start=START),
@@ -454,6 +470,20 @@ def measure(setup, overlap=0.6e-9, full=False, count=KICK_COUNT):
                    stages, notes)
 
 
+def estimate(setup, gamma, icp, kvco, frequencies, impedance, overlap, full=False, count=KICK_COUNT):
+    """The model bench's entry: jitter (s rms) and each source's share at the setup's corner.
+
+    frequencies and impedance tabulate Z(f) of the loaded vctrl node, and overlap is the pfd's
+    up and dn overlap at the corner.
+    """
+    sources = measure(setup, overlap, full, count)
+    loop = Loop(icp, kvco, np.asarray(frequencies, dtype=float), np.asarray(impedance, dtype=complex))
+    total, shares, f, spectra = budget(sources, loop, gamma)
+    picture = setup.folder / "noise" / "phase_noise.png"
+    plot(picture, f, spectra, f"phase noise by source at {setup.corner} (model estimate)")
+    return total, shares, sources, picture
+
+
 def plot(path, f, spectra, title):
     import matplotlib
     matplotlib.use("Agg")
@@ -488,6 +518,10 @@ def report(total, shares, sources, gamma, loop):
     for name, value in sources.stages.items():
         lines.append(f"pulse path stage {name}: {value * 1e15:.1f} fs rms per edge")
     lines.append(f"pulse path per edge: {np.sqrt(sources.timing) * 1e15:.1f} fs rms")
+    free = sources.oscillator(np.array([1e6]))[0]
+    white = sources.oscillator(np.array([1e6]), baseband=False)[0]
+    lines.append(f"free-running tank at 1 MHz: {10 * np.log10(free / 2):.1f} dBc/Hz, "
+                 f"{10 * np.log10(white / 2):.1f} dBc/Hz from the noise at the carrier alone")
     for key, value in sources.notes.items():
         if isinstance(value, list):
             value = " ".join(f"{item:.3g}" for item in value)

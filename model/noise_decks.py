@@ -368,10 +368,10 @@ def node(name):
     return f"v({first})" if second is None else f"v({first},{second})"
 
 
-def pulse_path_deck(netlist, edge_at=1.5e-9, stop=3.0e-9, start=10e3, top=100e9, step=0.5e-12):
+def pulse_path_deck(netlist, edge_at=0.5e-9, stop=1.4e-9, start=10e3, top=100e9, step=0.5e-12):
     """Reference buffer, delay line at the mid code and pulse generator into the resting tank.
 
-    One transient of a rising reference edge gives each stage's slew, then the reference is held
+    The tank's own loads are the capacitance estimates of the gamma testbench. One transient of a rising reference edge gives each stage's slew, then the reference is held
     at the level where refp and refn cross and .noise gives each stage's noise at its output.
     The reference buffer's weak trim pair is left out, because it latches the drivers at dc. The
     cmos stages switch at reference levels found by narrowing dc sweeps. Past them the gain is too
@@ -386,7 +386,7 @@ def pulse_path_deck(netlist, edge_at=1.5e-9, stop=3.0e-9, start=10e3, top=100e9,
         ".include $ROOT/circuits/coil.sp",
         expose(netlist, "ref_buffer", ["bp", "bn"], drop=("xkp", "xkn")),
         supplies(),
-        bias({"ib_ref", "ib_delay", "ib_pulse", "ib_vco", "ib_outbuf", "ib_env"}),
+        bias({"ib_ref", "ib_delay", "ib_pulse", "ib_vco"}),
         "vinjin injin 0 0",
         "xinjdrv inj_en injin vdd 0 sg13g2_inv_1",
         "",
@@ -420,15 +420,10 @@ def pulse_path_deck(netlist, edge_at=1.5e-9, stop=3.0e-9, start=10e3, top=100e9,
         "vvctrl vctrl 0 {vdd/2}",
         "xbank tp tn b0 b1 b2 b3 b4 vdd 0 cap_bank",
         code_inverters(TANK_CODE, sources=False),
-        "xout tp tn out8p out8n divp divn en ib_outbuf vcc 0 output_buffer",
-        "cout_p out8p 0 100f ; output route estimate",
-        "cout_n out8n 0 100f ; output route estimate",
-        "cl_divp divp 0 40f ; iq_divider input and route estimate",
-        "cl_divn divn 0 40f ; iq_divider input and route estimate",
-        "xenv tp tn env en ib_env vcc 0 envelope_detector",
-        "xth env vth vcc 0 threshold",
-        "cl_env env 0 10f ; comparator input estimate",
-        "cl_vth vth 0 10f ; comparator input estimate",
+        "cbuf_p tp 0 60f ; output_buffer input, estimate",
+        "cbuf_n tn 0 60f ; output_buffer input, estimate",
+        "cenv_p tp 0 20f ; envelope_detector input, estimate",
+        "cenv_n tn 0 20f ; envelope_detector input, estimate",
         "vac acin 0 dc 0 ac 1",
         "racin acin 0 1k",
         "",
@@ -487,7 +482,7 @@ def pulse_path_deck(netlist, edge_at=1.5e-9, stop=3.0e-9, start=10e3, top=100e9,
         for index in members:
             output = PULSE_STAGES[index][1]
             lines += [
-                f"noise {node(output)} vac dec 10 {start:.6g} {top:.6g} 100000",
+                f"noise {node(output)} vac dec 5 {start:.6g} {top:.6g} 100000",
                 f"echo stage {index} begin",
                 "print all",
                 f"echo stage {index} end",

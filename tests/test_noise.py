@@ -102,6 +102,20 @@ def test_open_loop_crossover_of_the_hand_loop():
     assert 20 < margin < 60
 
 
+def test_impedance_table_must_cover_the_band():
+    frequencies = np.logspace(5, 9, 41)
+    loop = noise.Loop(400e-6, 430e6, frequencies, noise.filter_impedance(frequencies, 7.5e3, 26.5e-12, 3.9e-12))
+    with pytest.raises(ValueError):
+        noise.budget(synthetic_sources(), loop, 0.1)
+
+
+def test_tabulated_impedance_matches_the_network():
+    loop = noise.hand_loop()
+    f = np.array([1e5, 3.3e6, 5e7])
+    exact = noise.filter_impedance(f, 7.5e3, 26.5e-12, 3.9e-12)
+    assert np.abs(loop.z(f) / exact - 1) == pytest.approx(np.zeros(3), abs=0.01)
+
+
 # shares scale with their sources
 
 def test_doubling_a_current_density_doubles_its_jitter():
@@ -138,6 +152,16 @@ def test_white_oscillator_noise_follows_the_sensitivity():
     f = np.array([1e6])
     expected = np.mean(h**2) * 1e-22 / (2 * np.pi * 1e6) ** 2
     assert sources.oscillator(f)[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_gating_keeps_duty_of_white_and_duty_squared_of_slow_noise():
+    white = np.full(5, 4e-22)
+    assert noise.gated(white, np.zeros(5), 0.1) == pytest.approx(np.full(5, 0.1 * 4e-22))
+    assert noise.gated(np.zeros(5), white, 0.1) == pytest.approx(np.full(5, 0.9 * 4e-22))
+    slow = np.array([1e-18, 1e-19, 1e-20, 0.0, 0.0])
+    assert noise.gated(slow, np.zeros(5), 0.1) == pytest.approx(0.01 * slow)
+    with pytest.raises(ValueError):
+        noise.gated(white, white, 1.2)
 
 
 # impulse sensitivity from kicked waveforms
