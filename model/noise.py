@@ -197,6 +197,16 @@ def phase_steps(t, difference, kicks, charge, settle=SETTLE, margin=20e-12, befo
     return Sensitivity(np.array(phases), np.array(values), float(np.median(periods)))
 
 
+def swing_change(t, difference, at, window=0.5e-9):
+    """Relative change of the peak-to-peak swing between the two windows before time at."""
+    t, difference = waveform.arrays(t, difference)
+    early = (t >= at - 2 * window) & (t < at - window)
+    late = (t >= at - window) & (t < at)
+    if at - 2 * window < t[0] or at > t[-1] or early.sum() < 10 or late.sum() < 10:
+        raise ValueError(f"the waveform does not cover {2 * window * 1e9:.1f} ns before {at * 1e9:.2f} ns")
+    return float(np.ptp(difference[late]) / np.ptp(difference[early]) - 1)
+
+
 def bias_points(t, columns, at, count=BIAS_POINTS):
     """tp, tn and core base voltages at count phases of the cycle that starts before time at."""
     t, tp, tn, b1, b2 = waveform.arrays(
@@ -376,6 +386,9 @@ def run_tank(setup, full=False, count=KICK_COUNT):
     deck = noise_decks.isf_deck(kicks, KICK_CHARGE, stop, full=full)
     spice.run(deck, folder / "kicks", setup.header, setup.netlist)
     t, columns = waveform.read_wrdata(folder / "kicks" / "isf.txt")
+    change = swing_change(t, columns["v(tp)"] - columns["v(tn)"], kicks[0])
+    if abs(change) > 0.02:
+        raise ValueError(f"the tank's swing still moves by {change * 100:.1f}% before the first kick")
     sensitivity = phase_steps(t, columns["v(tp)"] - columns["v(tn)"], kicks, KICK_CHARGE)
     phases, points = bias_points(t, columns, kicks[0] - 0.05e-9)
     carrier_frequency = 1 / sensitivity.period
@@ -396,6 +409,7 @@ def run_tank(setup, full=False, count=KICK_COUNT):
     steering = np.sign([b1 - b2 for _, _, b1, b2 in points])
     amplitude = float(np.max([abs(tp - tn) for tp, tn, _, _ in points])) / 2
     notes = {
+        "swing_change_pct": change * 100,
         "carrier_ghz": carrier_frequency / 1e9,
         "amplitude_v": amplitude,
         "isf_rms": float(np.sqrt(sensitivity.mean_square())),

@@ -193,6 +193,15 @@ def test_phase_steps_need_crossings_after_each_kick():
         noise.phase_steps(t, difference, kicks, 5e-15)
 
 
+def test_swing_change_reads_a_growing_tank():
+    t = np.arange(0, 4e-9, 0.5e-12)
+    envelope = np.where(t < 3e-9, 0.5, 0.55)
+    change = noise.swing_change(t, envelope * np.sin(2 * np.pi * 8e9 * t), 3.5e-9)
+    assert change == pytest.approx(0.1, abs=0.005)
+    with pytest.raises(ValueError):
+        noise.swing_change(t, np.sin(2 * np.pi * 8e9 * t), 0.6e-9)
+
+
 def test_folded_sensitivity_is_odd_over_half_a_cycle():
     sensitivity = noise.Sensitivity(np.array([0.3, 1.2]), np.array([3.0, -1.0]), 1e-10)
     assert sensitivity.at(0.3 + np.pi) == pytest.approx(-3.0)
