@@ -373,6 +373,18 @@ def budget(sources, loop, gamma, points=400):
     return total, shares, f, spectra
 
 
+FAILURES = ("DC solution failed", "simulation(s) aborted", "no such vector", "failed!")
+
+
+def simulate(deck, folder, setup):
+    """Run one deck at the setup's corner; a failed operating point or measure fails the budget."""
+    log = spice.run(deck, folder, setup.header, setup.netlist)
+    for marker in FAILURES:
+        if marker in log:
+            raise RuntimeError(f"ngspice reported '{marker}' in {folder}")
+    return log
+
+
 def child_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -384,7 +396,7 @@ def run_tank(setup, full=False, count=KICK_COUNT):
     kicks = noise_decks.kick_times(count, KICK_START, KICK_SPACING)
     stop = kicks[-1] + KICK_SPACING
     deck = noise_decks.isf_deck(kicks, KICK_CHARGE, stop, full=full)
-    spice.run(deck, folder / "kicks", setup.header, setup.netlist)
+    simulate(deck, folder / "kicks", setup)
     t, columns = waveform.read_wrdata(folder / "kicks" / "isf.txt")
     change = swing_change(t, columns["v(tp)"] - columns["v(tn)"], kicks[0])
     if abs(change) > 0.02:
@@ -394,7 +406,7 @@ def run_tank(setup, full=False, count=KICK_COUNT):
     carrier_frequency = 1 / sensitivity.period
     deck = noise_decks.tank_noise_deck(setup.netlist.read_text(), points, carrier_frequency, full=full,
                                        start=START, stop=STOP)
-    spice.run(deck, folder / "points", setup.header, setup.netlist)
+    simulate(deck, folder / "points", setup)
     _, coil = read_spectrum(folder / "points" / "coil.txt")
     carrier, baseband = [], []
     baseband_f = None
@@ -437,7 +449,7 @@ def gated(on, idle, duty):
 def run_pump(setup, overlap, top=1e9):
     """Pump and filter noise into vctrl held at vdd/2, the pump's on share set by the pfd overlap."""
     folder = setup.folder / "noise" / "pump"
-    spice.run(noise_decks.pump_noise_deck(start=START, stop=top), folder, setup.header, setup.netlist)
+    simulate(noise_decks.pump_noise_deck(start=START, stop=top), folder, setup)
     f, idle = read_spectrum(folder / "pump_idle.txt", minimum=2)
     f_on, on = read_spectrum(folder / "pump_on.txt", minimum=2)
     f_filter, filtered = read_spectrum(folder / "filter.txt", minimum=2)
@@ -450,8 +462,8 @@ def run_pump(setup, overlap, top=1e9):
 def run_pulse_path(setup, edge_at=0.5e-9):
     """Timing variance of the injected edge, and each stage's share in s rms."""
     folder = setup.folder / "noise" / "pulse"
-    log = spice.run(noise_decks.pulse_path_deck(setup.netlist.read_text(), edge_at=edge_at, start=START),
-                    folder, setup.header, setup.netlist)
+    log = simulate(noise_decks.pulse_path_deck(setup.netlist.read_text(), edge_at=edge_at, start=START),
+                   folder, setup)
     t, columns = waveform.read_wrdata(folder / "edge.txt")
     stages = {}
     for index, (name, output, block, devices) in enumerate(noise_decks.PULSE_STAGES):

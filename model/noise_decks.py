@@ -376,7 +376,7 @@ def pulse_path_deck(netlist, edge_at=0.5e-9, stop=1.4e-9, start=10e3, top=100e9,
     The reference buffer's weak trim pair is left out, because it latches the drivers at dc. The
     cmos stages switch at reference levels found by narrowing dc sweeps. Past them the gain is too
     high for any reference level to balance refp and refn, so the cml pair's bases are then held
-    together at their mean through noiseless 1 ohm resistors, and every cml stage after it sits at
+    together at their mean through noiseless 100 ohm resistors, and every cml stage after it sits at
     its crossing.
     """
     source = [(0.0, 0.0), (edge_at, 0.0), (edge_at + 100e-12, "{vdd}")]
@@ -454,10 +454,18 @@ def pulse_path_deck(netlist, edge_at=0.5e-9, stop=1.4e-9, start=10e3, top=100e9,
                 "* cml bases held together",
                 "op",
                 "let mean = (v(refbp) + v(refbn))/2",
+                "print mean",
                 "alter vhold dc = mean",
-                "alter rholdp resistance = 1",
-                "alter rholdn resistance = 1",
-                "op",
+            ]
+            # the hold is stepped down, because a single step from open lost the operating point
+            # at slow, and 1 ohm failed there even after 100 ohm held
+            for resistance in ("1e6", "1e4", "100"):
+                lines += [
+                    f"alter rholdp resistance = {resistance}",
+                    f"alter rholdn resistance = {resistance}",
+                    "op",
+                ]
+            lines += [
                 f"print {expression}",
             ]
         else:
