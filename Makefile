@@ -5,7 +5,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 BLOCKS = build/blocks
 
 .PHONY: check test tables tables-check signoff loop settle loop-check injection bank quadrature \
-	sweep-injection blocks plots clean
+	sweep-injection blocks plots noise clean
 
 check: test tables-check signoff
 
@@ -55,6 +55,10 @@ injection:
 plots:
 	signoff sim $(CONFIG) bank
 	$(PYTHON) benches/bank_plot.py $(foreach corner,tt slow fast,$(corner)=build/signoff/lastide.sim.bank/spec/bank/$(corner)/tuning.txt)
+
+# noise budget by hand, with the first-cut loop values (about 5 CPU minutes a corner)
+noise:
+	$(PYTHON) -m model.noise --corner $(CORNER)
 
 # recorded sweeps, outside CI
 sweep-injection:

@@ -2,7 +2,10 @@
 
 import re
 
+import numpy as np
+
 KICK_WIDTH = 3e-12
+KICK_SEED = 1
 TANK_CODE = 15
 DELAY_CODE = 32
 BIAS_LOADS = (
@@ -117,10 +120,14 @@ def tank_pins(full):
     return pins | {"ib_iq", "ib_comp"} if full else pins
 
 
-def kick_times(count, start, spacing, period=125e-12):
-    """Kick times whose phase in the cycle steps by the golden ratio, so any count spreads evenly."""
-    golden = (5**0.5 - 1) / 2
-    return [start + index * spacing + (index * golden % 1.0) * period for index in range(count)]
+def kick_times(count, start, spacing, seed=KICK_SEED, span=140e-12):
+    """Kick times, each moved by a random fraction of span, which is longer than any corner's period.
+
+    The phase of each kick in the cycle is then near uniform whatever the tank's period, which a
+    fixed step does not give: a step near a whole number of periods puts every kick at one phase.
+    """
+    offsets = np.random.default_rng(seed).random(count) * span
+    return [start + index * spacing + offset for index, offset in enumerate(offsets)]
 
 
 def kick_source(times, charge):

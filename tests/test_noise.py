@@ -275,3 +275,40 @@ def test_pulse_middle_is_halfway_through_the_excursion():
     t = np.linspace(0, 1e-9, 1001)
     signal = 0.4 - 0.35 * np.exp(-(((t - 0.6e-9) / 0.05e-9) ** 2))
     assert noise.pulse_middle(t, signal, 0.3e-9) == pytest.approx(0.225, abs=1e-3)
+
+
+# decks
+
+NETLIST = """.subckt other a b
+r1 a b 1k
+.ends
+.subckt vco tp tn vctrl
++ vcc vss
+xq1 tp b1 tail vss npn13G2 Nx=4 selft=0
+xq2 tn b2 tail vss npn13G2 Nx=4 selft=0
+xkp tp tn vcc vss sg13g2_inv_2
+.ends
+"""
+
+
+def test_expose_adds_ports_and_drops_instances():
+    text = noise.noise_decks.expose(NETLIST, "vco", ["b1", "b2"], drop=("xkp",))
+    assert text.splitlines()[0] == ".subckt vco_open tp tn vctrl vcc vss b1 b2"
+    assert "xkp" not in text and "xq1" in text and "r1" not in text
+    with pytest.raises(ValueError):
+        noise.noise_decks.expose(NETLIST, "vco", ["nowhere"])
+    with pytest.raises(ValueError):
+        noise.noise_decks.expose(NETLIST, "vco", [], drop=("xabsent",))
+    with pytest.raises(ValueError):
+        noise.noise_decks.expose(NETLIST, "pfd", [])
+
+
+def test_kicks_spread_over_the_cycle_at_any_period():
+    times = np.array(noise.noise_decks.kick_times(noise.KICK_COUNT, noise.KICK_START, noise.KICK_SPACING))
+    assert np.all(np.diff(times) > noise.KICK_SPACING - 140e-12)
+    # the folded sensitivity needs the kicks' phases over half a cycle only, and a gap of 36 degrees
+    # leaves at most 5% interpolation error on a sinusoidal sensitivity
+    for period in np.arange(110e-12, 140e-12, 0.5e-12):
+        phases = np.sort(times / period % 0.5)
+        gaps = np.diff(np.append(phases, phases[0] + 0.5))
+        assert gaps.max() < 0.2, f"{period * 1e12:.1f} ps"
