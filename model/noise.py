@@ -176,9 +176,10 @@ def phase_steps(t, difference, kicks, charge, settle=SETTLE, margin=20e-12, befo
     crossings = edges.crossings(t, difference, 0.0)
     rising = edges.crossings(t, difference, 0.0, "rise")
     ends = np.append(kicks[1:], t[-1] + margin)
+    starts = np.insert(kicks[:-1] + settle, 0, kicks[0] - before)
     phases, values, periods = [], [], []
-    for kick, end in zip(kicks, ends):
-        first = (crossings > kick - before) & (crossings < kick - margin)
+    for kick, end, begin in zip(kicks, ends, starts):
+        first = (crossings > max(kick - before, begin)) & (crossings < kick - margin)
         second = (crossings > kick + settle) & (crossings < end - margin)
         if first.sum() < 4 or second.sum() < 4:
             raise ValueError(f"too few tank crossings around the kick at {kick * 1e9:.3f} ns")
