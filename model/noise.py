@@ -5,6 +5,7 @@ L(f) = S_phi(f) / 2 is the single-sideband phase noise.
 """
 
 import argparse
+import re
 import resource
 import sys
 import time
@@ -463,9 +464,21 @@ def run_pump(setup, overlap, top=1e9):
 def run_pulse_path(setup, edge_at=0.5e-9):
     """Timing variance of the injected edge, and each stage's share in s rms."""
     folder = setup.folder / "noise" / "pulse"
-    log = simulate(noise_decks.pulse_path_deck(setup.netlist.read_text(), edge_at=edge_at, start=START),
-                   folder, setup)
-    t, columns = waveform.read_wrdata(folder / "edge.txt")
+    netlist = setup.netlist.read_text()
+    log = simulate(noise_decks.pulse_path_deck(netlist, edge_at=edge_at, start=START), folder / "edge", setup)
+    mean = re.findall(r"^mean = (\S+)$", log, re.M)
+    if len(mean) != 1:
+        raise ValueError("the pulse path deck printed no mean base level of the cml pair")
+    held = simulate(noise_decks.pulse_path_deck(netlist, held=float(mean[0]), start=START), folder / "held",
+                    setup)
+    log = log + held
+    for index, (_, output, _, _) in enumerate(noise_decks.PULSE_STAGES):
+        if noise_decks.trip_of(output) == noise_decks.HELD:
+            balance = re.findall(r"^v\(refp,refn\) = (\S+)$", held, re.M)
+            if len(balance) != 1 or abs(float(balance[0])) > 0.01:
+                raise ValueError(f"the held cml pair is not balanced ({balance})")
+            break
+    t, columns = waveform.read_wrdata(folder / "edge" / "edge.txt")
     stages = {}
     for index, (name, output, block, devices) in enumerate(noise_decks.PULSE_STAGES):
         totals = integrated_contributions(log, index)

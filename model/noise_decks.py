@@ -375,19 +375,21 @@ def node(name):
     return f"v({first})" if second is None else f"v({first},{second})"
 
 
-def pulse_path_deck(netlist, edge_at=0.5e-9, stop=1.4e-9, start=10e3, top=100e9, step=0.5e-12):
+def pulse_path_deck(netlist, held=None, edge_at=0.5e-9, stop=1.4e-9, start=10e3, top=100e9,
+                    step=0.5e-12):
     """Reference buffer, delay line at the mid code and pulse generator into the resting tank.
 
-    The tank's own loads are the capacitance estimates of the gamma testbench. One transient of a rising reference edge gives each stage's slew, then the reference is held
-    at the level where refp and refn cross and .noise gives each stage's noise at its output.
-    The reference buffer's weak trim pair is left out, because it latches the drivers at dc. The
-    cmos stages switch at reference levels found by narrowing dc sweeps. Past them the gain is too
-    high for any reference level to balance refp and refn, so the cml pair's bases are then held
-    together at their mean through noiseless 100 ohm resistors, and every cml stage after it sits at
-    its crossing.
+    The tank's own loads are the capacitance estimates of the gamma testbench. The reference
+    buffer's weak trim pair is left out, because it latches the drivers at dc.
+
+    Without held, one transient of a rising reference edge gives each stage's slew, and the cmos
+    stages' noise is read where each switches, at reference levels found by narrowing dc sweeps.
+    The deck then prints the cml pair's mean base level. Past the drivers the gain is too high for
+    any reference level to balance refp and refn, so a second deck (held set to that level) holds
+    both bases there through noiseless 1 ohm resistors, with the reference low, and every cml stage
+    after them sits at its crossing. Holding them in the first deck lost its operating point.
     """
-    source = [(0.0, 0.0), (edge_at, 0.0), (edge_at + 100e-12, "{vdd}")]
-    points = " ".join(f"{time:.6e} {value}" for time, value in source)
+    ohms = "1e12" if held is None else "1"
     lines = [
         "lastide injected edge path noise at its switching point",
         ".include $ROOT/circuits/coil.sp",
@@ -398,16 +400,22 @@ def pulse_path_deck(netlist, edge_at=0.5e-9, stop=1.4e-9, start=10e3, top=100e9,
         "xinjdrv inj_en injin vdd 0 sg13g2_inv_1",
         "",
         "* reference behind two kit inverters",
-        f"vref_source ref_source 0 pwl({points})",
+    ]
+    if held is None:
+        source = [(0.0, 0.0), (edge_at, 0.0), (edge_at + 100e-12, "{vdd}")]
+        points = " ".join(f"{time:.6e} {value}" for time, value in source)
+        lines.append(f"vref_source ref_source 0 pwl({points})")
+    else:
+        lines.append("vref_source ref_source 0 0")
+    lines += [
         "xref_first ref_mid ref_source vdd 0 sg13g2_inv_2",
         "xref_second ref ref_mid vdd 0 sg13g2_inv_4",
         "",
         "* reference buffer, its cmos copy into the pfd with fb held low",
         "xref ref refp refn refc en ib_ref vcc vdd 0 refbp refbn ref_buffer_open",
-        "* open until the cml pair's bases are held together at the switching point",
-        "vhold hold 0 0",
-        "rholdp refbp hold 1e12 noisy=0",
-        "rholdn refbn hold 1e12 noisy=0",
+        f"vhold hold 0 {0.0 if held is None else held:.6f}",
+        f"rholdp refbp hold {ohms} noisy=0",
+        f"rholdn refbn hold {ohms} noisy=0",
         "vfbin fbin 0 {vdd}",
         "xfbdrv fb fbin vdd 0 sg13g2_inv_1",
         "vpfdrst pfd_rst 0 0",
@@ -435,72 +443,62 @@ def pulse_path_deck(netlist, edge_at=0.5e-9, stop=1.4e-9, start=10e3, top=100e9,
         "racin acin 0 1k",
         "",
         ".control",
-        "option method=trap",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-        "wrdata edge.txt " + " ".join(node(output) for _, output, _, _ in PULSE_STAGES),
-        "rusage totcputime",
-        "",
-        "* switching points",
-        "option sparse",
-        "op",
-        "let top = v(vdd)",
-        "let half = v(vdd)/2",
-        "set top = \"$&top\"",
-        "set half = \"$&half\"",
     ]
     trips = {}
     for index, (_, output, _, _) in enumerate(PULSE_STAGES):
         trips.setdefault(trip_of(output), []).append(index)
-    for trip, members in trips.items():
-        expression, level = trip
-        if trip == HELD:
-            lines += [
-                "* cml bases held together",
-                "op",
-                "let mean = (v(refbp) + v(refbn))/2",
-                "print mean",
-                "alter vhold dc = mean",
-            ]
-            # the hold is stepped down, because a single step from open lost the operating point
-            # at slow, and 1 ohm failed there even after 100 ohm held
-            for resistance in ("1e6", "1e4", "100"):
-                lines += [
-                    f"alter rholdp resistance = {resistance}",
-                    f"alter rholdn resistance = {resistance}",
-                    "op",
-                ]
-            lines += [
-                f"print {expression}",
-            ]
-        else:
+    if held is None:
+        lines += [
+            "option method=trap",
+            f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+            "wrdata edge.txt " + " ".join(node(output) for _, output, _, _ in PULSE_STAGES),
+            "",
+            "* switching points",
+            "option sparse",
+            "op",
+            "let top = v(vdd)",
+            "let half = v(vdd)/2",
+            "set top = \"$&top\"",
+            "set half = \"$&half\"",
+        ]
+        for trip, members in trips.items():
+            if trip == HELD:
+                continue
+            expression, level = trip
             lines += [f"* {expression} at {level}", "dc vref_source 0 $top 0.01"]
             # each sweep narrows on the last one's crossing, down to 0.16 uV steps
-            for step in (0.01, 2e-4, 4e-6, 8e-8):
+            for step_size in (0.01, 2e-4, 4e-6, 8e-8):
                 lines += [
                     f"let balance = {expression} - {level}",
                     "meas dc trip when balance=0 cross=1",
                 ]
-                if step > 8e-8:
+                if step_size > 8e-8:
                     lines += [
-                        f"let low = trip - {2 * step:.3g}",
-                        f"let high = trip + {2 * step:.3g}",
-                        f"dc vref_source $&low $&high {step / 50:.3g}",
+                        f"let low = trip - {2 * step_size:.3g}",
+                        f"let high = trip + {2 * step_size:.3g}",
+                        f"dc vref_source $&low $&high {step_size / 50:.3g}",
                     ]
-            lines += [
-                "alter vref_source dc = trip",
-                "op",
-                f"print {expression}",
-            ]
-        for index in members:
-            output = PULSE_STAGES[index][1]
-            lines += [
-                f"noise {node(output)} vac dec 5 {start:.6g} {top:.6g} 100000",
-                f"echo stage {index} begin",
-                "print all",
-                f"echo stage {index} end",
-            ]
-    lines += ["rusage totcputime", ".endc", ".end", ""]
+            lines += ["alter vref_source dc = trip", "op", f"print {expression}"]
+            lines += noise_runs(members, start, top)
+        lines += ["op", "let mean = (v(refbp) + v(refbn))/2", "print mean"]
+    else:
+        lines += ["option sparse", "op", f"print {HELD[0]}"]
+        lines += noise_runs(trips[HELD], start, top)
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def noise_runs(members, start, top):
+    lines = []
+    for index in members:
+        output = PULSE_STAGES[index][1]
+        lines += [
+            f"noise {node(output)} vac dec 5 {start:.6g} {top:.6g} 100000",
+            f"echo stage {index} begin",
+            "print all",
+            f"echo stage {index} end",
+        ]
+    return lines
