@@ -312,3 +312,21 @@ def test_kicks_spread_over_the_cycle_at_any_period():
         phases = np.sort(times / period % 0.5)
         gaps = np.diff(np.append(phases, phases[0] + 0.5))
         assert gaps.max() < 0.2, f"{period * 1e12:.1f} ps"
+
+
+def test_pulse_path_decks_split_the_stages():
+    from benches.loopdeck import LEAF_CELLS
+    from lastide import spice
+
+    netlist = spice.cells(LEAF_CELLS)
+    first = noise.noise_decks.pulse_path_deck(netlist)
+    held = noise.noise_decks.pulse_path_deck(netlist, held=1.2)
+    stages = noise.noise_decks.PULSE_STAGES
+    in_first = {index for index in range(len(stages)) if f"echo stage {index} begin" in first}
+    in_held = {index for index in range(len(stages)) if f"echo stage {index} begin" in held}
+    assert in_first | in_held == set(range(len(stages)))
+    assert not in_first & in_held
+    assert {stages[index][0] for index in in_first} == {
+        "ref_buffer nand", "ref_buffer inverter", "ref_buffer gate", "ref_buffer drivers"}
+    assert "print mean" in first and "tran " in first and "tran " not in held
+    assert "rholdp refbp hold 1 noisy=0" in held and "rholdp refbp hold 1e12 noisy=0" in first
