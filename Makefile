@@ -56,7 +56,7 @@ plots:
 	signoff sim $(CONFIG) bank
 	$(PYTHON) benches/bank_plot.py $(foreach corner,tt slow fast,$(corner)=build/signoff/lastide.sim.bank/spec/bank/$(corner)/tuning.txt)
 
-# noise budget by hand, with the first-cut loop values (about 5 CPU minutes a corner)
+# noise budget by hand, with the first-cut loop values (about 5 to 6 CPU minutes a corner)
 noise:
 	$(PYTHON) -m model.noise --corner $(CORNER)
 

@@ -339,7 +339,8 @@ class Sources:
         f = np.asarray(f, dtype=float)
         h = self.sensitivity.at(self.phases())
         white = np.mean(h**2 * self.carrier)
-        root = np.sqrt(np.array([np.interp(np.log(f), np.log(self.baseband_f), row) for row in self.baseband]))
+        logs = np.log(self.baseband_f)
+        root = np.sqrt(np.array([np.interp(np.log(f), logs, row) for row in self.baseband]))
         dc = np.mean(h[:, None] * self.steering[:, None] * root, axis=0)
         return (white + (dc**2 if baseband else 0)) / (2 * np.pi * f) ** 2
 
