@@ -5,7 +5,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 BLOCKS = build/blocks
 
 .PHONY: check test tables tables-check signoff loop settle loop-check injection bank quadrature \
-	sweep-injection blocks plots clean
+	sweep-injection blocks plots logic logic-reset logic-synth clean
 
 check: test tables-check signoff
 
@@ -46,6 +46,19 @@ settle:
 # one signoff bench at one corner
 loop-check bank quadrature:
 	signoff sim $(CONFIG) $(subst -check,,$@) --corner $(CORNER)
+
+# logic bench: every case of the RTL closed around the behavioural plant, and the reset test
+logic:
+	$(PYTHON) -m benches.logic
+
+logic-reset:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset_test.vvp tb/reset_test.sv rtl/*.sv
+	vvp -n build/logic/reset_test.vvp
+
+logic-synth:
+	yosys -q -p "read_slang rtl/*.sv --top lastide_logic; synth -top lastide_logic; check -assert; \
+		select -assert-none t:\$$dlatch t:\$$_DLATCH_*"
 
 # injection bench by hand: gated search, spur and least-spur sweep on the whole top cell
 injection:

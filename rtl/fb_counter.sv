@@ -1,0 +1,19 @@
+`timescale 1ns/1ps
+
+// the only logic in the fb domain
+module fb_counter (
+    input  logic        fb,
+    input  logic        rst_n,
+    output logic [11:0] gray
+);
+    logic [11:0] count;
+
+    always_ff @(posedge fb or negedge rst_n)
+        if (!rst_n) begin
+            count <= '0;
+            gray <= '0;
+        end else begin
+            count <= count + 12'd1;
+            gray <= (count + 12'd1) ^ ((count + 12'd1) >> 1);
+        end
+endmodule

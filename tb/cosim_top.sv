@@ -1,0 +1,111 @@
+`timescale 1ps/1ps
+
+// The logic as one d_cosim instance: vlnggen and ivlng order ports their own way, so the analog
+// side sees one input and one output vector. A register master on its own clock plays the SoC:
+// it performs the writes listed in commands.txt (time in ns, address, data, all decimal) and
+// keeps polling the status registers. Register reads and output changes go to events.txt.
+module cosim_top (
+    input  logic [5:0]  in_bits,    // rst_n soc_clk flag fb ref lclk
+    output logic [18:0] out_bits    // en inj_en det_en pump_en preset div_rst pfd_rst clear b4..b0 d5..d0
+);
+    logic rst_n, soc_clk, flag, fb, ref_clk, lclk;
+    assign {rst_n, soc_clk, flag, fb, ref_clk, lclk} = in_bits;
+
+    logic       req, write, ack;
+    logic [3:0] address;
+    logic [7:0] write_data, read_data;
+    logic       en, inj_en, det_en, pump_en, preset, div_rst, pfd_rst, clear;
+    logic [4:0] band;
+    logic [5:0] delay;
+    logic [3:0] pump_trim;
+
+    lastide_logic dut (
+        .lclk(lclk), .ref_clk(ref_clk), .fb(fb), .flag(flag), .rst_n(rst_n),
+        .req(req), .write(write), .address(address), .write_data(write_data), .ack(ack),
+        .read_data(read_data),
+        .en(en), .inj_en(inj_en), .det_en(det_en), .pump_en(pump_en), .preset(preset),
+        .div_rst(div_rst), .pfd_rst(pfd_rst), .clear(clear), .band(band), .delay(delay),
+        .pump_trim(pump_trim)
+    );
+
+    assign out_bits = {en, inj_en, det_en, pump_en, preset, div_rst, pfd_rst, clear, band, delay};
+
+    integer events, commands;
+    initial begin
+        events = $fopen("events.txt", "w");
+        commands = $fopen("commands.txt", "r");
+    end
+
+    // outputs and the state as they change
+    logic [18:0] last_out = '1;
+    logic [3:0]  last_state = 4'hf;
+    always @(out_bits or dut.control.state) begin
+        if (out_bits !== last_out) begin
+            $fdisplay(events, "O %0d %b", $time, out_bits);
+            last_out = out_bits;
+        end
+        if (dut.control.state !== last_state) begin
+            $fdisplay(events, "T %0d %0d", $time, dut.control.state);
+            last_state = dut.control.state;
+        end
+        $fflush(events);
+    end
+
+    // register master
+    logic ack_meta, ack_sync;
+    always @(posedge soc_clk) begin
+        ack_meta <= ack;
+        ack_sync <= ack_meta;
+    end
+
+    logic [7:0] seen [16];
+    integer poll = 0;
+    integer next_time, next_address, next_data, found;
+    logic have_command = 1'b0;
+    logic [3:0] polled [8] = '{4'h6, 4'h7, 4'h6, 4'h1, 4'h6, 4'h2, 4'h6, 4'h3};
+    logic [3:0] polled_more [3] = '{4'h8, 4'h9, 4'ha};
+
+    task automatic transfer(input logic is_write, input logic [3:0] where, input logic [7:0] value);
+        @(posedge soc_clk);
+        write <= is_write;
+        address <= where;
+        write_data <= value;
+        @(posedge soc_clk);
+        req <= 1'b1;
+        while (ack_sync !== 1'b1) @(posedge soc_clk);
+        if (is_write)
+            $fdisplay(events, "W %0d %0d %0d", $time, where, value);
+        else if (read_data !== seen[where]) begin
+            $fdisplay(events, "R %0d %0d %0d", $time, where, read_data);
+            seen[where] = read_data;
+        end
+        $fflush(events);
+        req <= 1'b0;
+        while (ack_sync !== 1'b0) @(posedge soc_clk);
+    endtask
+
+    initial begin
+        req = 1'b0;
+        write = 1'b0;
+        address = '0;
+        write_data = '0;
+        for (int i = 0; i < 16; i++) seen[i] = 8'hxx;
+        @(posedge rst_n);
+        forever begin
+            if (!have_command) begin
+                found = $fscanf(commands, "%d %d %d", next_time, next_address, next_data);
+                have_command = found == 3;
+                if (!have_command) next_time = -1;
+            end
+            if (have_command && $time >= 64'(next_time) * 1000) begin
+                transfer(1'b1, 4'(next_address), 8'(next_data));
+                have_command = 1'b0;
+            end else begin
+                if (poll % 12 < 8) transfer(1'b0, polled[poll % 12], 8'h00);
+                else if (poll % 12 < 11) transfer(1'b0, polled_more[poll % 12 - 8], 8'h00);
+                else transfer(1'b0, 4'h6, 8'h00);
+                poll = poll + 1;
+            end
+        end
+    end
+endmodule
