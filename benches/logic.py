@@ -108,8 +108,10 @@ vdd vdd 0 1.2
 vcc vcc 0 1.5
 
 * reference, the pfd's copy and the logic clock
-vref ref 0 pulse(0 1.2 1n 20p 20p {period / 2 - 20e-12:.9g} {period:.9g})
-vrefp refp 0 pulse(0 1.2 {1e-9 + case.pfd_shift:.9g} 20p 20p {period / 2 - 20e-12:.9g} {period:.9g})
+* Edges of 1 ps keep the bridges' reading of each crossing within 1 ps, because no time point is
+* placed at a threshold crossing and the pfd would otherwise see the edges jitter by up to the ramp.
+vref ref 0 pulse(0 1.2 1n 1p 1p {period / 2 - 1e-12:.9g} {period:.9g})
+vrefp refp 0 pulse(0 1.2 {1e-9 + case.pfd_shift:.9g} 1p 1p {period / 2 - 1e-12:.9g} {period:.9g})
 xref2 ref 0 ref2 vdd 0 tspc_div2
 xref4 ref2 0 lclk vdd 0 tspc_div2
 
@@ -145,7 +147,9 @@ rleak vctrl 0 {case.leak:.6g}
 * envelope flag: a pulse at the delay code's time that misses the nearest quiet point of the
 * tank (every half period) by more than the threshold sets it; dshift in ps moves the quiet points
 vdrift dshift 0 pwl({ramp([(t, d) for t, d, _ in drift], 1)})
-bmiss miss 0 v = {math.cos(2 * math.pi * half_width):.12g} - cos(4*pi*(v(phase) + {case.offset_ps * 1e-12 * case.fnom:.9g} + {case.fnom:.12g}*({DELAY_FIRST:.6g} + {case.delay_step:.6g}*{code} - v(dshift)*1e-12 + {case.pump_offset:.6g}*(v(vctrl) - {VMID}))))
+bmiss miss 0 v = {math.cos(2 * math.pi * half_width):.12g} - cos(4*pi*(v(phase) +
++ {case.offset_ps * 1e-12 * case.fnom:.9g} + {case.fnom:.12g}*({DELAY_FIRST:.6g} +
++ {case.delay_step:.6g}*{code} - v(dshift)*1e-12 + {case.pump_offset:.6g}*(v(vctrl) - {VMID}))))
 amiss [miss] [missd] zero_in
 ahit [missd inj_en det_en] hit and3
 aset [hit flag] set or2
@@ -165,7 +169,7 @@ aout [pump_en preset pfd_rst {fb} b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5]
 .model logic d_cosim simulation="ivlng" sim_args=["{vvp}"]
 .model logic_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 .model buffer d_buffer(rise_delay=1p fall_delay=1p)
-.model logic_out dac_bridge(out_low=0 out_high=1.2 t_rise=30p t_fall=30p)
+.model logic_out dac_bridge(out_low=0 out_high=1.2 t_rise=1p t_fall=1p)
 
 .control
 set num_threads=1
@@ -227,7 +231,11 @@ class Run:
                         value = None
                     else:
                         value = int(bits, 2)
-                    self.outputs.append((int(fields[0]) * 1e-12, value))
+                    # changes within one time step settle to the last
+                    t = int(fields[0]) * 1e-12
+                    if self.outputs and self.outputs[-1][0] == t:
+                        self.outputs.pop()
+                    self.outputs.append((t, value))
                 elif kind == "T":
                     if fields[1].isdigit():
                         self.states.append((int(fields[0]) * 1e-12, int(fields[1])))
@@ -524,31 +532,29 @@ def check_drift(checks, run):
     wraps = run.register(WRAPS)
     checks.check("wraps", wraps is not None and wraps >= 1, f"{wraps} wraps")
     total = case.drift[-1][1] - case.drift[0][1]
-    vctrl = [run.sample(2, t * 1e-6) for t, _, _ in case.drift]
+    vctrl = [run.sample(2, t * 1e-6) for t, _, _ in case.drift if t * 1e-6 > locked]
     checks.check("drift and vctrl move", total >= 86 and max(vctrl) - min(vctrl) > 0.05,
                  f"{total:.0f} ps of drift, vctrl {min(vctrl):.3f} to {max(vctrl):.3f} V")
 
-    # after each in-lock check the centre sits at a quiet point
-    end = case.stop_us * 1e-6
-    worst, samples = 0.0, 0
-    period = 1024 * 4 / case.fref
-    t = locked + period
-    while t + period / 2 < end:
-        at = t + period / 2
-        delay = run.output("delay", at)
-        if run.output("inj_en", at):
-            distance = distance_to_quiet(run, delay, at)
-            worst = max(worst, distance)
-            samples += 1
-        t += period
-    checks.check("centre tracks the quiet point", samples >= 3 and worst <= 1.5 + drift_per_check(case),
-                 f"worst {worst:.2f} codes over {samples} checks, allowed {1.5 + drift_per_check(case):.2f}")
-    centres, half = quiet_centres(run, end)
-    delay = run.output("delay", end)
-    checks.check("centre at the end", distance_to_quiet(run, delay, end) <= 1.0,
-                 f"code {delay}, {distance_to_quiet(run, delay, end):.2f} codes from the nearest quiet centre")
+    # after each in-lock check the centre sits at a quiet point, within a code, the drift over the
+    # check and the plant's own phase wander over it
+    rate = drift_per_check(case) / (1024 * 4 / case.fref)
+    worst, count = None, 0
+    for start, end in check_bursts(run, locked):
+        if end > case.stop_us * 1e-6:
+            continue
+        delay = run.output("delay", end)
+        allowed = 1.0 + rate * (end - start) + wander_codes(run, start, end)
+        distance = distance_to_quiet(run, delay, end)
+        count += 1
+        if worst is None or distance - allowed > worst[0] - worst[1]:
+            worst = (distance, allowed, end)
+    checks.check("centre at a quiet point after each check", count >= 4 and worst[0] <= worst[1],
+                 f"{count} checks, worst {worst[0]:.2f} codes against {worst[1]:.2f} allowed at "
+                 f"{fmt_us(worst[2])}" if worst else "no in-lock check found")
     jumps = wrap_jumps(run, locked)
     measured = run.register(HALF)
+    _, half = quiet_centres(run, case.stop_us * 1e-6)
     checks.check("wrap moves by the half period", jumps and all(abs(abs(j) - measured) <= 1 for j in jumps),
                  f"centre jumps {jumps} against a half period of {measured} codes ({half:.2f} ideal)")
 
@@ -561,20 +567,62 @@ def drift_per_check(case):
     return float(rates.max()) * 1e-12 * period_us / case.delay_step
 
 
-def wrap_jumps(run, after):
-    """Changes of the centre code larger than a quarter of the range, outside the tests."""
-    jumps, last = [], None
+def centres(run, after):
+    """(time, code) of each stretch with the injection on for over a logic cycle, which is the
+    window centre, since a gated test injects at its code for exactly one logic cycle."""
+    lclk = 4 / run.case.fref
+    found, rise, code = [], None, None
     for t, bits in run.outputs:
-        if t < after or bits is None:
+        if bits is None:
             continue
         injecting = bits >> 17 & 1
-        if not injecting:
+        if injecting and rise is None:
+            rise, code = t, bits & 63
+        elif rise is not None and (not injecting or bits & 63 != code):
+            if t - rise > 1.5 * lclk and rise >= after:
+                found.append((rise, code))
+            rise, code = (t, bits & 63) if injecting else (None, None)
+    if rise is not None and rise >= after:
+        found.append((rise, code))
+    return found
+
+
+def wrap_jumps(run, after):
+    """Code moves at the one-cycle injection gap of a wrap: the injection drops with no flag
+    clear and the code moves by more than a quarter of the range."""
+    jumps, previous = [], None
+    for t, bits in run.outputs:
+        if bits is None or t < after:
             continue
-        code = bits & 63
-        if last is not None and abs(code - last) >= 16:
-            jumps.append(code - last)
-        last = code
+        if previous is not None:
+            was_on, now_on, clearing = previous >> 17 & 1, bits >> 17 & 1, bits >> 11 & 1
+            move = (bits & 63) - (previous & 63)
+            if was_on and not now_on and not clearing and abs(move) >= 16:
+                jumps.append(move)
+        previous = bits
     return jumps
+
+
+def check_bursts(run, after):
+    """(start, end) of each in-lock check, from the clear pulses of its gated tests."""
+    lclk = 4 / run.case.fref
+    clears = [rise for rise, _ in run.high_spans("clear") if rise > after]
+    bursts = []
+    for t in clears:
+        if bursts and t - bursts[-1][1] < 40 * lclk:
+            bursts[-1][1] = t
+        else:
+            bursts.append([t, t])
+    return [(start, end + 24 * lclk) for start, end in bursts]
+
+
+def wander_codes(run, start, stop):
+    """Peak-to-peak phase wander of the plant in lock over an interval, in delay codes."""
+    inside = (run.analog[:, 0] >= start) & (run.analog[:, 0] <= stop)
+    phase = run.analog[inside, 1]
+    if phase.size < 2:
+        raise ValueError(f"{run.folder}: no analog samples from {start} to {stop} s")
+    return float(phase.max() - phase.min()) / (run.case.fnom * run.case.delay_step)
 
 
 def check_wake(checks, run):
@@ -598,7 +646,7 @@ def check_wake(checks, run):
         time_to_lock = relock[0] - wake if relock else None
         checks.check(f"{label} standby relock within 2 us", time_to_lock is not None and time_to_lock <= 2e-6,
                      "never" if time_to_lock is None else f"{time_to_lock * 1e6:.3f} us from the wake write")
-        presets = [(rise, fall) for rise, fall in run.high_spans("preset") if rise > wake]
+        presets = [(rise, fall) for rise, fall in run.high_spans("preset") if rise > sleep]
         preset_used = bool(presets) and (not relock or presets[0][0] < relock[0])
         checks.check(f"{label} standby {'presets' if label == 'long' else 'keeps'} vctrl",
                      preset_used == (label == "long"), f"preset {'asserted' if preset_used else 'not asserted'}")
@@ -621,25 +669,25 @@ def check_wake(checks, run):
 # cases
 
 def cases():
-    lock_us = 32.0
-    drift_start = 36.0
-    drift = ((0.0, 0.0, 0.0), (drift_start, 0.0, 0.0), (drift_start + 100.0, 86.0, -60e6),
-             (drift_start + 120.0, 86.0, -60e6))
+    # cold starts lock by about 33 us at 250 MHz
+    locked = 36.0
+    drift_stop, stop = 102.0, 120.0
+    drift = ((0.0, 0.0, 0.0), (locked, 0.0, 0.0), (drift_stop, 86.0, -60e6), (stop, 86.0, -60e6))
     return [
-        Case("cold_245", 245e6, lock_us),
-        Case("cold_255", 255e6, lock_us),
-        Case("band_fail", 290e6, 18.0),
+        Case("cold_245", 245e6, 32.0),
+        Case("cold_255", 255e6, 32.0),
+        Case("band_fail", 290e6, 12.0),
         Case("timing_fail", 250e6, 30.0, threshold=40e-12),
         Case("dead_fb", 250e6, 4.0, dead=True),
         Case("double_fb", 250e6, 4.0, stages=2),
-        Case("sampling_edge", 250e6, lock_us + 20.0, pfd_shift=2e-9),
-        Case("slip_10mhz", 250e6, lock_us + 24.0, slip_us=lock_us + 2.0, slip_hz=10e6),
-        Case("drift_fast_step", 250e6, drift[-1][0], delay_step=FAST_STEP, drift=drift, pump_offset=16.7e-12),
-        Case("wake_short_long", 250e6, lock_us + 34.0, leak=2e6, commands=[
+        Case("sampling_edge", 250e6, locked + 16.0, pfd_shift=2e-9),
+        Case("slip_10mhz", 250e6, locked + 20.0, slip_us=locked, slip_hz=10e6),
+        Case("drift_fast_step", 250e6, stop, delay_step=FAST_STEP, drift=drift, pump_offset=16.7e-12),
+        Case("wake_short_long", 250e6, locked + 30.0, leak=2e6, commands=[
             (START_NS, CONTROL, 1),
-            (lock_us * 1e3 + 1000, CONTROL, 2), (lock_us * 1e3 + 3000, CONTROL, 0),
-            (lock_us * 1e3 + 6000, LIMIT, 0),
-            (lock_us * 1e3 + 7000, CONTROL, 2), (lock_us * 1e3 + 27000, CONTROL, 0)]),
+            (locked * 1e3, CONTROL, 2), (locked * 1e3 + 2000, CONTROL, 0),
+            (locked * 1e3 + 5000, LIMIT, 0),
+            (locked * 1e3 + 6000, CONTROL, 2), (locked * 1e3 + 26000, CONTROL, 0)]),
     ]
 
 

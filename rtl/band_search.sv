@@ -92,7 +92,8 @@ module band_search (
                             step <= IDLE;
                         end else begin
                             error_lower <= error_now;
-                            if ((code == 5'd0 && error_now < -SLACK) || (code == 5'd31 && error_now > SLACK)) begin
+                            if ((code == 5'd0 && error_now < -SLACK) ||
+                                (code == 5'd31 && error_now > SLACK)) begin
                                 band <= code;
                                 fail <= 1'b1;
                                 step <= IDLE;

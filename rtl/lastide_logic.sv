@@ -38,7 +38,7 @@ module lastide_logic (
 
     logic [3:0] state;
     logic       lock, lost, band_fail, timing_fail, dead_clock;
-    logic [5:0] lower, upper, half;
+    logic [5:0] centre, lower, upper, half;
     logic [7:0] wraps;
 
     fb_counter counter (.fb(fb), .rst_n(rst_n), .gray(gray));
@@ -54,7 +54,7 @@ module lastide_logic (
         .delay_override(delay_override), .pump_trim(pump_trim), .standby_limit(standby_limit),
         .band_write(band_write), .delay_write(delay_write), .half_write(half_write),
         .code_value(code_value),
-        .band(band), .delay(delay), .half(half), .state(state), .lock(lock), .lost(lost),
+        .band(band), .delay(centre), .half(half), .state(state), .lock(lock), .lost(lost),
         .band_fail(band_fail), .timing_fail(timing_fail), .dead_clock(dead_clock),
         .lower(lower), .upper(upper), .wraps(wraps)
     );
@@ -68,7 +68,7 @@ module lastide_logic (
         .en(en), .inj_en(inj_en), .det_en(det_en), .pump_en(pump_en), .preset(preset),
         .div_rst(div_rst), .pfd_rst(pfd_rst), .clear(clear), .band(band), .delay(delay),
         .state(state), .lock(lock), .lost(lost), .band_fail(band_fail),
-        .timing_fail(timing_fail), .dead_clock(dead_clock),
+        .timing_fail(timing_fail), .dead_clock(dead_clock), .centre(centre),
         .lower(lower), .upper(upper), .half(half), .wraps(wraps)
     );
 endmodule

@@ -36,6 +36,7 @@ module sequencer (
     output logic        band_fail,
     output logic        timing_fail,
     output logic        dead_clock,
+    output logic [5:0]  centre,
     output logic [5:0]  lower,
     output logic [5:0]  upper,
     output logic [5:0]  half,
@@ -58,10 +59,12 @@ module sequencer (
     logic [9:0]  timer;
     logic [18:0] asleep;
     logic        long_sleep;
+    logic [9:0]  wake_last;
     logic        short_windows;
     logic        codes_valid;
     logic [11:0] fb_mark;
     logic        entered;
+    logic        counting, injecting;
     logic [3:0]  previous;
 
     // fb count windows
@@ -107,7 +110,7 @@ module sequencer (
         .load_centre(delay_write), .load_half(half_write), .load_value(code_value),
         .delay(timing_delay), .inj_en(timing_inj), .clear(timing_clear),
         .busy(timing_busy), .done(timing_done), .fail(timing_failed), .wrap(timing_wrap),
-        .lower(lower), .upper(upper), .centre(), .half(half)
+        .lower(lower), .upper(upper), .centre(centre), .half(half)
     );
 
     lock_detect lock_windows (
@@ -118,10 +121,12 @@ module sequencer (
 
     assign window_length = (short_windows && !locked) ? 2'd0 : 2'd1;
     assign expected = (window_length == 2'd0) ? 12'd64 : 12'd256;
-    assign window_run = (state == BAND || state == ACQUIRE || state == TIMING || state == LOCKING || state == LOCKED);
+    assign counting = state == ACQUIRE || state == TIMING || state == LOCKING || state == LOCKED;
+    assign window_run = state == BAND || counting;
     assign window_restart = entered || (state == LOCKED && previous == LOCKING);
     assign lock_restart = !(state == LOCKING || state == LOCKED) || (entered && state == LOCKING);
     assign long_sleep = asleep[18:10] > 9'(standby_limit);
+    assign wake_last = long_sleep ? 10'(PRESET_CYCLES - 1) : 10'(WAKE_CYCLES - 1);
 
     // analog controls of each step
     always_comb begin
@@ -173,7 +178,9 @@ module sequencer (
         endcase
     end
 
-    assign inj_en = (state == TIMING || state == LOCKING || state == LOCKED || state == WAKE || state == RELEASE) && timing_inj;
+    assign injecting = state == TIMING || state == LOCKING || state == LOCKED || state == WAKE ||
+                       state == RELEASE;
+    assign inj_en = injecting && timing_inj;
     assign clear = timing_clear;
     assign delay = timing_delay;
     assign band = (state == BAND) ? band_trial : band_code;
@@ -207,7 +214,7 @@ module sequencer (
             if (timing_wrap && wraps != 8'hff) wraps <= wraps + 8'd1;
 
             // a dead or doubled fb count stops every step that counts
-            if (window_done && !window_active && (state == ACQUIRE || state == TIMING || state == LOCKING || state == LOCKED)) begin
+            if (window_done && !window_active && counting) begin
                 dead_clock <= 1'b1;
                 state <= HALT;
             end else if (standby && !(state == IDLE || state == STANDBY || state == HALT)) begin
@@ -296,7 +303,7 @@ module sequencer (
 
                     // oscillator on, injection on unless vctrl is preset, dividers held
                     WAKE:
-                        if (!entered && timer == 10'(long_sleep ? PRESET_CYCLES - 1 : WAKE_CYCLES - 1)) begin
+                        if (!entered && timer == wake_last) begin
                             fb_mark <= fb_count;
                             state <= RELEASE;
                         end

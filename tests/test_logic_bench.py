@@ -17,6 +17,7 @@ def test_events_parsed(tmp_path):
     events = ("T 0 x\nT 0 0\n"
               "O 0 0000011010000100000\n"
               "O 10000 0100011010100100101\n"
+              "O 26000 0100011010100100110\n"
               "O 26000 0000011010100100101\n"
               "R 30000 6 22\nR 40000 1 20\nR 50000 6 86\nW 60000 0 1\nT 70000 6\n")
     write_run(tmp_path, events)
@@ -85,9 +86,13 @@ def test_fb_against_falling_reference(tmp_path):
 
 
 def test_wrap_jumps(tmp_path):
-    # centre 10, a test at 11 with the injection off, then the centre at 38 and back to 10
-    lines = ["O 0 0100000000000001010", "O 1000 0000000000000001011", "O 2000 0100000000000001010",
-             "O 3000 0100000000000100110", "O 4000 0100000000000001010"]
+    # centre 10; a gated test at 11 (clear, then one cycle of injection); the wrap gap to 38 with
+    # no clear; then back down by 28 and a test at 9 that must not count
+    lines = ["O 0 0100000000000001010",
+             "O 1000 0000000000010001011", "O 1016 0100000000000001011", "O 1032 0000000000000001011",
+             "O 1300 0100000000000001010", "O 2000 0000000000000100110", "O 2016 0100000000000100110",
+             "O 3000 0000000000000001010", "O 3016 0100000000000001010",
+             "O 4000 0000000000010001001", "O 4016 0100000000000001001", "O 4032 0000000000000001001"]
     write_run(tmp_path, "\n".join(lines) + "\n")
     run = logic.Run(logic.Case("drift_fast_step", 250e6, 1.0), tmp_path, 0, 0.0)
     assert logic.wrap_jumps(run, 0.0) == [28, -28]
