@@ -101,7 +101,6 @@ def deck(case, vvp):
     pump_gate = f"(time > {case.slip_us * 1e-6:.9g} ? 0 : 1)" if case.slip_us else "1"
     lines = f"""* logic bench, case {case.name}
 .include {BEHAVIOURAL / 'pfd.sp'}
-.include {BEHAVIOURAL / 'charge_pump.sp'}
 .include {BEHAVIOURAL / 'tspc_div2.sp'}
 
 vdd vdd 0 1.2
@@ -110,6 +109,8 @@ vcc vcc 0 1.5
 * reference, the pfd's copy and the logic clock
 * Edges of 1 ps keep the bridges' reading of each crossing within 1 ps, because no time point is
 * placed at a threshold crossing and the pfd would otherwise see the edges jitter by up to the ramp.
+* The codes keep 30 ps edges, since the flag's cosine sweeps many cycles while the delay code moves
+* and 1 ps code edges stalled two runs at such a step.
 vref ref 0 pulse(0 1.2 1n 1p 1p {period / 2 - 1e-12:.9g} {period:.9g})
 vrefp refp 0 pulse(0 1.2 {1e-9 + case.pfd_shift:.9g} 1p 1p {period / 2 - 1e-12:.9g} {period:.9g})
 xref2 ref 0 ref2 vdd 0 tspc_div2
@@ -137,8 +138,10 @@ ac2 [c2] [c2d] divider_in
 
 * pfd, pump and filter
 xpfd refp fba pfd_rsta up dn vdd 0 pfd
-bpen pen 0 v = v(pump_ena)*{pump_gate}
-xpump up dn vctrl preseta pen ibias vdd 0 charge_pump
+* The pump current follows the pfd's 30 ps edges linearly, so its charge does not depend on
+* where the time points fall on an edge.
+bpump 0 vctrl i = {ICP:.6g}*(v(up) - v(dn))/1.2*(v(pump_ena) > 0.6 ? {pump_gate} : 0)
+bpreset vctrl 0 i = (v(preseta) > 0.6 ? 1m : 0)*(v(vctrl) - {VMID})
 rzero vctrl nz {R_ZERO:.6g}
 cone nz 0 {C_ONE:.6g}
 ctwo vctrl 0 {C_TWO:.6g}
@@ -164,12 +167,13 @@ ain [ref lclk soc rstn] [refd lclkd socd rst_nd] logic_in
 adut [rst_nd socd flag {fb} refd lclkd] [enable inj_en det_en pump_en preset div_rst pfd_rst clear
 + b4 b3 b2 b1 b0 d5 d4 d3 d2 d1 d0] logic
 abuf div_rst rstd buffer
-aout [pump_en preset pfd_rst {fb} b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5]
-+ [pump_ena preseta pfd_rsta fba b0a b1a b2a b3a b4a d0a d1a d2a d3a d4a d5a] logic_out
+aout [pump_en preset pfd_rst {fb}] [pump_ena preseta pfd_rsta fba] logic_out
+acode [b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5] [b0a b1a b2a b3a b4a d0a d1a d2a d3a d4a d5a] code_out
 .model logic d_cosim simulation="ivlng" sim_args=["{vvp}"]
 .model logic_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 .model buffer d_buffer(rise_delay=1p fall_delay=1p)
 .model logic_out dac_bridge(out_low=0 out_high=1.2 t_rise=1p t_fall=1p)
+.model code_out dac_bridge(out_low=0 out_high=1.2 t_rise=30p t_fall=30p)
 
 .control
 set num_threads=1
@@ -401,15 +405,19 @@ def check_cold_start(checks, run):
                  f"band {band}, nearest {nearest} ({frequencies[nearest] / 1e9:.4f} GHz for "
                  f"{target / 1e9:.4f} GHz)")
 
+    # a code within one of the quiet centre, plus the plant's own phase wander over the search
     timing_done = [t for t, s in run.states if s == 5 and t > start]
+    timing_start = [t for t, s in run.states if s == 4 and t > start]
     at = timing_done[0] if timing_done else locked
+    wander = wander_codes(run, timing_start[0], at) if timing_start else 0.0
     delay = run.output("delay", locked + 50e-9)
     distance = distance_to_quiet(run, delay, at)
-    checks.check("delay code at a quiet centre", distance <= 1.0,
-                 f"code {delay}, {distance:.2f} codes from the nearest quiet centre")
+    checks.check("delay code at a quiet centre", distance <= 1.0 + wander,
+                 f"code {delay}, {distance:.2f} codes from the nearest quiet centre, "
+                 f"{1 + wander:.2f} allowed with {wander:.2f} codes of phase wander")
     centres, half = quiet_centres(run, at)
     measured = run.register(HALF)
-    checks.check("half period count", measured is not None and abs(measured - half) <= 1.0,
+    checks.check("half period count", measured is not None and abs(measured - half) <= 1.0 + wander,
                  f"{measured} codes against {half:.2f}")
 
     # gated tests only: one logic cycle of injection at a time before the lock step
@@ -669,13 +677,13 @@ def check_wake(checks, run):
 # cases
 
 def cases():
-    # cold starts lock by about 33 us at 250 MHz
+    # cold starts lock by about 33 us at 250 MHz and 40 us at most
     locked = 36.0
     drift_stop, stop = 102.0, 120.0
     drift = ((0.0, 0.0, 0.0), (locked, 0.0, 0.0), (drift_stop, 86.0, -60e6), (stop, 86.0, -60e6))
     return [
-        Case("cold_245", 245e6, 32.0),
-        Case("cold_255", 255e6, 32.0),
+        Case("cold_245", 245e6, 42.0),
+        Case("cold_255", 255e6, 42.0),
         Case("band_fail", 290e6, 12.0),
         Case("timing_fail", 250e6, 30.0, threshold=40e-12),
         Case("dead_fb", 250e6, 4.0, dead=True),
