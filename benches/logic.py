@@ -1,10 +1,7 @@
 """Logic bench: the RTL in Icarus through d_cosim, closed around a behavioural plant.
 
-The plant is the phase oscillator of model/oscillator.va on a tuning surface over band code and
-vctrl, XSPICE toggle dividers, the behavioural pfd and pump into the loop filter, and an envelope
-flag set by each injected pulse that misses the tank's quiet point by more than a threshold. The
-injection does not pull the tank here, so each gated test reads the phase that the PLL alone holds.
-Each case is its own ngspice run in its own folder. The reset test runs in Icarus alone.
+The injection does not pull the tank in this plant, so each gated test reads the phase that the
+PLL alone holds.
 """
 
 import argparse
@@ -29,6 +26,10 @@ RESET_TEST = ROOT / "tb" / "reset_test.sv"
 BEHAVIOURAL = ROOT / "model" / "behavioural"
 IVERILOG = "iverilog"
 PARALLEL = 2
+
+# ngspice reports its progress about twice a second, so this many reports at one simulated time
+# mark a transient that has stopped advancing
+STALL = 300
 
 # tuning surface at tt: code 0 is the highest band, vctrl at vdd/2
 F_HIGH = 8.79e9
@@ -107,12 +108,8 @@ vdd vdd 0 1.2
 vcc vcc 0 1.5
 
 * reference, the pfd's copy and the logic clock
-* Edges of 1 ps keep the bridges' reading of each crossing within 1 ps, because no time point is
-* placed at a threshold crossing and the pfd would otherwise see the edges jitter by up to the ramp.
-* The codes keep 30 ps edges, since the flag's cosine sweeps many cycles while the delay code moves
-* and 1 ps code edges stalled two runs at such a step.
-vref ref 0 pulse(0 1.2 1n 1p 1p {period / 2 - 1e-12:.9g} {period:.9g})
-vrefp refp 0 pulse(0 1.2 {1e-9 + case.pfd_shift:.9g} 1p 1p {period / 2 - 1e-12:.9g} {period:.9g})
+vref ref 0 pulse(0 1.2 1n 20p 20p {period / 2 - 20e-12:.9g} {period:.9g})
+vrefp refp 0 pulse(0 1.2 {1e-9 + case.pfd_shift:.9g} 20p 20p {period / 2 - 20e-12:.9g} {period:.9g})
 xref2 ref 0 ref2 vdd 0 tspc_div2
 xref4 ref2 0 lclk vdd 0 tspc_div2
 
@@ -167,13 +164,12 @@ ain [ref lclk soc rstn] [refd lclkd socd rst_nd] logic_in
 adut [rst_nd socd flag {fb} refd lclkd] [enable inj_en det_en pump_en preset div_rst pfd_rst clear
 + b4 b3 b2 b1 b0 d5 d4 d3 d2 d1 d0] logic
 abuf div_rst rstd buffer
-aout [pump_en preset pfd_rst {fb}] [pump_ena preseta pfd_rsta fba] logic_out
-acode [b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5] [b0a b1a b2a b3a b4a d0a d1a d2a d3a d4a d5a] code_out
+aout [pump_en preset pfd_rst {fb} b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5]
++ [pump_ena preseta pfd_rsta fba b0a b1a b2a b3a b4a d0a d1a d2a d3a d4a d5a] logic_out
 .model logic d_cosim simulation="ivlng" sim_args=["{vvp}"]
 .model logic_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 .model buffer d_buffer(rise_delay=1p fall_delay=1p)
-.model logic_out dac_bridge(out_low=0 out_high=1.2 t_rise=1p t_fall=1p)
-.model code_out dac_bridge(out_low=0 out_high=1.2 t_rise=30p t_fall=30p)
+.model logic_out dac_bridge(out_low=0 out_high=1.2 t_rise=30p t_fall=30p)
 
 .control
 set num_threads=1
@@ -208,12 +204,36 @@ def run_case(case, vvp, osdi):
     (folder / "deck.sp").write_text(deck(case, vvp))
     (folder / "commands.txt").write_text("".join(f"{t:.0f} {a} {d}\n" for t, a, d in case.commands))
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    stalled = None
     with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["nice", "ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+        process = subprocess.Popen(["nice", "ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT)
+        stalled = watch(process.stdout, log)
+        if stalled is not None:
+            process.kill()
+            log.write(f"\nstopped: the transient stayed at {stalled} s for {STALL} progress reports\n")
         _, status, usage = os.wait4(process.pid, 0)
     cpu = usage.ru_utime + usage.ru_stime
-    return Run(case, folder, os.waitstatus_to_exitcode(status), cpu)
+    code = os.waitstatus_to_exitcode(status) if stalled is None else -1
+    return Run(case, folder, code, cpu)
+
+
+def watch(stream, log):
+    """Copy ngspice's output to the log and return the time at which it stopped advancing, if it
+    reports the same time STALL times in a row."""
+    last, repeats, tail = None, 0, ""
+    for chunk in iter(lambda: stream.read1(65536), b""):
+        text = chunk.decode(errors="replace")
+        log.write(text)
+        parts = (tail + text).split("Reference value :")
+        tail = parts[-1]
+        for part in parts[1:-1]:
+            value = part.split()[0] if part.split() else None
+            repeats = repeats + 1 if value == last else 0
+            last = value
+            if repeats >= STALL:
+                return last
+    return None
 
 
 class Run:
