@@ -27,10 +27,6 @@ BEHAVIOURAL = ROOT / "model" / "behavioural"
 IVERILOG = "iverilog"
 PARALLEL = 2
 
-# ngspice reports its progress about twice a second, so this many reports at one simulated time
-# mark a transient that has stopped advancing
-STALL = 300
-
 # tuning surface at tt: code 0 is the highest band, vctrl at vdd/2
 F_HIGH = 8.79e9
 F_LOW = 7.33e9
@@ -204,36 +200,12 @@ def run_case(case, vvp, osdi):
     (folder / "deck.sp").write_text(deck(case, vvp))
     (folder / "commands.txt").write_text("".join(f"{t:.0f} {a} {d}\n" for t, a, d in case.commands))
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
-    stalled = None
     with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["nice", "ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+        process = subprocess.Popen(["nice", "ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT)
-        stalled = watch(process.stdout, log)
-        if stalled is not None:
-            process.kill()
-            log.write(f"\nstopped: the transient stayed at {stalled} s for {STALL} progress reports\n")
         _, status, usage = os.wait4(process.pid, 0)
     cpu = usage.ru_utime + usage.ru_stime
-    code = os.waitstatus_to_exitcode(status) if stalled is None else -1
-    return Run(case, folder, code, cpu)
-
-
-def watch(stream, log):
-    """Copy ngspice's output to the log and return the time at which it stopped advancing, if it
-    reports the same time STALL times in a row."""
-    last, repeats, tail = None, 0, ""
-    for chunk in iter(lambda: stream.read1(65536), b""):
-        text = chunk.decode(errors="replace")
-        log.write(text)
-        parts = (tail + text).split("Reference value :")
-        tail = parts[-1]
-        for part in parts[1:-1]:
-            value = part.split()[0] if part.split() else None
-            repeats = repeats + 1 if value == last else 0
-            last = value
-            if repeats >= STALL:
-                return last
-    return None
+    return Run(case, folder, os.waitstatus_to_exitcode(status), cpu)
 
 
 class Run:

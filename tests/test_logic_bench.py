@@ -103,15 +103,3 @@ def test_failed_check_counts(tmp_path):
     run = logic.Run(logic.Case("cold_245", 245e6, 1.0), tmp_path, 1, 0.0)
     checks = logic.check_case(run)
     assert checks.failures == 1
-
-
-def test_stalled_transient_found(monkeypatch):
-    import io
-
-    monkeypatch.setattr(logic, "STALL", 3)
-    moving = b"".join(f"Reference value :  {t:.5e}\r".encode() for t in (1e-6, 2e-6, 3e-6, 4e-6, 5e-6))
-    assert logic.watch(io.BufferedReader(io.BytesIO(moving)), io.StringIO()) is None
-    stuck = moving + b"Reference value :  5.00000e-06\r" * 4 + b"Reference value :  6.00000e-06\r"
-    log = io.StringIO()
-    assert logic.watch(io.BufferedReader(io.BytesIO(stuck)), log) == "5.00000e-06"
-    assert log.getvalue().startswith("Reference value")
