@@ -28,7 +28,7 @@ xr_b1 b1 vb vss rppd w=0.5u l=7u
 xr_b2 b2 vb vss rppd w=0.5u l=7u
 
 * fixed tank capacitance
-xc_fix tp tn cap_cmim w=16u l=16u ; puts code 0 near 8.8 ghz at typical
+xc_fix tp tn cap_cmim w=16.4u l=16.4u ; puts code 31 under 7.84 ghz at fast and mid vctrl with the tank loaded
 
 * varactor
 xr_vgu vcc vg vss rhigh w=0.5u l=96u ; vg tracks the window centre and the varactor threshold between vcc and the reference pin
