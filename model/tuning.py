@@ -1,0 +1,164 @@
+"""Tuning surface of the loaded tank, measured code by code on transistors."""
+
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from lastide import edges, spice, waveform
+
+ROOT = spice.ROOT
+FREF = 250e6
+RATIO = 32
+BITS = 5
+CODES = 1 << BITS
+STEP = 2.5e-12
+SETTLE = 0.6e-9
+STOP = 1.6e-9
+# 20 mA for 20 ps across the tank puts it near its settled swing at the first time point, so
+# 0.6 ns of settling reads within 0.2 MHz of a 2 ns run
+KICK = "pulse(0 20m 5p 5p 5p 15p 1)"
+SAVED = "v(tp) v(tn)"
+
+
+class MissingPoint(KeyError):
+    """A point that the band search needs and the surface does not hold."""
+
+    def __init__(self, code, vctrl):
+        super().__init__((code, vctrl))
+        self.point = (code, vctrl)
+
+
+def deck(code, vctrls, vdd):
+    """Deck of one code at each vctrl, one transient and one waveform file per point."""
+    if not 0 <= code < CODES:
+        raise ValueError(f"band code {code} is outside 0 to {CODES - 1}")
+    if not vctrls:
+        raise ValueError(f"no vctrl points for code {code}")
+    lines = [
+        f"lastide loaded tank, code {code}",
+        ".include $ROOT/circuits/coil.sp",
+        ".include $ROOT/benches/tank.inc",
+        "",
+        f"vvctrl vctrl 0 {vctrls[0]:.6f}",
+    ]
+    # a0 to a4 are inverted onto the bank pins
+    for bit in range(BITS):
+        lines.append(f"vcode{bit} a{bit} 0 {0.0 if code >> bit & 1 else vdd:g}")
+    lines += [
+        f"ikick tp tn {KICK}",
+        "",
+        "* the direct solve of the operating point fails in the bias core, so gmin stepping starts it",
+        ".option method=trap gmin=1e-11 itl1=500 noopiter",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {SAVED}",
+    ]
+    for index, value in enumerate(vctrls):
+        # reset drops an earlier alter, so vctrl is set after it
+        lines += [
+            "reset",
+            f"alter vvctrl dc = {value:.6f}",
+            f"tran {STEP:.2e} {STOP:.3e} 0 {STEP:.2e}",
+            f"wrdata point{index}.txt {SAVED}",
+            "destroy all",
+        ]
+    lines += ["echo \"tuning points done\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def frequency(path, start=SETTLE, stop=None):
+    """Tank frequency from a waveform of v(tp) and v(tn), over whole cycles from start on."""
+    t, columns = waveform.read_wrdata(path)
+    for name in ("v(tp)", "v(tn)"):
+        if name not in columns:
+            raise ValueError(f"{path}: no {name} column")
+    if stop is None:
+        stop = t[-1]
+    tank = edges.differential(columns["v(tp)"], columns["v(tn)"])
+    return edges.frequency(t, tank, 0.0, start, stop)
+
+
+def run_code(setup, code, vctrls):
+    folder = Path(setup.folder) / "tuning" / f"code{code:02d}"
+    log = spice.run(deck(code, vctrls, setup.vdd), folder, setup.header, setup.netlist)
+    if "tuning points done" not in log:
+        raise RuntimeError(f"{folder}: ngspice stopped before the last point")
+    return {(code, value): frequency(folder / f"point{index}.txt") for index, value in enumerate(vctrls)}
+
+
+def measure(setup, points, workers=2):
+    """Frequency in Hz of each (code, vctrl) point, one ngspice run a code, workers at once."""
+    if workers < 1:
+        raise ValueError(f"workers must be at least 1, got {workers}")
+    groups = {}
+    for code, value in points:
+        if int(code) != code:
+            raise ValueError(f"band code {code} is not a whole number")
+        groups.setdefault(int(code), [])
+        if value not in groups[int(code)]:
+            groups[int(code)].append(value)
+    if not groups:
+        raise ValueError("no points to measure")
+    surface = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        pending = [pool.submit(run_code, setup, code, values) for code, values in sorted(groups.items())]
+        for job in pending:
+            surface.update(job.result())
+    return surface
+
+
+def band(surface, target, vmid):
+    """The logic's band search: five bits of binary search at vmid, then the nearer bracketing code.
+
+    Code 31 tunes lowest. A point that the search reaches and the surface lacks raises MissingPoint.
+    """
+
+    def at(code):
+        if (code, vmid) not in surface:
+            raise MissingPoint(code, vmid)
+        return surface[(code, vmid)]
+
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | 1 << bit
+        if at(trial) >= target:
+            code = trial
+    if code < CODES - 1 and abs(at(code + 1) - target) < abs(at(code) - target):
+        code += 1
+    return code
+
+
+def search(setup, target, vmid, workers=2):
+    """Band code by band(), measuring each point that the search reaches; also the points measured."""
+    surface = {}
+    while True:
+        try:
+            return band(surface, target, vmid), surface
+        except MissingPoint as missing:
+            surface.update(measure(setup, [missing.point], workers))
+
+
+def vctrl(surface, code, target):
+    """vctrl that puts code on target, from a parabola through that code's points.
+
+    The root must lie within the measured vctrl span, because the parabola is not trusted outside it.
+    """
+    points = sorted((value, frequency) for (key, value), frequency in surface.items() if key == code)
+    if len(points) < 3:
+        raise ValueError(f"code {code} has {len(points)} points, a parabola needs 3")
+    v = np.array([value for value, _ in points])
+    f = np.array([frequency for _, frequency in points])
+    centre = float(np.mean(v))
+    curve = np.polyfit(v - centre, f - target, 2)
+    roots = np.roots(curve) if abs(curve[0]) > 0 else np.roots(curve[1:])
+    inside = [float(root.real) + centre for root in roots
+              if abs(root.imag) < 1e-9 and v[0] - 1e-9 <= root.real + centre <= v[-1] + 1e-9]
+    if not inside:
+        raise ValueError(f"code {code} does not reach {target / 1e9:.6f} GHz between "
+                         f"{v[0]:.4f} and {v[-1]:.4f} V")
+    if len(inside) > 1:
+        raise ValueError(f"code {code} reaches {target / 1e9:.6f} GHz twice between "
+                         f"{v[0]:.4f} and {v[-1]:.4f} V, so it does not tune monotonically")
+    return inside[0]

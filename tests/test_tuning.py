@@ -1,0 +1,200 @@
+import numpy as np
+import pytest
+
+from model import tuning
+
+VMID = 0.6
+
+
+def tank(code, vctrl, curvature=0.0):
+    offset = vctrl - VMID
+    return 8.8e9 - 45e6 * code + 400e6 * offset + curvature * offset**2
+
+
+def surface_at(vctrls, codes=range(32), curvature=0.0):
+    return {(code, v): tank(code, v, curvature) for code in codes for v in vctrls}
+
+
+def write_tank(path, frequency, stop=2e-9, step=2.5e-12, amplitude=0.25, columns=("v(tp)", "v(tn)")):
+    t = np.arange(0, stop, step)
+    swing = amplitude * np.sin(2 * np.pi * frequency * t + 0.3)
+    rows = [" ".join(f"{value:.9e}" for value in (time, 1.5 + half, 1.5 - half)) for time, half in zip(t, swing)]
+    path.write_text(" ".join(("time", *columns)) + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+# band search
+
+
+@pytest.mark.parametrize("target, expected", [(8.0e9, 18), (8.03e9, 17), (8.014e9, 17), (8.011e9, 18)])
+def test_band_keeps_the_nearer_bracketing_code(target, expected):
+    # code 17 runs at 8.035 GHz and code 18 at 7.990 GHz at vmid
+    assert tuning.band(surface_at([VMID]), target, VMID) == expected
+
+
+def test_band_at_the_ends_of_the_bank():
+    surface = surface_at([VMID])
+    assert tuning.band(surface, 9.5e9, VMID) == 0
+    assert tuning.band(surface, 7.0e9, VMID) == 31
+    assert tuning.band(surface, tank(31, VMID) + 1e6, VMID) == 31
+
+
+def test_band_reads_only_the_points_at_vmid():
+    surface = surface_at([VMID])
+    surface.update({(code, 0.3): 1e9 for code in range(32)})
+    assert tuning.band(surface, 8.0e9, VMID) == 18
+
+
+def test_band_names_the_missing_point():
+    surface = surface_at([VMID], codes=[16, 24])
+    with pytest.raises(tuning.MissingPoint) as missing:
+        tuning.band(surface, 8.0e9, VMID)
+    assert missing.value.point == (20, VMID)
+
+
+def test_search_measures_only_what_the_rule_reaches(monkeypatch):
+    asked = []
+
+    def fake(setup, points, workers=2):
+        asked.extend(points)
+        return {point: tank(*point) for point in points}
+
+    monkeypatch.setattr(tuning, "measure", fake)
+    code, measured = tuning.search(None, 8.0e9, VMID)
+    assert code == 18
+    assert asked == [(16, VMID), (24, VMID), (20, VMID), (18, VMID), (17, VMID)]
+    assert set(measured) == set(asked)
+
+
+# vctrl from a parabola
+
+
+@pytest.mark.parametrize("curvature", [-300e6, 0.0, 300e6])
+def test_vctrl_inverts_the_parabola(curvature):
+    surface = surface_at([0.3, VMID, 0.9], codes=[17, 18, 19], curvature=curvature)
+    for wanted in (0.35, 0.6, 0.71, 0.88):
+        target = tank(18, wanted, curvature)
+        assert tuning.vctrl(surface, 18, target) == pytest.approx(wanted, abs=1e-6)
+
+
+def test_vctrl_takes_only_its_own_code():
+    surface = surface_at([0.3, VMID, 0.9], codes=[18])
+    surface[(17, 0.45)] = 9e9
+    assert tuning.vctrl(surface, 18, tank(18, 0.45)) == pytest.approx(0.45, abs=1e-6)
+
+
+def test_vctrl_outside_the_measured_span_fails():
+    surface = surface_at([0.3, VMID, 0.9], codes=[18])
+    with pytest.raises(ValueError, match="does not reach"):
+        tuning.vctrl(surface, 18, tank(18, 0.95))
+    with pytest.raises(ValueError, match="does not reach"):
+        tuning.vctrl(surface, 18, tank(18, 0.25))
+
+
+def test_vctrl_needs_three_points():
+    with pytest.raises(ValueError, match="parabola needs 3"):
+        tuning.vctrl(surface_at([0.3, 0.9], codes=[18]), 18, 8.0e9)
+    with pytest.raises(ValueError, match="parabola needs 3"):
+        tuning.vctrl(surface_at([0.3, VMID, 0.9], codes=[17]), 18, 8.0e9)
+
+
+def test_vctrl_refuses_a_fold():
+    surface = {(18, 0.3): 8.0e9, (18, 0.6): 8.1e9, (18, 0.9): 8.0e9}
+    with pytest.raises(ValueError, match="twice"):
+        tuning.vctrl(surface, 18, 8.05e9)
+
+
+# frequency of a written tank
+
+
+def test_frequency_of_a_known_tank(tmp_path):
+    for frequency in (7.84e9, 8.16e9):
+        path = write_tank(tmp_path / f"tank{frequency:.0f}.txt", frequency)
+        assert tuning.frequency(path) == pytest.approx(frequency, rel=2e-5)
+
+
+def test_frequency_ignores_the_start(tmp_path):
+    path = write_tank(tmp_path / "tank.txt", 8.0e9)
+    text = path.read_text().splitlines()
+    # a slower start before the settling time must not move the reading
+    t = np.arange(0, 0.4e-9, 2.5e-12)
+    early = [f"{time:.9e} {1.5 + 0.1 * np.sin(2 * np.pi * 6e9 * time):.9e} 1.5" for time in t]
+    late = [line for line in text[1:] if float(line.split()[0]) > 0.401e-9]
+    path.write_text("\n".join([text[0], *early, *late]) + "\n")
+    assert tuning.frequency(path) == pytest.approx(8.0e9, rel=2e-5)
+
+
+def test_frequency_of_a_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        tuning.frequency(tmp_path / "absent.txt")
+    path = write_tank(tmp_path / "tank.txt", 8.0e9)
+    lines = path.read_text().splitlines()
+    lines[200] = lines[200].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="non-numeric"):
+        tuning.frequency(path)
+
+
+def test_frequency_needs_both_tank_nodes(tmp_path):
+    path = write_tank(tmp_path / "tank.txt", 8.0e9, columns=("v(tp)", "v(out)"))
+    with pytest.raises(ValueError, match="no v\\(tn\\)"):
+        tuning.frequency(path)
+
+
+def test_frequency_of_a_dead_tank_fails(tmp_path):
+    path = write_tank(tmp_path / "tank.txt", 8.0e9, amplitude=0.0)
+    with pytest.raises(ValueError, match="whole cycles"):
+        tuning.frequency(path)
+
+
+# decks and runs
+
+
+def test_deck_sets_the_code_through_the_inverters():
+    text = tuning.deck(18, [0.3, 0.6], 1.2)
+    assert "vcode0 a0 0 1.2" in text
+    assert "vcode1 a1 0 0" in text
+    assert "vcode2 a2 0 1.2" in text
+    assert "vcode3 a3 0 1.2" in text
+    assert "vcode4 a4 0 0" in text
+    assert text.count("reset") == 2
+    assert "alter vvctrl dc = 0.300000" in text and "alter vvctrl dc = 0.600000" in text
+    assert text.index("point0.txt") < text.index("point1.txt")
+
+
+def test_deck_refuses_a_bad_code():
+    with pytest.raises(ValueError):
+        tuning.deck(32, [0.6], 1.2)
+    with pytest.raises(ValueError):
+        tuning.deck(-1, [0.6], 1.2)
+    with pytest.raises(ValueError):
+        tuning.deck(3, [], 1.2)
+
+
+def test_measure_runs_one_group_a_code(monkeypatch):
+    runs = []
+
+    def fake(setup, code, vctrls):
+        runs.append((code, tuple(vctrls)))
+        return {(code, v): tank(code, v) for v in vctrls}
+
+    monkeypatch.setattr(tuning, "run_code", fake)
+    points = [(18, 0.6), (17, 0.3), (18, 0.3), (18, 0.6)]
+    surface = tuning.measure(None, points, workers=2)
+    assert sorted(runs) == [(17, (0.3,)), (18, (0.6, 0.3))]
+    assert surface == {point: tank(*point) for point in points}
+
+
+def test_measure_passes_a_failed_run_on(monkeypatch):
+    def fake(setup, code, vctrls):
+        if code == 17:
+            raise RuntimeError("ngspice failed")
+        return {(code, v): tank(code, v) for v in vctrls}
+
+    monkeypatch.setattr(tuning, "run_code", fake)
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        tuning.measure(None, [(18, 0.6), (17, 0.6)])
+    with pytest.raises(ValueError):
+        tuning.measure(None, [])
+    with pytest.raises(ValueError):
+        tuning.measure(None, [(18, 0.6)], workers=0)
