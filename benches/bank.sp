@@ -27,8 +27,8 @@ let ncode = 32
 let npoint = 3
 let freq = vector(ncode*npoint)*0
 let vset = vector(ncode*npoint)*0
-let done = vector(ncode*npoint)*0
 let nfail = 0
+let nrun = 0
 let vddv = vdd_v
 let vpoints = vector(npoint)
 let vpoints[0] = 0.3
@@ -40,7 +40,7 @@ echo "code vctrl_v freq_ghz" > tuning.txt
 * Every code runs at vdd/2 first. Only codes within the margin of 7.84 to 8.16 GHz there, their
 * neighbours and the two end codes run at the window's ends, because a code further out can't
 * reach the range while the varactor spans less than the margin, which is checked below.
-let margin = 0.15
+let margin = 0.2
 let wanted = vector(ncode)*0
 let wanted[0] = 1
 let wanted[ncode - 1] = 1
@@ -79,7 +79,7 @@ while pass lt 2
         setplot const
         let freq[$&idx] = {$run}.fnow
         let vset[$&idx] = {$run}.vnow
-        let done[$&idx] = 1
+        let nrun = nrun + 1
         let nfail = nfail + 1 - {$run}.ok
         let fprint = freq[idx]
         let vprint = vset[idx]
@@ -158,7 +158,6 @@ let f_low = vecmin(low)
 let f_high = vecmax(high)
 let f_low_mid = vecmin(mid)
 let f_high_mid = vecmax(mid)
-let nrun = sum(done)
 
 echo "points run = $&nrun"
 echo "largest varactor half span = $&span GHz"
