@@ -68,7 +68,7 @@ def deck(code, vctrls, vdd):
     return "\n".join(lines) + "\n"
 
 
-def frequency(path, start=SETTLE, stop=None):
+def read_frequency(path, start=SETTLE, stop=None):
     """Tank frequency from a waveform of v(tp) and v(tn), over whole cycles from start on."""
     t, columns = waveform.read_wrdata(path)
     for name in ("v(tp)", "v(tn)"):
@@ -85,7 +85,7 @@ def run_code(setup, code, vctrls):
     log = spice.run(deck(code, vctrls, setup.vdd), folder, setup.header, setup.netlist)
     if "tuning points done" not in log:
         raise RuntimeError(f"{folder}: ngspice stopped before the last point")
-    return {(code, value): frequency(folder / f"point{index}.txt") for index, value in enumerate(vctrls)}
+    return {(code, value): read_frequency(folder / f"point{index}.txt") for index, value in enumerate(vctrls)}
 
 
 def measure(setup, points, workers=2):
@@ -109,7 +109,7 @@ def measure(setup, points, workers=2):
     return surface
 
 
-def band(surface, target, vmid):
+def band(surface, frequency, vmid):
     """The logic's band search: five bits of binary search at vmid, then the nearer bracketing code.
 
     Code 31 tunes lowest. A point that the search reaches and the surface lacks raises MissingPoint.
@@ -123,42 +123,42 @@ def band(surface, target, vmid):
     code = 0
     for bit in reversed(range(BITS)):
         trial = code | 1 << bit
-        if at(trial) >= target:
+        if at(trial) >= frequency:
             code = trial
-    if code < CODES - 1 and abs(at(code + 1) - target) < abs(at(code) - target):
+    if code < CODES - 1 and abs(at(code + 1) - frequency) < abs(at(code) - frequency):
         code += 1
     return code
 
 
-def search(setup, target, vmid, workers=2):
+def search(setup, frequency, vmid, workers=2):
     """Band code by band(), measuring each point that the search reaches; also the points measured."""
     surface = {}
     while True:
         try:
-            return band(surface, target, vmid), surface
+            return band(surface, frequency, vmid), surface
         except MissingPoint as missing:
             surface.update(measure(setup, [missing.point], workers))
 
 
-def vctrl(surface, code, target):
-    """vctrl that puts code on target, from a parabola through that code's points.
+def vctrl(surface, code, frequency):
+    """vctrl that puts code on frequency, from a parabola through that code's points.
 
     The root must lie within the measured vctrl span, because the parabola is not trusted outside it.
     """
-    points = sorted((value, frequency) for (key, value), frequency in surface.items() if key == code)
+    points = sorted((value, found) for (key, value), found in surface.items() if key == code)
     if len(points) < 3:
         raise ValueError(f"code {code} has {len(points)} points, a parabola needs 3")
     v = np.array([value for value, _ in points])
-    f = np.array([frequency for _, frequency in points])
+    f = np.array([found for _, found in points])
     centre = float(np.mean(v))
-    curve = np.polyfit(v - centre, f - target, 2)
-    roots = np.roots(curve) if abs(curve[0]) > 0 else np.roots(curve[1:])
+    curve = np.polyfit(v - centre, f - frequency, 2)
+    roots = np.roots(curve)
     inside = [float(root.real) + centre for root in roots
               if abs(root.imag) < 1e-9 and v[0] - 1e-9 <= root.real + centre <= v[-1] + 1e-9]
     if not inside:
-        raise ValueError(f"code {code} does not reach {target / 1e9:.6f} GHz between "
+        raise ValueError(f"code {code} does not reach {frequency / 1e9:.6f} GHz between "
                          f"{v[0]:.4f} and {v[-1]:.4f} V")
     if len(inside) > 1:
-        raise ValueError(f"code {code} reaches {target / 1e9:.6f} GHz twice between "
+        raise ValueError(f"code {code} reaches {frequency / 1e9:.6f} GHz twice between "
                          f"{v[0]:.4f} and {v[-1]:.4f} V, so it does not tune monotonically")
     return inside[0]

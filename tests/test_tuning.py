@@ -110,7 +110,7 @@ def test_vctrl_refuses_a_fold():
 def test_frequency_of_a_known_tank(tmp_path):
     for frequency in (7.84e9, 8.16e9):
         path = write_tank(tmp_path / f"tank{frequency:.0f}.txt", frequency)
-        assert tuning.frequency(path) == pytest.approx(frequency, rel=2e-5)
+        assert tuning.read_frequency(path) == pytest.approx(frequency, rel=2e-5)
 
 
 def test_frequency_ignores_the_start(tmp_path):
@@ -121,30 +121,30 @@ def test_frequency_ignores_the_start(tmp_path):
     early = [f"{time:.9e} {1.5 + 0.1 * np.sin(2 * np.pi * 6e9 * time):.9e} 1.5" for time in t]
     late = [line for line in text[1:] if float(line.split()[0]) > 0.401e-9]
     path.write_text("\n".join([text[0], *early, *late]) + "\n")
-    assert tuning.frequency(path) == pytest.approx(8.0e9, rel=2e-5)
+    assert tuning.read_frequency(path) == pytest.approx(8.0e9, rel=2e-5)
 
 
 def test_frequency_of_a_missing_or_garbled_file_fails(tmp_path):
     with pytest.raises(ValueError, match="no such file"):
-        tuning.frequency(tmp_path / "absent.txt")
+        tuning.read_frequency(tmp_path / "absent.txt")
     path = write_tank(tmp_path / "tank.txt", 8.0e9)
     lines = path.read_text().splitlines()
     lines[200] = lines[200].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError, match="non-numeric"):
-        tuning.frequency(path)
+        tuning.read_frequency(path)
 
 
 def test_frequency_needs_both_tank_nodes(tmp_path):
     path = write_tank(tmp_path / "tank.txt", 8.0e9, columns=("v(tp)", "v(out)"))
     with pytest.raises(ValueError, match="no v\\(tn\\)"):
-        tuning.frequency(path)
+        tuning.read_frequency(path)
 
 
 def test_frequency_of_a_dead_tank_fails(tmp_path):
     path = write_tank(tmp_path / "tank.txt", 8.0e9, amplitude=0.0)
     with pytest.raises(ValueError, match="whole cycles"):
-        tuning.frequency(path)
+        tuning.read_frequency(path)
 
 
 # decks and runs
