@@ -1,25 +1,25 @@
 """Loop bandwidth and phase margin from the pump and loaded vctrl node measured at the corner."""
 
 import argparse
-import importlib
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
 
 from benches import loopdeck
-from model import linear, node
+from model import linear, node, noise, tuning
 from model.fit import tuning as fit_tuning
 
 FREQUENCIES = (7.84e9, 8.0e9, 8.16e9)
+# the injection strength spans the fits of the loop testbench's calibration runs at the corners
+GAMMAS = (0.05, 0.1, 0.2)
+# largest up and dn overlap of the pfd testbench over the corners, rounded up
+OVERLAP = 0.6e-9
 RATIO = 32
 BANDS = 32
-
-
-class TuningMissing(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -37,57 +37,18 @@ def given_kvco(value):
     return kvco
 
 
-def load_tuning():
-    try:
-        tuning = importlib.import_module("model.tuning")
-    except ModuleNotFoundError as missing:
-        raise TuningMissing(f"model.tuning is not in this tree ({missing}), so there is no tuning surface "
-                            "of the loaded tank to take Kvco from; give --kvco for a hand run") from missing
-    if not hasattr(tuning, "measure"):
-        raise TuningMissing("model.tuning has no measure(setup, points)")
-    return tuning
-
-
-def tuned_kvco(setup, frequency, cache={}):
+def tuned_kvco(setup, frequency):
     """Kvco where the loaded tank's tuning surface meets frequency, at the band the logic would pick."""
-    tuning = load_tuning()
-    known = cache.setdefault(str(setup.folder), {})
-
-    def at(points):
-        wanted = [point for point in points if point not in known]
-        if wanted:
-            found = tuning.measure(setup, wanted)
-            missing = [point for point in wanted if point not in found]
-            if missing:
-                raise RuntimeError(f"model.tuning.measure returned no frequency for {missing}")
-            known.update({point: float(found[point]) for point in wanted})
-        return [known[point] for point in points]
-
-    # band by the logic's rule at vdd/2
     middle = round(setup.vdd / 2, 6)
-    code = 0
-    for bit in reversed(range(5)):
-        trial = code | 1 << bit
-        if at([(trial, middle)])[0] >= frequency:
-            code = trial
-    if code < BANDS - 1:
-        this, above = at([(code, middle), (code + 1, middle)])
-        if abs(above - frequency) < abs(this - frequency):
-            code += 1
-
-    # vctrl and slope on that band
+    code, surface = tuning.search(setup, frequency, middle, workers=1)
     where = node.points(setup.vdd)
-    values = at([(code, vctrl) for vctrl in where])
-    f0, kv1, kv2 = fit_tuning(zip(where, values), middle)
-    if kv1 <= 0:
-        raise RuntimeError(f"band {code} falls with vctrl ({kv1 / 1e6:.0f} MHz/V)")
-    offset = np.roots([kv2, kv1, f0 - frequency]) if kv2 else np.array([(frequency - f0) / kv1])
-    offset = offset[np.isreal(offset)].real
-    if offset.size == 0:
-        raise RuntimeError(f"band {code} never reaches {frequency / 1e9:.3f} GHz")
-    offset = float(offset[np.argmin(np.abs(offset))])
-    vctrl = float(np.clip(middle + offset, where[0], where[-1]))
+    surface.update(tuning.measure(setup, [(code, vctrl) for vctrl in where], workers=1))
+    band = {key: value for key, value in surface.items() if key[0] == code}
+    vctrl = tuning.vctrl(band, code, frequency)
+    f0, kv1, kv2 = fit_tuning([(v, f) for (_, v), f in band.items()], middle)
     slope = kv1 + 2 * kv2 * (vctrl - middle)
+    if slope <= 0:
+        raise RuntimeError(f"band {code} falls with vctrl at {vctrl:.3f} V ({slope / 1e6:.0f} MHz/V)")
     return Operating(slope, vctrl, f"Kvco {slope / 1e6:.0f} MHz/V from the loaded tank's tuning surface, "
                                    f"band {code} at vctrl {vctrl:.3f} V")
 
@@ -133,8 +94,16 @@ def report(pumps, tables):
               "(model: reference-rate pump current times the node impedance)")
 
 
+def jitter(sources, table, current, kvco):
+    """Worst estimated jitter over the injection strengths the bench allows, with its gamma."""
+    loop = noise.Loop(current, kvco, table.frequency, table.impedance)
+    results = [(noise.budget(sources, loop, gamma)[:2], gamma) for gamma in GAMMAS]
+    (total, shares), gamma = max(results, key=lambda result: result[0][0])
+    return total, shares, gamma
+
+
 def main():
-    parser = argparse.ArgumentParser(description="loop bandwidth and phase margin at one corner")
+    parser = argparse.ArgumentParser(description="loop bandwidth, phase margin and jitter at one corner")
     parser.add_argument("--corner", help="hand runs only; signoff sets the corner")
     parser.add_argument("--out", help="run folder of a hand run (default build/model/CORNER)")
     parser.add_argument("--kvco", type=float, help="Kvco in Hz/V for hand runs, in place of the tuning surface")
@@ -143,28 +112,22 @@ def main():
     started = time.process_time()
     kvco = given_kvco(args.kvco) if args.kvco else tuned_kvco
 
-    # the tuning surface is checked before the long runs, so a missing one fails at once
-    if not args.kvco:
-        try:
-            load_tuning()
-        except TuningMissing as missing:
-            print(f"Error: {missing}", file=sys.stderr)
-            return 1
-
-    pumps, tables = node.measure(setup)
+    # pump and node, noise sources and the tuning surface side by side, four ngspice runs at most
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        measured = pool.submit(node.measure, setup)
+        sources = pool.submit(noise.measure, setup, OVERLAP)
+        operating = pool.submit(lambda: [kvco(setup, frequency) for frequency in FREQUENCIES])
+        pumps, tables = measured.result()
+        sources, operating = sources.result(), operating.result()
     report(pumps, tables)
+
     failed = False
-    for frequency in FREQUENCIES:
-        try:
-            operating = kvco(setup, frequency)
-        except TuningMissing as missing:
-            print(f"Error: {missing}", file=sys.stderr)
-            return 1
-        for vctrl, table, current in loop_points(tables, pumps, operating):
+    for frequency, point in zip(FREQUENCIES, operating):
+        for vctrl, table, current in loop_points(tables, pumps, point):
             where = (f"model at {frequency / 1e9:.2f} GHz, vctrl {vctrl:.2f} V: linear loop on the measured pump "
-                     f"gain {current * 1e6:.1f} uA and loaded vctrl node (schematic), {operating.source}")
+                     f"gain {current * 1e6:.1f} uA and loaded vctrl node (schematic), {point.source}")
             try:
-                result = linear.crossover(table, current, operating.kvco, RATIO)
+                result = linear.crossover(table, current, point.kvco, RATIO)
             except ValueError as failure:
                 print(f"{where}: {failure}")
                 failed = True
@@ -173,6 +136,16 @@ def main():
             print(f"bandwidth_mhz = {result.frequency / 1e6:.3f}")
             print(where)
             print(f"phase_margin_deg = {result.margin:.2f}")
+
+            total, shares, gamma = jitter(sources, table, current, point.kvco)
+            print(f"{where}; jitter is an estimate from the model's noise budget (tank impulse sensitivity "
+                  f"from kicks, pump, filter and pulse path from .noise of the kit's devices, pfd overlap "
+                  f"{OVERLAP * 1e12:.0f} ps), 10 kHz to 100 MHz, reference excluded, no divider or pfd noise, "
+                  f"worst of gamma " + ", ".join(f"{value:g}" for value in GAMMAS)
+                  + f" (gamma {gamma:g}; gamma is not measured in this bench)")
+            print("jitter shares (ps rms): " + ", ".join(f"{name} {value * 1e12:.3f}" for name, value in shares.items()))
+            print(f"jitter_ps = {total * 1e12:.4f}")
+
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu: {time.process_time() - started + children.ru_utime + children.ru_stime:.0f} s "
           f"with the ngspice runs")

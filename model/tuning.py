@@ -81,7 +81,9 @@ def read_frequency(path, start=SETTLE, stop=None):
 
 
 def run_code(setup, code, vctrls):
-    folder = Path(setup.folder) / "tuning" / f"code{code:02d}"
+    # one folder for each set of points, so a later run of the same code keeps the earlier one's log
+    name = "_".join([f"code{code:02d}", *(f"{value:.5f}" for value in vctrls)])
+    folder = Path(setup.folder) / "tuning" / name
     log = spice.run(deck(code, vctrls, setup.vdd), folder, setup.header, setup.netlist)
     if "tuning points done" not in log:
         raise RuntimeError(f"{folder}: ngspice stopped before the last point")

@@ -23,22 +23,22 @@ def surface(code, vctrl, curvature=0.0):
 
 @pytest.fixture
 def tuning(monkeypatch):
+    from model import tuning as module
+
     calls = []
 
     def install(curvature=0.0, drop=()):
-        def measure(setup, points):
+        def measure(setup, points, workers=2):
             calls.append(list(points))
             return {point: surface(*point, curvature) for point in points if point not in drop}
-        module = types.ModuleType("model.tuning")
-        module.measure = measure
-        monkeypatch.setitem(sys.modules, "model.tuning", module)
+        monkeypatch.setattr(module, "measure", measure)
         return calls
     return install
 
 
 def test_kvco_at_the_logic_band_and_its_vctrl(tuning, tmp_path):
     tuning()
-    operating = bench.tuned_kvco(Setup(tmp_path), 8.0e9, cache={})
+    operating = bench.tuned_kvco(Setup(tmp_path), 8.0e9)
     assert operating.kvco == pytest.approx(300e6, rel=1e-6)
     assert operating.vctrl == pytest.approx(0.6 - 8e6 / 300e6, abs=1e-6)
     assert "band 22" in operating.source
@@ -46,22 +46,16 @@ def test_kvco_at_the_logic_band_and_its_vctrl(tuning, tmp_path):
 
 def test_kvco_follows_the_curvature(tuning, tmp_path):
     tuning(curvature=-200e6)
-    operating = bench.tuned_kvco(Setup(tmp_path), 8.0e9, cache={})
+    operating = bench.tuned_kvco(Setup(tmp_path), 8.0e9)
     offset = operating.vctrl - 0.6
     assert surface(22, operating.vctrl, -200e6) == pytest.approx(8.0e9, abs=1e3)
     assert operating.kvco == pytest.approx(300e6 - 400e6 * offset, rel=1e-6)
 
 
-def test_missing_tuning_module_fails_with_its_reason(monkeypatch, tmp_path):
-    monkeypatch.setitem(sys.modules, "model.tuning", None)
-    with pytest.raises(bench.TuningMissing, match="--kvco"):
-        bench.tuned_kvco(Setup(tmp_path), 8.0e9, cache={})
-
-
 def test_missing_tuning_point_fails(tuning, tmp_path):
     tuning(drop=((22, 0.3),))
-    with pytest.raises(RuntimeError, match="no frequency"):
-        bench.tuned_kvco(Setup(tmp_path), 8.0e9, cache={})
+    with pytest.raises(ValueError, match="parabola needs 3"):
+        bench.tuned_kvco(Setup(tmp_path), 8.0e9)
 
 
 def table(vctrl, capacitance):

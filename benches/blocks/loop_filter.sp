@@ -88,7 +88,7 @@ let missing = 0
 op
 let vctrl_v = v(vctrl)
 set vctrl_op = "$&vctrl_v"
-ac dec 20 100k 1g
+ac dec 20 1k 1g
 let ynode = -i(vvctrl)
 let yfeed = i(vm_feed)
 let ypump = i(vm_pump)
