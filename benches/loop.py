@@ -27,38 +27,8 @@ FULL_TIMEOUT = 4 * 3600
 
 
 def preset(setup, workers=2):
-    """Band code, vctrl and Kvco from the loaded tank's tuning, as the logic's band search reaches it.
-
-    The band comes from the search on the loaded tank at vdd/2. Four more points of that code
-    give a parabola, and each solved vctrl is measured until the tank is within 0.2 MHz of N times
-    the reference, at most three times.
-    """
-    target = RATIO * FREF
-    middle = setup.vdd / 2
-    band, surface = tuning.search(setup, target, middle, workers)
-    around = [round(middle + step, 4) for step in (-0.1, -0.05, 0.05, 0.1)]
-    surface.update(tuning.measure(setup, [(band, value) for value in around], workers))
-
-    # the first solve takes every point of the code, later ones the three nearest the last solve
-    guess = None
-    for _ in range(3):
-        points = sorted(((v, f) for (code, v), f in surface.items() if code == band),
-                        key=lambda point: abs(point[0] - guess) if guess else 0)[:3 if guess else None]
-        vctrl = round(tuning.vctrl({(band, v): f for v, f in points}, band, target), 5)
-        surface.update(tuning.measure(setup, [(band, vctrl)], workers))
-        error = surface[(band, vctrl)] - target
-        guess = vctrl
-        if abs(error) < 0.2e6:
-            break
-    else:
-        raise RuntimeError(f"band {band} stays {error / 1e6:.2f} MHz off at vctrl {vctrl:.5f} V")
-
-    points = sorted((v, f) for (code, v), f in surface.items() if code == band)
-    nearest = sorted(points, key=lambda point: abs(point[0] - vctrl))[:3]
-    curve = np.polyfit([v - vctrl for v, _ in nearest], [f for _, f in nearest], 2)
-    print("tuning points of the loaded tank (code, vctrl V, GHz): "
-          + "; ".join(f"{code} {v:.4f} {f / 1e9:.5f}" for (code, v), f in sorted(surface.items())))
-    return band, vctrl, error, float(curve[1]), points
+    """Band code, vctrl, frequency error and Kvco that put the loaded tank on N times the reference."""
+    return tuning.operating_point(setup, RATIO * FREF, workers)
 
 
 def wrap(value, span):

@@ -11,7 +11,6 @@ import numpy as np
 
 from benches import loopdeck
 from model import linear, node, noise, tuning
-from model.fit import tuning as fit_tuning
 
 FREQUENCIES = (7.84e9, 8.0e9, 8.16e9)
 # the injection strength spans the fits of the loop testbench's calibration runs at the corners
@@ -39,14 +38,7 @@ def given_kvco(value):
 
 def tuned_kvco(setup, frequency):
     """Kvco where the loaded tank's tuning surface meets frequency, at the band the logic would pick."""
-    middle = round(setup.vdd / 2, 6)
-    code, surface = tuning.search(setup, frequency, middle, workers=1)
-    where = node.points(setup.vdd)
-    surface.update(tuning.measure(setup, [(code, vctrl) for vctrl in where], workers=1))
-    band = {key: value for key, value in surface.items() if key[0] == code}
-    vctrl = tuning.vctrl(band, code, frequency)
-    f0, kv1, kv2 = fit_tuning([(v, f) for (_, v), f in band.items()], middle)
-    slope = kv1 + 2 * kv2 * (vctrl - middle)
+    code, vctrl, _, slope, _ = tuning.operating_point(setup, frequency, workers=1)
     if slope <= 0:
         raise RuntimeError(f"band {code} falls with vctrl at {vctrl:.3f} V ({slope / 1e6:.0f} MHz/V)")
     return Operating(slope, vctrl, f"Kvco {slope / 1e6:.0f} MHz/V from the loaded tank's tuning surface, "

@@ -164,3 +164,39 @@ def vctrl(surface, code, frequency):
         raise ValueError(f"code {code} reaches {frequency / 1e9:.6f} GHz twice between "
                          f"{v[0]:.4f} and {v[-1]:.4f} V, so it does not tune monotonically")
     return inside[0]
+
+
+def operating_point(setup, frequency, workers=2):
+    """Band code, vctrl, error and Kvco at which the loaded tank runs at frequency.
+
+    The band comes from the logic's search at vdd/2. Four more points of that code give a
+    parabola, and each solved vctrl is measured until the tank is within 0.2 MHz of frequency, at
+    most three times. Kvco is the slope of the parabola through the three points nearest the
+    solution, because a fit over the whole window misses the varactor's local slope.
+    """
+    middle = round(setup.vdd / 2, 6)
+    code, surface = search(setup, frequency, middle, workers)
+    around = [round(middle + step, 4) for step in (-0.1, -0.05, 0.05, 0.1)]
+    surface.update(measure(setup, [(code, value) for value in around], workers))
+
+    # the first solve takes every point of the code, later ones the three nearest the last solve
+    guess = None
+    for _ in range(3):
+        points = sorted(((v, f) for (key, v), f in surface.items() if key == code),
+                        key=lambda point: abs(point[0] - guess) if guess else 0)[:3 if guess else None]
+        solved = round(vctrl({(code, v): f for v, f in points}, code, frequency), 5)
+        surface.update(measure(setup, [(code, solved)], workers))
+        error = surface[(code, solved)] - frequency
+        guess = solved
+        if abs(error) < 0.2e6:
+            break
+    else:
+        raise RuntimeError(f"band {code} stays {error / 1e6:.2f} MHz off {frequency / 1e9:.4f} GHz at "
+                           f"vctrl {solved:.5f} V")
+
+    points = sorted((v, f) for (key, v), f in surface.items() if key == code)
+    nearest = sorted(points, key=lambda point: abs(point[0] - solved))[:3]
+    curve = np.polyfit([v - solved for v, _ in nearest], [f for _, f in nearest], 2)
+    print(f"tuning points of the loaded tank for {frequency / 1e9:.4f} GHz (code, vctrl V, GHz): "
+          + "; ".join(f"{key} {v:.4f} {f / 1e9:.5f}" for (key, v), f in sorted(surface.items())))
+    return code, solved, error, float(curve[1]), points
