@@ -25,7 +25,7 @@ WRAPPER = ROOT / "tb" / "cosim_top.sv"
 RESET_TEST = ROOT / "tb" / "reset_test.sv"
 BEHAVIOURAL = ROOT / "model" / "behavioural"
 IVERILOG = "iverilog"
-PARALLEL = 2
+PARALLEL = 4
 
 # tuning surface at tt: code 0 is the highest band, vctrl at vdd/2
 F_HIGH = 8.79e9

@@ -103,7 +103,8 @@ signoff/pending under the key given in the last column.
      - Both window edges are stored at calibration, the in-lock test uses codes just inside each edge,
        and a new search extends until both edges are found. A row for timing error after drift is
        added with the model.
-     - logic bench drift case and a drift row (not built: ``logic``, ``model``)
+     - logic bench drift case (86 ps of fb-chain drift with two wraps, centre within 0.17 codes after
+       each of five checks); the model's drift row is not built (``review_drift_window``)
    * - R12
      - An oscillator 10 MHz off slips 0.32 count a 64-cycle window, so neither loss rule is met and the
        lock bit stays set while the output slips. After wake, two 16-cycle windows can match before
@@ -111,14 +112,17 @@ signoff/pending under the key given in the last column.
      - false lock indication
      - Lock also requires the pfd's up and down pulses to stay within about 200 ps of the reset width,
        to set lock and to keep it.
-     - logic bench slip case (not built: ``logic``)
+     - logic bench slip case, which fails as a listed miss: the top cell gives the logic no pfd
+       pulse-width signal, so the fix is not built (``review_slip_lock``)
    * - R13
      - A bank that passes band_low and band_high over the whole vctrl window can still miss 8.16 GHz at
        vctrl = vdd/2, where the band search runs, so cold start at 255 MHz ends in band fail.
      - blocks cold start at the ends of the reference range
      - The bank covers 7.84 to 8.16 GHz at vctrl = vdd/2 at every corner, and the bank testbench prints
        that coverage as its own rows. Cold start is run at 245 and 255 MHz.
-     - bank testbench rows band_low_mid and band_high_mid; model cold start (not built: ``model``)
+     - bank testbench rows band_low_mid and band_high_mid; logic bench cold starts at 245 and 255 MHz
+       (lock at 29.3 and 27.5 us on the behavioural plant); the model bench's cold_start row is not
+       built (``lastide:spec:cold_start``)
    * - R14
      - A 4 mV error in the starting vctrl drifts the tank 0.5 ps a reference cycle, which moves the
        least-spur delay by about 6 ps if the injection testbench measures before the integrator settles.
@@ -198,9 +202,9 @@ signoff/pending under the key given in the last column.
      - fails phase_margin
      - The loop is derived again from the measured impedance of the node, and the pole of the varactor
        feed is moved above 100 MHz.
-     - the vco testbench's sweep of the feed impedance (pole 130 to 224 MHz at every corner), and the
-       model bench rows loop_bandwidth and phase_margin fitted from the loaded node (not built yet:
-       ``review_r22``)
+     - the vco testbench's sweep of the feed impedance (pole 130 to 224 MHz at every corner), the
+       loaded-node testbench and the model bench rows loop_bandwidth and phase_margin on the measured
+       pump gain and node impedance. The pump is now 10 units, R 3.2 kohm, C1 79.4 pF, C2 1.65 pF
    * - R23
      - At ss and -40 C with supplies of 1.14 V and 1.425 V, the followers shift the signal down by about
        0.84 V into lv gates, the latch stays high and fb never toggles. Typical process at -40 C with
@@ -251,8 +255,8 @@ signoff/pending under the key given in the last column.
      - ref_spur in use after a temperature change
      - Re-centring from both window edges without a bound, and near either end of the range a move by
        the measured half-period count with injection gated for one logic cycle.
-     - model drift case over the full 86 ps, and logic bench drift case with a wrap (not built yet:
-       ``review_r27``)
+     - logic bench drift case with two wraps (each moves 28 codes, 28.28 ideal); the model drift case
+       over the full 86 ps is not built (``review_r27``)
    * - R28
      - At about 4 CPU s a simulated nanosecond (45 percent of the top cell, with the step held at 2.5 ps
        by the tank), one condition needs about 20 gated runs of 70 ns and 7 codes of at least two solve
@@ -288,15 +292,16 @@ signoff/pending under the key given in the last column.
      - risks timing_alignment
      - The window centre is rounded from both edges, and the least-spur delay is interpolated by a
        parabola through the three lowest codes.
-     - injection testbench and logic bench search cases (not built yet: ``review_r31``)
+     - logic bench cold start cases (centre 0.40 and 1.28 codes from the plant's true centre); the
+       injection testbench's parabolic interpolation is not built (``review_r31``)
    * - R32
      - At fast, with 139 ps of range, a 2.21 ps step and the tank at 8.16 GHz, quiet windows repeat
        every 27.8 codes, and two whole adjacent windows exist for only 68 to 88 percent of phases.
      - the wrap of R27 fails at fast
      - The half-period count is measured between like edges of adjacent windows, which a range of one
        period always contains, and the edge search runs again after each wrap.
-     - logic bench drift case with a wrap at the delay step of the fast corner (not built yet:
-       ``review_r32``)
+     - logic bench drift case at the fast corner's 2.21 ps step, whose wraps move by the measured
+       half-period count
    * - R33
      - In lock vctrl swings 82 mV peak to peak at tt and 71 mV at slow. It drops about 65 mV within 1 ns
        of each reference edge and ramps back over 3 ns, with a fundamental of 26.0 mV at tt and 26.7 mV

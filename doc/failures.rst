@@ -274,3 +274,26 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - The testbench adds gmin 1e-11, as the loop decks do. With it all 30 samples of that run's
        decks solve and simulate (run by hand from its saved decks): worst error 1.50 degrees at sample
        18, duty 49.17 to 51.10 percent, and the 29 other samples read as in the failed run.
+   * - loop filter and pump on the loaded vctrl node
+     - The varactor feed (0.8 to 1.0 pF behind about 1 kohm) and the pump's output add about 1.2 pF
+       to C2, so C1 over C2 was about 9, and the pump's net charge through the real pfd reads 418 to
+       497 uA rather than 400 uA. With Kvco 450 MHz/V the linear loop on the measured node read 5.6 to
+       6.6 MHz and 29.6 to 45.1 degrees (model bench by hand, given Kvco).
+     - C1 79.4 pF (twelve plates), R 3.2 kohm and a pump of 10 units. The same hand runs read 1.92 to
+       4.77 MHz and at least 58.8 degrees over Kvco 200 to 450 MHz/V at tt, slow and fast.
+   * - charge pump of 13 units
+     - A first re-size to 13 units read a net charge per picosecond of skew through the real pfd of
+       1.7 times the static current (also with a 4 ps step), so the loop gain was far above the design.
+       The cause was not found.
+     - The pump stays at 10 units, where the same reading is 1.25 times the static current, and the
+       model bench takes the gain through the real pfd, not the static current.
+   * - logic, lock judged on windows from before injection
+     - The lock detector counted through acquire and the timing search, so lock was set one logic
+       cycle after the search ended (logic bench, cold start cases).
+     - The detector is held in restart outside the locking and locked states.
+   * - logic bench plant, phase wander
+     - The plant's reference and fb bridges read crossings up to a ramp late, and a thresholded pump
+       made the held phase wander by up to 7 ps, which moved the searched window centre.
+     - The plant's pump current is linear in up and dn, and the centre and half-period checks allow
+       one code plus the wander measured during the search, which each case prints. Edges of 1 ps
+       stalled the co-simulated runs and were not kept.
