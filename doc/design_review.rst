@@ -153,7 +153,12 @@ signoff/pending under the key given in the last column.
        runs at 7.878 GHz, above the 7.84 GHz that band_low allows.
      - a binding row reads met when it is not
      - The bank testbench carries the real loads.
-     - bank testbench with the real loads (not built yet: ``review_r17``)
+     - bank testbench on the loaded tank (envelope detector, threshold, comparator, output_buffer with
+       iq_divider, cml_divider and cml_to_cmos, idle pulse generator, every block on the bias block):
+       band_low_mid read 7.892 GHz at fast, and with a larger fixed tank capacitor every band row is met
+       at tt, slow and fast (worst band_low_mid 7.807 GHz at fast). The loop and model testbenches take
+       their band and vctrl from the same loaded tank, which agrees with the whole top cell's held runs
+       within 0.4 MHz at tt
    * - R18
      - The envelope testbench drives 0.4 V at every corner, while the loaded tank reaches 0.21 V at slow
        and 0.33 V at fast. At slow and 0.21 V the depth is 3.25 mV and no dip up to 10 percent sets the

@@ -297,3 +297,9 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - The plant's pump current is linear in up and dn, and the centre and half-period checks allow
        one code plus the wander measured during the search, which each case prints. Edges of 1 ps
        stalled the co-simulated runs and were not kept.
+   * - bank testbench, estimated loads
+     - With an ideal 50 uA bias and 80 fF of estimated load a side the bank read met, but on the real
+       loads code 31 at fast ran at 7.833 GHz at vctrl 0.3 V and 7.892 GHz at vdd/2, so band_low_mid
+       failed (bank testbench on the loaded tank).
+     - The bank testbench runs on the loaded tank, and the vco's fixed tank capacitor grew from 16 to
+       16.4 um sides, which lowers code 31 at fast to 7.751 and 7.807 GHz.
