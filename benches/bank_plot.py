@@ -1,4 +1,4 @@
-"""Plot the bank tuning table (code, vctrl, frequency) written by benches/bank.sp."""
+"""Plot the bank tuning table (code, vctrl, frequency) written by benches/bank.py."""
 
 import argparse
 import sys
