@@ -331,7 +331,12 @@ signoff/pending under the key given in the last column.
        this run. The loop is sized again for phase margin on the loaded node and for the PLL gain while
        the injection holds the phase, so that the offset settles within 2 ps in 1 us at every corner
        with no slip. The lock criterion also bounds the drift over its 32 cycles.
-     - lock criterion only. The criterion in lastide/lock.py lets the first 32 locked cycles drift by
-       at most 1 ps (mean of the last eight less the mean of the first eight), and tests/test_lock.py
-       checks it. The re-sizing of the loop and the settling at every corner are judged by the lock
-       rows of the loop bench.
+     - The criterion in lastide/lock.py lets the first 32 locked cycles drift by at most 1 ps (mean of
+       the last eight less the mean of the first eight), and tests/test_lock.py checks it. With the
+       pump, pfd, vco tail and cml_to_cmos repaired and before the loop was re-sized, the whole
+       transistor settling run (``make loop`` at tt, commit 8457b08) rang near 7 MHz with an overshoot
+       to +28.5 ps and had 9 locked cycles at 600 ns. The settling run of the fitted model on the same
+       circuits (clean-clone run at b64f11e) rang at a period about 6 percent shorter with an overshoot
+       to +24.3 ps, and its first ten cycles after the step differ from the transistors' by 4.4 percent
+       of the step. The re-sized loop and its settling at every corner are judged by the lock rows of
+       the loop bench, and model_agreement by its step_error_pct.
