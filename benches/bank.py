@@ -22,12 +22,23 @@ def window(vdd):
 
 
 def selected(middle):
-    """Codes that also run at the window's ends: the end codes, and those near the range and their neighbours."""
+    """The end codes, and the codes near the range at vdd/2 with their neighbours."""
     wanted = {0, CODES - 1}
     for code, frequency in middle.items():
         if RANGE[0] - MARGIN < frequency < RANGE[1] + MARGIN:
             wanted |= {code - 1, code, code + 1}
     return sorted(code for code in wanted if 0 <= code < CODES)
+
+
+def survey(measure, points):
+    """Every code at vdd/2, then the selected codes at both ends of the window.
+
+    Every code runs at vdd/2, because a step in the bank hides between sparse codes.
+    """
+    surface = measure([(code, points[1]) for code in range(CODES)])
+    middle = {code: surface[(code, points[1])] for code in range(CODES)}
+    surface.update(measure([(code, v) for code in selected(middle) for v in (points[0], points[2])]))
+    return surface
 
 
 def figures(surface, points):
@@ -38,13 +49,13 @@ def figures(surface, points):
     overlap is the shared width over the step of their vdd/2 frequencies.
     """
     low, middle, high = points
-    missing = [code for code in range(CODES) if (code, middle) not in surface]
-    if missing:
-        raise ValueError(f"codes {missing} have no frequency at vdd/2")
+    codes = sorted({code for code, _ in surface})
+    if not {0, CODES - 1} <= set(codes) or any((code, middle) not in surface for code in codes):
+        raise ValueError(f"codes {codes} must hold both end codes, each with a frequency at vdd/2")
     bands, span = {}, 0.0
-    for code in range(CODES):
+    for code in codes:
         values = [surface[(code, v)] for v in points if (code, v) in surface]
-        if len(values) not in (1, 3):
+        if len(values) not in (1, 3) or len(values) < len([key for key in surface if key[0] == code]):
             raise ValueError(f"code {code} ran at {len(values)} of the three vctrl points")
         if len(values) == 3:
             span = max(span, abs(values[1] - values[0]), abs(values[2] - values[1]))
@@ -54,9 +65,14 @@ def figures(surface, points):
                          "margin of the code selection")
 
     meets = {code: high_ >= RANGE[0] and low_ <= RANGE[1] for code, (low_, high_, _) in bands.items()}
+    for code in (code for code in codes if meets[code]):
+        alone = [other for other in (code - 1, code + 1) if 0 <= other < CODES and (other, low) not in surface]
+        if (code, low) not in surface or alone:
+            raise ValueError(f"code {code} reaches the range, but it or its neighbours {alone} did not run "
+                             "over the whole window")
     overlaps = []
     for code in range(CODES - 1):
-        if meets[code] or meets[code + 1]:
+        if code in bands and code + 1 in bands and (meets[code] or meets[code + 1]):
             width = min(bands[code][1], bands[code + 1][1]) - max(bands[code][0], bands[code + 1][0])
             step = abs(bands[code][2] - bands[code + 1][2])
             if step == 0:
@@ -66,7 +82,7 @@ def figures(surface, points):
         raise ValueError("no band reaches 7.84 to 8.16 GHz")
 
     slopes = []
-    for code in (code for code in range(CODES) if meets[code] and (code, low) in surface):
+    for code in (code for code in codes if meets[code] and (code, low) in surface):
         f = [surface[(code, v)] for v in points]
         slopes += [(f[1] - f[0]) / (middle - low), (f[2] - f[1]) / (high - middle)]
     return {
@@ -90,18 +106,16 @@ def main():
     started = time.process_time()
     points = window(setup.vdd)
 
-    surface = tuning.measure(setup, [(code, points[1]) for code in range(CODES)], WORKERS)
-    middle = {code: surface[(code, points[1])] for code in range(CODES)}
-    ends = [(code, v) for code in selected(middle) for v in (points[0], points[2])]
-    surface.update(tuning.measure(setup, ends, WORKERS))
+    surface = survey(lambda wanted: tuning.measure(setup, wanted, WORKERS), points)
+    ends = [code for code in range(CODES) if (code, points[0]) in surface]
 
     with open(setup.folder / "tuning.txt", "w") as table:
         table.write("code vctrl_v freq_ghz\n")
         for (code, v), frequency in sorted(surface.items()):
             table.write(f"{code} {v:.4f} {frequency / 1e9:.6f}\n")
     found = figures(surface, points)
-    print(f"source: loaded tank on transistors (schematic), {len(surface)} points, every code at "
-          f"vdd/2 and {len(ends) // 2} codes also at {points[0]} and {points[2]} V")
+    print(f"source: loaded tank on transistors (schematic), {len(surface)} points: every code at "
+          f"vdd/2, and codes {' '.join(map(str, ends))} also at {points[0]} and {points[2]} V")
     print(f"largest varactor half span = {found.pop('span_ghz'):.4f} GHz")
     for name, value in found.items():
         print(f"{name} = {value:.4f}")

@@ -10,16 +10,17 @@ def linear(code, vctrl, gap=0.0):
     return frequency + (gap if code >= 16 else 0.0)
 
 
-def surface(gap=0.0, codes=None):
-    middle = {code: linear(code, 0.6, gap) for code in range(32)}
-    chosen = bank.selected(middle) if codes is None else codes
-    found = {(code, 0.6): value for code, value in middle.items()}
-    found.update({(code, v): linear(code, v, gap) for code in chosen for v in (0.3, 0.9)})
-    return found
+def surface(gap=0.0):
+    calls = []
+
+    def measure(points):
+        calls.append(list(points))
+        return {point: linear(*point, gap) for point in points}
+    return bank.survey(measure, POINTS), calls
 
 
 def test_linear_bank_figures():
-    found = bank.figures(surface(), POINTS)
+    found = bank.figures(surface()[0], POINTS)
     assert found["overlap_steps"] == pytest.approx(180e6 / 40e6 - 1)
     assert found["f_low_ghz"] == pytest.approx(8.8 - 1.24 - 0.09)
     assert found["f_high_ghz"] == pytest.approx(8.8 + 0.09)
@@ -29,34 +30,42 @@ def test_linear_bank_figures():
     assert found["span_ghz"] == pytest.approx(0.09)
 
 
-def test_selection_takes_the_end_codes_and_the_neighbours_of_the_range():
-    middle = {code: linear(code, 0.6) for code in range(32)}
-    chosen = bank.selected(middle)
-    assert chosen[0] == 0 and chosen[-1] == 31
-    near = [code for code, f in middle.items() if 7.64e9 < f < 8.36e9]
-    assert set(range(min(near) - 1, max(near) + 2)) <= set(chosen)
-    assert 5 not in chosen
+def test_survey_runs_the_end_codes_and_the_codes_near_the_range():
+    found, calls = surface()
+    whole = sorted({code for code, v in found if v == 0.3})
+    near = [code for code in range(32) if 7.64e9 < linear(code, 0.6) < 8.36e9]
+    assert whole[0] == 0 and whole[-1] == 31
+    assert set(range(min(near) - 1, max(near) + 2)) <= set(whole)
+    assert 4 not in whole and (4, 0.6) in found
+    assert len(calls) == 2
 
 
 def test_a_gap_between_codes_reads_negative_overlap():
     # the upper half of the bank tunes 260 MHz higher, as if its largest plate were missing
-    found = bank.figures(surface(gap=260e6), POINTS)
+    found = bank.figures(surface(gap=260e6)[0], POINTS)
     assert found["overlap_steps"] < 0
 
 
 def test_missing_or_partial_codes_fail():
-    found = surface()
+    found = surface()[0]
     del found[(20, 0.6)]
-    with pytest.raises(ValueError, match="no frequency at vdd/2"):
+    with pytest.raises(ValueError, match="frequency at vdd/2"):
         bank.figures(found, POINTS)
-    found = surface()
+    found = surface()[0]
     del found[(0, 0.9)]
     with pytest.raises(ValueError, match="ran at 2"):
+        bank.figures(found, POINTS)
+    found = surface()[0]
+    first = min(code for code in range(32) if linear(code, 0.3) <= 8.16e9)
+    code = first - 1
+    for v in POINTS[::2]:
+        del found[(code, v)]
+    with pytest.raises(ValueError, match="whole window"):
         bank.figures(found, POINTS)
 
 
 def test_a_varactor_wider_than_the_margin_fails():
-    found = surface()
+    found = surface()[0]
     found[(0, 0.9)] = found[(0, 0.6)] + 0.25e9
     with pytest.raises(ValueError, match="margin"):
         bank.figures(found, POINTS)
