@@ -8,6 +8,7 @@ import time
 import numpy as np
 
 from benches import loopdeck
+from lastide import spice
 from model import tuning
 
 CODES = 32
@@ -103,6 +104,7 @@ def main():
     parser.add_argument("--out", help="run folder of a hand run (default build/bank/CORNER)")
     args = parser.parse_args()
     setup = loopdeck.setup("bank", args.corner, (), args.out)
+    spice.share = spice.Share()
     started = time.process_time()
     points = window(setup.vdd)
 

@@ -16,6 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
+from lastide import spice
 from model import fit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +27,8 @@ RESET_TEST = ROOT / "tb" / "reset_test.sv"
 BEHAVIOURAL = ROOT / "model" / "behavioural"
 IVERILOG = "iverilog"
 PARALLEL = 4
+# the cases yield cores to the other testbenches beyond the first
+SHARE = spice.Share()
 
 # tuning surface at tt: code 0 is the highest band, vctrl at vdd/2
 F_HIGH = 8.79e9
@@ -200,7 +203,7 @@ def run_case(case, vvp, osdi):
     (folder / "deck.sp").write_text(deck(case, vvp))
     (folder / "commands.txt").write_text("".join(f"{t:.0f} {a} {d}\n" for t, a, d in case.commands))
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
-    with open(folder / "run.log", "w") as log:
+    with SHARE, open(folder / "run.log", "w") as log:
         process = subprocess.Popen(["nice", "ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from benches import loopdeck
+from lastide import spice
 from model import linear, node, noise, tuning
 
 FREQUENCIES = (7.84e9, 8.0e9, 8.16e9)
@@ -101,6 +102,7 @@ def main():
     parser.add_argument("--kvco", type=float, help="Kvco in Hz/V for hand runs, in place of the tuning surface")
     args = parser.parse_args()
     setup = loopdeck.setup("model", args.corner, (), args.out)
+    spice.share = spice.Share()
     started = time.process_time()
     kvco = given_kvco(args.kvco) if args.kvco else tuned_kvco
 

@@ -1,9 +1,11 @@
 """Run ngspice decks on the kit, by hand or inside a signoff command bench."""
 
 import argparse
+import contextlib
 import os
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -67,6 +69,48 @@ def compose(deck, header_path, netlist_path):
     return f"{title}\n.include \"{header_path}\"\n.include \"{netlist_path}\"\n{body}"
 
 
+def running(proc=Path("/proc")):
+    """ngspice processes on this machine now."""
+    count = 0
+    for entry in proc.iterdir():
+        if entry.name.isdigit():
+            try:
+                count += (entry / "comm").read_text().strip() == "ngspice"
+            except OSError:
+                continue
+    return count
+
+
+class Share:
+    """A bench's own ngspice runs: the first always starts, and each further one only while a core is free.
+
+    A bench whose runs share the machine with other benches sets this, so that its parallel runs
+    do not starve the others of cores, and still spreads out when the machine is idle.
+    """
+
+    def __init__(self, cores=None, busy=running):
+        self.cores = cores or os.cpu_count() or 1
+        self.busy = busy
+        self.own = 0
+        self.ready = threading.Condition()
+
+    def __enter__(self):
+        with self.ready:
+            while self.own and self.busy() >= self.cores:
+                self.ready.wait(2.0)
+            self.own += 1
+        return self
+
+    def __exit__(self, *_):
+        with self.ready:
+            self.own -= 1
+            self.ready.notify_all()
+
+
+# set by a bench that yields cores to the others
+share = None
+
+
 def run(deck, folder, header_path=None, netlist_path=None, corner="tt", names=None,
         behavioural=(), timeout=3600, osdi=()):
     """Run one deck in folder and return its log; raise when ngspice fails."""
@@ -81,9 +125,11 @@ def run(deck, folder, header_path=None, netlist_path=None, corner="tt", names=No
     spiceinit(folder, osdi)
     path = folder / "deck.sp"
     path.write_text(compose(deck, header_path, netlist_path))
-    result = subprocess.run(
-        ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout
-    )
+    gate = share or contextlib.nullcontext()
+    with gate:
+        result = subprocess.run(
+            ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout
+        )
     log = result.stdout + result.stderr
     (folder / "deck.log").write_text(log)
     failed = result.returncode != 0 or any(

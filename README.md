@@ -150,20 +150,23 @@ time point, and runs in the all-transistor loop. Failures met on the way are in 
 ## Use
 
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 PDK under `$PDK_ROOT`,
-OpenVAF, Python 3.11 with the packages in requirements.txt, and `signoff`, the project's sign-off
-command.
+OpenVAF, Icarus Verilog (with ngspice's d_cosim library), Yosys, Python 3.11 with the packages in
+requirements.txt, and `signoff`, the project's sign-off command.
 Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item is listed in signoff/pending with its reason.
 
 | command | what it does |
 |---|---|
-| `make loop` | the whole transistor loop at the typical corner settling after a 50 ps reference step, printing lock time and power and writing doc/plots/lock_tt.png (about two hours on one core) |
-| `make settle` | the loop testbench as signoff runs it, with the model's settling run, writing doc/plots/settling_tt.png (about 60 minutes on three cores) |
 | `make check` | the tests, the sizing tables rebuilt and compared, and `signoff run` on every configuration |
+| `make settle` | the loop testbench as signoff runs it, with the model's settling run, writing doc/plots/settling_tt.png |
+| `make loop` | the whole transistor loop at the typical corner settling after a 50 ps reference step, printing lock time and power and writing doc/plots/lock_tt.png (about 165 CPU minutes on one core; the target allows four hours) |
+| `make logic` | the logic testbench, every case of the RTL closed around the behavioural plant |
+| `make logic-reset`, `make logic-synth` | the Icarus reset test, and Yosys synthesis checked for latches |
+| `make noise` | the noise budget alone with the first-cut loop values (5 to 6 CPU minutes a corner) |
 
-`make bank`, `make quadrature` and `make loop-check` run one signoff testbench at one corner
-(`CORNER=slow` or `CORNER=fast` changes it), and `make plots` redraws the tuning curves. `make blocks`
-runs the block testbenches in benches/blocks/ through the project runner
+`make bank`, `make quadrature`, `make model-check` and `make loop-check` run one signoff testbench at
+one corner (`CORNER=slow` or `CORNER=fast` changes it), and `make plots` redraws the tuning curves.
+`make blocks` runs the block testbenches in benches/blocks/ through the project runner
 (`python3 -m lastide.spice DECK --corner NAME --cells LIST`).
 
 ## Repository
@@ -171,8 +174,9 @@ runs the block testbenches in benches/blocks/ through the project runner
 | folder | contents |
 |---|---|
 | circuits/ | one subcircuit a file, lastide.sp on top, and the coil's pi model |
-| benches/ | signoff testbenches and the scripts that drive them; block testbenches in blocks/ |
-| model/ | the phase oscillator (oscillator.va) with its tank loads, the toggle dividers, the settling top, the fit and settling scripts; behavioural blocks with the transistor blocks' ports in behavioural/, used to close the loop first |
+| rtl/, tb/ | the logic in SystemVerilog, its reset test and the d_cosim wrapper |
+| benches/ | signoff testbenches and the scripts that drive them (loop, model, bank, logic, quadrature), the loaded tank, and block testbenches in blocks/ |
+| model/ | the phase oscillator (oscillator.va), the toggle dividers, the settling top, the tuning, pump, node and noise measurements, the linear loop and the fit; behavioural blocks with the transistor blocks' ports in behavioural/ |
 | lastide/ | measurement package (waveforms, edges, spectrum, quadrature, lock) and the ngspice runner |
 | sizing/ | gm/ID, npn and CML delay tables and the scripts that generate them |
 | signoff/ | the configuration, the locked limits and the pending list |
