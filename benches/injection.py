@@ -208,19 +208,21 @@ def spur_run(setup, ledger, start, code, settle):
 
 def begin(setup, ledger):
     """Band code, vctrl, delay code, release and reference shift as the loop bench finds them."""
-    since, before = time.time(), cpu()
+    before = cpu()
     try:
         band, vctrl, error, kvco, _ = loop.preset(setup)
     finally:
-        runs, simulated = ledger.phase("band and vctrl", since - 1, cpu() - before)
-    print(f"band code {band}, preset vctrl {vctrl:.4f} V, held error {error / 1e6:.2f} MHz, "
+        ledger.rows.append(("band and vctrl", 0, 0.0, cpu() - before))
+    print(f"band code {band}, preset vctrl {vctrl:.4f} V, loaded tank error {error / 1e6:.2f} MHz, "
           f"Kvco {kvco / 1e6:.0f} MHz/V")
-    per_ns = ledger.rows[-1][3] / (simulated * 1e9)
-    print(f"cost of the top cell: {per_ns:.2f} cpu s a simulated ns, from {runs} runs of "
-          f"{simulated / runs * 1e9:.0f} ns")
 
     start = Start(band, vctrl, 0, 0.0, 0.0, 0.0)
     calibrate(setup, ledger, start)
+    _, runs, simulated, seconds = ledger.rows[-1]
+    if runs == 0 or simulated <= 0:
+        raise RuntimeError("the calibration run left no deck to bill its cost to")
+    per_ns = seconds / (simulated * 1e9)
+    print(f"cost of the top cell: {per_ns:.2f} cpu s a simulated ns, from the calibration run")
     return start, per_ns, kvco
 
 
@@ -228,7 +230,8 @@ def calibrate(setup, ledger, start):
     """Delay code, divider release and reference shift from the loop bench, and the closing time."""
     since, before = time.time(), cpu()
     try:
-        delay, release, shift, step = loop.calibrate(setup, start.band, start.vctrl)
+        found = loop.calibrate(setup, start.band, start.vctrl)
+        delay, release, shift, step = found.delay, found.release, found.shift, found.slope
     finally:
         ledger.phase("calibration", since - 1, cpu() - before)
     print(f"start: delay code {delay}, divider release {release * 1e9:.4f} ns, reference moved "
