@@ -317,7 +317,8 @@ signoff/pending under the key given in the last column.
        sized to hold the ripple fundamental to at most 5 mV in lock at every corner, and the loop bench
        prints it.
      - ten transistor cycles of the loop testbench, which print ripple_mv for the project row
-       vctrl_ripple (at most 5 mV, open until the loop is re-sized: ``lastide:spec:vctrl_ripple``)
+       vctrl_ripple (at most 5 mV): 3.80, 4.07 and 2.16 mV at tt, slow and fast after the loop re-size
+       (hand runs at 7bc7758)
    * - R34
      - At tt the reference-to-fb offset swings from -48 to +12 ps, falls to -45 ps at 370 ns and returns
        to -13 ps at 560 ns, a lightly damped mode near 2 MHz, so only 17 cycles are within 2 ps of the

@@ -303,3 +303,11 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        failed (bank testbench on the loaded tank).
      - The bank testbench runs on the loaded tank, and the vco's fixed tank capacitor grew from 16 to
        16.4 um sides, which lowers code 31 at fast to 7.751 and 7.807 GHz.
+   * - settling top at slow after the loop re-size
+     - The model's phase run at slow (loop testbench, commit 7bc7758) stopped at 31.6 ns with a VBIC
+       time-step failure in the bias core's npn, so the pump's static offset, the settling run,
+       lock_ns and step_error_pct are not measured at slow. The same deck had run before the re-size
+       with the 50 ps step limit and gmin of 1e-11.
+     - Not mended yet. Run again by hand from its saved deck, the phase run reaches its end with gear
+       integration or with a 20 ps step limit, but neither was rerun at every corner, so the design
+       keeps trap and 50 ps and the rows stay open.

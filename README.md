@@ -22,88 +22,163 @@ set where the dips vanish. The IP gives 7.84 to 8.16 GHz and, through a CML divi
 
 ## Results
 
-Figures below come from `make check` (`signoff run signoff/lastide.toml`) on a clean clone of this
-tree at the tt, slow and fast corners of signoff/lastide.limits.toml, unless a row says otherwise.
-Every circuit figure is from the schematic (no block is drawn yet), simulated with the kit's junction
-areas and estimated wire loads. "Worst" is the worst corner or mismatch sample.
+Figures below come from runs of each testbench through `signoff sim signoff/lastide.toml BENCH
+--corner NAME` on clean clones, at the tt, slow and fast corners of signoff/lastide.limits.toml. No
+whole `.ci/run` was completed on this tree (see Run times). The runs are (B) the bank testbench on the
+loaded tank at tt (commit 758b894), slow (c8adc96) and fast (fbe9a6a, the same points in the deck
+form that the command replaced); (M) the model testbench at tt (8a9f381), slow and fast (489f262);
+(L) the loop testbench at tt, slow and fast (7bc7758); (G) the logic testbench (7885a7a). The
+testbenches have not changed since those commits except in how many runs they start at once. Every
+circuit figure is from the schematic (no block is drawn yet), simulated with the kit's junction
+areas and estimated wire loads. "Worst" is the worst corner, frequency or mismatch sample.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| band_low | at most 7.84 GHz | 7.700 GHz | fast | schematic, bank testbench |
-| band_high | at least 8.16 GHz | 8.426 GHz | slow | schematic, bank testbench |
-| band_overlap | at least 1 code | 1.439 codes | slow | schematic, bank testbench |
-| band_low_mid (vctrl = vdd/2) | at most 7.84 GHz | 7.756 GHz | fast | schematic, bank testbench |
-| band_high_mid (vctrl = vdd/2) | at least 8.16 GHz | 8.344 GHz | slow | schematic, bank testbench |
-| quadrature_error | at most 2.5 deg | 1.50 deg | tt, 30 mismatch samples | schematic, quadrature testbench (the divider is not drawn yet) |
-| duty_cycle | 47.5 to 52.5 % | 49.17 % (range 49.17 to 51.10) | tt, 30 mismatch samples | schematic, quadrature testbench |
-| power | at most 40 mW | 29.06 mW | tt | schematic, loop testbench, ten reference cycles after loop closure |
-| lock_count | 0 cycles | 0 | tt, slow, fast | schematic, loop testbench, ten reference cycles started in lock |
-| lock_sign | 1 | 1 | tt, slow, fast | schematic, loop testbench |
-| lock_typical | at most 1000 ns | 666.3 ns | tt | settling run of the fitted phase oscillator and toggle dividers, every other block on transistors (schematic) |
-| lock_corners | at most 1000 ns | 666.3 ns at tt, not measured at slow and fast | tt, slow, fast | the same settling run at each corner |
-| vctrl_ripple (project row) | at most 5 mV | 2.83 mV | slow (1.74 to 2.83) | schematic, loop testbench, ten reference cycles |
-| fb_chain_cold (project row) | fb toggles, 32 tank cycles a period | met | slow, -40 C, both supplies 5 % low | schematic, fb chain testbench |
-| fb_chain_cold_duty (project row) | 45 to 55 % | 63.3 % | slow, -40 C, both supplies 5 % low | schematic, fb chain testbench |
-| ref_spur, timing_alignment | -40 dBc, 6 ps | not measured | | the injection testbench is not in CI (see below) |
-| model_agreement | at most 20 % | not measured | | the comparison with the ten transistor cycles is not built yet |
-| loop_bandwidth, phase_margin, jitter, relock, cold_start | | not measured | | the model bench is not built yet |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not measured | | the logic and its flow are not built yet |
+| band_low | at most 7.84 GHz | 7.750 GHz | fast | schematic, bank testbench on the loaded tank (B) |
+| band_high | at least 8.16 GHz | 8.454 GHz | slow | schematic, bank testbench (B) |
+| band_overlap | at least 1 code | 1.455 codes | slow | schematic, bank testbench (B) |
+| band_low_mid (vctrl = vdd/2) | at most 7.84 GHz | 7.807 GHz | fast | schematic, bank testbench (B) |
+| band_high_mid (vctrl = vdd/2) | at least 8.16 GHz | 8.369 GHz | slow | schematic, bank testbench (B) |
+| power | at most 40 mW | 29.20 mW | tt | schematic, loop testbench, ten reference cycles after loop closure (L) |
+| lock_count | 0 cycles | 0 | tt, slow, fast | schematic, loop testbench, ten reference cycles started in lock (L) |
+| lock_sign | 1 | 1 | tt, slow, fast | schematic, loop testbench (L) |
+| lock_typical | at most 1000 ns | 522.3 ns | tt | settling run of the fitted phase oscillator and toggle dividers, every other block on transistors (L) |
+| lock_corners | at most 1000 ns | 522.3 ns at tt, 418.2 ns at fast, not measured at slow | tt, slow, fast | the same settling run at each corner (L) |
+| model_agreement | at most 20 % | 18.4 % at tt, 27.7 % at fast, not measured at slow | tt, slow, fast | settling run against the ten transistor cycles (L) |
+| vctrl_ripple (project row) | at most 5 mV | 4.07 mV (2.16 to 4.07) | slow | schematic, loop testbench, ten reference cycles (L) |
+| loop_bandwidth | 2 to 5 MHz | 4.598 MHz (range 3.849 to 4.598) | slow, 8.16 GHz | model on measured schematic pump and node figures, model testbench (M) |
+| phase_margin | at least 55 deg | 60.49 deg | slow, 8.16 GHz | model testbench (M) |
+| jitter | at most 1.5 ps | 0.236 ps | slow | estimate from the model's noise budget (M) |
+| jitter_stretch (stretch) | at most 1.0 ps | 0.236 ps | slow | estimate from the model's noise budget (M) |
+| quadrature_error | at most 2.5 deg | 1.50 deg | tt, 30 mismatch samples | schematic, quadrature testbench, clean-clone run at b64f11e with gmin 1e-11 (the divider is not drawn yet) |
+| duty_cycle | 47.5 to 52.5 % | 49.17 % (range 49.17 to 51.10) | tt, 30 mismatch samples | schematic, the same run |
+| logic_bench | 0 failures | 1 failure (slip case) | one run | RTL through d_cosim around the behavioural plant, logic testbench (G) |
+| logic_reset | 0 unknown outputs | 0 | one run | Icarus reset test (G) |
+| fb_chain_cold (project row) | fb toggles, 32 tank cycles a period | met | slow, -40 C, both supplies 5 % low | schematic, fb chain testbench, clean-clone run at b64f11e |
+| fb_chain_cold_duty (project row) | 45 to 55 % | 63.3 % | slow, -40 C, both supplies 5 % low | schematic, the same run |
+| ref_spur, timing_alignment | -40 dBc, 6 ps | not measured |  | the injection testbench is not in CI (see below) |
+| relock, cold_start | 2 us, 40 us | not measured |  | the model testbench does not run the RTL yet; the logic testbench's behavioural plant reads 1.674 us and 29.29 us, which are not the model's figures |
+| logic_setup, logic_hold, logic_route |  | not measured |  | the logic's OpenROAD flow is not built yet |
 
-The figures come from the clean-clone run of `.ci/run` at commit b64f11e, before the last two fixes below,
-which ended SIGNOFF FAIL on two items that those fixes mend, each checked on that run's own saved
-decks and waveforms. In that run one quadrature mismatch sample (28) failed its operating point;
-with gmin 1e-11 added to the testbench all 30 saved decks solve, and the table gives their figures.
-At slow the ten transistor cycles read one reference cycle of 31 oscillator cycles while every fb
-cycle held 32 and the offset moved smoothly; the count is now the oscillator's phase advance over
-the reference cycle, which reads 31.93 to 31.99 cycles on that waveform, so lock_count is 0 at every
-corner. A clean-clone run of the final tree was stopped after its quadrature testbench, whose 30
-samples all solved and read as above; its loop testbench did not run to the end.
+### Loop testbench
 
-The loop testbench finds the band code by the logic's binary search at vctrl = vdd/2 and the preset
-vctrl by secant steps on short transients of the whole top cell, calibrates the delay code, the
-divider release and the reference phase from one run with the pfd held, then closes the loop with the
-reference moved 50 ps late. In the ten checked cycles at tt the fb offset moves from -51.3 to
--16.8 ps. These ten cycles give count_error, correction_sign, power_mw and ripple_mv.
+The loop testbench takes the band code and vctrl from the loaded tank (benches/tank.inc: coil, vco
+and cap_bank with the envelope detector, threshold, comparator, output buffer, quadrature divider,
+cml_divider, cml_to_cmos and the idle pulse generator, every block on the bias block). The logic's
+band rule runs on short transients of that tank (model/tuning.py), and vctrl is solved on a parabola
+through the chosen code's points until the tank is within 0.2 MHz of N times the reference. On the
+clean-clone run's commit before the vco change, the loaded tank agreed with the whole top cell's held
+runs within 0.4 MHz at tt (band 18 at 0.60 and 0.65 V). One run of the whole top cell with the pfd
+held then calibrates the delay code, the divider release and the reference phase, and the loop is
+closed with the reference moved 50 ps late. Ten reference cycles of that whole transistor run give
+count_error, correction_sign, power_mw and ripple_mv.
 
-lock_ns comes from a second run of the same testbench, because the whole transistor loop costs about
-9 CPU s a simulated nanosecond. In that settling run the tank, cap_bank, coil, output buffer and
-divider chain are replaced by a phase oscillator (model/oscillator.va, built by OpenVAF) and three
-toggles (model/divider.sp), and every other block of the loop stays on transistors: bias, reference
-buffer, delay line, pulse generator, pfd, pump, filter and the reference divider. The oscillator is
-fitted at each corner from runs of the whole transistor top cell in the same testbench. Its tuning
-comes from the held band runs, and gamma, the quiet point and the tank's frequency under injection
-come from the calibration run, whose pulses walk onto the tank's zero crossings after a code change.
-The toggle delays come from the same run. At tt the fit gives gamma 0.115, Kvco 425 MHz/V, a quiet point 17.0 ps after the pulse centre and a tank 0.4 MHz faster with the injection on than in the held runs. A charge run of the model holds
-the filter's integrating node and reads the pump's static offset (+0.72 ps at tt), and the settling
-run starts with fb there and the pulses on the quiet point, then moves the reference 50 ps late when
-the pfd is released. At tt the offset overshoots to +22.1 ps and rings near 7 MHz, and it is locked 666.3 ns after the step with a final offset of +0.57 ps (doc/plots/settling_tt.png). At slow and fast the model's charge run still moves fb by 1.52 and 4.76 ps in its last eight cycles, so the settling run is not placed and lock_ns is not measured there. The lock criterion also requires the first 32 locked cycles to drift by
-at most 1 ps.
+lock_ns comes from the settling run, in which the tank, cap_bank, coil, output buffer and divider
+chain are replaced by the phase oscillator (model/oscillator.va, built by OpenVAF) and three toggles
+(model/divider.sp), and every other block stays on transistors. The oscillator is fitted at each
+corner from the loaded tank's tuning points and from the calibration run, which gives gamma, the
+quiet point and the tank's frequency under injection. step_error_pct compares the first ten cycles
+after the step in the settling run and in the ten transistor cycles, each less its first cycle.
+In the ten checked cycles the fb offset moves from -47.2 to -28.2 ps at tt, from -47.7 to -25.9 ps at
+slow and from -45.0 to -33.6 ps at fast. The calibration fit gives gamma 0.154, 0.145 and 0.142 at tt,
+slow and fast, above the plan's 0.08 to 0.12. The settling run locks 522.3 ns after the step at tt
+(final offset +4.8 ps) and 418.2 ns at fast (final offset -20.2 ps, the pump's static offset there),
+and the plot of the tt run is doc/plots/settling_tt.png. At slow the settling top's phase run stops
+with a VBIC time-step failure in the bias core's npn, so lock_ns and step_error_pct are not measured
+there (design failure notes). step_error_pct reads 18.4 percent at tt and 27.7 percent at fast. The
+two runs do not yet start from the same point: the settling run starts at the pump's static offset
+(-21.5 ps at fast), while the calibration puts the transistor run's fb about 5 ps after the
+reference, so at fast the two loops meet the step at points of the pump's characteristic 26 ps apart.
+
+Before the loop was re-sized, the whole transistor settling run (`make loop` at tt on commit 8457b08,
+about 165 CPU minutes) rang near 7 MHz with an overshoot to +28.5 ps and had 9 locked cycles at 600 ns
+(doc/plots/lock_tt.png). The settling run of the fitted model on the same circuits rang at a period
+about 6 percent shorter with an overshoot to +24.3 ps, and its first ten cycles differ from the
+transistors' by 4.4 percent of the step.
+
+### Model testbench
+
+The model testbench measures at each corner, through the corner header and cell netlist, the pump's
+gain and static offset through the real pfd at vctrl 0.3 V, vdd/2 and vdd - 0.3 V, the impedance of
+the loaded vctrl node (filter, pump output and varactor feed, with the varactor's capacitance scaled
+by its measured value with the tank running), and the loaded tank's operating point and slope at
+7.84, 8.0 and 8.16 GHz. The linear loop G(s) = Icp/(2 pi) Z(s) 2 pi Kvco / s / N, with the pfd's half
+period of sampling delay, gives loop_bandwidth and phase_margin. The loop is sized on that node:
+10 pump units (about 630 uA of gain through the pfd), R 3.2 kOhm, C1 79.4 pF and C2 1.65 pF.
+At the three frequencies the loaded tank's slope reads 402 to 435 MHz/V at tt, 386 to 430 at slow and
+408 to 429 at fast, and the pump's gain through the pfd 590 to 666 uA. The loop then reads 4.02 to
+4.41 MHz and 66.5 to 67.2 degrees at tt, 4.14 to 4.60 MHz and 60.5 to 62.9 degrees at slow, and
+3.85 to 4.03 MHz and 67.5 to 67.6 degrees at fast. By hand with a given Kvco, the sizing holds 1.92
+to 4.77 MHz and at least 58.8 degrees over 200 to 450 MHz/V, so the plan's 2.3 to 4.5 MHz over that
+range is missed at its ends. No sizing searched on the measured node met it, because Kvco alone spans
+2.25 times.
+
+jitter_ps is an estimate from the model's noise budget (model/noise.py), not a simulated random
+jitter. The tank's impulse sensitivity comes from 20 small charge kicks in one transistor transient
+of the loaded tank, its device noise from .noise at 12 bias points of the cycle, the pump's and
+filter's noise from .noise, and the pulse path's edge jitter from .noise of each stage over its slew.
+Each source is shaped by the injection transfer of the envelope-detection dissertation (chapter 4)
+and the linear loop and integrated from 10 kHz to 100 MHz. gamma is not measured in this testbench,
+so the worst of 0.05, 0.1 and 0.2 is taken, and divider and pfd noise are not counted.
+
+### Logic
+
+The logic (rtl/, SystemVerilog, clocked by ref/4) holds the start-up sequencer, the band search, the
+gated timing search, lock and loss of lock, the in-lock re-check with the half-period wrap, standby and
+wake, and the register block behind a four-phase handshake. Yosys synthesises it without latches
+(2838 generic cells, 379 flops). The reset test in Icarus watches 32 output bits through reset and 64
+cycles after it. The logic testbench runs the RTL through d_cosim in ngspice, closed around a
+behavioural plant (the phase oscillator with the tt corner's tuning, XSPICE toggles, a behavioural pfd
+and a linear pump into the first-cut filter, and an envelope flag from the pulse's distance to the
+tank's quiet point). Its ten cases and their figures:
+
+| case | result | figures (behavioural plant) |
+|---|---|---|
+| cold_245 | pass | lock 29.29 us, band 20, window centre 0.40 codes from the plant's, half period 32 codes (31.89) |
+| cold_255 | pass | lock 27.47 us, band 13, centre 1.28 codes off (2.46 allowed with the plant's wander), half period 30 (30.64) |
+| band_fail (290 MHz) | pass | band fail set, codes kept at 16 and 32 |
+| timing_fail (no quiet code) | pass | timing fail set, band 17 and delay 32 kept |
+| dead_fb | pass | dead clock at 2.58 us |
+| double_fb | pass | dead clock at 2.58 us |
+| sampling_edge | pass | fb on the falling reference edge, 18 windows held with no loss |
+| slip_10mhz | fail, listed miss | lock never drops within 20 us of the slip |
+| drift_fast_step | pass | 86 ps of drift, vctrl 0.625 to 0.764 V, two wraps of 28 codes (28.28 ideal), centre within 0.17 codes after each check |
+| wake_short_long | pass | relock 0.762 us after a short and 1.674 us after a long standby, codes held |
+
+The slip case fails as a listed miss, because the top cell gives the logic no pfd pulse-width signal
+and an oscillator 10 MHz off moves only 0.32 count a window (design review R12). The band search
+takes 13.7 to 14.3 us, above its 12 us budget, because five windows of 64 and two of 256 logic cycles
+already take 13.3 us.
+
+### Block testbenches
 
 Block testbenches, run by hand through the project runner, drive each repaired block from its real
 neighbour, take its current from the bias block and load it with its next stage. Their figures
-(schematic, one run a corner unless noted):
+(schematic, one run a corner):
 
 | block and figure | testbench | tt | slow | fast |
 |---|---|---|---|---|
-| pfd and pump static offset at vctrl 0.3 V, vdd/2, vdd - 0.3 V (ps) | pfd | +4.3, +3.5, +5.0 | -1.2, -1.9, +2.2 | +27.6, +28.9, +30.1 |
-| pump up and down mismatch, worst over the window (%) | pump | 0.21 | 0.60 | 0.18 |
+| pfd and pump static offset at vctrl 0.3 V, vdd/2, vdd - 0.3 V (ps) | pfd | +3.18, +0.45, -0.79 | +1.86, -1.22, -1.43 | +24.4, +24.5, +24.8 |
+| pump up and down mismatch, worst over the window (%) | pump | 0.20 | 0.55 | 0.16 |
+| pump current over the window (uA) | pump | 494 to 512 | 455 to 484 | 530 to 543 |
 | pfd up and down overlap (ps) | pfd | 381 | 524 | 273 |
-| tank peak, core Vbc, tail headroom (V) | vco | 1.763, 0.180, 0.393 | 1.630, 0.034, 0.347 | 1.893, 0.281, 0.428 |
-| tank amplitude, single-ended (V) | vco | 0.263 | 0.207 | 0.317 |
+| tank peak, core Vbc (V) | vco | 1.758, 0.171 | 1.626, 0.027 | 1.886, 0.270 |
 | varactor feed pole over vctrl (MHz) | vco | 155 to 186 | 130 to 155 | 185 to 224 |
+| varactor feed capacitance with the tank running, vctrl 0.3 to 0.9 V (pF) | loop filter | 0.79 to 0.94 | | |
 | cml_to_cmos duty (%) | fb chain | 50.3 | 50.9 | 49.5 |
 | I/Q error with no mismatch at 8 GHz (deg) | quadrature | 0.04 | 0.17 | 0.05 |
 
-With en low at 125 C, vcc 1.575 V and vdd 1.26 V, no lv device of the pump, pfd, cml_to_cmos,
-iq_divider or cml_divider sees more than 1.26 V (their standby checks). At the crossings, the vco holds
-the tank peak at 1.932 V and Vbc at 0.266 V at fast and 125 C with high supplies, and fb toggles with
-32 tank cycles a period at all three crossings of the fb chain testbench, where the cml_to_cmos duty
-stays open at slow and -40 C. The envelope chain on the real tank (R18, three attempts), the pulse
-generator's gating and its gamma through the delay line (R16 and R19, two attempts) and the
-cml_to_cmos duty at the cold crossing (two attempts) are not repaired yet, and each attempt is in
-the design failure notes. The loop testbench reads Kvco 425 to 439 MHz/V at its operating point, above the
-200 to 360 MHz/V that the loop budget assumes, because the varactor grew to keep its range with a
-smaller feed capacitance.
+The pfd, pump and vco rows were run after the loop re-size and the larger fixed tank capacitor; the
+feed pole, the fb chain and the quadrature rows before them, on circuits that those changes do not
+touch except through the tank's frequency. At fast the pfd and pump hold +24.4 to +24.8 ps of static
+offset, over the 20 ps of the plan, so design review R24 stays open. With en low at 125 C, vcc
+1.575 V and vdd 1.26 V, no lv device of the pump, pfd, cml_to_cmos, iq_divider or cml_divider sees more
+than 1.26 V (their standby checks). At the crossings, the vco holds the tank peak at 1.932 V and Vbc
+at 0.266 V at fast and 125 C with high supplies, and fb toggles with 32 tank cycles a period at all
+three crossings of the fb chain testbench, where the cml_to_cmos duty stays open at slow and -40 C.
+The envelope chain on the real tank (R18, three attempts), the pulse generator's gating and its gamma
+through the delay line (R16 and R19, two attempts) and the cml_to_cmos duty at the cold crossing (two
+attempts) are not repaired yet, and each attempt is in the design failure notes.
 
 ### Run times
 
@@ -112,31 +187,34 @@ CPU times are single-threaded ngspice runs with the Python around them.
 | run | CPU |
 |---|---|
 | whole top cell on transistors | about 9 CPU s a simulated ns, about 20 ms a time step |
-| settling top (phase oscillator and toggles, other blocks on transistors) | about 1 CPU s a simulated ns, about 10 ms a time step |
-| loop testbench (band search, calibration, ten closed cycles, the model's charge and settling runs) | 87, 61 and 75 CPU min at tt, slow and fast, up to 3 CPU at a time |
-| bank testbench | about 4 CPU min a corner |
+| loop testbench (tuning points, calibration, ten closed cycles, the model's charge and settling runs) | 73, 42 and 83 CPU min at tt, slow and fast (slow without its settling run), up to 3 CPU at a time, four loop testbenches and a bank testbench sharing the 8 cores |
+| model testbench (pump, node, tuning points at three frequencies, noise budget) | 23, 25 and 34 CPU min at tt, slow and fast |
+| bank testbench on the loaded tank | 19, 23 and 33 CPU min at tt, slow and fast |
+| one tuning point of the loaded tank | about 19 CPU s at tt and 35 at fast, where every operating point falls back to source stepping |
+| logic testbench (ten cases through d_cosim) and reset test | about 29 CPU min |
 | quadrature testbench | about 55 CPU s a mismatch sample, 30 samples at tt |
 | fb chain testbench (cold crossing row) | about 3.5 CPU min |
-| pfd testbench (block, by hand) | about 9 to 10 CPU min a corner |
-| vco testbench (block, by hand) | about 3.5 CPU min a corner with its tuning runs |
-| pump testbench (block, by hand) | 9 to 20 CPU s a corner |
-| standby checks of the pump, cml_to_cmos and dividers (block, by hand) | 2 to 4 CPU s each |
+| noise budget alone (`make noise`) | 5 to 6 CPU min a corner |
+| whole transistor settling run (`make loop`) | 165 CPU min at tt |
+| pfd testbench (block, by hand) | about 9 CPU min a corner |
+| vco testbench (block, by hand) | about 3.5 CPU min a corner |
 | sizing tables (make tables-check) | 85 s |
 
-`.ci/run` on a clean clone at b64f11e took 81 minutes of wall clock and
-285 CPU minutes on 8 cores (`nproc` 8), while two hand runs of the loop testbench shared the cores
-for its first 25 minutes. That is over the 60 minutes that CI must stay under. The loop testbench at
-the fast corner is the longest path, because its band search and calibration run the whole top cell
-one run at a time, and the block measurements that are to replace them are not built yet. At the
-landing before this work the project runner recorded 3505 s for the whole of `.ci/run`.
+No whole `.ci/run` was completed on this tree in this work. A clean-clone run at c8adc96 was stopped
+after 25 minutes, when it showed that signoff starts its jobs in the order of the locked rows, so the
+loop testbench (first row: power) waited behind the bank, model and 30 quadrature jobs while the
+bank and model testbenches ran four ngspice runs each on the 8 cores. The bank, model and logic
+testbenches now start a further run only while a core is free, so the quadrature samples clear and
+the loop testbench starts early. The figures above come from the hand runs named in the table,
+each made through `signoff sim` on a clean clone. The spec checks need about 370 CPU minutes over the
+three corners and the three faults (bank, pump reference and logic, each rerunning its testbench) about
+170 more, so CI is expected to take about 90 to 100 minutes on 8 cores, over the 60 minutes that it
+must stay under. The last complete run, at b64f11e, took 81 minutes and 285 CPU minutes; the project
+runner recorded 4693 s for its landing.
 
-The injection testbench (`make injection`) plans about 540 CPU minutes a corner on transistors. It ran
-end to end only on behavioural blocks, with the behavioural threshold's average shortened in a scratch
-copy, and on transistors at tt it stopped at its check that the PLL alone holds fb, so ref_spur and
-timing_alignment stay open in signoff/pending. The whole transistor settling run (`make loop`) takes
-about 100 CPU minutes at tt after the band search and calibration, and the target allows it four hours.
-It was last run before the repairs of the pump, pfd, vco tail and cml_to_cmos (doc/plots/lock_tt.png),
-and did not lock within 600 ns.
+The injection testbench (`make injection`) plans about 540 CPU minutes a corner on transistors. It
+now takes the loop testbench's preset and calibration as they are, but it was not run in this work,
+and ref_spur and timing_alignment stay open in signoff/pending.
 
 ### Bring-up
 
