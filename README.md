@@ -27,7 +27,8 @@ Figures below come from runs of each testbench through `signoff sim signoff/last
 whole `.ci/run` was completed on this tree (see Run times). The runs are (B) the bank testbench on the
 loaded tank at tt (commit 758b894), slow (c8adc96) and fast (fbe9a6a, the same points in the deck
 form that the command replaced); (M) the model testbench at tt (8a9f381), slow and fast (489f262);
-(L) the loop testbench at tt, slow and fast (7bc7758); (G) the logic testbench (7885a7a). The
+(L) the loop testbench at tt, slow and fast (7bc7758); (G) the logic testbench (7885a7a); the
+quadrature and fb chain testbenches at b678c33. The
 testbenches have not changed since those commits except in how many runs they start at once. Every
 circuit figure is from the schematic (no block is drawn yet), simulated with the kit's junction
 areas and estimated wire loads. "Worst" is the worst corner, frequency or mismatch sample.
@@ -50,11 +51,11 @@ areas and estimated wire loads. "Worst" is the worst corner, frequency or mismat
 | phase_margin | at least 55 deg | 60.49 deg | slow, 8.16 GHz | model testbench (M) |
 | jitter | at most 1.5 ps | 0.236 ps | slow | estimate from the model's noise budget (M) |
 | jitter_stretch (stretch) | at most 1.0 ps | 0.236 ps | slow | estimate from the model's noise budget (M) |
-| quadrature_error | at most 2.5 deg | 1.50 deg | tt, 30 mismatch samples | schematic, quadrature testbench, clean-clone run at b64f11e with gmin 1e-11 (the divider is not drawn yet) |
+| quadrature_error | at most 2.5 deg | 1.50 deg (sample 18) | tt, 30 mismatch samples | schematic, quadrature testbench at b678c33 (the divider is not drawn yet) |
 | duty_cycle | 47.5 to 52.5 % | 49.17 % (range 49.17 to 51.10) | tt, 30 mismatch samples | schematic, the same run |
 | logic_bench | 0 failures | 1 failure (slip case) | one run | RTL through d_cosim around the behavioural plant, logic testbench (G) |
 | logic_reset | 0 unknown outputs | 0 | one run | Icarus reset test (G) |
-| fb_chain_cold (project row) | fb toggles, 32 tank cycles a period | met | slow, -40 C, both supplies 5 % low | schematic, fb chain testbench, clean-clone run at b64f11e |
+| fb_chain_cold (project row) | fb toggles, 32 tank cycles a period | met | slow, -40 C, both supplies 5 % low | schematic, fb chain testbench at b678c33 |
 | fb_chain_cold_duty (project row) | 45 to 55 % | 63.3 % | slow, -40 C, both supplies 5 % low | schematic, the same run |
 | ref_spur, timing_alignment | -40 dBc, 6 ps | not measured |  | the injection testbench is not in CI (see below) |
 | relock, cold_start | 2 us, 40 us | not measured |  | the model testbench does not run the RTL yet; the logic testbench's behavioural plant reads 1.674 us and 29.29 us, which are not the model's figures |
