@@ -106,7 +106,7 @@ def main():
     started = time.process_time()
     kvco = given_kvco(args.kvco) if args.kvco else tuned_kvco
 
-    # pump and node, noise sources and the tuning surface side by side, four ngspice runs at most
+    # pump and node, noise sources and the tuning surface side by side, as cores allow
     with ThreadPoolExecutor(max_workers=3) as pool:
         measured = pool.submit(node.measure, setup)
         sources = pool.submit(noise.measure, setup, OVERLAP)
