@@ -79,11 +79,20 @@ def figures(surface, points):
             if step == 0:
                 raise ValueError(f"codes {code} and {code + 1} run at the same frequency at vdd/2")
             overlaps.append(width / step)
+    # an end of the range that no band reaches is a gap of the bank: its distance to the nearest
+    # band, over the median step at vdd/2, counts as a negative overlap
+    steps = [abs(bands[code][2] - bands[code + 1][2]) for code in codes if code + 1 in bands]
+    for end in RANGE:
+        if not any(low_ <= end <= high_ for low_, high_, _ in bands.values()):
+            distance = min(max(low_ - end, end - high_) for low_, high_, _ in bands.values())
+            overlaps.append(-distance / float(np.median(steps)))
     if not overlaps:
-        raise ValueError("no band reaches 7.84 to 8.16 GHz")
+        raise ValueError("no pair of adjacent codes reaches 7.84 to 8.16 GHz")
 
+    # the slopes of the codes that meet the range, or of every code run over the window if none does
     slopes = []
-    for code in (code for code in codes if meets[code] and (code, low) in surface):
+    tuned = [code for code in codes if (code, low) in surface]
+    for code in [code for code in tuned if meets[code]] or tuned:
         f = [surface[(code, v)] for v in points]
         slopes += [(f[1] - f[0]) / (middle - low), (f[2] - f[1]) / (high - middle)]
     return {

@@ -69,20 +69,24 @@ def calibrate(setup, band, vctrl):
     crossings = edges.crossings(result.t, result.tank, 0.0, "both")
     error = wrap(before[-1] - crossings[np.argmin(np.abs(crossings - before[-1]))], PERIOD / 2)
 
-    # code that puts the shifted pulses on the zero crossings
+    delay = delay_code(error, shift, slope)
+    drift = 1 / result.period(RELEASE + 6e-9, switch) - RATIO * FREF
+    print(f"calibration: fb {offset * 1e12:.1f} ps after the reference, pulse {error * 1e12:.1f} ps "
+          f"after a zero crossing, delay step {slope * 1e12:.2f} ps a code, tank "
+          f"{drift / 1e6:+.2f} MHz off N times the reference under injection; delay code {delay}, "
+          f"divider release {(RELEASE - whole * PERIOD) * 1e9:.4f} ns, reference moved {shift * 1e12:.1f} ps")
+    return Calibration(delay, RELEASE - whole * PERIOD, shift, slope, error, result)
+
+
+def delay_code(error, shift, slope):
+    """Delay code that puts the pulses, moved with the reference by shift, on the zero crossings."""
     move = wrap(error + shift, PERIOD / 2)
     wanted = 32 - move / slope
     while wanted > 63:
         wanted -= PERIOD / 2 / abs(slope)
     while wanted < 0:
         wanted += PERIOD / 2 / abs(slope)
-    delay = int(round(wanted))
-    drift = 1 / result.period(RELEASE + 6e-9, switch) - RATIO * FREF
-    print(f"calibration: fb {offset * 1e12:.1f} ps after the reference, pulse {error * 1e12:.1f} ps "
-          f"after a zero crossing, delay step {slope * 1e12:.2f} ps a code, tank "
-          f"{drift / 1e6:+.2f} MHz off N times the reference under injection; delay code {delay}, "
-          f"divider release {(RELEASE - whole * PERIOD) * 1e9:.4f} ns, reference moved {shift * 1e12:.1f} ps")
-    return Calibration(delay, RELEASE - whole * PERIOD, shift, slope, result)
+    return int(round(wanted))
 
 
 @dataclass
@@ -91,6 +95,7 @@ class Calibration:
     release: float
     shift: float
     slope: float
+    error: float
     result: Result
 
 
@@ -151,7 +156,7 @@ def main():
             pump = pool.submit(model_loop.pump, setup, held, band, 32, vctrl)
             calibration = calibrate(setup, band, vctrl)
             transistors = pool.submit(closed_loop, setup, band, vctrl, calibration,
-                                      (CHECK_CYCLES + 1) * TREF)
+                                      (CHECK_CYCLES + 1) * TREF, offset=rest(pump))
             settling = pool.submit(settle_model, setup, points, pump, band, vctrl, calibration)
             closed = transistors.result()
             try:
@@ -175,6 +180,18 @@ def main():
     return 0
 
 
+def rest(pending_pump):
+    """The pump's static offset, where the transistor run starts, or 0 where the pump run failed."""
+    try:
+        static = pending_pump.result().static_offset
+    except (RuntimeError, ValueError) as failure:
+        print(f"the pump run failed, so the ten transistor cycles start with fb on the reference: {failure}")
+        return 0.0
+    print(f"the ten transistor cycles start with fb {static * 1e12:+.2f} ps after the reference, the pump's "
+          f"static offset from the model's charge run")
+    return static
+
+
 @dataclass
 class Closed:
     result: Result
@@ -183,14 +200,20 @@ class Closed:
     kvco: float = 0.0
 
 
-def closed_loop(setup, band, vctrl, calibration, settle, timeout=3600):
-    """The transistor loop started in lock, closed with the reference moved by STEP."""
+def closed_loop(setup, band, vctrl, calibration, settle, timeout=3600, offset=0.0):
+    """The transistor loop started in lock, closed with the reference moved by STEP.
+
+    fb starts offset after the reference (the pump's static offset, where the loop rests), with the
+    delay code moved to keep the pulses on the zero crossings.
+    """
+    shift = calibration.shift - offset
+    delay = delay_code(calibration.error, shift, calibration.slope)
     edges = loopdeck.reference_edges(Run(stop=calibration.release + 20e-9, band=0, delay=0, vctrl=0,
-                                         shift=calibration.shift))
+                                         shift=shift))
     close = float(edges[edges > calibration.release + 8e-9][0]) - TREF / 2
-    run = Run(stop=close + settle, band=band, delay=calibration.delay, vctrl=vctrl,
+    run = Run(stop=close + settle, band=band, delay=delay, vctrl=vctrl,
               release=calibration.release, hold=close, close=close, step=STEP, step_at=close,
-              shift=calibration.shift, save_from=close - 20e-9)
+              shift=shift, save_from=close - 20e-9)
     result = Result(loopdeck.simulate(setup, run, "closed", timeout), setup.vdd)
     ref = result.ref_edges[result.ref_edges > close]
     return Closed(result, lock.cycles(ref, result.fb_edges, result.osc_edges), close)

@@ -225,9 +225,10 @@ def deck(run, vdd, title="lastide loop"):
         saved = MODEL_SAVED + (" i(vpin)" if run.pinned else "")
         step, tmax = 10e-12, MODEL_TMAX
         lines += [*run.model.cards(), f".ic v(vctrl)={run.vctrl:.6f}",
-                  "* the larger gmin and the 50 ps step limit clear a VBIC time-step failure in the",
-                  "* bias block at the slow corner",
-                  ".option method=trap gmin=1e-11 itl1=500"]
+                  "* with trap the bias block's npn stopped the phase run at slow on a time-step failure;",
+                  "* gear runs it through, and with no LC tank in this top its damping acts only on the",
+                  "* blocks' own fast poles",
+                  ".option method=gear gmin=1e-11 itl1=500"]
     lines += [
         *run.extra,
         ".control",

@@ -46,6 +46,15 @@ def tuned_kvco(setup, frequency):
                                    f"band {code} at vctrl {vctrl:.3f} V")
 
 
+def operating_points(setup, kvco):
+    """Kvco at each frequency, the three band searches side by side after the point they share."""
+    if kvco is tuned_kvco:
+        # every search starts at the middle code at vdd/2
+        tuning.measure(setup, [(tuning.CODES // 2, round(setup.vdd / 2, 6))], workers=1)
+    with ThreadPoolExecutor(max_workers=len(FREQUENCIES)) as pool:
+        return list(pool.map(lambda frequency: kvco(setup, frequency), FREQUENCIES))
+
+
 def interpolate(tables, pumps, vctrl):
     """Node impedance (running tank) and pump current interpolated linearly in vctrl."""
     where = np.array([table.vctrl for table in tables])
@@ -110,7 +119,7 @@ def main():
     with ThreadPoolExecutor(max_workers=3) as pool:
         measured = pool.submit(node.measure, setup)
         sources = pool.submit(noise.measure, setup, OVERLAP)
-        operating = pool.submit(lambda: [kvco(setup, frequency) for frequency in FREQUENCIES])
+        operating = pool.submit(operating_points, setup, kvco)
         pumps, tables = measured.result()
         sources, operating = sources.result(), operating.result()
     report(pumps, tables)

@@ -1,5 +1,7 @@
 """Tuning surface of the loaded tank, measured code by code on transistors."""
 
+import re
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,6 +21,8 @@ STOP = 1.6e-9
 # 0.6 ns of settling reads within 0.2 MHz of a 2 ns run
 KICK = "pulse(0 20m 5p 5p 5p 15p 1)"
 SAVED = "v(tp) v(tn)"
+# code of the one operating point solved from zero, whose node voltages start every other solve
+GUESS_CODE = CODES // 2
 
 
 class MissingPoint(KeyError):
@@ -29,27 +33,42 @@ class MissingPoint(KeyError):
         self.point = (code, vctrl)
 
 
-def deck(code, vctrls, vdd):
-    """Deck of one code at each vctrl, one transient and one waveform file per point."""
+def tank_lines(code, vctrl, vdd):
+    """The loaded tank at one code, with vctrl from a source that the control block alters."""
     if not 0 <= code < CODES:
         raise ValueError(f"band code {code} is outside 0 to {CODES - 1}")
-    if not vctrls:
-        raise ValueError(f"no vctrl points for code {code}")
     lines = [
-        f"lastide loaded tank, code {code}",
         ".include $ROOT/circuits/coil.sp",
         ".include $ROOT/benches/tank.inc",
         "",
-        f"vvctrl vctrl 0 {vctrls[0]:.6f}",
+        f"vvctrl vctrl 0 {vctrl:.6f}",
     ]
     # a0 to a4 are inverted onto the bank pins
     for bit in range(BITS):
         lines.append(f"vcode{bit} a{bit} 0 {0.0 if code >> bit & 1 else vdd:g}")
+    return lines
+
+
+def start_lines(nodeset):
+    """Solver options, with the node voltages of a solved point as the first guess where given."""
+    if nodeset is None:
+        return ["* the direct solve of the operating point fails in the bias core, so gmin stepping starts it",
+                ".option method=trap gmin=1e-11 itl1=500 noopiter"]
+    return ["* the direct solve starts from another code's solved operating point, which the bank's",
+            "* switches barely move, in place of gmin or source stepping from zero",
+            f".include {nodeset}",
+            ".option method=trap gmin=1e-11 itl1=500"]
+
+
+def deck(code, vctrls, vdd, nodeset=None):
+    """Deck of one code at each vctrl, one transient and one waveform file per point."""
+    if not vctrls:
+        raise ValueError(f"no vctrl points for code {code}")
+    lines = [f"lastide loaded tank, code {code}", *tank_lines(code, vctrls[0], vdd)]
     lines += [
         f"ikick tp tn {KICK}",
         "",
-        "* the direct solve of the operating point fails in the bias core, so gmin stepping starts it",
-        ".option method=trap gmin=1e-11 itl1=500 noopiter",
+        *start_lines(nodeset),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -80,34 +99,94 @@ def read_frequency(path, start=SETTLE, stop=None):
     return edges.frequency(t, tank, 0.0, start, stop)
 
 
+def guess_deck(vdd):
+    """Deck that solves the operating point of GUESS_CODE at vdd/2 from zero and writes its node voltages."""
+    lines = [f"lastide loaded tank, operating point of code {GUESS_CODE}",
+             *tank_lines(GUESS_CODE, vdd / 2, vdd), "", *start_lines(None),
+             ".control", "op", "wrnodev solved.ic", "echo \"operating point written\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def nodeset_text(solved):
+    """.nodeset lines from the .ic lines that ngspice's wrnodev writes; fails on any other line."""
+    lines = []
+    for line in solved.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic (v\([^)\s]+\)) = (\S+)", line.strip())
+        if not match:
+            raise ValueError(f"unread line in the solved operating point: {line!r}")
+        lines.append(f".nodeset {match.group(1)} = {float(match.group(2)):.9g}")
+    if not lines:
+        raise ValueError("the solved operating point holds no node voltage")
+    return "\n".join(lines) + "\n"
+
+
+_guesses = {}
+_guessing = threading.Lock()
+
+
+def guess(setup):
+    """Path of the .nodeset file from one operating point solved from zero, solved once a bench folder."""
+    with _guessing:
+        key = Path(setup.folder)
+        if key not in _guesses:
+            folder = key / "tuning" / "guess"
+            log = spice.run(guess_deck(setup.vdd), folder, setup.header, setup.netlist)
+            if "operating point written" not in log:
+                raise RuntimeError(f"{folder}: ngspice stopped before writing the operating point")
+            path = folder / "nodeset.inc"
+            path.write_text(nodeset_text((folder / "solved.ic").read_text()))
+            _guesses[key] = path
+        return _guesses[key]
+
+
 def run_code(setup, code, vctrls):
     # one folder for each set of points, so a later run of the same code keeps the earlier one's log
     name = "_".join([f"code{code:02d}", *(f"{value:.5f}" for value in vctrls)])
     folder = Path(setup.folder) / "tuning" / name
-    log = spice.run(deck(code, vctrls, setup.vdd), folder, setup.header, setup.netlist)
+    log = spice.run(deck(code, vctrls, setup.vdd, guess(setup)), folder, setup.header, setup.netlist)
     if "tuning points done" not in log:
         raise RuntimeError(f"{folder}: ngspice stopped before the last point")
     return {(code, value): read_frequency(folder / f"point{index}.txt") for index, value in enumerate(vctrls)}
 
 
+# points measured in this process, by bench folder, so that searches for several frequencies in one
+# testbench run do not repeat a point; nothing is kept between runs
+_measured = {}
+_measuring = threading.Lock()
+
+
 def measure(setup, points, workers=2):
-    """Frequency in Hz of each (code, vctrl) point, one ngspice run a code, workers at once."""
+    """Frequency in Hz of each (code, vctrl) point, one ngspice run a code, workers at once.
+
+    A point that this bench run has measured already is taken from that run.
+    """
     if workers < 1:
         raise ValueError(f"workers must be at least 1, got {workers}")
+    with _measuring:
+        known = dict(_measured.get(Path(setup.folder), {})) if setup is not None else {}
     groups = {}
     for code, value in points:
         if int(code) != code:
             raise ValueError(f"band code {code} is not a whole number")
+        if (int(code), value) in known:
+            continue
         groups.setdefault(int(code), [])
         if value not in groups[int(code)]:
             groups[int(code)].append(value)
-    if not groups:
+    if not groups and not points:
         raise ValueError("no points to measure")
     surface = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         pending = [pool.submit(run_code, setup, code, values) for code, values in sorted(groups.items())]
         for job in pending:
             surface.update(job.result())
+    if setup is not None:
+        with _measuring:
+            _measured.setdefault(Path(setup.folder), {}).update(surface)
+    surface.update({(int(code), value): known[(int(code), value)] for code, value in points
+                    if (int(code), value) in known})
     return surface
 
 

@@ -5,17 +5,17 @@ from benches import bank
 POINTS = (0.3, 0.6, 0.9)
 
 
-def linear(code, vctrl, gap=0.0):
-    frequency = 8.8e9 - 40e6 * code + 300e6 * (vctrl - 0.6)
+def linear(code, vctrl, gap=0.0, shift=0.0):
+    frequency = 8.8e9 - 40e6 * code + 300e6 * (vctrl - 0.6) + shift
     return frequency + (gap if code >= 16 else 0.0)
 
 
-def surface(gap=0.0):
+def surface(gap=0.0, shift=0.0):
     calls = []
 
     def measure(points):
         calls.append(list(points))
-        return {point: linear(*point, gap) for point in points}
+        return {point: linear(*point, gap, shift) for point in points}
     return bank.survey(measure, POINTS), calls
 
 
@@ -69,3 +69,17 @@ def test_a_varactor_wider_than_the_margin_fails():
     found[(0, 0.9)] = found[(0, 0.6)] + 0.25e9
     with pytest.raises(ValueError, match="margin"):
         bank.figures(found, POINTS)
+
+
+def test_a_range_end_that_no_band_reaches_reads_negative_overlap():
+    # every code 1.5 GHz higher: the bank's lowest band ends above 8.16 GHz
+    found = surface(shift=1.5e9)[0]
+    assert bank.figures(found, POINTS)["overlap_steps"] == pytest.approx(-(8.8e9 - 1.24e9 - 0.09e9 + 1.5e9 - 7.84e9) / 40e6)
+
+
+def test_a_bank_that_stops_inside_the_range_reads_negative_overlap():
+    # every code 0.4 GHz higher: the lowest band reaches 7.84 GHz only 50 MHz short
+    found = surface(shift=0.4e9)[0]
+    figures = bank.figures(found, POINTS)
+    assert figures["overlap_steps"] == pytest.approx(-(8.8e9 - 1.24e9 - 0.09e9 + 0.4e9 - 7.84e9) / 40e6)
+    assert figures["f_low_ghz"] > 7.84

@@ -198,3 +198,42 @@ def test_measure_passes_a_failed_run_on(monkeypatch):
         tuning.measure(None, [])
     with pytest.raises(ValueError):
         tuning.measure(None, [(18, 0.6)], workers=0)
+
+
+def test_nodeset_text_takes_every_node_of_wrnodev():
+    solved = ("* Intermediate Transient Solution\n* Circuit: lastide loaded tank\n"
+              ".ic v(vcc) = 1.5\n.ic v(xbank.x2p) = 1.0000000001e-10\n")
+    assert tuning.nodeset_text(solved) == ".nodeset v(vcc) = 1.5\n.nodeset v(xbank.x2p) = 1e-10\n"
+
+
+def test_nodeset_text_refuses_an_unread_line_or_no_node():
+    with pytest.raises(ValueError, match="unread line"):
+        tuning.nodeset_text(".ic v(vcc) = 1.5\ni(vvcc) = 2e-3\n")
+    with pytest.raises(ValueError, match="no node voltage"):
+        tuning.nodeset_text("* Circuit: lastide loaded tank\n")
+
+
+def test_deck_with_a_nodeset_solves_directly():
+    text = tuning.deck(18, [0.6], 1.2, "/run/guess/nodeset.inc")
+    assert ".include /run/guess/nodeset.inc" in text
+    assert "noopiter" not in text
+    assert "noopiter" in tuning.deck(18, [0.6], 1.2)
+    assert "wrnodev solved.ic" in tuning.guess_deck(1.2) and "vvctrl vctrl 0 0.600000" in tuning.guess_deck(1.2)
+
+
+def test_measure_takes_a_point_of_the_same_bench_run_again(monkeypatch, tmp_path):
+    runs = []
+
+    def fake(setup, code, vctrls):
+        runs.append((code, tuple(vctrls)))
+        return {(code, v): tank(code, v) for v in vctrls}
+
+    monkeypatch.setattr(tuning, "run_code", fake)
+    setup = type("Setup", (), {"folder": tmp_path})()
+    first = tuning.measure(setup, [(18, 0.6), (17, 0.6)])
+    second = tuning.measure(setup, [(18, 0.6), (18, 0.3)])
+    assert sorted(runs) == [(17, (0.6,)), (18, (0.3,)), (18, (0.6,))]
+    assert second == {(18, 0.6): first[(18, 0.6)], (18, 0.3): tank(18, 0.3)}
+    other = type("Setup", (), {"folder": tmp_path / "other"})()
+    tuning.measure(other, [(18, 0.6)])
+    assert runs.count((18, (0.6,))) == 2
