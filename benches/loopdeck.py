@@ -151,7 +151,7 @@ def control(name, level, vdd, changes=()):
     )
 
 
-def deck(run, vdd, title="lastide loop"):
+def deck(run, vdd, title="lastide loop", method="trap"):
     """Deck of the top cell, or of the settling top when run.model holds the oscillator's fit."""
     hold = run.stop + 1e-9 if run.hold is None else run.hold
     if run.model is None:
@@ -219,16 +219,16 @@ def deck(run, vdd, title="lastide loop"):
             "* a larger gmin and a small kick clear a VBIC time-step failure at the first time points,",
             "* and the operating point under the kick needs more than the default 100 iterations",
             "* in the bias core at some band codes",
-            ".option method=trap gmin=1e-11 itl1=500",
+            f".option method={method} gmin=1e-11 itl1=500",
         ]
     else:
         saved = MODEL_SAVED + (" i(vpin)" if run.pinned else "")
         step, tmax = 10e-12, MODEL_TMAX
-        lines += [*run.model.cards(), f".ic v(vctrl)={run.vctrl:.6f}",
-                  "* with trap the bias block's npn stopped the phase run at slow on a time-step failure;",
-                  "* gear runs it through, and with no LC tank in this top its damping acts only on the",
-                  "* blocks' own fast poles",
-                  ".option method=gear gmin=1e-11 itl1=500"]
+        lines += [*run.model.cards(span=tmax), f".ic v(vctrl)={run.vctrl:.6f}",
+                  "* gear takes about a third more time points than trap in this top. The time-step",
+                  "* failure of the bias block's npn under trap at slow went away once the oscillator",
+                  "* stopped forcing sub-picosecond steps, and a deck that still fails is rerun with gear",
+                  f".option method={method} gmin=1e-11 itl1=500"]
     lines += [
         *run.extra,
         ".control",

@@ -51,9 +51,12 @@ class Oscillator:
     def with_(self, **changes):
         return replace(self, **changes)
 
-    def cards(self):
+    def cards(self, span=None):
+        """Model card and delay parameters, with span the run's step limit for the edge bound."""
         names = ("fnom", "vmid", "f0", "kv1", "kv2", "gamma", "charge", "quiet", "idle", "theta0", "lag")
         values = " ".join(f"{name}={getattr(self, name):.12g}" for name in names)
+        if span is not None:
+            values += f" span={span:.6g}"
         delays = " ".join(f"tspc{stage}={delay:.6g}" for stage, delay in enumerate(self.tspc, 1))
         return [f".model oscillator_fit oscillator {values}", f".param {delays}"]
 

@@ -149,8 +149,15 @@ def aligned_code(code, error, slope, period):
 
 def simulate(setup, run, name, timeout=3600):
     folder = setup.folder / name
-    spice.run(loopdeck.deck(run, setup.vdd, "lastide settling"), folder, setup.header, setup.netlist,
-              timeout=timeout, osdi=[setup.osdi])
+    for method in ("trap", "gear"):
+        try:
+            spice.run(loopdeck.deck(run, setup.vdd, "lastide settling", method), folder, setup.header,
+                      setup.netlist, timeout=timeout, osdi=[setup.osdi])
+            break
+        except RuntimeError as failure:
+            if method == "gear" or "Timestep too small" not in str(failure):
+                raise
+            print(f"model run {name}: time-step failure under trap, run again with gear")
     return ModelResult(folder / "loop.txt", setup.vdd, run.model)
 
 

@@ -28,6 +28,7 @@ module oscillator(vctrl, sense, vcc, c2, phase);
     parameter real vhigh = 1.2;
     parameter real sharp = 1e4 from (0:inf);
     parameter real late = 0.05e-12 from (0:inf);
+    parameter real span = 50e-12 from (0:inf);
 
     real current, frequency, theta, pull, x, ahead;
 
@@ -58,8 +59,11 @@ module oscillator(vctrl, sense, vcc, c2, phase);
         x = (theta - lag)/divide;
         V(c2) <+ vhigh*0.5*(1 + tanh(sharp*sin(2*`M_PI*x)));
 
-        // land a time point just after the next half-cycle crossing
-        ahead = ((floor(2*x) + 1)/2 - x)*divide/max(frequency, 0.5*fnom);
-        $bound_step(ahead + late);
+        // land a time point just after the next rising crossing, the only edge that clocks the divider
+        // The way there is cut into equal steps of at most span, the run's step limit. A step cut short
+        // by that limit lands just ahead of the crossing, where the bound rejects it and the simulator
+        // climbs back from a fraction of a picosecond. OpenVAF has no ceil, hence -floor(-y).
+        ahead = (floor(x) + 1 - x)*divide/max(frequency, 0.5*fnom) + late;
+        $bound_step(ahead/(-floor(-ahead/span)));
     end
 endmodule

@@ -15,13 +15,13 @@ THETA0 = 0.13
 PULSE = dict(start=1.45875e-9, rise=2e-12, width=16e-12, height=20e-3)
 
 
-def deck(gamma, pulse, f0=FNOM, stop=3e-9):
+def deck(gamma, pulse, f0=FNOM, stop=3e-9, tmax=100e-12, card=""):
     current = (f"ipulse sense 0 pulse(0 {pulse['height']} {pulse['start']} {pulse['rise']} "
                f"{pulse['rise']} {pulse['width']} 1)") if pulse else ""
     return "\n".join([
         "phase oscillator",
         f".model fitted oscillator fnom={FNOM} f0={f0} kv1=300e6 vmid=0.6 gamma={gamma} charge={CHARGE} "
-        f"quiet={QUIET} theta0={THETA0}",
+        f"quiet={QUIET} theta0={THETA0} {card}",
         "vctrl vctrl 0 0.6",
         "vvcc vcc 0 1.5",
         current,
@@ -29,7 +29,7 @@ def deck(gamma, pulse, f0=FNOM, stop=3e-9):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1e-12 {stop} 0 100e-12",
+        f"tran 1e-12 {stop} 0 {tmax}",
         "wrdata out.txt v(c2) v(phase)",
         ".endc",
         ".end",
@@ -86,6 +86,19 @@ def test_free_running_edges_land_just_after_each_crossing(tmp_path):
     assert late.size == 6
     assert np.all(late >= 0) and np.all(late <= 0.1e-12)
     assert departure[-1] == pytest.approx((8.02e9 - FNOM) * t[-1], rel=1e-4)
+
+
+def test_steps_between_edges_stay_near_the_step_limit(tmp_path):
+    # at 7.99 GHz a divided cycle is 500.6 ps, just over ten steps of 50 ps
+    t, c2, _ = simulate(tmp_path, deck(GAMMA, None, f0=7.99e9, tmax=50e-12, card="span=50e-12"))
+    grid = np.arange(0, t[-1], 0.01e-12)
+    crossings = rising_crossings(grid, (7.99e9 - FNOM) * grid)
+    late = first_points_after(t, c2, crossings)
+    assert late.size == 6
+    assert np.all(late >= 0) and np.all(late <= 0.1e-12)
+    steps = np.diff(t[(t > crossings[0]) & (t < crossings[-1] + 1e-12)])
+    assert steps.min() > 45e-12
+    assert steps.max() < 50.001e-12
 
 
 def test_phase_step_next_to_an_edge(tmp_path):
