@@ -318,7 +318,7 @@ def report_agreement(transistor, model):
     """The model's response to the phase step against the transistors' over the checked cycles."""
     print(f"source: step_error_pct compares the offsets of the first {CHECK_CYCLES} cycles after the "
           f"{STEP * 1e12:.0f} ps step in the ten transistor cycles and in the settling run, each less "
-          f"its first cycle; both start in lock, from their own calibration")
+          f"its first cycle; both start in lock at the pump's static offset")
     print("model offsets over the checked cycles (ps): "
           + " ".join(f"{value * 1e12:.1f}" for value in model[:CHECK_CYCLES]))
     print(f"step_error_pct = {lock.step_error(transistor, model, STEP, CHECK_CYCLES):.1f}")

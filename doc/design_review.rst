@@ -279,8 +279,9 @@ signoff/pending under the key given in the last column.
      - The oscillator predicts the next crossing of its divided phase and bounds its time step, so a
        time point lands within 0.1 ps after the crossing.
      - oscillator unit tests (tests/test_oscillator.py). The oscillator places a time point 0.05 ps
-       after each half-cycle crossing of its divided phase, and a test puts a phase step next to an
-       edge and checks that edge.
+       after each rising crossing of its divided phase, the edge that clocks the first toggle, and
+       reaches it in equal steps no longer than the run's step limit. A test puts a phase step next
+       to an edge and checks that edge.
    * - R30
      - The offset is the mismatch times the overlap, so 5 percent of 311 to 598 ps gives 16 to 30 ps and
        the built pump's 3.3 percent gives 10 to 20 ps, against the 5 ps of R24. The drift case also

@@ -80,7 +80,7 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - One calibration run gives the fb offset, the pulses against the tank and the delay step; the reference is moved by the remainder so the next run starts in the same tank state.
    * - whole loop, run time
      - The whole transistor top cell costs about 20 to 25 ms a time step in ngspice (roughly 330 PSP and 70 VBIC instances), twenty times the plan's 1 ms, so the settling run takes about 100 CPU minutes at tt.
-     - The signoff loop bench runs ten reference cycles started in lock, and its settling run uses the fitted phase oscillator and toggle dividers with every other block on transistors (about 1 CPU s a simulated ns). The whole transistor settling run is a make target (make loop).
+     - The signoff loop bench runs ten reference cycles started in lock, and its settling run uses the fitted phase oscillator and toggle dividers with every other block on transistors (about 1.3 CPU s a simulated ns at tt). The whole transistor settling run is a make target (make loop).
    * - pulse_generator, gamma over temperature
      - The kick is a fixed voltage while the thermal voltage grows with temperature, so gamma spread 0.063 to 0.133.
      - A CTAT resistor takes about 70 percent of the replica feed: 0.071 to 0.107.
@@ -308,6 +308,36 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        time-step failure in the bias core's npn, so the pump's static offset, the settling run,
        lock_ns and step_error_pct are not measured at slow. The same deck had run before the re-size
        with the 50 ps step limit and gmin of 1e-11.
-     - Not mended yet. Run again by hand from its saved deck, the phase run reaches its end with gear
-       integration or with a 20 ps step limit, but neither was rerun at every corner, so the design
-       keeps trap and 50 ps and the rows stay open.
+     - The oscillator's step bound rejected about one time point in four and restarted the step from
+       a fraction of a picosecond (see the next entry). With the bound mended, the slow phase deck runs
+       to its end under trap. A model run that still stops on a time-step failure is run again with
+       gear, and the testbench says so. With gear in every model run, the loop testbench measured
+       lock_ns at slow for the first time (346.3 ns, hand run at 8aa41b1).
+   * - oscillator step bound
+     - The settling top took 81 time points a simulated ns, a quarter of them rejected. ngspice
+       applies $bound_step from the new time point and rejects that point when the bound falls under
+       0.9 of the step just taken, so a 50 ps step that ended just short of a half-cycle crossing of
+       c2 was rejected, and the step then climbed back from 0.1 to 0.3 ps. This came about every
+       500 ps.
+     - The bound targets only the rising crossings of the divided phase, the edge that clocks the
+       first toggle, and cuts the way there into equal steps no longer than the run's step limit. The
+       same 100 ns window at tt takes 66.5 points a ns and 1.31 to 1.37 CPU s a ns, against 80.8 and
+       1.57 before. The fb edges of the 44 ns phase run at tt moved by at most 0.125 ps.
+   * - model agreement after the common start
+     - At fast the settling run started at the pump's static offset (-21.5 ps) and the ten transistor
+       cycles about 5 ps after the reference, so the two loops met the step at different points
+       (27.7 percent at fast, 18.4 at tt, loop testbench at 7bc7758).
+     - The transistor cycles now start at the pump's static offset, with the delay code moved to keep
+       the pulses on the zero crossings. The figure did not come within 20 percent: 28.7 percent at tt
+       and 23.9 at slow (hand runs at 8aa41b1, gear in the model runs) and 25.3 at tt with the mended
+       bound (hand run at 5e41dd2). In the ten checked cycles the settling run recovers 30.3 ps of the
+       step at tt and the transistor run 15.9 ps. The cause is not found. Not mended.
+   * - bank testbench under the planted bank fault
+     - With bit 4's plate copied from bit 3 the bank tunes 8.17 to 9.37 GHz at fast, so no code
+       reaches 7.84 to 8.16 GHz, and the testbench stopped with an error in place of a figure. A
+       stopped testbench gives no value, so the fault was not counted as caught at fast (clean-clone
+       CI at a7c7d55).
+     - An end of the range that no band reaches counts as a gap, its distance to the nearest band
+       over the median code step at vdd/2 read as a negative overlap. By hand at fast the faulted
+       bank reads -6.86 codes (bank testbench at 8aa41b1 with the patch applied).
+
