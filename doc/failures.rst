@@ -328,10 +328,11 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        cycles about 5 ps after the reference, so the two loops met the step at different points
        (27.7 percent at fast, 18.4 at tt, loop testbench at 7bc7758).
      - The transistor cycles now start at the pump's static offset, with the delay code moved to keep
-       the pulses on the zero crossings. The figure did not come within 20 percent: 28.7 percent at tt
-       and 23.9 at slow (hand runs at 8aa41b1, gear in the model runs) and 25.3 at tt with the mended
-       bound (hand run at 5e41dd2). In the ten checked cycles the settling run recovers 30.3 ps of the
-       step at tt and the transistor run 15.9 ps. The cause is not found. Not mended.
+       the pulses on the zero crossings. At fast the two runs now agree within 3.7 percent (24.8 and
+       25.0 ps recovered in the ten checked cycles), but tt and slow stay above 20 percent: 28.7 and
+       23.9 percent (hand runs at 8aa41b1, gear in the model runs), and 25.3 percent at tt with the
+       mended bound (hand run at 5e41dd2). At tt the settling run recovers 30.3 ps of the step in the
+       ten cycles and the transistor run 15.9 ps. The cause is not found. Not mended.
    * - bank testbench under the planted bank fault
      - With bit 4's plate copied from bit 3 the bank tunes 8.17 to 9.37 GHz at fast, so no code
        reaches 7.84 to 8.16 GHz, and the testbench stopped with an error in place of a figure. A
@@ -340,4 +341,13 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - An end of the range that no band reaches counts as a gap, its distance to the nearest band
        over the median code step at vdd/2 read as a negative overlap. By hand at fast the faulted
        bank reads -6.86 codes (bank testbench at 8aa41b1 with the patch applied).
+   * - tuning points solved from a shared operating point
+     - Every tuning point of the loaded tank at fast fell back to source stepping in its operating
+       point (about 15 CPU s of a 30 s point). Starting each solve from one solved point's node
+       voltages cut that to under a second at fast, but at tt and slow the direct solve from those
+       voltages failed and gmin stepping from them took longer than from zero: the bank testbench at
+       tt took 3333 CPU s against 957 before (clean-clone CI at ba9b0f0).
+     - The shared start is used only where the corner's first solve needs source stepping (fast), and
+       tt and slow keep gmin stepping from zero. One point of code 20 reads the same frequency both
+       ways at tt and at fast (7.809544 and 8.217464 GHz).
 

@@ -54,8 +54,8 @@ def start_lines(nodeset):
     if nodeset is None:
         return ["* the direct solve of the operating point fails in the bias core, so gmin stepping starts it",
                 ".option method=trap gmin=1e-11 itl1=500 noopiter"]
-    return ["* the direct solve starts from another code's solved operating point, which the bank's",
-            "* switches barely move, in place of gmin or source stepping from zero",
+    return ["* gmin stepping fails at this corner and source stepping from zero is slow, so the direct",
+            "* solve starts from another code's solved operating point, which the bank's switches barely move",
             f".include {nodeset}",
             ".option method=trap gmin=1e-11 itl1=500"]
 
@@ -127,7 +127,13 @@ _guessing = threading.Lock()
 
 
 def guess(setup):
-    """Path of the .nodeset file from one operating point solved from zero, solved once a bench folder."""
+    """The .nodeset file that starts each point's solve at this corner, or None; decided once a bench folder.
+
+    One operating point is solved from zero. Where that needs source stepping (gmin stepping failed),
+    its node voltages start every other point's direct solve. Where gmin stepping works, each point
+    runs it from zero, because the direct solve from another code's point fails there and gmin
+    stepping from that start takes longer.
+    """
     with _guessing:
         key = Path(setup.folder)
         if key not in _guesses:
@@ -135,10 +141,17 @@ def guess(setup):
             log = spice.run(guess_deck(setup.vdd), folder, setup.header, setup.netlist)
             if "operating point written" not in log:
                 raise RuntimeError(f"{folder}: ngspice stopped before writing the operating point")
-            path = folder / "nodeset.inc"
-            path.write_text(nodeset_text((folder / "solved.ic").read_text()))
-            _guesses[key] = path
+            _guesses[key] = None
+            if source_stepped(log):
+                path = folder / "nodeset.inc"
+                path.write_text(nodeset_text((folder / "solved.ic").read_text()))
+                _guesses[key] = path
         return _guesses[key]
+
+
+def source_stepped(log):
+    """True where ngspice's operating point fell back to source stepping."""
+    return "Starting source stepping" in log
 
 
 def run_code(setup, code, vctrls):

@@ -237,3 +237,25 @@ def test_measure_takes_a_point_of_the_same_bench_run_again(monkeypatch, tmp_path
     other = type("Setup", (), {"folder": tmp_path / "other"})()
     tuning.measure(other, [(18, 0.6)])
     assert runs.count((18, (0.6,))) == 2
+
+
+def test_nodeset_only_where_the_solve_needed_source_stepping(monkeypatch, tmp_path):
+    logs = {
+        "gmin": "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\noperating point written\n",
+        "source": ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                   "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                   "Note: Starting source stepping\nNote: Source stepping completed\noperating point written\n"),
+    }
+
+    def fake(deck, folder, *args, **kwargs):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "solved.ic").write_text(".ic v(vcc) = 1.5\n")
+        return logs[folder.parent.parent.name]
+
+    monkeypatch.setattr(tuning.spice, "run", fake)
+    for name in logs:
+        (tmp_path / name).mkdir()
+    gmin = tuning.guess(type("Setup", (), {"folder": tmp_path / "gmin", "vdd": 1.2, "header": None, "netlist": None})())
+    source = tuning.guess(type("Setup", (), {"folder": tmp_path / "source", "vdd": 1.2, "header": None, "netlist": None})())
+    assert gmin is None
+    assert source.read_text() == ".nodeset v(vcc) = 1.5\n"

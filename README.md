@@ -78,18 +78,12 @@ lock_ns comes from the settling run, in which the tank, cap_bank, coil, output b
 chain are replaced by the phase oscillator (model/oscillator.va, built by OpenVAF) and three toggles
 (model/divider.sp), and every other block stays on transistors. The oscillator is fitted at each
 corner from the loaded tank's tuning points and from the calibration run, which gives gamma, the
-quiet point and the tank's frequency under injection. step_error_pct compares the first ten cycles
-after the step in the settling run and in the ten transistor cycles, each less its first cycle.
-In the ten checked cycles the fb offset moves from -47.2 to -28.2 ps at tt, from -47.7 to -25.9 ps at
-slow and from -45.0 to -33.6 ps at fast. The calibration fit gives gamma 0.154, 0.145 and 0.142 at tt,
-slow and fast, above the plan's 0.08 to 0.12. The settling run locks 522.3 ns after the step at tt
-(final offset +4.8 ps) and 418.2 ns at fast (final offset -20.2 ps, the pump's static offset there),
-and the plot of the tt run is doc/plots/settling_tt.png. At slow the settling top's phase run stops
-with a VBIC time-step failure in the bias core's npn, so lock_ns and step_error_pct are not measured
-there (design failure notes). step_error_pct reads 18.4 percent at tt and 27.7 percent at fast. The
-two runs do not yet start from the same point: the settling run starts at the pump's static offset
-(-21.5 ps at fast), while the calibration puts the transistor run's fb about 5 ps after the
-reference, so at fast the two loops meet the step at points of the pump's characteristic 26 ps apart.
+quiet point and the tank's frequency under injection. The model's charge run gives the pump's static
+offset, and both the settling run and the ten transistor cycles start with fb there. step_error_pct
+compares the first ten cycles after the step in the two runs, each less its first cycle. The model
+runs use trap, and a run that stops on a time-step failure is run again with gear.
+
+{LOOP_FIGURES}
 
 Before the loop was re-sized, the whole transistor settling run (`make loop` at tt on commit 8457b08,
 about 165 CPU minutes) rang near 7 MHz with an overshoot to +28.5 ps and had 9 locked cycles at 600 ns
