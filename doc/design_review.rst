@@ -341,4 +341,7 @@ signoff/pending under the key given in the last column.
        circuits (clean-clone run at b64f11e) rang at a period about 6 percent shorter with an overshoot
        to +24.3 ps, and its first ten cycles after the step differ from the transistors' by 4.4 percent
        of the step. The re-sized loop and its settling at every corner are judged by the lock rows of
-       the loop bench, and model_agreement by its step_error_pct.
+       the loop bench, and model_agreement by its step_error_pct. In the clean-clone CI run at
+       ba9b0f0 the settling run of the re-sized loop locks 450.3, 502.3 and 394.2 ns after the step at
+       tt, slow and fast, with no count error from lock on, and step_error_pct reads 25.3, 19.0 and 4.6
+       percent, so model_agreement stays open at tt.

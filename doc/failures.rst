@@ -328,11 +328,11 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        cycles about 5 ps after the reference, so the two loops met the step at different points
        (27.7 percent at fast, 18.4 at tt, loop testbench at 7bc7758).
      - The transistor cycles now start at the pump's static offset, with the delay code moved to keep
-       the pulses on the zero crossings. At fast the two runs now agree within 3.7 percent (24.8 and
-       25.0 ps recovered in the ten checked cycles), but tt and slow stay above 20 percent: 28.7 and
-       23.9 percent (hand runs at 8aa41b1, gear in the model runs), and 25.3 percent at tt with the
-       mended bound (hand run at 5e41dd2). At tt the settling run recovers 30.3 ps of the step in the
-       ten cycles and the transistor run 15.9 ps. The cause is not found. Not mended.
+       the pulses on the zero crossings. At fast the two runs now agree within 4.6 percent, and slow
+       reads 19.0 percent, but tt stays at 25.3 percent (clean-clone CI at ba9b0f0). At tt the
+       settling run recovers 28.5 ps of the step in the ten checked cycles and the transistor run
+       16.0 ps, at fast 23.7 and 25.1 ps. Hand runs with gear in every model run (8aa41b1) read 28.7,
+       23.9 and 3.7 percent. The cause at tt is not found. Not mended.
    * - bank testbench under the planted bank fault
      - With bit 4's plate copied from bit 3 the bank tunes 8.17 to 9.37 GHz at fast, so no code
        reaches 7.84 to 8.16 GHz, and the testbench stopped with an error in place of a figure. A

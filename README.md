@@ -22,40 +22,39 @@ set where the dips vanish. The IP gives 7.84 to 8.16 GHz and, through a CML divi
 
 ## Results
 
-Figures below come from runs of each testbench through `signoff sim signoff/lastide.toml BENCH
---corner NAME` on clean clones, at the tt, slow and fast corners of signoff/lastide.limits.toml. No
-whole `.ci/run` was completed on this tree (see Run times). The runs are (B) the bank testbench on the
-loaded tank at tt (commit 758b894), slow (c8adc96) and fast (fbe9a6a, the same points in the deck
-form that the command replaced); (M) the model testbench at tt (8a9f381), slow and fast (489f262);
-(L) the loop testbench at tt, slow and fast (7bc7758); (G) the logic testbench (7885a7a); the
-quadrature and fb chain testbenches at b678c33. The
-testbenches have not changed since those commits except in how many runs they start at once. Every
-circuit figure is from the schematic (no block is drawn yet), simulated with the kit's junction
-areas and estimated wire loads. "Worst" is the worst corner, frequency or mismatch sample.
+Figures below come from (C) the signoff section of a clean-clone `.ci/run` at commit ba9b0f0, which
+ran every testbench at every corner it is judged at, (B) the bank testbench at slow and (M) the model
+testbench at tt, each at be15448 through `signoff sim signoff/lastide.toml BENCH --corner NAME` on a
+clean clone. In run C the bank testbench at slow ran past its 60 minutes, because its operating
+points started from a shared solution, which is slow at slow and tt (design failure notes). be15448
+keeps that start to the fast corner, and no circuit or figure of the bank changed with it. Run C was stopped in its fault section
+for the same reason, so no complete `.ci/run` passed on this tree in this work (see Run times). Every
+circuit figure is from the schematic (no block is drawn yet), simulated with the kit's junction areas
+and estimated wire loads. "Worst" is the worst corner, frequency or mismatch sample.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| band_low | at most 7.84 GHz | 7.750 GHz | fast | schematic, bank testbench on the loaded tank (B) |
+| band_low | at most 7.84 GHz | 7.750 GHz | fast | schematic, bank testbench on the loaded tank (C) |
 | band_high | at least 8.16 GHz | 8.454 GHz | slow | schematic, bank testbench (B) |
 | band_overlap | at least 1 code | 1.455 codes | slow | schematic, bank testbench (B) |
-| band_low_mid (vctrl = vdd/2) | at most 7.84 GHz | 7.807 GHz | fast | schematic, bank testbench (B) |
+| band_low_mid (vctrl = vdd/2) | at most 7.84 GHz | 7.807 GHz | fast | schematic, bank testbench (C) |
 | band_high_mid (vctrl = vdd/2) | at least 8.16 GHz | 8.369 GHz | slow | schematic, bank testbench (B) |
-| power | at most 40 mW | 29.20 mW | tt | schematic, loop testbench, ten reference cycles after loop closure (L) |
-| lock_count | 0 cycles | 0 | tt, slow, fast | schematic, loop testbench, ten reference cycles started in lock (L) |
-| lock_sign | 1 | 1 | tt, slow, fast | schematic, loop testbench (L) |
-| lock_typical | at most 1000 ns | 522.3 ns | tt | settling run of the fitted phase oscillator and toggle dividers, every other block on transistors (L) |
-| lock_corners | at most 1000 ns | 522.3 ns at tt, 418.2 ns at fast, not measured at slow | tt, slow, fast | the same settling run at each corner (L) |
-| model_agreement | at most 20 % | 18.4 % at tt, 27.7 % at fast, not measured at slow | tt, slow, fast | settling run against the ten transistor cycles (L) |
-| vctrl_ripple (project row) | at most 5 mV | 4.07 mV (2.16 to 4.07) | slow | schematic, loop testbench, ten reference cycles (L) |
-| loop_bandwidth | 2 to 5 MHz | 4.598 MHz (range 3.849 to 4.598) | slow, 8.16 GHz | model on measured schematic pump and node figures, model testbench (M) |
-| phase_margin | at least 55 deg | 60.49 deg | slow, 8.16 GHz | model testbench (M) |
-| jitter | at most 1.5 ps | 0.236 ps | slow | estimate from the model's noise budget (M) |
-| jitter_stretch (stretch) | at most 1.0 ps | 0.236 ps | slow | estimate from the model's noise budget (M) |
-| quadrature_error | at most 2.5 deg | 1.50 deg (sample 18) | tt, 30 mismatch samples | schematic, quadrature testbench at b678c33 (the divider is not drawn yet) |
+| power | at most 40 mW | 29.20 mW | tt | schematic, loop testbench, ten reference cycles after loop closure (C) |
+| lock_count | 0 cycles | 0 | tt, slow, fast | schematic, loop testbench, ten reference cycles started in lock (C) |
+| lock_sign | 1 | 1 | tt, slow, fast | schematic, loop testbench (C) |
+| lock_typical | at most 1000 ns | 450.3 ns | tt | settling run of the fitted phase oscillator and toggle dividers, every other block on transistors (C) |
+| lock_corners | at most 1000 ns | 502.3 ns (394.2 to 502.3) | slow | the same settling run at each corner (C) |
+| model_agreement | at most 20 % | 25.3 % at tt (19.0 at slow, 4.6 at fast) | tt | settling run against the ten transistor cycles (C) |
+| vctrl_ripple (project row) | at most 5 mV | 3.54 mV (3.30 to 3.54) | tt | schematic, loop testbench, ten reference cycles (C) |
+| loop_bandwidth | 2 to 5 MHz | 4.598 MHz (range 3.849 to 4.598) | slow, 8.16 GHz | model on measured schematic pump and node figures, model testbench (C) |
+| phase_margin | at least 55 deg | 60.49 deg | slow, 8.16 GHz | model testbench (C) |
+| jitter | at most 1.5 ps | 0.236 ps | slow | estimate from the model's noise budget (C) |
+| jitter_stretch (stretch) | at most 1.0 ps | 0.236 ps | slow | estimate from the model's noise budget (C) |
+| quadrature_error | at most 2.5 deg | 1.50 deg (sample 18) | tt, 30 mismatch samples | schematic, quadrature testbench (C; the divider is not drawn yet) |
 | duty_cycle | 47.5 to 52.5 % | 49.17 % (range 49.17 to 51.10) | tt, 30 mismatch samples | schematic, the same run |
-| logic_bench | 0 failures | 1 failure (slip case) | one run | RTL through d_cosim around the behavioural plant, logic testbench (G) |
-| logic_reset | 0 unknown outputs | 0 | one run | Icarus reset test (G) |
-| fb_chain_cold (project row) | fb toggles, 32 tank cycles a period | met | slow, -40 C, both supplies 5 % low | schematic, fb chain testbench at b678c33 |
+| logic_bench | 0 failures | 1 failure (slip case) | one run | RTL through d_cosim around the behavioural plant, logic testbench (C) |
+| logic_reset | 0 unknown outputs | 0 | one run | Icarus reset test (C) |
+| fb_chain_cold (project row) | fb toggles, 32 tank cycles a period | met | slow, -40 C, both supplies 5 % low | schematic, fb chain testbench (C) |
 | fb_chain_cold_duty (project row) | 45 to 55 % | 63.3 % | slow, -40 C, both supplies 5 % low | schematic, the same run |
 | ref_spur, timing_alignment | -40 dBc, 6 ps | not measured |  | the injection testbench is not in CI (see below) |
 | relock, cold_start | 2 us, 40 us | not measured |  | the model testbench does not run the RTL yet; the logic testbench's behavioural plant reads 1.674 us and 29.29 us, which are not the model's figures |
@@ -83,7 +82,15 @@ offset, and both the settling run and the ten transistor cycles start with fb th
 compares the first ten cycles after the step in the two runs, each less its first cycle. The model
 runs use trap, and a run that stops on a time-step failure is run again with gear.
 
-{LOOP_FIGURES}
+In run C the transistor cycles start with fb +3.81, +15.81 and -21.17 ps after the reference at tt,
+slow and fast, and in the ten checked cycles the fb offset moves from -42.1 to -26.1 ps at tt, from
+-32.8 to -17.1 ps at slow and from -68.5 to -43.4 ps at fast. The calibration fit gives gamma 0.154,
+0.145 and 0.142, above the plan's 0.08 to 0.12. The settling run locks 450.3 ns after the step at tt,
+502.3 ns at slow and 394.2 ns at fast, each with no count error from lock on and a final offset
+within 1.2 ps of the pump's static offset. step_error_pct reads 25.3 percent at tt, 19.0 at slow and
+4.6 at fast. At tt the settling run recovers 28.5 ps of the step in the ten checked cycles and the
+transistors 16.0 ps, and the cause is not found. doc/plots/settling_tt.png is the tt settling run
+of run C, drawn by the loop testbench.
 
 Before the loop was re-sized, the whole transistor settling run (`make loop` at tt on commit 8457b08,
 about 165 CPU minutes) rang near 7 MHz with an overshoot to +28.5 ps and had 9 locked cycles at 600 ns
@@ -177,35 +184,39 @@ attempts) are not repaired yet, and each attempt is in the design failure notes.
 
 ### Run times
 
-CPU times are single-threaded ngspice runs with the Python around them.
+CPU times are single-threaded ngspice runs with the Python around them, read from each testbench's
+own `cpu:` line. With every core busy they run up to twice as long as on a quiet machine.
 
 | run | CPU |
 |---|---|
 | whole top cell on transistors | about 9 CPU s a simulated ns, about 20 ms a time step |
-| loop testbench (tuning points, calibration, ten closed cycles, the model's charge and settling runs) | 73, 42 and 83 CPU min at tt, slow and fast (slow without its settling run), up to 3 CPU at a time, four loop testbenches and a bank testbench sharing the 8 cores |
-| model testbench (pump, node, tuning points at three frequencies, noise budget) | 23, 25 and 34 CPU min at tt, slow and fast |
-| bank testbench on the loaded tank | 19, 23 and 33 CPU min at tt, slow and fast |
-| one tuning point of the loaded tank | about 19 CPU s at tt and 35 at fast, where every operating point falls back to source stepping |
-| logic testbench (ten cases through d_cosim) and reset test | about 29 CPU min |
+| settling top (phase oscillator, toggles, other blocks on transistors) | about 1.3 CPU s and 66 time points a simulated ns at tt |
+| loop testbench (tuning points, calibration, ten closed cycles, the model's charge and settling runs) | 72, 74 and 76 CPU min at tt, slow and fast (C), up to 3 CPU at a time |
+| model testbench (pump, node, tuning points at three frequencies, noise budget) | 25 CPU min at tt (M), 26 at fast (C) |
+| bank testbench on the loaded tank | 19 CPU min at slow (B), 19 at fast (C), 16 at tt at a7c7d55 |
+| one tuning point of the loaded tank | about 18 CPU s at tt and slow, 25 to 30 at fast with the operating point from the shared start |
+| logic testbench (ten cases through d_cosim) and reset test | 32 CPU min (C) |
 | quadrature testbench | about 55 CPU s a mismatch sample, 30 samples at tt |
 | fb chain testbench (cold crossing row) | about 3.5 CPU min |
 | noise budget alone (`make noise`) | 5 to 6 CPU min a corner |
-| whole transistor settling run (`make loop`) | 165 CPU min at tt |
+| whole transistor settling run (`make loop`) | 165 CPU min at tt, before the loop re-size |
 | pfd testbench (block, by hand) | about 9 CPU min a corner |
 | vco testbench (block, by hand) | about 3.5 CPU min a corner |
 | sizing tables (make tables-check) | 85 s |
 
-No whole `.ci/run` was completed on this tree in this work. A clean-clone run at c8adc96 was stopped
-after 25 minutes, when it showed that signoff starts its jobs in the order of the locked rows, so the
-loop testbench (first row: power) waited behind the bank, model and 30 quadrature jobs while the
-bank and model testbenches ran four ngspice runs each on the 8 cores. The bank, model and logic
-testbenches now start a further run only while a core is free, so the quadrature samples clear and
-the loop testbench starts early. The figures above come from the hand runs named in the table,
-each made through `signoff sim` on a clean clone. The spec checks need about 370 CPU minutes over the
-three corners and the three faults (bank, pump reference and logic, each rerunning its testbench) about
-170 more, so CI is expected to take about 90 to 100 minutes on 8 cores, over the 60 minutes that it
-must stay under. The last complete run, at b64f11e, took 81 minutes and 285 CPU minutes; the project
-runner recorded 4693 s for its landing.
+Run C's signoff section took 4178 s (70 minutes) on 8 cores and about 560 CPU minutes, read from the
+machine's counters over the run, with a few minutes of one hand-run loop testbench inside that. Its
+bank testbench at tt took 56 CPU minutes and at slow more than its 60-minute limit, because of the
+shared operating-point start that be15448 keeps to fast, and its model testbench took 38 CPU minutes
+at tt and slow for the same reason. signoff starts its jobs in the order of the locked rows, so the
+loop testbench starts only after the bank and model testbenches and the 30 quadrature samples have
+their slots, about 17 minutes into the run, and then needs about 50 minutes of wall clock, because
+its calibration and its ten transistor cycles (about 90 ns of the whole top cell each) run one after
+the other. The fault section reruns the bank and model testbenches at every corner and the logic
+testbench once, about 130 CPU minutes. A whole run is therefore expected to take about 90 minutes on
+8 cores, over the 60 minutes that it must stay under and within the 120-minute limit. The last
+complete landing, at a7c7d55, ran 5173 s and failed on the two errors that this work mends (the
+slow loop testbench's time-step failure and the bank testbench's stop under the planted bank fault).
 
 The injection testbench (`make injection`) plans about 540 CPU minutes a corner on transistors. It
 now takes the loop testbench's preset and calibration as they are, but it was not run in this work,
