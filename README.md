@@ -185,15 +185,18 @@ attempts) are not repaired yet, and each attempt is in the design failure notes.
 ### Run times
 
 CPU times are single-threaded ngspice runs with the Python around them, read from each testbench's
-own `cpu:` line. With every core busy they run up to twice as long as on a quiet machine.
+own `cpu:` line. With every core busy they run up to twice as long as on a quiet machine. (D) is a
+clean-clone `.ci/run` at dac5b5e, whose bank and model testbenches had finished and whose loop
+testbench was still running when this table was written. Its bank figures equal run C's at tt and
+fast and run B's at slow.
 
 | run | CPU |
 |---|---|
 | whole top cell on transistors | about 9 CPU s a simulated ns, about 20 ms a time step |
 | settling top (phase oscillator, toggles, other blocks on transistors) | about 1.3 CPU s and 66 time points a simulated ns at tt |
 | loop testbench (tuning points, calibration, ten closed cycles, the model's charge and settling runs) | 72, 74 and 76 CPU min at tt, slow and fast (C), up to 3 CPU at a time |
-| model testbench (pump, node, tuning points at three frequencies, noise budget) | 25 CPU min at tt (M), 26 at fast (C) |
-| bank testbench on the loaded tank | 19 CPU min at slow (B), 19 at fast (C), 16 at tt at a7c7d55 |
+| model testbench (pump, node, tuning points at three frequencies, noise budget) | 22, 23 and 26 CPU min at tt, slow and fast (D) |
+| bank testbench on the loaded tank | 19, 17 and 18 CPU min at tt, slow and fast (D) |
 | one tuning point of the loaded tank | about 18 CPU s at tt and slow, 25 to 30 at fast with the operating point from the shared start |
 | logic testbench (ten cases through d_cosim) and reset test | 32 CPU min (C) |
 | quadrature testbench | about 55 CPU s a mismatch sample, 30 samples at tt |
