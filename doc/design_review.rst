@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan. They worked concrete cases through it by reading, arithmetic and small
 cycle-by-cycle phase models, and reported only faults that they could show with a failing case. A second
 reading of the plan added R11 to R15. Later readings of the first transistor loop, of the changed plan and
-of the whole transistor settling run added R16 to R34. Every fix below is part of the plan that the
+of the whole transistor settling run added R16 to R34, and readings of the fitted model, the
+repaired blocks and the changed plan added R35 to R46. Every fix below is part of the plan that the
 circuits follow. Where the test or run that covers a finding is not built yet, the finding stands in
 signoff/pending under the key given in the last column.
 
@@ -345,3 +346,112 @@ signoff/pending under the key given in the last column.
        ba9b0f0 the settling run of the re-sized loop locks 450.3, 502.3 and 394.2 ns after the step at
        tt, slow and fast, with no count error from lock on, and step_error_pct reads 25.3, 19.0 and 4.6
        percent, so model_agreement stays open at tt.
+
+   * - R35
+     - The ten transistor cycles start at the vctrl solved on the tank with its pulse generator idle,
+       while the settling run starts from the frequency that the calibration run measured with injection
+       on, about 2 MHz lower at tt. That is about 1 ps a reference cycle, about 10 ps over the ten checked
+       cycles, the size of the gap between the two runs (28.5 ps of the step recovered by the model,
+       16.0 ps by the transistors at tt).
+     - model_agreement misses at tt, and every figure taken from the model's start is suspect
+     - Both runs start from one state, vctrl solved with injection on, and each prints its frequency
+       error and pulse misalignment at closure.
+     - the loop testbench's step_error_pct, and a test that holds both starts together (not built:
+       ``review_r35``)
+   * - R36
+     - The gamma bench reports a secant between 10 ps each side, the loop fit a sine-law slope with each
+       pulse timed by the minimum of injp, 1.5 to 2 ps nearer the zero crossing than the current's
+       centroid. On the same pulses at tt the secant reads 0.097 and the sine-law fit 0.121.
+     - the pending reason on gamma compares unlike figures, and the noise budget takes the worst of
+       three guessed values
+     - gamma is the slope of the sine law about the injection current's centroid, fitted over at least
+       five timing offsets, in the gamma bench, the loop fit and the noise budget alike.
+     - a fit unit case with a known gamma and a pulse marker moved toward the crossing, and the gamma
+       bench at every corner (not built: ``review_r36``, ``gamma_corners``)
+   * - R37
+     - With no injection the loaded tank's env ripples 3.8 to 7.2 mV peak to peak at twice the tank
+       frequency, and its valley leaves 0.47 mV above the threshold at slow, against comparator offsets of
+       1 to 3.7 mV sigma.
+     - no calibration at slow, so ref_spur and timing_alignment can't be met
+     - The detector filters its ripple below a quarter of the threshold depth with recovery under 1 ns,
+       and an AC-coupled amplifier of about 20 dB feeds the comparator, whose threshold is set against the
+       amplifier's own level, as in the envelope-detection dissertation's aligner (chapter 5, section
+       5.2.1).
+     - the envelope testbench on the real loaded tank at every corner (not built: ``review_r37``,
+       ``review_r18``)
+   * - R38
+     - The benches took about 410 CPU minutes and the faults 130 to 157 more, about 90 minutes on 8 cores
+       against the 60 of the plan, because faults reran the longest benches at every corner, the settling
+       run went to 900 ns and the model bench repeated band searches.
+     - the injection bench, the drawn divider and the flow can't be added, and a 2-core machine fails
+       CI
+     - Every circuit fault fails a row of a bench of a few CPU minutes, the settling run stops at lock
+       plus 32 cycles and a margin, and each bench computes only what it judges.
+     - each bench's printed CPU time and the clean-clone run's wall time, recorded in the README's run
+       times (``cpu_budget`` while the split is not met)
+   * - R39
+     - The logic bench's plant runs with no injection and keeps its oscillator running through standby,
+       so its relock figures never see the oscillator's restart, the divider release or the injection.
+     - relock
+     - The wake runs on the corner's model, with the oscillator stopped in standby, the fitted gamma,
+       the divider release of R15 and the measured vctrl droop.
+     - the model bench's relock_us (not built: ``lastide:spec:relock``, ``review_r39``)
+   * - R40
+     - With the pump enabled and up and dn low at tt its net output current is -0.1 uA at 0.3 V and
+       +0.51 uA at 0.9 V, so with the loop open vctrl runs up at about 2 mV/us toward 1.19 V.
+     - wake with the pfd held in reset, and the dead-clock state
+     - The pump's idle current against vctrl is measured and bounded or used by the wake model, and the
+       pump is tri-stated whenever the pfd is held in reset longer than a wake.
+     - the standby bench and the model's wake case (not built: ``review_r40``)
+   * - R41
+     - An independent deck of the pfd and pump still sees the net charge a cycle grow at the tenth cycle
+       at fast, and reads -22 ps at slow and +30 ps at fast at mid vctrl against the pfd testbench's
+       -1.2 and +24.5 ps.
+     - the offset that the PLL holds during the timing search, and the injection bench's held state
+     - The pfd testbench reads the offset only after its per-cycle change has stayed under 0.1 ps for ten
+       cycles, fails otherwise, and states the drive it used.
+     - the pfd testbench at every corner (not built: ``review_r41``, ``pump_bias_settling``)
+   * - R42
+     - A sweep of three codes each way at three temperatures and the spur at slow and fast come to 23
+       runs of 88 to 104 ns of the tank and pulse path plus five gated calibrations, 130 to 260 CPU
+       minutes against the 60 reserved.
+     - the injection bench can't enter CI, or CI can't finish
+     - The split is set from each bench's measured cost, and the injection bench starts each code from a
+       state predicted in tank phase and amplitude as well as vctrl, so each run is short.
+     - each bench's printed CPU time and the recorded wall times; the injection bench (not built:
+       ``review_r42``)
+   * - R43
+     - The in-lock check tests only the codes just inside both stored edges, so a move shows once an
+       edge code turns noisy, and by then the rounded centre can be 1.5 codes off, 6.7 ps at tt and
+       7.6 ps at slow.
+     - timing error after drift
+     - The in-lock check tests the codes just inside and just outside each stored edge and re-centres on
+       any change. The slow drift through 86 ps is a make target with its result recorded.
+     - the model's drift row and the make target's record (not built: ``review_r43``)
+   * - R44
+     - A gated test in lock turns injection off for a logic cycle, and the bare tank runs about 1.8 MHz
+       off under the PLL, so it moves 3.6 ps before the burst and one stored edge flags at every check.
+       The amplifier's level also settles differently in lock than in the cold search.
+     - false re-centring in lock, and timing error
+     - In lock the injection stays on and only the code changes for the test burst, and each burst is
+       compared with the amplifier's level sampled just before it.
+     - a row of the envelope testbench that the in-lock and cold tests flag the same codes, and the
+       model's in-lock case (not built: ``review_r44``)
+   * - R45
+     - Under injection the tank reads exactly 32 times the reference anywhere within fref times gamma
+       over 4 pi, 1.6 to 2.4 MHz each way, so a start solved in frequency passes a 0.2 MHz test while the
+       tank sits 8.4 ps off its quiet point.
+     - model_agreement and the injection bench's solved state
+     - vctrl is solved on the pulse misalignment, the tank's crossing against the injection current's
+       centroid, to within 0.5 ps, and the two runs' starts are held within 0.5 ps of each other.
+     - the loop testbench's printed misalignment at closure and its test (not built: ``review_r45``)
+   * - R46
+     - The threshold is set at the amplifier's output, about ten times the depth referred to env, while
+       the offset limit and the margin compare figures referred to env against it, so the slow chain of
+       R37 would pass every such check and still not calibrate. A fixed threshold also stops tracking
+       the tank's swing, 0.20 V at slow and 0.31 V at fast.
+     - a detector that passes its rows and can't calibrate
+     - Depth, ripple, excursion and offset are all referred to env through the gain measured at each
+       corner, and the depth referred to env tracks the tank's swing within 25 percent, or the quiet
+       window is shown at each corner.
+     - the envelope testbench at tt, slow, fast and slow at -40 C (not built: ``review_r46``)
