@@ -32,48 +32,35 @@ class Operating:
 
 
 def given_kvco(value):
-    def kvco(setup, frequency):
-        return Operating(value, None, f"Kvco {value / 1e6:.0f} MHz/V given on the command line")
-    return kvco
+    return [Operating(value, None, f"Kvco {value / 1e6:.0f} MHz/V given on the command line")] * len(FREQUENCIES)
 
 
-def tuned_kvco(setup, frequency):
-    """Kvco where the loaded tank's tuning surface meets frequency, at the band the logic would pick."""
-    code, vctrl, _, slope, _ = tuning.operating_point(setup, frequency, workers=1)
-    if slope <= 0:
-        raise RuntimeError(f"band {code} falls with vctrl at {vctrl:.3f} V ({slope / 1e6:.0f} MHz/V)")
-    return Operating(slope, vctrl, f"Kvco {slope / 1e6:.0f} MHz/V from the loaded tank's tuning surface, "
-                                   f"band {code} at vctrl {vctrl:.3f} V")
+def tuned_kvco(setup):
+    """Kvco where the loaded tank's tuning surface meets each frequency, at the band the logic would pick."""
+    operating = []
+    for frequency, (code, vctrl, _, slope, _) in zip(FREQUENCIES, tuning.operating_points(setup, FREQUENCIES)):
+        if slope <= 0:
+            raise RuntimeError(f"band {code} falls with vctrl at {vctrl:.3f} V ({slope / 1e6:.0f} MHz/V) "
+                               f"for {frequency / 1e9:.2f} GHz")
+        operating.append(Operating(slope, vctrl, f"Kvco {slope / 1e6:.0f} MHz/V from the loaded tank's tuning "
+                                                 f"surface, band {code} at vctrl {vctrl:.3f} V"))
+    return operating
 
 
-def operating_points(setup, kvco):
-    """Kvco at each frequency, the three band searches side by side after the point they share."""
-    if kvco is tuned_kvco:
-        # every search starts at the middle code at vdd/2
-        tuning.measure(setup, [(tuning.CODES // 2, round(setup.vdd / 2, 6))], workers=1)
-    with ThreadPoolExecutor(max_workers=len(FREQUENCIES)) as pool:
-        return list(pool.map(lambda frequency: kvco(setup, frequency), FREQUENCIES))
+def node_points(setup, operating):
+    """vctrl of the pump and node: the centre of the operating points' span, or the window's three points.
+
+    The operating points lie within half a band step of vdd/2, over which the pump's gain and the
+    node's impedance move by well under a percent, so one measurement at the centre serves them all.
+    """
+    known = [point.vctrl for point in operating if point.vctrl is not None]
+    if not known:
+        return node.points(setup.vdd)
+    return (round((min(known) + max(known)) / 2, 4),)
 
 
-def interpolate(tables, pumps, vctrl):
-    """Node impedance (running tank) and pump current interpolated linearly in vctrl."""
-    where = np.array([table.vctrl for table in tables])
-    if vctrl < where[0] or vctrl > where[-1]:
-        raise ValueError(f"vctrl {vctrl:.3f} V lies outside the measured {where[0]:.2f} to {where[-1]:.2f} V")
-    upper = int(np.clip(np.searchsorted(where, vctrl), 1, where.size - 1))
-    share = (vctrl - where[upper - 1]) / (where[upper] - where[upper - 1])
-    low, high = tables[upper - 1], tables[upper]
-    if not np.array_equal(low.frequency, high.frequency):
-        raise ValueError("the node tables were taken at different frequencies")
-    impedance = (1 - share) * low.impedance() + share * high.impedance()
-    current = (1 - share) * pumps[upper - 1].current + share * pumps[upper].current
-    return linear.Node(low.frequency, impedance), current
-
-
-def loop_points(tables, pumps, operating):
-    """(vctrl, node, pump current) at which the loop is judged for one output frequency."""
-    if operating.vctrl is not None:
-        return [(operating.vctrl, *interpolate(tables, pumps, operating.vctrl))]
+def loop_points(tables, pumps):
+    """(vctrl, node, pump current) at each vctrl where the pump and node were measured."""
     return [(table.vctrl, linear.Node(table.frequency, table.impedance()), pump.current)
             for table, pump in zip(tables, pumps)]
 
@@ -113,22 +100,20 @@ def main():
     setup = loopdeck.setup("model", args.corner, (), args.out)
     spice.share = spice.Share()
     started = time.process_time()
-    kvco = given_kvco(args.kvco) if args.kvco else tuned_kvco
 
-    # pump and node, noise sources and the tuning surface side by side, as cores allow
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        measured = pool.submit(node.measure, setup)
+    # noise sources beside the tuning points, then pump and node where the loop sits
+    with ThreadPoolExecutor(max_workers=1) as pool:
         sources = pool.submit(noise.measure, setup, OVERLAP)
-        operating = pool.submit(operating_points, setup, kvco)
-        pumps, tables = measured.result()
-        sources, operating = sources.result(), operating.result()
+        operating = given_kvco(args.kvco) if args.kvco else tuned_kvco(setup)
+        pumps, tables = node.measure(setup, node_points(setup, operating))
+        sources = sources.result()
     report(pumps, tables)
 
     failed = False
     for frequency, point in zip(FREQUENCIES, operating):
-        for vctrl, table, current in loop_points(tables, pumps, point):
-            where = (f"model at {frequency / 1e9:.2f} GHz, vctrl {vctrl:.2f} V: linear loop on the measured pump "
-                     f"gain {current * 1e6:.1f} uA and loaded vctrl node (schematic), {point.source}")
+        for vctrl, table, current in loop_points(tables, pumps):
+            where = (f"model at {frequency / 1e9:.2f} GHz, pump and node at vctrl {vctrl:.3f} V: linear loop on the "
+                     f"measured pump gain {current * 1e6:.1f} uA and loaded vctrl node (schematic), {point.source}")
             try:
                 result = linear.crossover(table, current, point.kvco, RATIO)
             except ValueError as failure:

@@ -293,9 +293,9 @@ def read_node(folder, vctrl, log):
     return NodeTable(vctrl, f, admittance, feed, stopped * 1e-12, running * 1e-12, found)
 
 
-def measure(setup, workers=2):
-    """Pump and loaded node at the three vctrl points, at most workers ngspice runs at a time."""
-    where = points(setup.vdd)
+def measure(setup, where=None, workers=2):
+    """Pump and loaded node at each vctrl point (default points()), at most workers ngspice runs at a time."""
+    where = points(setup.vdd) if where is None else where
     with ThreadPoolExecutor(max_workers=workers) as pool:
         nodes = [pool.submit(measure_node, setup, vctrl) for vctrl in where]
         pumps = [pool.submit(measure_pump, setup, vctrl) for vctrl in where]

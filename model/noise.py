@@ -261,7 +261,7 @@ def integrated_contributions(log, stage):
     if "" not in {name for name, _ in entries}:
         raise ValueError(f"stage {stage}: no onoise_total")
     names = {name for name, _ in entries if name}
-    devices = {name for name in names if not any(name.startswith(other + "_") for other in names)}
+    devices = {name for name in names if not any(prefix in names for prefix in prefixes(name))}
     if not devices:
         raise ValueError(f"stage {stage}: no device contributions")
     parts = {device: 0.0 for device in devices}
@@ -269,12 +269,17 @@ def integrated_contributions(log, stage):
     for name, value in entries:
         if not name or name in devices:
             continue
-        owner = max((device for device in devices if name.startswith(device + "_")), key=len)
+        owner = max((prefix for prefix in prefixes(name) if prefix in devices), key=len)
         parts[owner] += value**2
         counted.add(owner)
     own = dict(entries)
     return {device: float(np.sqrt(parts[device])) if device in counted else own[device]
             for device in devices}
+
+
+def prefixes(name):
+    """Every leading part of name that ends just before an underscore."""
+    return [name[:index] for index, character in enumerate(name) if character == "_" and index]
 
 
 def stage_noise(totals, block, devices):

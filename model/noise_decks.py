@@ -139,8 +139,13 @@ def kick_source(times, charge):
     return f"ikick tp tn pwl({pwl(points)})\n"
 
 
-def isf_deck(times, charge, stop, full=False, step=0.625e-12):
-    """Kicked tank: coil, vco and cap_bank at the mid code on the bias block, with its real loads."""
+def isf_deck(times, charge, stop, full=False, step=1.25e-12):
+    """Kicked tank: coil, vco and cap_bank at the mid code on the bias block, with its real loads.
+
+    The step gives 100 points a cycle, and the kicks' corners are breakpoints, so each kick's charge
+    is integrated exactly. Half this step reads the free-running noise at 1 MHz 0.6 dB lower at tt,
+    which is less than the change from leaving out a few of the kicks.
+    """
     return "\n".join([
         "lastide tank impulse sensitivity",
         ".include $ROOT/circuits/coil.sp",
@@ -349,6 +354,8 @@ PULSE_STAGES = (
 
 
 HELD = ("v(refp,refn)", "0")
+# steps of the sweeps that narrow on each switching point, down to 0.08 uV
+TRIP_STEPS = (0.01, 2e-4, 4e-6, 8e-8)
 
 
 # a pulse that does not cross zero is timed halfway through its excursion, and its noise is read at
@@ -464,18 +471,24 @@ def pulse_path_deck(netlist, held=None, edge_at=0.5e-9, stop=1.4e-9, start=10e3,
             "set top = \"$&top\"",
             "set half = \"$&half\"",
         ]
-        for trip, members in trips.items():
-            if trip == HELD:
-                continue
-            expression, level = trip
-            lines += [f"* {expression} at {level}", "dc vref_source 0 $top 0.01"]
-            # each sweep narrows on the last one's crossing, down to 0.16 uV steps
-            for step_size in (0.01, 2e-4, 4e-6, 8e-8):
-                lines += [
-                    f"let balance = {expression} - {level}",
-                    "meas dc trip when balance=0 cross=1",
-                ]
-                if step_size > 8e-8:
+        # one coarse sweep finds every cmos stage's switching point roughly
+        switching = [(trip, members) for trip, members in trips.items() if trip != HELD]
+        lines.append(f"dc vref_source 0 $top {TRIP_STEPS[0]}")
+        for number, ((expression, level), _) in enumerate(switching):
+            lines += [
+                f"let balance = {expression} - {level}",
+                "meas dc trip when balance=0 cross=1",
+                f"set coarse{number} = \"$&trip\"",
+            ]
+        for number, ((expression, level), members) in enumerate(switching):
+            lines += [f"* {expression} at {level}", f"let trip = $coarse{number}"]
+            for index, step_size in enumerate(TRIP_STEPS):
+                if index:
+                    lines += [
+                        f"let balance = {expression} - {level}",
+                        "meas dc trip when balance=0 cross=1",
+                    ]
+                if step_size > TRIP_STEPS[-1]:
                     lines += [
                         f"let low = trip - {2 * step_size:.3g}",
                         f"let high = trip + {2 * step_size:.3g}",

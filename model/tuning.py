@@ -23,14 +23,13 @@ KICK = "pulse(0 20m 5p 5p 5p 15p 1)"
 SAVED = "v(tp) v(tn)"
 # code of the one operating point solved from zero, whose node voltages start every other solve
 GUESS_CODE = CODES // 2
-
-
-class MissingPoint(KeyError):
-    """A point that the band search needs and the surface does not hold."""
-
-    def __init__(self, code, vctrl):
-        super().__init__((code, vctrl))
-        self.point = (code, vctrl)
+# codes that are measured at vdd/2 first, for the bank curve that predicts each frequency's code
+CURVE_CODES = (4, 28)
+# a frequency nearer its code than this share of the step to the next code needs no neighbour
+CLEAR = 0.25
+KVCO_GUESS = 415e6
+# spacing in V of the points around the root
+SPAN = 0.015
 
 
 def tank_lines(code, vctrl, vdd):
@@ -164,8 +163,8 @@ def run_code(setup, code, vctrls):
     return {(code, value): read_frequency(folder / f"point{index}.txt") for index, value in enumerate(vctrls)}
 
 
-# points measured in this process, by bench folder, so that searches for several frequencies in one
-# testbench run do not repeat a point; nothing is kept between runs
+# points measured in this process, by bench folder, so that a point asked for again in one testbench
+# run is not run again; nothing is kept between runs
 _measured = {}
 _measuring = threading.Lock()
 
@@ -203,35 +202,138 @@ def measure(setup, points, workers=2):
     return surface
 
 
-def band(surface, frequency, vmid):
-    """The logic's band search: five bits of binary search at vmid, then the nearer bracketing code.
+def predict(curve, code):
+    """Frequency of code at vmid from measured {code: Hz}, with 1/f^2 linear in code between them.
 
-    Code 31 tunes lowest. A point that the search reaches and the surface lacks raises MissingPoint.
+    The bank adds nearly equal units of capacitance, so 1/f^2 is close to a line in the code. Codes
+    outside the measured ones are extrapolated from the two nearest.
     """
-
-    def at(code):
-        if (code, vmid) not in surface:
-            raise MissingPoint(code, vmid)
-        return surface[(code, vmid)]
-
-    code = 0
-    for bit in reversed(range(BITS)):
-        trial = code | 1 << bit
-        if at(trial) >= frequency:
-            code = trial
-    if code < CODES - 1 and abs(at(code + 1) - frequency) < abs(at(code) - frequency):
-        code += 1
-    return code
+    codes = np.array(sorted(curve))
+    if codes.size < 2:
+        raise ValueError(f"the bank curve needs two codes, got {codes.size}")
+    values = np.array([curve[key] for key in codes]) ** -2.0
+    upper = int(np.clip(np.searchsorted(codes, code), 1, codes.size - 1))
+    low, high = upper - 1, upper
+    value = values[low] + (values[high] - values[low]) * (code - codes[low]) / (codes[high] - codes[low])
+    if value <= 0:
+        raise ValueError(f"the bank curve extrapolates to no frequency at code {code}")
+    return float(value ** -0.5)
 
 
-def search(setup, frequency, vmid, workers=2):
-    """Band code by band(), measuring each point that the search reaches; also the points measured."""
-    surface = {}
-    while True:
-        try:
-            return band(surface, frequency, vmid), surface
-        except MissingPoint as missing:
-            surface.update(measure(setup, [missing.point], workers))
+def choose(curve, frequency):
+    """The logic's band for frequency, and the code at vmid that must still be measured to settle it.
+
+    The logic's binary search and nearer-neighbour step pick the code whose vmid frequency lies
+    nearest. That is the curve's nearest code once it is measured, and its neighbour on the far
+    side of frequency is measured too unless frequency lies well inside its own half step.
+    """
+    code = min(range(CODES), key=lambda key: abs(predict(curve, key) - frequency))
+    if code not in curve:
+        return code, code
+    # code 31 tunes lowest
+    neighbour = code + 1 if curve[code] >= frequency else code - 1
+    if not 0 <= neighbour < CODES or neighbour in curve:
+        return code, None
+    step = abs(curve[code] - predict(curve, neighbour))
+    if abs(frequency - curve[code]) < CLEAR * step:
+        return code, None
+    return code, neighbour
+
+
+def bands(setup, frequencies, vmid, workers=2):
+    """Band code of each frequency, and the measured {code: Hz} at vmid that settled them."""
+    surface = measure(setup, [(code, vmid) for code in CURVE_CODES], workers)
+    curve = {code: surface[(code, vmid)] for code in CURVE_CODES}
+    for _ in range(CODES):
+        wanted = {choose(curve, frequency)[1] for frequency in frequencies} - {None}
+        if not wanted:
+            return [choose(curve, frequency)[0] for frequency in frequencies], curve
+        found = measure(setup, [(code, vmid) for code in sorted(wanted)], workers)
+        curve.update({code: found[(code, vmid)] for code in wanted})
+    raise RuntimeError(f"the band choice did not settle after {CODES} rounds")
+
+
+def first_point(found, frequency, vmid):
+    """vctrl at which the code's vmid frequency found and KVCO_GUESS put frequency, or None near vmid."""
+    guess = round(vmid + (frequency - found) / KVCO_GUESS, 4)
+    return None if abs(guess - vmid) < SPAN / 2 else guess
+
+
+def estimate(points, frequency):
+    """vctrl of frequency on the line through the two points nearest it, or from KVCO_GUESS with one."""
+    nearest = sorted(points, key=lambda point: abs(point[1] - frequency))[:2]
+    if len(nearest) == 1:
+        return nearest[0][0] + (frequency - nearest[0][1]) / KVCO_GUESS
+    (v0, f0), (v1, f1) = nearest
+    return v0 + (frequency - f0) * (v1 - v0) / (f1 - f0)
+
+
+def slope(points, at):
+    """Slope at vctrl at of the parabola through the three (vctrl, Hz) points nearest it."""
+    nearest = sorted(points, key=lambda point: abs(point[0] - at))[:3]
+    if len({v for v, _ in nearest}) < 3:
+        raise ValueError(f"{len(nearest)} distinct points near {at:.4f} V, a parabola needs 3")
+    curve = np.polyfit([v - at for v, _ in nearest], [f for _, f in nearest], 2)
+    return float(curve[1])
+
+
+def code_points(surface, code):
+    return sorted((v, f) for (key, v), f in surface.items() if key == code)
+
+
+def operating_points(setup, frequencies, workers=2, verify=False):
+    """(code, vctrl, error, Kvco, points) at which the loaded tank runs at each frequency.
+
+    The band is the logic's choice at vdd/2 (bands). One point of that code where KVCO_GUESS puts
+    the frequency, and two more SPAN either side of where the line through it and vdd/2 puts it,
+    give a parabola whose root is the vctrl and whose slope there is Kvco. With verify, each root
+    is measured until the tank is within 0.2 MHz of its frequency, at most three times, and error
+    is that reading's offset. Without it, error is None.
+    """
+    middle = round(setup.vdd / 2, 6)
+    codes, curve = bands(setup, frequencies, middle, workers)
+    surface = {(code, middle): found for code, found in curve.items()}
+    # each frequency's own vctrl points, which stay apart where two frequencies share a code
+    own = [[middle] for _ in frequencies]
+    first = [first_point(curve[code], frequency, middle) for code, frequency in zip(codes, frequencies)]
+    wanted = [(code, value) for code, value in zip(codes, first) if value is not None]
+    if wanted:
+        surface.update(measure(setup, wanted, workers))
+    for values, value in zip(own, first):
+        if value is not None:
+            values.append(value)
+
+    # the slope comes from three points close around the root, because the varactor's slope changes
+    # by a quarter over 0.1 V, so a parabola that also takes vdd/2 misreads it by a few percent
+    for code, frequency, values in zip(codes, frequencies, own):
+        centre = estimate([(v, surface[(code, v)]) for v in values], frequency)
+        values += [round(centre + side * SPAN, 4) for side in (-1, 1)]
+    surface.update(measure(setup, [(code, v) for code, values in zip(codes, own) for v in values[-2:]], workers))
+
+    results = []
+    for code, frequency, values in zip(codes, frequencies, own):
+        def nearest(at):
+            return {(code, v): surface[(code, v)] for v in sorted(set(values), key=lambda v: abs(v - at))[:3]}
+
+        solved = round(vctrl(nearest((values[-2] + values[-1]) / 2), code, frequency), 5)
+        error = None
+        if verify:
+            for _ in range(3):
+                surface.update(measure(setup, [(code, solved)], workers))
+                values.append(solved)
+                error = surface[(code, solved)] - frequency
+                if abs(error) < 0.2e6:
+                    break
+                solved = round(vctrl(nearest(solved), code, frequency), 5)
+            else:
+                raise RuntimeError(f"band {code} stays {error / 1e6:.2f} MHz off {frequency / 1e9:.4f} GHz at "
+                                   f"vctrl {solved:.5f} V")
+        print(f"tuning points of the loaded tank for {frequency / 1e9:.4f} GHz (code, vctrl V, GHz): "
+              + "; ".join(f"{key} {v:.4f} {f / 1e9:.5f}" for (key, v), f in sorted(surface.items())
+                          if key == code or v == middle))
+        kvco = slope([(v, f) for (_, v), f in nearest(solved).items()], solved)
+        results.append((code, solved, error, kvco, code_points(surface, code)))
+    return results
 
 
 def vctrl(surface, code, frequency):
@@ -259,36 +361,5 @@ def vctrl(surface, code, frequency):
 
 
 def operating_point(setup, frequency, workers=2):
-    """Band code, vctrl, error and Kvco at which the loaded tank runs at frequency.
-
-    The band comes from the logic's search at vdd/2. Four more points of that code give a
-    parabola, and each solved vctrl is measured until the tank is within 0.2 MHz of frequency, at
-    most three times. Kvco is the slope of the parabola through the three points nearest the
-    solution, because a fit over the whole window misses the varactor's local slope.
-    """
-    middle = round(setup.vdd / 2, 6)
-    code, surface = search(setup, frequency, middle, workers)
-    around = [round(middle + step, 4) for step in (-0.1, -0.05, 0.05, 0.1)]
-    surface.update(measure(setup, [(code, value) for value in around], workers))
-
-    # the first solve takes every point of the code, later ones the three nearest the last solve
-    guess = None
-    for _ in range(3):
-        points = sorted(((v, f) for (key, v), f in surface.items() if key == code),
-                        key=lambda point: abs(point[0] - guess) if guess else 0)[:3 if guess else None]
-        solved = round(vctrl({(code, v): f for v, f in points}, code, frequency), 5)
-        surface.update(measure(setup, [(code, solved)], workers))
-        error = surface[(code, solved)] - frequency
-        guess = solved
-        if abs(error) < 0.2e6:
-            break
-    else:
-        raise RuntimeError(f"band {code} stays {error / 1e6:.2f} MHz off {frequency / 1e9:.4f} GHz at "
-                           f"vctrl {solved:.5f} V")
-
-    points = sorted((v, f) for (key, v), f in surface.items() if key == code)
-    nearest = sorted(points, key=lambda point: abs(point[0] - solved))[:3]
-    curve = np.polyfit([v - solved for v, _ in nearest], [f for _, f in nearest], 2)
-    print(f"tuning points of the loaded tank for {frequency / 1e9:.4f} GHz (code, vctrl V, GHz): "
-          + "; ".join(f"{key} {v:.4f} {f / 1e9:.5f}" for (key, v), f in sorted(surface.items())))
-    return code, solved, error, float(curve[1]), points
+    """Band code, vctrl, error and Kvco at which the loaded tank runs within 0.2 MHz of frequency."""
+    return operating_points(setup, [frequency], workers, verify=True)[0]

@@ -37,25 +37,38 @@ def tuning(monkeypatch):
 
 
 def test_kvco_at_the_logic_band_and_its_vctrl(tuning, tmp_path):
-    tuning()
-    operating = bench.tuned_kvco(Setup(tmp_path), 8.0e9)
-    assert operating.kvco == pytest.approx(300e6, rel=1e-6)
-    assert operating.vctrl == pytest.approx(0.6 - 8e6 / 300e6, abs=1e-5)
-    assert "band 22" in operating.source
+    calls = tuning()
+    found = bench.tuned_kvco(Setup(tmp_path))
+    for frequency, operating in zip(bench.FREQUENCIES, found):
+        code = round((8.8e9 - frequency) / 36e6)
+        assert f"band {code} " in operating.source
+        assert operating.kvco == pytest.approx(300e6, rel=1e-6)
+        assert operating.vctrl == pytest.approx(0.6 + (frequency - surface(code, 0.6)) / 300e6, abs=1e-5)
+    asked = [point for call in calls for point in call]
+    assert len(asked) == len(set(asked)) <= 2 + 5 * len(bench.FREQUENCIES)
 
 
 def test_kvco_follows_the_curvature(tuning, tmp_path):
     tuning(curvature=-200e6)
-    operating = bench.tuned_kvco(Setup(tmp_path), 8.0e9)
-    offset = operating.vctrl - 0.6
-    assert surface(22, operating.vctrl, -200e6) == pytest.approx(8.0e9, abs=1e3)
-    assert operating.kvco == pytest.approx(300e6 - 400e6 * offset, rel=1e-6)
+    for frequency, operating in zip(bench.FREQUENCIES, bench.tuned_kvco(Setup(tmp_path))):
+        code = round((8.8e9 - frequency) / 36e6)
+        offset = operating.vctrl - 0.6
+        assert surface(code, operating.vctrl, -200e6) == pytest.approx(frequency, abs=5e3)
+        assert operating.kvco == pytest.approx(300e6 - 400e6 * offset, rel=1e-6)
 
 
 def test_missing_tuning_point_fails(tuning, tmp_path):
-    tuning(drop=((22, 0.57333),))
+    tuning(drop=((22, 0.6),))
     with pytest.raises(KeyError):
-        bench.tuned_kvco(Setup(tmp_path), 8.0e9)
+        bench.tuned_kvco(Setup(tmp_path))
+
+
+def test_node_points_at_the_centre_of_the_operating_points(tmp_path):
+    setup = Setup(tmp_path)
+    operating = [bench.Operating(4e8, vctrl, "") for vctrl in (0.57743, 0.53812, 0.60771)]
+    assert bench.node_points(setup, operating) == (0.5729,)
+    assert bench.node_points(setup, operating[:1]) == (0.5774,)
+    assert bench.node_points(setup, [bench.Operating(4e8, None, "")] * 3) == (0.3, 0.6, 0.9)
 
 
 def table(vctrl, capacitance):
@@ -66,16 +79,11 @@ def table(vctrl, capacitance):
     return NodeTable(vctrl, f, admittance, feed, 1e-15, 1e-15, {})
 
 
-def test_interpolation_between_vctrl_points():
+def test_loop_points_at_every_measured_vctrl():
     tables = [table(0.3, 2e-12), table(0.6, 3e-12), table(0.9, 4e-12)]
     pumps = [Pump(v, current, current, 0.0, 0.0) for v, current in ((0.3, 400e-6), (0.6, 500e-6), (0.9, 700e-6))]
-    node, current = bench.interpolate(tables, pumps, 0.75)
-    assert current == pytest.approx(600e-6)
-    expected = (tables[1].impedance() + tables[2].impedance()) / 2
-    assert node(tables[1].frequency[40]) == pytest.approx(expected[40], rel=1e-6)
-    node, current = bench.interpolate(tables, pumps, 0.45)
-    assert current == pytest.approx(450e-6)
-    with pytest.raises(ValueError, match="outside"):
-        bench.interpolate(tables, pumps, 0.95)
-    given = bench.loop_points(tables, pumps, bench.Operating(400e6, None, "given"))
-    assert [point[0] for point in given] == [0.3, 0.6, 0.9]
+    points = bench.loop_points(tables, pumps)
+    assert [(vctrl, current) for vctrl, _, current in points] == [(0.3, 400e-6), (0.6, 500e-6), (0.9, 700e-6)]
+    node = points[1][1]
+    assert node(tables[1].frequency[40]) == pytest.approx(tables[1].impedance()[40], rel=1e-6)
+    assert [vctrl for vctrl, _, _ in bench.loop_points(tables[1:2], pumps[1:2])] == [0.6]

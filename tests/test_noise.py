@@ -330,3 +330,16 @@ def test_pulse_path_decks_split_the_stages():
         "ref_buffer nand", "ref_buffer inverter", "ref_buffer gate", "ref_buffer drivers"}
     assert "print mean" in first and "tran " in first and "tran " not in held
     assert "rholdp refbp hold 1 noisy=0" in held and "rholdp refbp hold 1e12 noisy=0" in first
+
+
+def test_pulse_path_sweeps_from_zero_once():
+    from benches.loopdeck import LEAF_CELLS
+    from lastide import spice
+
+    first = noise.noise_decks.pulse_path_deck(spice.cells(LEAF_CELLS))
+    assert first.count("dc vref_source 0 $top") == 1
+    sets = [first.index(f"set coarse{number} = ") for number in range(4)]
+    starts = [first.index(f"let trip = $coarse{number}") for number in range(4)]
+    assert first.index("dc vref_source 0 $top") < min(sets) and max(sets) < starts[0]
+    assert starts == sorted(starts) and starts[0] < first.index("dc vref_source $&low") < starts[1]
+    assert first.count("dc vref_source $&low $&high 8e-08") == 4

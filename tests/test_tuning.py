@@ -23,47 +23,149 @@ def write_tank(path, frequency, stop=2e-9, step=2.5e-12, amplitude=0.25, columns
     return path
 
 
-# band search
+def band(surface, frequency, vmid):
+    """The logic's rule: five bits of binary search at vmid, then the nearer bracketing code."""
+    code = 0
+    for bit in reversed(range(5)):
+        if surface[(code | 1 << bit, vmid)] >= frequency:
+            code |= 1 << bit
+    if code < 31 and abs(surface[(code + 1, vmid)] - frequency) < abs(surface[(code, vmid)] - frequency):
+        code += 1
+    return code
 
 
-@pytest.mark.parametrize("target, expected", [(8.0e9, 18), (8.03e9, 17), (8.014e9, 17), (8.011e9, 18)])
-def test_band_keeps_the_nearer_bracketing_code(target, expected):
-    # code 17 runs at 8.035 GHz and code 18 at 7.990 GHz at vmid
-    assert tuning.band(surface_at([VMID]), target, VMID) == expected
+FIXED = 1.37e-20
+UNIT = 1.7e-22
 
 
-def test_band_at_the_ends_of_the_bank():
-    surface = surface_at([VMID])
-    assert tuning.band(surface, 9.5e9, VMID) == 0
-    assert tuning.band(surface, 7.0e9, VMID) == 31
-    assert tuning.band(surface, tank(31, VMID) + 1e6, VMID) == 31
+def bank(code):
+    # 1/f^2 linear in the code, with the top bit 0.3 of a step heavy
+    units = code + 0.3 * (code >= 16)
+    return (FIXED + UNIT * units) ** -0.5
 
 
-def test_band_reads_only_the_points_at_vmid():
-    surface = surface_at([VMID])
-    surface.update({(code, 0.3): 1e9 for code in range(32)})
-    assert tuning.band(surface, 8.0e9, VMID) == 18
+# band choice
 
 
-def test_band_names_the_missing_point():
-    surface = surface_at([VMID], codes=[16, 24])
-    with pytest.raises(tuning.MissingPoint) as missing:
-        tuning.band(surface, 8.0e9, VMID)
-    assert missing.value.point == (20, VMID)
+def test_predict_passes_through_the_measured_codes_and_follows_inverse_square():
+    curve = {4: bank(4), 28: bank(28)}
+    assert tuning.predict(curve, 4) == pytest.approx(bank(4), rel=1e-12)
+    assert tuning.predict(curve, 28) == pytest.approx(bank(28), rel=1e-12)
+    assert tuning.predict(curve, 10) == pytest.approx((FIXED + UNIT * (4 + 24.3 * 6 / 24)) ** -0.5, rel=1e-9)
+    # extrapolated from the two nearest codes on either side
+    assert tuning.predict({4: bank(4), 8: bank(8)}, 0) == pytest.approx(bank(0), rel=1e-9)
+    with pytest.raises(ValueError, match="two codes"):
+        tuning.predict({4: bank(4)}, 5)
 
 
-def test_search_measures_only_what_the_rule_reaches(monkeypatch):
+@pytest.mark.parametrize("frequency", [7.7e9, 7.84e9, 7.9e9, 8.0e9, 8.05e9, 8.16e9, 8.3e9, 9.5e9, 6.0e9])
+def test_bands_agree_with_the_logic_rule(monkeypatch, frequency):
     asked = []
 
     def fake(setup, points, workers=2):
         asked.extend(points)
-        return {point: tank(*point) for point in points}
+        return {point: bank(point[0]) for point in points}
 
     monkeypatch.setattr(tuning, "measure", fake)
-    code, measured = tuning.search(None, 8.0e9, VMID)
-    assert code == 18
-    assert asked == [(16, VMID), (24, VMID), (20, VMID), (18, VMID), (17, VMID)]
-    assert set(measured) == set(asked)
+    codes, curve = tuning.bands(None, [frequency], VMID)
+    full = {(code, VMID): bank(code) for code in range(32)}
+    assert codes == [band(full, frequency, VMID)]
+    assert asked[:2] == [(4, VMID), (28, VMID)]
+    assert len(asked) == len(set(asked)) <= 5
+    assert set(curve) == {code for code, _ in asked}
+
+
+def test_bands_measure_the_neighbour_only_near_half_a_step():
+    curve = {code: bank(code) for code in (4, 12, 28)}
+    step = bank(12) - bank(13)
+    assert tuning.choose(curve, bank(12) - 0.2 * step) == (12, None)
+    assert tuning.choose(curve, bank(12) - 0.4 * step) == (12, 13)
+    assert tuning.choose(curve, bank(12) + 0.4 * step) == (12, 11)
+    assert tuning.choose(curve, bank(10)) == (10, 10)
+    curve[13] = bank(13)
+    assert tuning.choose(curve, bank(12) - 0.6 * step) == (13, None)
+
+
+def test_bands_share_the_curve_between_frequencies(monkeypatch):
+    asked = []
+
+    def fake(setup, points, workers=2):
+        asked.extend(points)
+        return {point: bank(point[0]) for point in points}
+
+    monkeypatch.setattr(tuning, "measure", fake)
+    frequencies = [7.84e9, 8.0e9, 8.16e9]
+    codes, _ = tuning.bands(None, frequencies, VMID)
+    full = {(code, VMID): bank(code) for code in range(32)}
+    assert codes == [band(full, frequency, VMID) for frequency in frequencies]
+    assert len(asked) == len(set(asked)) <= 2 + 2 * len(frequencies)
+
+
+def test_bands_stop_on_a_missing_point(monkeypatch):
+    monkeypatch.setattr(tuning, "measure", lambda setup, points, workers=2: {})
+    with pytest.raises(KeyError):
+        tuning.bands(None, [8.0e9], VMID)
+
+
+# operating points
+
+
+def test_first_point_from_the_guessed_slope_unless_near_vmid():
+    assert tuning.first_point(8.0e9, 8.0e9 + 41.5e6, VMID) == pytest.approx(0.7)
+    assert tuning.first_point(8.0e9, 8.0e9 - 41.5e6, VMID) == pytest.approx(0.5)
+    assert tuning.first_point(8.0e9, 8.0e9 + 2e6, VMID) is None
+
+
+def test_estimate_on_the_line_through_the_nearest_two():
+    points = [(0.5, tank(18, 0.5)), (0.6, tank(18, 0.6)), (0.9, 7.0e9)]
+    assert tuning.estimate(points, tank(18, 0.55)) == pytest.approx(0.55)
+    assert tuning.estimate(points, tank(18, 0.45)) == pytest.approx(0.45)
+    assert tuning.estimate(points[1:2], tank(18, 0.6) + 41.5e6) == pytest.approx(0.7)
+
+
+def test_slope_of_the_nearest_parabola():
+    points = [(v, tank(18, v, -300e6)) for v in (0.4, 0.55, 0.6, 0.65, 0.9)]
+    assert tuning.slope(points, 0.58) == pytest.approx(400e6 - 2 * 300e6 * (0.58 - VMID), rel=1e-9)
+    with pytest.raises(ValueError, match="parabola"):
+        tuning.slope(points[:2], 0.58)
+
+
+@pytest.mark.parametrize("curvature", [-300e6, 0.0, 300e6])
+def test_operating_points_of_the_bank(monkeypatch, curvature):
+    asked = []
+
+    def fake(setup, points, workers=2):
+        asked.extend(points)
+        return {point: tank(*point, curvature) for point in points}
+
+    monkeypatch.setattr(tuning, "measure", fake)
+    setup = type("Setup", (), {"vdd": 1.2})()
+    # 7.99 GHz is code 18's own frequency at vmid, so it needs no first point
+    frequencies = [8.0e9, 8.03e9, 7.99e9]
+    found = tuning.operating_points(setup, frequencies)
+    for frequency, (code, vctrl, error, kvco, points) in zip(frequencies, found):
+        assert code == band({(key, VMID): tank(key, VMID) for key in range(32)}, frequency, VMID)
+        assert tank(code, vctrl, curvature) == pytest.approx(frequency, abs=5e3)
+        assert kvco == pytest.approx(400e6 + 2 * curvature * (vctrl - VMID), rel=1e-6)
+        assert error is None and len(points) >= 3
+        assert max(abs(v - vctrl) for v, _ in sorted(points, key=lambda point: abs(point[0] - vctrl))[:3]) < 0.03
+    assert len(asked) == len(set(asked))
+
+
+def test_operating_point_measures_its_root(monkeypatch):
+    asked = []
+
+    def fake(setup, points, workers=2):
+        asked.extend(points)
+        # a cubic term that the parabola misses, so the first root reads off by more than 0.2 MHz
+        return {(code, v): tank(code, v) + 40e9 * (v - VMID) ** 3 for code, v in points}
+
+    monkeypatch.setattr(tuning, "measure", fake)
+    setup = type("Setup", (), {"vdd": 1.2})()
+    code, vctrl, error, kvco, points = tuning.operating_point(setup, 8.011e9)
+    assert code == 18 and abs(error) < 0.2e6
+    assert (code, round(vctrl, 5)) in asked
+    assert len(points) >= 4
 
 
 # vctrl from a parabola
@@ -259,3 +361,11 @@ def test_nodeset_only_where_the_solve_needed_source_stepping(monkeypatch, tmp_pa
     source = tuning.guess(type("Setup", (), {"folder": tmp_path / "source", "vdd": 1.2, "header": None, "netlist": None})())
     assert gmin is None
     assert source.read_text() == ".nodeset v(vcc) = 1.5\n"
+
+
+def test_operating_points_without_a_first_point(monkeypatch):
+    monkeypatch.setattr(tuning, "measure", lambda setup, points, workers=2: {point: tank(*point) for point in points})
+    setup = type("Setup", (), {"vdd": 1.2})()
+    (code, vctrl, _, kvco, points), = tuning.operating_points(setup, [tank(18, VMID) + 1e6])
+    assert code == 18 and len(points) == 3
+    assert vctrl == pytest.approx(VMID + 1e6 / 400e6, abs=1e-5) and kvco == pytest.approx(400e6)

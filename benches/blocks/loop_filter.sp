@@ -20,7 +20,7 @@ xl_ref ib_ref ib_ref 0 0 npn13G2 Nx=1 selft=0
 
 * vctrl held by the test source, which steps it by vstep and back with the tank running
 vvctrl vctrl 0 dc {vctl} ac 1
-+ pwl(0 {vctl} 4n {vctl} 4.05n {vctl+vstep} 9n {vctl+vstep} 9.05n {vctl})
++ pwl(0 {vctl} 3n {vctl} 3.05n {vctl+vstep} 5.5n {vctl+vstep} 5.55n {vctl})
 cw_vctrl vctrl 0 20f ; top cell wire estimate
 
 * pump enabled and idle, as in lock between pulses
@@ -75,7 +75,8 @@ xth env vth vcc 0 threshold
 xcmp env vth flag clear en ib_comp vcc vdd 0 comparator
 xflagload flagn flag vdd 0 sg13g2_inv_1
 
-ikick tp tn pulse(0 1m 0 10p 10p 20p 1)
+* 20 ma for 20 ps puts the tank near its settled swing at once, so the step can come at 3 ns
+ikick tp tn pulse(0 20m 5p 5p 5p 15p 1)
 
 .control
 option method=trap
@@ -144,20 +145,22 @@ end
 
 * feed capacitance with the tank running
 * The step's charge is read through the feed's own ammeter, up and back, so that any slow drift of
-* the tank's swing cancels between the two halves.
-tran 1p 14n 0 2p
+* the tank's swing cancels between the two halves. Each half lasts under three feed time constants,
+* so the charge is scaled up for a single pole, whose time constant comes from the up half's two halves.
+tran 1p 8n 0 2p
 let ifeed = i(vm_feed)
 let vdiff = v(tp) - v(tn)
-set names = ( qup qdown swing_early swing_late vlow vhigh )
+set names = ( qhalf qup qdown swing_early swing_late vlow vhigh )
 foreach name $names
   let $name = unset
 end
-meas tran qup integ ifeed from=4n to=9n
-meas tran qdown integ ifeed from=9n to=14n
-meas tran swing_early pp vdiff from=3n to=4n
-meas tran swing_late pp vdiff from=13n to=14n
-meas tran vlow find v(vctrl) at=3n
-meas tran vhigh find v(vctrl) at=8n
+meas tran qhalf integ ifeed from=3n to=4.25n
+meas tran qup integ ifeed from=3n to=5.5n
+meas tran qdown integ ifeed from=5.5n to=8n
+meas tran swing_early pp vdiff from=2n to=3n
+meas tran swing_late pp vdiff from=7n to=8n
+meas tran vlow find v(vctrl) at=2.5n
+meas tran vhigh find v(vctrl) at=5n
 foreach name $names
   if $name ge unset
     echo "Error: measure $name did not run"
@@ -168,10 +171,17 @@ if missing eq 0
   if swing_late lt 0.2
     echo "Error: the tank is not oscillating"
   end
-  let cfeed_run_pf = 1e12*(qup - qdown)/(2*(vhigh - vlow))
+  let tail = ((qup - qhalf)/qhalf)^2
+  if tail ge 0.2
+    echo "Error: the feed settles too slowly for the step"
+  end
+  let settled = (1 - tail) + (1 - tail)^2
+  let cfeed_run_pf = 1e12*(qup - qdown)/(settled*(vhigh - vlow))
+  let tau_ns = -2.5/ln(tail)
   let swing_v = swing_late/4
   let growth_pct = 100*(swing_late/swing_early - 1)
   echo "feed_cap_running_pf = $&cfeed_run_pf"
+  echo "feed_tau_ns = $&tau_ns"
   echo "tank_amplitude_diff_v = $&swing_v"
   echo "tank_growth_pct = $&growth_pct"
 end
