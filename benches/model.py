@@ -38,7 +38,8 @@ def given_kvco(value):
 def tuned_kvco(setup):
     """Kvco where the loaded tank's tuning surface meets each frequency, at the band the logic would pick."""
     operating = []
-    for frequency, (code, vctrl, _, slope, _) in zip(FREQUENCIES, tuning.operating_points(setup, FREQUENCIES)):
+    found = tuning.operating_points(setup, FREQUENCIES, workers=1)
+    for frequency, (code, vctrl, _, slope, _) in zip(FREQUENCIES, found):
         if slope <= 0:
             raise RuntimeError(f"band {code} falls with vctrl at {vctrl:.3f} V ({slope / 1e6:.0f} MHz/V) "
                                f"for {frequency / 1e9:.2f} GHz")
@@ -101,12 +102,13 @@ def main():
     spice.share = spice.Share()
     started = time.process_time()
 
-    # noise sources beside the tuning points, then pump and node where the loop sits
+    # noise sources beside the tuning points, then pump and node where the loop sits, never more
+    # than two ngspice runs at a time
     with ThreadPoolExecutor(max_workers=1) as pool:
         sources = pool.submit(noise.measure, setup, OVERLAP)
         operating = given_kvco(args.kvco) if args.kvco else tuned_kvco(setup)
-        pumps, tables = node.measure(setup, node_points(setup, operating))
         sources = sources.result()
+    pumps, tables = node.measure(setup, node_points(setup, operating), workers=2)
     report(pumps, tables)
 
     failed = False
