@@ -145,8 +145,8 @@ end
 
 * feed capacitance with the tank running
 * The step's charge is read through the feed's own ammeter, up and back, so that any slow drift of
-* the tank's swing cancels between the two halves. Each half lasts under three feed time constants,
-* so the charge is scaled up for a single pole, whose time constant comes from the up half's two halves.
+* the tank's swing cancels between the two halves. A half lasts under three feed time constants, so
+* the charge is corrected for a single pole, whose time constant the up half's two quarters give.
 tran 1p 8n 0 2p
 let ifeed = i(vm_feed)
 let vdiff = v(tp) - v(tn)
