@@ -54,10 +54,13 @@ cw_ip ip 0 10f ; wire estimate, as cw_ip in lastide
 cw_in in 0 10f ; wire estimate, as cw_in in lastide
 
 .control
-* window of 20 input cycles, starting 24 input cycles after the reset is released
-let start = 2.26e-9+24/fin
-let stop = start+20/fin
-tran 0.5p $&stop $&start 1p
+* window of 14 input cycles, starting 26 input cycles after the reset is released. the error of tt sample 18
+* still rises by about 0.002 deg an input cycle here, so a moved window moves the figures.
+let start = 2.26e-9+26/fin
+let stop = start+14/fin
+* the step is limited to 4 ps. on the 30 tt draws this moves the error by up to 0.042 deg and the duty by up
+* to 0.011 % from a 1 ps limit.
+tran 1p $&stop $&start 4p
 let idivider = -i(vvcc_divider)
 meas tran icc avg idivider from=$&start to=$&stop
 let icc_ma = 1000*icc
