@@ -68,5 +68,6 @@ echo "icc_ma = $&icc_ma"
 set wr_singlescale
 set wr_vecnames
 wrdata quadrature.txt v(ip) v(in) v(qp) v(qn)
+shell python3 $ROOT/lastide/cpu.py record
 .endc
 .end

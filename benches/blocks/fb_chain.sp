@@ -183,5 +183,6 @@ else
   end
 end
 rusage all
+shell python3 $ROOT/lastide/cpu.py record
 .endc
 .end
