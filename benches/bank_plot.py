@@ -40,8 +40,9 @@ def plot(tables, output):
         codes = sorted({code for code, _, _ in rows})
         low = [min(f for c, _, f in rows if c == code) for code in codes]
         high = [max(f for c, _, f in rows if c == code) for code in codes]
-        line = axis.plot(codes, low, linewidth=1, label=label)[0]
-        axis.plot(codes, high, linewidth=1, color=line.get_color())
+        # the bank testbench runs only the end codes and the codes near the range
+        line = axis.plot(codes, low, linewidth=1, marker=".", label=label)[0]
+        axis.plot(codes, high, linewidth=1, marker=".", color=line.get_color())
         axis.fill_between(codes, low, high, color=line.get_color(), alpha=0.25)
     axis.axhspan(*BAND, color="0.85", zorder=0)
     axis.set_xlabel("band code")
