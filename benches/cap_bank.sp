@@ -91,5 +91,6 @@ print step
 print weight_error
 print step_max_lsb step_min_lsb weight_error_max_lsb
 print cap_min_ff cap_max_ff lsb_ff quality_min
+shell python3 $ROOT/lastide/cpu.py record
 .endc
 .end
