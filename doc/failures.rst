@@ -340,7 +340,9 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        CI at a7c7d55).
      - An end of the range that no band reaches counts as a gap, its distance to the nearest band
        over the median code step at vdd/2 read as a negative overlap. By hand at fast the faulted
-       bank reads -6.86 codes (bank testbench at 8aa41b1 with the patch applied).
+       bank reads -6.86 codes (bank testbench at 8aa41b1 with the patch applied). The bank
+       testbench now runs only the end codes and the codes near the range, so the gap is taken over
+       their mean code step, and the fault is caught by the cap_bank testbench's smallest step.
    * - tuning points solved from a shared operating point
      - Every tuning point of the loaded tank at fast fell back to source stepping in its operating
        point (about 15 CPU s of a 30 s point). Starting each solve from one solved point's node
@@ -350,4 +352,24 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - The shared start is used only where the corner's first solve needs source stepping (fast), and
        tt and slow keep gmin stepping from zero. One point of code 20 reads the same frequency both
        ways at tt and at fast (7.809544 and 8.217464 GHz).
-
+   * - cap_bank, steps over corners
+     - The new cap_bank testbench read the largest code step at 1.330 LSB at tt and 1.481 at slow
+       against 1.25 (step 15 to 16). Bits 0 and 1, a series MIM into a shunt MIM, had 40 and 30 um
+       switches whose on resistance no longer shorted the shunt MIM at 8 GHz once it rose at slow,
+       so the two bits lost 4 to 8 percent of their weight against bits 2 to 4 at slow and gained
+       3 to 5 percent at fast, and bit 4 read 0.28 LSB heavy at slow.
+     - Switches of 160 and 80 um, so the junction takes the same share of the off node as in bits 2
+       to 4, shunt MIMs of 10.1 and 4.95 um to hold the weights, and bits 2 to 4 re-trimmed to 7.95,
+       11.2 and 15.8 um. Every step reads 0.94 to 1.04 LSB at tt, slow and fast (cap_bank testbench,
+       schematic, hand runs).
+   * - tuning points, run length at slow
+     - A tuning point of the loaded tank reads its frequency over 1 ns after 0.6 ns of settling. At
+       slow it reads 0.17 to 0.26 MHz above a 2 ns run (code 15, vctrl 0.47 to 0.67 V), because the
+       varactor's mean charge still settles through its feed, while tt reads within 0.11 MHz. Runs
+       of 1.2 ns or less read 0.3 to 1.2 MHz off at slow.
+     - Not mended. The 1.6 ns run is kept, and the 0.2 MHz to which the loop's preset solves vctrl
+       is not met at slow by that margin.
+   * - noise budget, summary reader
+     - The reader of ngspice's noise summary searched the device names once for each line, which
+       cost about 30 CPU s a corner in Python.
+     - It reads the summary in one pass, with identical results.

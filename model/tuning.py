@@ -17,8 +17,9 @@ CODES = 1 << BITS
 STEP = 2.5e-12
 SETTLE = 0.6e-9
 STOP = 1.6e-9
-# 20 mA for 20 ps across the tank puts it near its settled swing at the first time point, so
-# 0.6 ns of settling reads within 0.2 MHz of a 2 ns run
+# 20 mA for 20 ps across the tank puts it near its settled swing at the first time point. after
+# 0.6 ns of settling a point reads within 0.11 MHz of a 2 ns run at tt, but 0.17 to 0.26 MHz above
+# it at slow, where the varactor's mean charge still settles through its feed
 KICK = "pulse(0 20m 5p 5p 5p 15p 1)"
 SAVED = "v(tp) v(tn)"
 # code of the one operating point solved from zero, whose node voltages start every other solve
