@@ -7,6 +7,7 @@ PLL alone holds.
 import argparse
 import math
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -50,11 +51,18 @@ DELAY_STEP = 2.0e-12
 FAST_STEP = 2.21e-12
 THRESHOLD = 12e-12
 
+# oscillator step bound: under half a c2 period at the fastest band and vctrl (about 215 ps), so
+# every low phase of c2 holds a time point and no divider edge is lost. At 150 ps the wake case
+# stopped advancing at 26.68 us, so the bound stays well below that.
+SPAN = 100e-12
+
 # logic
 START_NS = 200.0
 STATES = {0: "idle", 1: "start", 2: "band", 3: "acquire", 4: "timing", 5: "locking", 6: "locked",
           7: "standby", 8: "wake", 9: "release", 10: "settle", 11: "halt"}
 LOCKED = 6
+# stop rules of the wrapper, each followed by a whole polling round
+FINISH = {"": 0, "lock": 1, "halt": 2}
 OUTPUTS = ("en", "inj_en", "det_en", "pump_en", "preset", "div_rst", "pfd_rst", "clear")
 STATUS, FAULT, BAND, DELAY, HALF, CONTROL, LIMIT, LOWER, UPPER, WRAPS = 6, 7, 1, 2, 3, 0, 5, 8, 9, 10
 
@@ -76,6 +84,7 @@ class Case:
     offset_ps: float = 0.0
     pump_offset: float = 0.0
     leak: float = 1e12
+    finish: str = ""
 
     @property
     def fnom(self):
@@ -87,6 +96,11 @@ def ramp(points, scale):
     return " ".join(f"{t * 1e-6:.9g} {v * scale:.9g}" for t, v in points)
 
 
+def weights(node, bit, count):
+    """G sources that sum the bits of a code on the 1.2 V dac outputs into node."""
+    return "\n".join(f"g{node}{k} 0 {node} {bit}{k}a 0 {2 ** k / 1.2:.12g}" for k in range(count))
+
+
 def deck(case, vvp):
     period = 1 / case.fref
     half_width = min(2 * case.threshold * case.fnom, 0.5)
@@ -95,10 +109,14 @@ def deck(case, vvp):
     if case.stages == 3:
         divider.append("a3 q3_n q2 null rstd q3 q3_n toggle")
     fb = f"q{case.stages}"
-    code = "(v(d0a) + 2*v(d1a) + 4*v(d2a) + 8*v(d3a) + 16*v(d4a) + 32*v(d5a))/1.2"
-    band = "(v(b0a) + 2*v(b1a) + 4*v(b2a) + 8*v(b3a) + 16*v(b4a))/1.2"
-    slip = f"(time > {case.slip_us * 1e-6:.9g} ? {case.slip_hz:.9g} : 0)" if case.slip_us else "0"
+    slip = ""
+    if case.slip_us:
+        slip = f"bslip 0 vtune i = (time > {case.slip_us * 1e-6:.9g} ? {case.slip_hz / KVCO:.9g} : 0)\n"
+    # pulse position in tank cycles, less the parts that follow nodes
+    aim_offset = case.fnom * (case.offset_ps * 1e-12 + DELAY_FIRST - case.pump_offset * VMID)
     pump_gate = f"(time > {case.slip_us * 1e-6:.9g} ? 0 : 1)" if case.slip_us else "1"
+    # the stop condition reads a saved vector only
+    stop = "save v(donea)\nstop when v(donea) gt 0.6\n" if case.finish else ""
     lines = f"""* logic bench, case {case.name}
 .include {BEHAVIOURAL / 'pfd.sp'}
 .include {BEHAVIOURAL / 'tspc_div2.sp'}
@@ -116,12 +134,23 @@ xref4 ref2 0 lclk vdd 0 tspc_div2
 vsoc soc 0 pulse(0 1.2 3n 100p 100p 9.9n 20n)
 vrst rstn 0 pwl(0 0 100n 0 101n 1.2)
 
+* band and delay codes as node voltages
+* Linear sums are G sources into 1 ohm, because a B source evaluates a derivative tree for every
+* node that it reads.
+{weights("band", "b", 5)}
+rband band 0 1
+{weights("code", "d", 6)}
+rcode code 0 1
+
 * oscillator on the tuning surface over band code and vctrl; fshift in MHz moves the tank
 vshift fshift 0 pwl({ramp([(t, f) for t, _, f in drift], 1e-6)})
-btune vtune 0 v = v(vctrl) + (v(fshift)*1e6 + {slip} - {BAND_STEP:.9g}*{band})/{KVCO:.9g}
-nosc vtune vcc vcc c2 phase tank
+gtune 0 vtune vctrl 0 1
+gtune_shift 0 vtune fshift 0 {1e6 / KVCO:.9g}
+gtune_band 0 vtune band 0 {-BAND_STEP / KVCO:.9g}
+rtune vtune 0 1
+{slip}nosc vtune vcc vcc c2 phase tank
 .model tank oscillator fnom={case.fnom:.12g} vmid={VMID} f0={F_HIGH:.12g} kv1={KVCO:.9g} gamma=0
-+ divide=4 vhigh=1.2
++ divide=4 vhigh=1.2 span={SPAN:.6g}
 
 * divider chain
 ac2 [c2] [c2d] divider_in
@@ -146,9 +175,12 @@ rleak vctrl 0 {case.leak:.6g}
 * envelope flag: a pulse at the delay code's time that misses the nearest quiet point of the
 * tank (every half period) by more than the threshold sets it; dshift in ps moves the quiet points
 vdrift dshift 0 pwl({ramp([(t, d) for t, d, _ in drift], 1)})
-bmiss miss 0 v = {math.cos(2 * math.pi * half_width):.12g} - cos(4*pi*(v(phase) +
-+ {case.offset_ps * 1e-12 * case.fnom:.9g} + {case.fnom:.12g}*({DELAY_FIRST:.6g} +
-+ {case.delay_step:.6g}*{code} - v(dshift)*1e-12 + {case.pump_offset:.6g}*(v(vctrl) - {VMID}))))
+gaim 0 aim phase 0 1
+gaim_code 0 aim code 0 {case.fnom * case.delay_step:.12g}
+gaim_drift 0 aim dshift 0 {-case.fnom * 1e-12:.12g}
+gaim_pump 0 aim vctrl 0 {case.fnom * case.pump_offset:.12g}
+raim aim 0 1
+bmiss miss 0 v = {math.cos(2 * math.pi * half_width):.12g} - cos(4*pi*(v(aim) + {aim_offset:.12g}))
 amiss [miss] [missd] zero_in
 ahit [missd inj_en det_en] hit and3
 aset [hit flag] set or2
@@ -160,11 +192,11 @@ aflag set refd null clear flag flag_n detector
 
 * logic
 ain [ref lclk soc rstn] [refd lclkd socd rst_nd] logic_in
-adut [rst_nd socd flag {fb} refd lclkd] [enable inj_en det_en pump_en preset div_rst pfd_rst clear
-+ b4 b3 b2 b1 b0 d5 d4 d3 d2 d1 d0] logic
+adut [rst_nd socd flag {fb} refd lclkd] [done enable inj_en det_en pump_en preset div_rst pfd_rst
++ clear b4 b3 b2 b1 b0 d5 d4 d3 d2 d1 d0] logic
 abuf div_rst rstd buffer
-aout [pump_en preset pfd_rst {fb} b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5]
-+ [pump_ena preseta pfd_rsta fba b0a b1a b2a b3a b4a d0a d1a d2a d3a d4a d5a] logic_out
+aout [pump_en preset pfd_rst {fb} b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 done]
++ [pump_ena preseta pfd_rsta fba b0a b1a b2a b3a b4a d0a d1a d2a d3a d4a d5a donea] logic_out
 .model logic d_cosim simulation="ivlng" sim_args=["{vvp}"]
 .model logic_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 .model buffer d_buffer(rise_delay=1p fall_delay=1p)
@@ -173,9 +205,12 @@ aout [pump_en preset pfd_rst {fb} b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5]
 .control
 set num_threads=1
 save v(phase) v(vctrl) v(fba) v(ref)
-tran 20n {case.stop_us * 1e-6:.9g}
+{stop}tran 20n {case.stop_us * 1e-6:.9g}
 meas tran fb_edge when v(fba)=0.6 rise=last
 meas tran ref_fall when v(ref)=0.6 fall=last
+let stopped = time[length(time) - 1]
+print stopped
+rusage tranpoints traniter
 linearize v(phase) v(vctrl)
 set wr_singlescale
 wrdata analog.txt v(phase) v(vctrl)
@@ -202,6 +237,7 @@ def run_case(case, vvp, osdi):
         (folder / stale).unlink(missing_ok=True)
     (folder / "deck.sp").write_text(deck(case, vvp))
     (folder / "commands.txt").write_text("".join(f"{t:.0f} {a} {d}\n" for t, a, d in case.commands))
+    (folder / "finish.txt").write_text(f"{FINISH[case.finish]}\n")
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
     with SHARE, open(folder / "run.log", "w") as log:
         process = subprocess.Popen(["nice", "ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
@@ -244,11 +280,15 @@ class Run:
                     self.writes.append((int(fields[0]) * 1e-12, int(fields[1]), int(fields[2])))
                 else:
                     raise ValueError(f"{events}: unknown event line {line!r}")
+        self.log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
+        self.stopped = measure(self.log, "stopped")
+
+        # linearize carries the samples on to the planned stop, so a run ended by its stop rule drops them
         self.analog = None
         samples = folder / "analog.txt"
-        if samples.is_file():
+        if samples.is_file() and self.stopped is not None:
             self.analog = np.loadtxt(samples, ndmin=2)
-        self.log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
+            self.analog = self.analog[self.analog[:, 0] <= self.stopped]
 
     def register(self, address, at=None):
         """Last value read from a register at or before a time."""
@@ -482,17 +522,22 @@ def check_case(run):
     return checks
 
 
+def measure(log, name):
+    """Last value that ngspice printed as name = value, or None."""
+    value = None
+    for line in log.splitlines():
+        if line.strip().startswith(name) and "=" in line:
+            value = float(line.split("=")[1].split()[0])
+    return value
+
+
 def fb_against_falling_ref(run):
     """fb edge less the last falling reference edge, from the run's own measures."""
-    found = {}
-    for line in run.log.splitlines():
-        for name in ("fb_edge", "ref_fall"):
-            if line.strip().startswith(name) and "=" in line:
-                found[name] = float(line.split("=")[1].split()[0])
-    if len(found) != 2:
+    fb, ref = measure(run.log, "fb_edge"), measure(run.log, "ref_fall")
+    if fb is None or ref is None:
         return None
     period = 1 / run.case.fref
-    return (found["fb_edge"] - found["ref_fall"] + period / 2) % period - period / 2
+    return (fb - ref + period / 2) % period - period / 2
 
 
 def check_sampling(checks, run):
@@ -677,10 +722,10 @@ def cases():
     drift_stop, stop = 102.0, 120.0
     drift = ((0.0, 0.0, 0.0), (locked, 0.0, 0.0), (drift_stop, 86.0, -60e6), (stop, 86.0, -60e6))
     return [
-        Case("cold_245", 245e6, 42.0),
-        Case("cold_255", 255e6, 42.0),
+        Case("cold_245", 245e6, 42.0, finish="lock"),
+        Case("cold_255", 255e6, 42.0, finish="lock"),
         Case("band_fail", 290e6, 12.0),
-        Case("timing_fail", 250e6, 30.0, threshold=40e-12),
+        Case("timing_fail", 250e6, 30.0, threshold=40e-12, finish="halt"),
         Case("dead_fb", 250e6, 4.0, dead=True),
         Case("double_fb", 250e6, 4.0, stages=2),
         Case("sampling_edge", 250e6, locked + 16.0, pfd_shift=2e-9),
@@ -714,6 +759,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=PARALLEL)
     parser.add_argument("--recheck", action="store_true", help="check the last runs again without simulating")
     args = parser.parse_args(argv)
+    own_cpu = time.process_time()
 
     BUILD.mkdir(parents=True, exist_ok=True)
     unknown = reset_test(BUILD / "reset")
@@ -735,7 +781,14 @@ def main(argv=None):
     for run in runs:
         checks = check_case(run)
         cpu += run.cpu
-        print(f"case {run.case.name}: {run.cpu:.1f} CPU s")
+        line = f"case {run.case.name}: {run.cpu:.1f} CPU s"
+        if run.stopped is not None:
+            line += f", {run.stopped * 1e6:.2f} us simulated"
+        points = measure(run.log, "Transient timepoints")
+        iterations = measure(run.log, "Transient iterations")
+        if points is not None and iterations is not None:
+            line += f", {points:.0f} time points, {iterations:.0f} iterations"
+        print(line)
         for name, passed, detail in checks.items:
             print(f"  {'pass' if passed else 'FAIL'} {name}: {detail}")
             if not passed:
@@ -746,6 +799,9 @@ def main(argv=None):
         print(f"miss: {miss}")
     print(f"unknown_outputs = {unknown}")
     print(f"failures = {failures}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu: {time.process_time() - own_cpu + children.ru_utime + children.ru_stime:.0f} s "
+          f"with the ngspice runs")
     return 0
 
 

@@ -6,7 +6,7 @@
 // keeps polling the status registers. Register reads and output changes go to events.txt.
 module cosim_top (
     input  logic [5:0]  in_bits,    // rst_n soc_clk flag fb ref lclk
-    output logic [18:0] out_bits    // en inj_en det_en pump_en preset div_rst pfd_rst clear b4..b0 d5..d0
+    output logic [19:0] out_bits    // done en inj_en det_en pump_en preset div_rst pfd_rst clear b4..b0 d5..d0
 );
     logic rst_n, soc_clk, flag, fb, ref_clk, lclk;
     assign {rst_n, soc_clk, flag, fb, ref_clk, lclk} = in_bits;
@@ -28,21 +28,25 @@ module cosim_top (
         .pump_trim(pump_trim)
     );
 
-    assign out_bits = {en, inj_en, det_en, pump_en, preset, div_rst, pfd_rst, clear, band, delay};
+    logic done = 1'b0;
+    assign out_bits = {done, en, inj_en, det_en, pump_en, preset, div_rst, pfd_rst, clear, band, delay};
 
-    integer events, commands;
+    integer events, commands, finish, rule;
     initial begin
         events = $fopen("events.txt", "w");
         commands = $fopen("commands.txt", "r");
+        // stop rule: 0 none, 1 after a status read with the lock bit, 2 after the halt state
+        finish = $fopen("finish.txt", "r");
+        if (finish == 0 || $fscanf(finish, "%d", rule) != 1) rule = 0;
     end
 
     // outputs and the state as they change
     logic [18:0] last_out = '1;
     logic [3:0]  last_state = 4'hf;
     always @(out_bits or dut.control.state) begin
-        if (out_bits !== last_out) begin
-            $fdisplay(events, "O %0d %b", $time, out_bits);
-            last_out = out_bits;
+        if (out_bits[18:0] !== last_out) begin
+            $fdisplay(events, "O %0d %b", $time, out_bits[18:0]);
+            last_out = out_bits[18:0];
         end
         if (dut.control.state !== last_state) begin
             $fdisplay(events, "T %0d %0d", $time, dut.control.state);
@@ -60,6 +64,7 @@ module cosim_top (
 
     logic [7:0] seen [16];
     integer poll = 0;
+    integer trigger = -1;
     integer next_time, next_address, next_data, found;
     logic have_command = 1'b0;
     logic [3:0] polled [8] = '{4'h6, 4'h7, 4'h6, 4'h1, 4'h6, 4'h2, 4'h6, 4'h3};
@@ -79,6 +84,7 @@ module cosim_top (
             $fdisplay(events, "R %0d %0d %0d", $time, where, read_data);
             seen[where] = read_data;
         end
+        if (!is_write && where == 4'h6 && read_data[4] && rule == 1 && trigger < 0) trigger = poll;
         $fflush(events);
         req <= 1'b0;
         while (ack_sync !== 1'b0) @(posedge soc_clk);
@@ -106,6 +112,10 @@ module cosim_top (
                 else transfer(1'b0, 4'h6, 8'h00);
                 poll = poll + 1;
             end
+
+            // done a whole polling round after the stop rule's event
+            if (rule == 2 && trigger < 0 && dut.control.state == 4'd11) trigger = poll;
+            if (trigger >= 0 && poll >= trigger + 12) done = 1'b1;
         end
     end
 endmodule

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -9,6 +11,7 @@ def write_run(folder, events, analog=None, log=""):
     (folder / "events.txt").write_text(events)
     if analog is not None:
         np.savetxt(folder / "analog.txt", analog)
+        log += f"stopped = {analog[-1, 0]:e}\n"
     (folder / "run.log").write_text(log)
 
 
@@ -103,3 +106,63 @@ def test_failed_check_counts(tmp_path):
     run = logic.Run(logic.Case("cold_245", 245e6, 1.0), tmp_path, 1, 0.0)
     checks = logic.check_case(run)
     assert checks.failures == 1
+
+
+def linear_sums(text):
+    """Node voltages of the deck's G-source sums into 1 ohm, as {node: {control: gain}}."""
+    sums = {}
+    for line in text.splitlines():
+        if line.startswith("g"):
+            _, low, node, control, _, gain = line.split()
+            assert low == "0"
+            sums.setdefault(node, {})[control] = float(gain)
+    return sums
+
+
+def test_deck_sums_known_answer():
+    # band 17 (b4, b0) and delay code 37 (d5, d2, d0) on 1.2 V dac outputs
+    case = logic.Case("drift_fast_step", 250e6, 1.0, delay_step=logic.FAST_STEP, pump_offset=16.7e-12)
+    text = logic.deck(case, "x.vvp")
+    sums = linear_sums(text)
+    high = {f"b{k}a": 1.2 * (17 >> k & 1) for k in range(5)}
+    high |= {f"d{k}a": 1.2 * (37 >> k & 1) for k in range(6)}
+    band = sum(gain * high[control] for control, gain in sums["band"].items())
+    code = sum(gain * high[control] for control, gain in sums["code"].items())
+    assert band == pytest.approx(17) and code == pytest.approx(37)
+
+    # tuning voltage 0.7 V less 17 band steps of 430 MHz/V, plus a 2 MHz shift
+    nodes = {"vctrl": 0.7, "fshift": 2.0, "band": band}
+    vtune = sum(gain * nodes[control] for control, gain in sums["vtune"].items())
+    assert vtune == pytest.approx(0.7 + (2e6 - 17 * logic.BAND_STEP) / logic.KVCO)
+
+    # pulse position against the checks' own quiet point formula
+    nodes = {"phase": 0.3, "code": code, "dshift": 5.0, "vctrl": 0.7}
+    aim = sum(gain * nodes[control] for control, gain in sums["aim"].items())
+    offset = float(re.search(r"v\(aim\) \+ ([-+.\de]+)\)", text).group(1))
+    expected = 0.3 + case.fnom * (logic.DELAY_FIRST + logic.FAST_STEP * 37 - 5e-12
+                                  + case.pump_offset * (0.7 - logic.VMID))
+    assert aim + offset == pytest.approx(expected)
+
+
+def test_stop_rule_only_where_set():
+    cases = {case.name: case for case in logic.cases()}
+    assert "stop when v(donea)" in logic.deck(cases["cold_245"], "x.vvp")
+    assert "stop when v(donea)" not in logic.deck(cases["drift_fast_step"], "x.vvp")
+    assert {name for name, case in cases.items() if case.finish} == {"cold_245", "cold_255", "timing_fail"}
+
+
+def test_samples_end_at_the_stop(tmp_path):
+    # linearize ran on to 3 us but the stop rule ended the run at 2 us
+    analog = np.array([[0.0, 0.0, 0.6], [1e-6, 0.1, 0.6], [2e-6, 0.2, 0.6], [3e-6, 9.0, 0.6]])
+    np.savetxt(tmp_path / "analog.txt", analog)
+    (tmp_path / "events.txt").write_text("T 0 0\n")
+    (tmp_path / "run.log").write_text("stopped             =  2.000000e-06\n")
+    run = logic.Run(logic.Case("cold_245", 245e6, 3.0), tmp_path, 0, 0.0)
+    assert run.analog[-1, 0] == pytest.approx(2e-6)
+    assert run.sample(1, 3e-6) == pytest.approx(0.2)
+
+    # no stop time printed, so no samples
+    (tmp_path / "run.log").write_text("")
+    run = logic.Run(logic.Case("cold_245", 245e6, 3.0), tmp_path, 0, 0.0)
+    with pytest.raises(ValueError):
+        run.sample(1, 1e-6)
