@@ -130,8 +130,7 @@ vrefp refp 0 pulse(0 1.2 {1e-9 + case.pfd_shift:.9g} 20p 20p {period / 2 - 20e-1
 xref2 ref 0 ref2 vdd 0 tspc_div2
 xref4 ref2 0 lclk vdd 0 tspc_div2
 
-* register master clock and power-on reset
-vsoc soc 0 pulse(0 1.2 3n 100p 100p 9.9n 20n)
+* power-on reset
 vrst rstn 0 pwl(0 0 100n 0 101n 1.2)
 
 * band and delay codes as node voltages
@@ -191,8 +190,8 @@ aflag set refd null clear flag flag_n detector
 .model detector d_dff(clk_delay=300p set_delay=1p reset_delay=10p rise_delay=1p fall_delay=1p)
 
 * logic
-ain [ref lclk soc rstn] [refd lclkd socd rst_nd] logic_in
-adut [rst_nd socd flag {fb} refd lclkd] [done enable inj_en det_en pump_en preset div_rst pfd_rst
+ain [ref lclk rstn] [refd lclkd rst_nd] logic_in
+adut [rst_nd flag {fb} refd lclkd] [done enable inj_en det_en pump_en preset div_rst pfd_rst
 + clear b4 b3 b2 b1 b0 d5 d4 d3 d2 d1 d0] logic
 abuf div_rst rstd buffer
 aout [pump_en preset pfd_rst {fb} b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 done]

@@ -5,11 +5,23 @@
 // it performs the writes listed in commands.txt (time in ns, address, data, all decimal) and
 // keeps polling the status registers. Register reads and output changes go to events.txt.
 module cosim_top (
-    input  logic [5:0]  in_bits,    // rst_n soc_clk flag fb ref lclk
+    input  logic [4:0]  in_bits,    // rst_n flag fb ref lclk
     output logic [19:0] out_bits    // done en inj_en det_en pump_en preset div_rst pfd_rst clear b4..b0 d5..d0
 );
-    logic rst_n, soc_clk, flag, fb, ref_clk, lclk;
-    assign {rst_n, soc_clk, flag, fb, ref_clk, lclk} = in_bits;
+    logic rst_n, flag, fb, ref_clk, lclk;
+    assign {rst_n, flag, fb, ref_clk, lclk} = in_bits;
+
+    // register master clock, 50 MHz with its first rising edge at 3.051 ns
+    // It runs here and not as a pulse source, because every source edge cuts the analog time step.
+    logic soc_clk = 1'b0;
+    initial begin
+        #3051;
+        forever begin
+            soc_clk = 1'b1;
+            #10000 soc_clk = 1'b0;
+            #10000;
+        end
+    end
 
     logic       req, write, ack;
     logic [3:0] address;
