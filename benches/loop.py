@@ -17,12 +17,16 @@ from model import fit, tuning
 from model import loop as model_loop
 
 STEP = 50e-12
+# The bias lines settle within 5 ns of the kick and the amplitude within 2 ns, but the tank under
+# injection is still 0.2 MHz off at 34 ns. Releasing at 24 ns moved the fitted gamma from 0.154
+# to 0.377 and the ripple of the ten cycles from 3.54 to 3.62 mV, so the release stays at 40 ns.
 RELEASE = 40e-9
 SWITCH = 16e-9
 PERIOD = 1 / (RATIO * FREF)
 CHECK_CYCLES = 10
 SETTLE = 600e-9
-MODEL_SETTLE = 900e-9
+MODEL_SETTLE = 700e-9
+MODEL_SETTLE_LONG = 900e-9
 FULL_TIMEOUT = 4 * 3600
 
 
@@ -160,13 +164,13 @@ def main():
             settling = pool.submit(settle_model, setup, points, pump, band, vctrl, calibration)
             closed = transistors.result()
             try:
-                lock_ns, model_offsets = settling.result()
+                lock_ns, model_offsets, length = settling.result()
             except (RuntimeError, ValueError) as failure:
                 print(f"model settling failed, so lock_ns and step_error_pct are not measured: {failure}")
-                lock_ns, model_offsets = None, None
+                lock_ns, model_offsets, length = None, None, MODEL_SETTLE
         report_cycles(setup, closed, cells, kvco)
         print(f"source: lock_ns comes from the settling run of the fitted phase oscillator and toggle "
-              f"dividers with every other block on transistors, {MODEL_SETTLE * 1e9:.0f} ns after "
+              f"dividers with every other block on transistors, {length * 1e9:.0f} ns after "
               f"the phase step")
         if lock_ns is None:
             print("no lock_ns from the settling run")
@@ -279,15 +283,13 @@ def report_full(setup, closed, cells):
 
 
 def settle_model(setup, points, pending_pump, band, vctrl, calibration):
-    """Settling run of the fitted model after the phase step; lock time in ns, or None."""
+    """Settling run of the fitted model after the phase step: lock time in ns or None, offsets, length."""
     fitted = fit_oscillator(points, vctrl, calibration)
     pump = pending_pump.result()
     phase = model_loop.phase(setup, fitted, band, calibration.delay, vctrl)
     begin = model_loop.place(fitted, pump, phase, calibration.slope)
-    result, close = model_loop.settle(setup, begin, band, STEP, MODEL_SETTLE)
+    result, close, cycles, length = settle_to_lock(setup, begin, band)
 
-    ref = result.ref_edges[result.ref_edges > close]
-    cycles = lock.cycles(ref, result.fb_edges, result.osc_edges)
     print("model settling offsets every fourth cycle (ps): "
           + " ".join(f"{value * 1e12:.1f}" for value in cycles.offset[::4]))
     plot(result.t, result.vctrl, cycles, close, setup.folder / "lock.png",
@@ -311,7 +313,26 @@ def settle_model(setup, points, pending_pump, band, vctrl, calibration):
           f"({begin.residual * 1e12:+.2f} ps planned)")
     if abs(offset - pump.static_offset) > 5e-12 or abs(error - begin.residual) > 5e-12:
         raise RuntimeError("the settling run did not start where it was placed")
-    return (None if locked is None else (locked - close) * 1e9), cycles.offset
+    return (None if locked is None else (locked - close) * 1e9), cycles.offset, length
+
+
+def settle_to_lock(setup, begin, band):
+    """The settling run, stopped MODEL_SETTLE after the step and repeated to MODEL_SETTLE_LONG without lock.
+
+    MODEL_SETTLE holds the lock and 32 locked cycles after it at every corner, with a margin.
+    """
+    length = MODEL_SETTLE
+    result, close = model_loop.settle(setup, begin, band, STEP, length)
+    cycles = lock.cycles(result.ref_edges[result.ref_edges > close], result.fb_edges, result.osc_edges)
+    try:
+        lock.lock_time(cycles)
+    except ValueError as failure:
+        print(f"model settling: {failure} in {length * 1e9:.0f} ns, so the run is repeated to "
+              f"{MODEL_SETTLE_LONG * 1e9:.0f} ns")
+        length = MODEL_SETTLE_LONG
+        result, close = model_loop.settle(setup, begin, band, STEP, length)
+        cycles = lock.cycles(result.ref_edges[result.ref_edges > close], result.fb_edges, result.osc_edges)
+    return result, close, cycles, length
 
 
 def report_agreement(transistor, model):

@@ -237,6 +237,7 @@ def deck(run, vdd, title="lastide loop", method="trap"):
         f"save {saved}",
         f"tran {step:.0e} {run.stop:.6e} {run.save_from:.6e} {tmax:.3e}",
         f"wrdata loop.txt {saved}",
+        "rusage all",
         ".endc",
         ".end",
     ]

@@ -75,12 +75,19 @@ count_error, correction_sign, power_mw and ripple_mv.
 
 lock_ns comes from the settling run, in which the tank, cap_bank, coil, output buffer and divider
 chain are replaced by the phase oscillator (model/oscillator.va, built by OpenVAF) and three toggles
-(model/divider.sp), and every other block stays on transistors. The oscillator is fitted at each
+(model/divider.sp), and every other block stays on transistors. Only the second stage of the logic
+clock divider is left out, because nothing reads lclk in that run. The oscillator is fitted at each
 corner from the loaded tank's tuning points and from the calibration run, which gives gamma, the
 quiet point and the tank's frequency under injection. The model's charge run gives the pump's static
 offset, and both the settling run and the ten transistor cycles start with fb there. step_error_pct
 compares the first ten cycles after the step in the two runs, each less its first cycle. The model
 runs use trap, and a run that stops on a time-step failure is run again with gear.
+
+The settling run stops 700 ns after the step, which holds the lock and 32 locked cycles after it at
+every corner of run C with a margin of 17 cycles. A run that shows no lock by then is run again to
+900 ns. Note that lock_ns depends on where the run stops, because the offset keeps falling by about
+1 ps between 400 and 900 ns after the step and lock is judged against the last eight cycles. The
+tt settling record of run E reads 434.3 ns when cut at 900 ns and 402.3 ns when cut at 700 ns.
 
 In run C the transistor cycles start with fb +3.81, +15.81 and -21.17 ps after the reference at tt,
 slow and fast, and in the ten checked cycles the fb offset moves from -42.1 to -26.1 ps at tt, from
