@@ -17,9 +17,9 @@ from model import fit, tuning
 from model import loop as model_loop
 
 STEP = 50e-12
-# The bias lines settle within 5 ns of the kick and the amplitude within 2 ns, but the tank under
-# injection is still 0.2 MHz off at 34 ns. Releasing at 24 ns moved the fitted gamma from 0.154
-# to 0.377 and the ripple of the ten cycles from 3.54 to 3.62 mV, so the release stays at 40 ns.
+# The release stays at 40 ns although the bias lines settle within 5 ns, because the tank under
+# injection still drifts (0.2 MHz at 34 ns) and an earlier release moves the fitted gamma and the
+# ripple of the ten cycles.
 RELEASE = 40e-9
 SWITCH = 16e-9
 PERIOD = 1 / (RATIO * FREF)

@@ -8,7 +8,18 @@
 xr1 vctrl nz vss rppd w=2u l=24.5u ; 3.2 kohm at typical, 2 um wide for matching and low 1/f
 
 * integrating capacitor
-xc1 nz vss cap_cmim w=66.4u l=66.4u m=12 ; twelve plates of 6.62 pf make c1 79.4 pf within the 75 um side limit
+xc1a nz vss cap_cmim w=66.4u l=66.4u ; twelve of 6.62 pf make c1 79.4 pf within the 75 um side limit
+xc1b nz vss cap_cmim w=66.4u l=66.4u
+xc1c nz vss cap_cmim w=66.4u l=66.4u
+xc1d nz vss cap_cmim w=66.4u l=66.4u
+xc1e nz vss cap_cmim w=66.4u l=66.4u
+xc1f nz vss cap_cmim w=66.4u l=66.4u
+xc1g nz vss cap_cmim w=66.4u l=66.4u
+xc1h nz vss cap_cmim w=66.4u l=66.4u
+xc1i nz vss cap_cmim w=66.4u l=66.4u
+xc1j nz vss cap_cmim w=66.4u l=66.4u
+xc1k nz vss cap_cmim w=66.4u l=66.4u
+xc1l nz vss cap_cmim w=66.4u l=66.4u
 
 * ripple pole
 * kept at its first size, because the vctrl ripple at the reference rate scales with the node's

@@ -24,10 +24,8 @@ xpump up dn vctrl preset pump_en ib_cp vdd vss charge_pump
 xfilter vctrl vss loop_filter
 
 * logic clock
-* The second stage is left out because nothing reads lclk in this run. The first stays, because
-* its clock load on refc depends on its state. A fixed 6 fF in its place moved alternate refc
-* edges by 0.4 and 1.6 ps.
 xref2 refc vss ref2 vdd vss tspc_div2
+xref4 ref2 vss lclk vdd vss tspc_div2
 
 * bias pins of the blocks left out, as their reference diodes
 xm_outbuf ib_outbuf ib_outbuf vss vss sg13_lv_nmos w=1u l=0.5u
@@ -39,7 +37,6 @@ xm_comp ib_comp ib_comp vss vss sg13_lv_nmos w=1u l=0.5u
 
 * outputs not modelled
 rflag flag vss 100k
-rlclk lclk vss 100k
 rout8p out8p vcc 100k
 rout8n out8n vcc 100k
 rip ip vcc 100k

@@ -75,8 +75,7 @@ count_error, correction_sign, power_mw and ripple_mv.
 
 lock_ns comes from the settling run, in which the tank, cap_bank, coil, output buffer and divider
 chain are replaced by the phase oscillator (model/oscillator.va, built by OpenVAF) and three toggles
-(model/divider.sp), and every other block stays on transistors. Only the second stage of the logic
-clock divider is left out, because nothing reads lclk in that run. The oscillator is fitted at each
+(model/divider.sp), and every other block stays on transistors. The oscillator is fitted at each
 corner from the loaded tank's tuning points and from the calibration run, which gives gamma, the
 quiet point and the tank's frequency under injection. The model's charge run gives the pump's static
 offset, and both the settling run and the ten transistor cycles start with fb there. step_error_pct
@@ -231,6 +230,74 @@ slow loop testbench's time-step failure and the bank testbench's stop under the 
 The injection testbench (`make injection`) plans about 540 CPU minutes a corner on transistors. It
 now takes the loop testbench's preset and calibration as they are, but it was not run in this work,
 and ref_spur and timing_alignment stay open in signoff/pending.
+
+### Loop testbench cost
+
+Every deck of the loop testbench ends with ngspice's `rusage all`, so each run's time points,
+Newton iterations and analysis time are in its deck.log. The figures below come from two hand runs
+of `python3 -m benches.loop --corner tt`. (E) ran at 522d9e8 with about eight simulations on the
+eight cores. Its model phase and settling runs had picked up an edited settling top, so those two
+were run again on 522d9e8's settling top from the same fit, and the figures of E are from that
+second pair. (F) ran this change with four to six simulations on the eight cores. Seconds are
+ngspice's analysis times, which include waiting for a core and so read above the CPU time when
+the machine is busy.
+
+| run | top | simulated ns | time points a ns | rejected points | iterations a point | s (E) | s (F) |
+|---|---|---|---|---|---|---|---|
+| calibration, pfd held | whole top cell | 88 | 404 | 0.1 % | 3.64 | 527 | F_CAL |
+| ten closed cycles | whole top cell | 91 | 404 | 0.1 % | 3.65 | 703 | F_CLOSED |
+| pump phase | settling top | 44 | 49 | 20 % | 3.96 | 28 | F_PPHASE |
+| pump charge | settling top | 315 | 53 | 23 % | 4.05 | 204 | F_CHARGE |
+| model phase | settling top | 44 | 49 | 22 % | 3.92 | 36 | F_MPHASE |
+| settling | settling top | 935 (E), 735 (F) | 53 | 24 % | 4.07 | 728 | F_SETTLE |
+| whole testbench, `cpu:` line, with the tuning points | | | | | | about 2100 (1952 for the first pair) | F_CPU |
+
+The whole top cell contains 509 PSP MOSFETs, 70 VBIC npn and 135 r3_cmc resistors. Its 2.5 ps
+step limit holds it at 404 time points a ns, and device evaluation takes 85% of each run and the
+matrix factor 10%. An iteration costs 3.4 to 4.3 ms at eight simulations on the machine and 2.4 ms
+at four to six, so a step costs 10 to 19 ms.
+
+The settling top contains 301 PSP MOSFETs, 25 VBIC npn and 65 r3_cmc resistors beside the phase
+oscillator and five XSPICE models. It takes 53 time points a ns, but 22% of the points that it tries
+are rejected, so an accepted step costs 5.3 Newton iterations. Device evaluation takes 87% of the
+run, 2.0 ms an iteration at eight simulations and 1.3 ms at four to six, which gives 8 to 15 ms a
+step. The blocks that switch every reference cycle stay on transistors, and the pump, pfd and bias
+alone hold 203 of the 301 MOSFETs, so replacing the tank and the divider chain leaves most of the
+cost of a step.
+
+| settling top block | PSP MOSFETs | VBIC npn | r3_cmc resistors |
+|---|---|---|---|
+| charge_pump | 85 | 0 | 5 |
+| pfd (two sg13g2_dfrbp_1 of 34 each) | 78 | 0 | 0 |
+| bias | 40 | 2 | 2 |
+| logic clock, two tspc_div2 | 34 | 0 | 0 |
+| ref_buffer | 23 | 2 | 7 |
+| delay_line | 18 | 8 | 29 |
+| pulse_generator | 7 | 8 | 13 |
+| vco loads in model/tank.sp | 3 | 4 | 8 |
+| bias pins of the blocks left out | 5 | 1 | 0 |
+| loop_filter | 0 | 0 | 1 |
+| testbench inverters and the toggles' output inverter | 8 | 0 | 0 |
+| total | 301 | 25 | 65 |
+
+The settling run now stops 700 ns after the step instead of 900 ns. The cuts below were run at tt
+and not kept, because each moved a figure. The model's figures move with the time points alone,
+because each pulse centre is read from a parabola through the three samples nearest the peak of a
+pulse about 26 ps wide, whose time points lie 6 to 7 ps apart there.
+
+| cut | effect on the run | change at tt |
+|---|---|---|
+| dividers released at 24 ns instead of 40 ns | calibration 72 ns, ten cycles 75 ns | gamma 0.154 to 0.377 |
+| ten cycles released 16 ns earlier, same calibration | ten cycles 75 ns | response to the step up to 0.7 ps smaller, ripple_mv 3.54 to 3.62 |
+| both logic clock stages out of the settling top, 6 fF on refc | 14% less time an iteration | alternate refc edges 0.4 and 1.6 ps later |
+| second logic clock stage out of the settling top | not separable from the machine's load | pump static offset 3.79 to 3.99 ps, step_error_pct 24.0 to 26.9 |
+| the loop filter's twelve C1 plates as one instance with m=12 | 11 nodes fewer, no measurable time | pump static offset 3.79 to 3.61 ps |
+
+The starts cannot be cut further with the figures unchanged. In the whole top cell the bias lines
+settle within 5 ns of the kick, the tank's amplitude within 2 ns and fb's first edge comes 3.3 ns
+after the release, but the tank under injection runs 0.83 MHz above N times the reference at 4 ns,
+0.36 MHz at 18 ns, 0.20 MHz at 34 ns and 0.07 MHz at 46 ns, and the threshold is still rising (859
+to 888 mV over the first 45 ns). The calibration fit reads that drift as pull.
 
 ### Bring-up
 
