@@ -200,7 +200,7 @@ fast and run B's at slow.
 |---|---|
 | whole top cell on transistors | about 9 CPU s a simulated ns, about 20 ms a time step |
 | settling top (phase oscillator, toggles, other blocks on transistors) | about 1.3 CPU s and 66 time points a simulated ns at tt |
-| loop testbench (tuning points, calibration, ten closed cycles, the model's charge and settling runs) | 72, 74 and 76 CPU min at tt, slow and fast (C), up to 3 CPU at a time |
+| loop testbench (tuning points, calibration, ten closed cycles, the model's charge and settling runs) | 72, 74 and 76 CPU min at tt, slow and fast (C), about 35 at tt on a busy machine before the settling run was cut to 700 ns (E) and 25 after it on a lighter load (F), up to 3 CPU at a time |
 | model testbench (pump, node, tuning points at three frequencies, noise budget) | 22, 23 and 26 CPU min at tt, slow and fast (D) |
 | bank testbench on the loaded tank | 19, 17 and 18 CPU min at tt, slow and fast (D) |
 | one tuning point of the loaded tank | about 18 CPU s at tt and slow, 25 to 30 at fast with the operating point from the shared start |
@@ -238,30 +238,34 @@ Newton iterations and analysis time are in its deck.log. The figures below come 
 of `python3 -m benches.loop --corner tt`. (E) ran at 522d9e8 with about eight simulations on the
 eight cores. Its model phase and settling runs had picked up an edited settling top, so those two
 were run again on 522d9e8's settling top from the same fit, and the figures of E are from that
-second pair. (F) ran this change with four to six simulations on the eight cores. Seconds are
+second pair. (F) ran this change with three to five simulations on the eight cores. Seconds are
 ngspice's analysis times, which include waiting for a core and so read above the CPU time when
-the machine is busy.
+the machine is busy. The decks of E and F are the same except for the settling run's stop, so the
+calibration and pump runs show that F's lighter load alone makes its runs 23 to 33% shorter. At
+equal load the change saves the last 200 ns of the settling run, about 7% of the testbench.
+
+Both runs give count_error 0, correction_sign 1, power_mw 29.20, ripple_mv 3.54 and step_error_pct
+24.0 at tt. lock_ns reads 434.3 ns in E and 402.3 ns in F, which is E's record cut at 700 ns.
 
 | run | top | simulated ns | time points a ns | rejected points | iterations a point | s (E) | s (F) |
 |---|---|---|---|---|---|---|---|
-| calibration, pfd held | whole top cell | 88 | 404 | 0.1 % | 3.64 | 527 | F_CAL |
-| ten closed cycles | whole top cell | 91 | 404 | 0.1 % | 3.65 | 703 | F_CLOSED |
-| pump phase | settling top | 44 | 49 | 20 % | 3.96 | 28 | F_PPHASE |
-| pump charge | settling top | 315 | 53 | 23 % | 4.05 | 204 | F_CHARGE |
-| model phase | settling top | 44 | 49 | 22 % | 3.92 | 36 | F_MPHASE |
-| settling | settling top | 935 (E), 735 (F) | 53 | 24 % | 4.07 | 728 | F_SETTLE |
-| whole testbench, `cpu:` line, with the tuning points | | | | | | about 2100 (1952 for the first pair) | F_CPU |
+| calibration, pfd held | whole top cell | 88 | 404 | 0.1 % | 3.64 | 527 | 404 |
+| ten closed cycles | whole top cell | 91 | 404 | 0.1 % | 3.65 | 703 | 473 |
+| pump phase | settling top | 44 | 49 | 20 % | 3.96 | 28 | 19 |
+| pump charge | settling top | 315 | 53 | 23 % | 4.05 | 204 | 151 |
+| model phase | settling top | 44 | 49 | 22 % | 3.92 | 36 | 19 |
+| settling | settling top | 935 (E), 735 (F) | 53 | 24 % | 4.07 | 728 | 359 |
+| whole testbench, `cpu:` line, with the tuning points | | | | | | about 2100 (1952 for the first pair) | 1506 |
 
 The whole top cell contains 509 PSP MOSFETs, 70 VBIC npn and 135 r3_cmc resistors. Its 2.5 ps
 step limit holds it at 404 time points a ns, and device evaluation takes 85% of each run and the
-matrix factor 10%. An iteration costs 3.4 to 4.3 ms at eight simulations on the machine and 2.4 ms
-at four to six, so a step costs 10 to 19 ms.
+matrix factor 10%. Device evaluation costs 3.4 to 4.3 ms an iteration in E and 2.6 to 3.0 ms in
+F, so a step costs 11 to 19 ms.
 
 The settling top contains 301 PSP MOSFETs, 25 VBIC npn and 65 r3_cmc resistors beside the phase
-oscillator and five XSPICE models. It takes 53 time points a ns, but 22% of the points that it tries
-are rejected, so an accepted step costs 5.3 Newton iterations. Device evaluation takes 87% of the
-run, 2.0 ms an iteration at eight simulations and 1.3 ms at four to six, which gives 8 to 15 ms a
-step. The blocks that switch every reference cycle stay on transistors, and the pump, pfd and bias
+oscillator and five XSPICE models. It takes 53 time points a ns, but about 23% of the points that it
+tries are rejected, so an accepted step costs 5.3 Newton iterations. Device evaluation takes 87% of
+the run, 1.9 to 2.4 ms an iteration in E and 1.4 to 1.5 ms in F, which gives 8 to 15 ms a step. The blocks that switch every reference cycle stay on transistors, and the pump, pfd and bias
 alone hold 203 of the 301 MOSFETs, so replacing the tank and the divider chain leaves most of the
 cost of a step.
 
