@@ -198,8 +198,8 @@ fast and run B's at slow.
 
 | run | CPU |
 |---|---|
-| whole top cell on transistors | about 9 CPU s a simulated ns, about 20 ms a time step |
-| settling top (phase oscillator, toggles, other blocks on transistors) | about 1.3 CPU s and 66 time points a simulated ns at tt |
+| whole top cell on transistors | 4.5 to 7.7 s a simulated ns and 11 to 19 ms a time step (E, F below) |
+| settling top (phase oscillator, toggles, other blocks on transistors) | 0.48 to 0.77 s and 53 time points a simulated ns at tt (E, F below) |
 | loop testbench (tuning points, calibration, ten closed cycles, the model's charge and settling runs) | 72, 74 and 76 CPU min at tt, slow and fast (C), about 35 at tt on a busy machine before the settling run was cut to 700 ns (E) and 25 after it on a lighter load (F), up to 3 CPU at a time |
 | model testbench (pump, node, tuning points at three frequencies, noise budget) | 22, 23 and 26 CPU min at tt, slow and fast (D) |
 | bank testbench on the loaded tank | 19, 17 and 18 CPU min at tt, slow and fast (D) |
@@ -235,10 +235,11 @@ and ref_spur and timing_alignment stay open in signoff/pending.
 
 Every deck of the loop testbench ends with ngspice's `rusage all`, so each run's time points,
 Newton iterations and analysis time are in its deck.log. The figures below come from two hand runs
-of `python3 -m benches.loop --corner tt`. (E) ran at 522d9e8 with about eight simulations on the
-eight cores. Its model phase and settling runs had picked up an edited settling top, so those two
+of `python3 -m benches.loop --corner tt`. (E) ran at 522d9e8 with the `rusage all` line added and
+with about eight simulations on the eight cores. Its model phase and settling runs had picked up an edited settling top, so those two
 were run again on 522d9e8's settling top from the same fit, and the figures of E are from that
-second pair. (F) ran this change with three to five simulations on the eight cores. Seconds are
+second pair. E's own `cpu:` line read 1952 s, and the second pair took about 150 s more than the
+first. (F) ran this change with three to five simulations on the eight cores. Seconds are
 ngspice's analysis times, which include waiting for a core and so read above the CPU time when
 the machine is busy. The decks of E and F are the same except for the settling run's stop, so the
 calibration and pump runs show that F's lighter load alone makes its runs 23 to 33% shorter. At
@@ -255,7 +256,7 @@ Both runs give count_error 0, correction_sign 1, power_mw 29.20, ripple_mv 3.54 
 | pump charge | settling top | 315 | 53 | 23 % | 4.05 | 204 | 151 |
 | model phase | settling top | 44 | 49 | 22 % | 3.92 | 36 | 19 |
 | settling | settling top | 935 (E), 735 (F) | 53 | 24 % | 4.07 | 728 | 359 |
-| whole testbench, `cpu:` line, with the tuning points | | | | | | about 2100 (1952 for the first pair) | 1506 |
+| whole testbench, `cpu:` line, with the tuning points | | | | | | about 2100 | 1506 |
 
 The whole top cell contains 509 PSP MOSFETs, 70 VBIC npn and 135 r3_cmc resistors. Its 2.5 ps
 step limit holds it at 404 time points a ns, and device evaluation takes 85% of each run and the
@@ -265,9 +266,10 @@ F, so a step costs 11 to 19 ms.
 The settling top contains 301 PSP MOSFETs, 25 VBIC npn and 65 r3_cmc resistors beside the phase
 oscillator and five XSPICE models. It takes 53 time points a ns, but about 23% of the points that it
 tries are rejected, so an accepted step costs 5.3 Newton iterations. Device evaluation takes 87% of
-the run, 1.9 to 2.4 ms an iteration in E and 1.4 to 1.5 ms in F, which gives 8 to 15 ms a step. The blocks that switch every reference cycle stay on transistors, and the pump, pfd and bias
-alone hold 203 of the 301 MOSFETs, so replacing the tank and the divider chain leaves most of the
-cost of a step.
+the run, 1.9 to 2.4 ms an iteration in E and 1.4 to 1.5 ms in F, which gives 8 to 15 ms a step.
+The blocks that switch every reference cycle stay on transistors, and the pump, pfd and bias alone
+hold 203 of the 301 MOSFETs, so replacing the tank and the divider chain leaves most of the cost of
+a step.
 
 | settling top block | PSP MOSFETs | VBIC npn | r3_cmc resistors |
 |---|---|---|---|
@@ -284,8 +286,7 @@ cost of a step.
 | testbench inverters and the toggles' output inverter | 8 | 0 | 0 |
 | total | 301 | 25 | 65 |
 
-The settling run now stops 700 ns after the step instead of 900 ns. The cuts below were run at tt
-and not kept, because each moved a figure. The model's figures move with the time points alone,
+The cuts below were run at tt and not kept, because each moved a figure. The model's figures move with the time points alone,
 because each pulse centre is read from a parabola through the three samples nearest the peak of a
 pulse about 26 ps wide, whose time points lie 6 to 7 ps apart there.
 
