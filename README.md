@@ -247,14 +247,17 @@ equal load the change saves the last 200 ns of the settling run, about 7% of the
 
 Both runs give count_error 0, correction_sign 1, power_mw 29.20, ripple_mv 3.54 and step_error_pct
 24.0 at tt. lock_ns reads 434.3 ns in E and 402.3 ns in F, which is E's record cut at 700 ns. The
-change was also run once at slow and at fast, with no run of the earlier commit at those corners to
-compare.
+change was also run once at slow and at fast. At fast it starts from run C's pump offset (-21.17 ps)
+and gamma (0.142) and repeats run C's ten checked offsets and step_error_pct, and only lock_ns moves,
+from 394.2 to 386.2 ns. At slow the tuning start has changed since run C, so no earlier figure
+compares.
 
 | corner | count_error | correction_sign | power_mw | ripple_mv | lock_ns | step_error_pct | `cpu:` s |
 |---|---|---|---|---|---|---|---|
 | tt (E, before) | 0 | 1 | 29.20 | 3.54 | 434.3 | 24.0 | about 2100 |
 | tt (F) | 0 | 1 | 29.20 | 3.54 | 402.3 | 24.0 | 1506 |
 | slow (F) | 0 | 1 | 27.54 | 3.31 | 426.3 | 26.0 | 1692 |
+| fast (F) | 0 | 1 | 31.06 | 3.47 | 386.2 | 4.6 | 1591 |
 
 | run | top | simulated ns | time points a ns | rejected points | iterations a point | s (E) | s (F) |
 |---|---|---|---|---|---|---|---|
