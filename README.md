@@ -82,6 +82,12 @@ offset, and both the settling run and the ten transistor cycles start with fb th
 compares the first ten cycles after the step in the two runs, each less its first cycle. The model
 runs use trap, and a run that stops on a time-step failure is run again with gear.
 
+The settling run stops 700 ns after the step, which holds the lock and 32 locked cycles after it at
+every corner of run C with a margin of 17 cycles. A run that shows no lock by then is run again to
+900 ns. Note that lock_ns depends on where the run stops, because the offset keeps falling by about
+1 ps between 400 and 900 ns after the step and lock is judged against the last eight cycles. The
+tt settling record of run E reads 434.3 ns when cut at 900 ns and 402.3 ns when cut at 700 ns.
+
 In run C the transistor cycles start with fb +3.81, +15.81 and -21.17 ps after the reference at tt,
 slow and fast, and in the ten checked cycles the fb offset moves from -42.1 to -26.1 ps at tt, from
 -32.8 to -17.1 ps at slow and from -68.5 to -43.4 ps at fast. The calibration fit gives gamma 0.154,
@@ -192,9 +198,9 @@ fast and run B's at slow.
 
 | run | CPU |
 |---|---|
-| whole top cell on transistors | about 9 CPU s a simulated ns, about 20 ms a time step |
-| settling top (phase oscillator, toggles, other blocks on transistors) | about 1.3 CPU s and 66 time points a simulated ns at tt |
-| loop testbench (tuning points, calibration, ten closed cycles, the model's charge and settling runs) | 72, 74 and 76 CPU min at tt, slow and fast (C), up to 3 CPU at a time |
+| whole top cell on transistors | 4.5 to 7.7 s a simulated ns and 11 to 19 ms a time step (E, F below) |
+| settling top (phase oscillator, toggles, other blocks on transistors) | 0.48 to 0.77 s and 53 time points a simulated ns at tt (E, F below) |
+| loop testbench (tuning points, calibration, ten closed cycles, the model's charge and settling runs) | 72, 74 and 76 CPU min at tt, slow and fast (C), about 35 at tt on a busy machine before the settling run was cut to 700 ns (E) and 25 after it on a lighter load (F), up to 3 CPU at a time |
 | model testbench (pump, node, tuning points at three frequencies, noise budget) | 22, 23 and 26 CPU min at tt, slow and fast (D) |
 | bank testbench on the loaded tank | 19, 17 and 18 CPU min at tt, slow and fast (D) |
 | one tuning point of the loaded tank | about 18 CPU s at tt and slow, 25 to 30 at fast with the operating point from the shared start |
@@ -224,6 +230,90 @@ slow loop testbench's time-step failure and the bank testbench's stop under the 
 The injection testbench (`make injection`) plans about 540 CPU minutes a corner on transistors. It
 now takes the loop testbench's preset and calibration as they are, but it was not run in this work,
 and ref_spur and timing_alignment stay open in signoff/pending.
+
+### Loop testbench cost
+
+Every deck of the loop testbench ends with ngspice's `rusage all`, so each run's time points,
+Newton iterations and analysis time are in its deck.log. The figures below come from two hand runs
+of `python3 -m benches.loop --corner tt`. (E) ran at 522d9e8 with the `rusage all` line added and
+with about eight simulations on the eight cores. Its model phase and settling runs had picked up an edited settling top, so those two
+were run again on 522d9e8's settling top from the same fit, and the figures of E are from that
+second pair. E's own `cpu:` line read 1952 s, and the second pair took about 150 s more than the
+first. (F) ran this change with three to five simulations on the eight cores. Seconds are
+ngspice's analysis times, which include waiting for a core and so read above the CPU time when
+the machine is busy. The decks of E and F are the same except for the settling run's stop, so the
+calibration and pump runs show that F's lighter load alone makes its runs 23 to 33% shorter. At
+equal load the change saves the last 200 ns of the settling run, about 7% of the testbench.
+
+Both runs give count_error 0, correction_sign 1, power_mw 29.20, ripple_mv 3.54 and step_error_pct
+24.0 at tt. lock_ns reads 434.3 ns in E and 402.3 ns in F, which is E's record cut at 700 ns. The
+change was also run once at slow and at fast. At fast it starts from run C's pump offset (-21.17 ps)
+and gamma (0.142) and repeats run C's ten checked offsets and step_error_pct, and only lock_ns moves,
+from 394.2 to 386.2 ns. At slow the tuning start has changed since run C, so no earlier figure
+compares.
+
+| corner | count_error | correction_sign | power_mw | ripple_mv | lock_ns | step_error_pct | `cpu:` s |
+|---|---|---|---|---|---|---|---|
+| tt (E, before) | 0 | 1 | 29.20 | 3.54 | 434.3 | 24.0 | about 2100 |
+| tt (F) | 0 | 1 | 29.20 | 3.54 | 402.3 | 24.0 | 1506 |
+| slow (F) | 0 | 1 | 27.54 | 3.31 | 426.3 | 26.0 | 1692 |
+| fast (F) | 0 | 1 | 31.06 | 3.47 | 386.2 | 4.6 | 1591 |
+
+| run | top | simulated ns | time points a ns | rejected points | iterations a point | s (E) | s (F) |
+|---|---|---|---|---|---|---|---|
+| calibration, pfd held | whole top cell | 88 | 404 | 0.1 % | 3.64 | 527 | 404 |
+| ten closed cycles | whole top cell | 91 | 404 | 0.1 % | 3.65 | 703 | 473 |
+| pump phase | settling top | 44 | 49 | 20 % | 3.96 | 28 | 19 |
+| pump charge | settling top | 315 | 53 | 23 % | 4.05 | 204 | 151 |
+| model phase | settling top | 44 | 49 | 22 % | 3.92 | 36 | 19 |
+| settling | settling top | 935 (E), 735 (F) | 53 | 24 % | 4.07 | 728 | 359 |
+| whole testbench, `cpu:` line, with the tuning points | | | | | | about 2100 | 1506 |
+
+The whole top cell contains 509 PSP MOSFETs, 70 VBIC npn and 135 r3_cmc resistors. Its 2.5 ps
+step limit holds it at 404 time points a ns, and device evaluation takes 85% of each run and the
+matrix factor 10%. Device evaluation costs 3.4 to 4.3 ms an iteration in E and 2.6 to 3.0 ms in
+F, so a step costs 11 to 19 ms.
+
+The settling top contains 301 PSP MOSFETs, 25 VBIC npn and 65 r3_cmc resistors beside the phase
+oscillator and five XSPICE models. It takes 53 time points a ns, but about 23% of the points that it
+tries are rejected, so an accepted step costs 5.3 Newton iterations. Device evaluation takes 87% of
+the run, 1.9 to 2.4 ms an iteration in E and 1.4 to 1.5 ms in F, which gives 8 to 15 ms a step.
+The blocks that switch every reference cycle stay on transistors, and the pump, pfd and bias alone
+hold 203 of the 301 MOSFETs, so replacing the tank and the divider chain leaves most of the cost of
+a step.
+
+| settling top block | PSP MOSFETs | VBIC npn | r3_cmc resistors |
+|---|---|---|---|
+| charge_pump | 85 | 0 | 5 |
+| pfd (two sg13g2_dfrbp_1 of 34 each) | 78 | 0 | 0 |
+| bias | 40 | 2 | 2 |
+| logic clock, two tspc_div2 | 34 | 0 | 0 |
+| ref_buffer | 23 | 2 | 7 |
+| delay_line | 18 | 8 | 29 |
+| pulse_generator | 7 | 8 | 13 |
+| vco loads in model/tank.sp | 3 | 4 | 8 |
+| bias pins of the blocks left out | 5 | 1 | 0 |
+| loop_filter | 0 | 0 | 1 |
+| testbench inverters and the toggles' output inverter | 8 | 0 | 0 |
+| total | 301 | 25 | 65 |
+
+The cuts below were run at tt and not kept, because each moved a figure. The model's figures move with the time points alone,
+because each pulse centre is read from a parabola through the three samples nearest the peak of a
+pulse about 26 ps wide, whose time points lie 6 to 7 ps apart there.
+
+| cut | effect on the run | change at tt |
+|---|---|---|
+| dividers released at 24 ns instead of 40 ns | calibration 72 ns, ten cycles 75 ns | gamma 0.154 to 0.377 |
+| ten cycles released 16 ns earlier, same calibration | ten cycles 75 ns | response to the step up to 0.7 ps smaller, ripple_mv 3.54 to 3.62 |
+| both logic clock stages out of the settling top, 6 fF on refc | 14% less time an iteration | alternate refc edges 0.4 and 1.6 ps later |
+| second logic clock stage out of the settling top | not separable from the machine's load | pump static offset 3.79 to 3.99 ps, step_error_pct 24.0 to 26.9 |
+| the loop filter's twelve C1 plates as one instance with m=12 | 11 nodes fewer, no measurable time | pump static offset 3.79 to 3.61 ps |
+
+The starts cannot be cut further with the figures unchanged. In the whole top cell the bias lines
+settle within 5 ns of the kick, the tank's amplitude within 2 ns and fb's first edge comes 3.3 ns
+after the release, but the tank under injection runs 0.83 MHz above N times the reference at 4 ns,
+0.36 MHz at 18 ns, 0.20 MHz at 34 ns and 0.07 MHz at 46 ns, and the threshold is still rising (859
+to 888 mV over the first 45 ns). The calibration fit reads that drift as pull.
 
 ### Bring-up
 
