@@ -4,7 +4,7 @@ CONFIG = signoff/lastide.toml
 CONFIGS = $(wildcard signoff/*.toml)
 BLOCKS = build/blocks
 
-.PHONY: check test tables tables-check signoff loop settle loop-check model-check injection bank quadrature \
+.PHONY: check test tables tables-check signoff loop settle loop-check model-check injection bank cap_bank quadrature \
 	sweep-injection blocks plots noise logic logic-reset logic-synth clean
 
 check: test tables-check signoff
@@ -44,7 +44,7 @@ settle:
 	cp build/loop/$(CORNER)/lock.png doc/plots/settling_$(CORNER).png
 
 # one signoff bench at one corner
-loop-check model-check bank quadrature:
+loop-check model-check bank cap_bank quadrature:
 	signoff sim $(CONFIG) $(subst -check,,$@) --corner $(CORNER)
 
 # logic bench: every case of the RTL closed around the behavioural plant, and the reset test
