@@ -373,3 +373,33 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - The reader of ngspice's noise summary searched the device names once for each line, which
        cost about 30 CPU s a corner in Python.
      - It reads the summary in one pass, with identical results.
+   * - loop testbench, lock time against the settling run's stop
+     - lock_ns is judged within 2 ps of the median of the record's last eight cycles, while the
+       settling run's offset still falls by about 1 ps between 400 and 900 ns after the step. The same
+       tt record reads 434.3, 418.3, 402.3 and 378.3 ns when cut at 900, 800, 700 and 680 ns (hand runs
+       E and F of the loop testbench, settling top).
+     - Not mended. The settling run stops at 700 ns, with a rerun to 900 ns where it shows no lock,
+       and lock_ns is given with that stop. Judging lock against the pump's static offset or settling
+       the pump before the step would remove the dependence.
+   * - loop testbench, model figures against time points
+     - Each pulse centre is read from a parabola through the three samples nearest the peak of injp,
+       a pulse about 26 ps wide whose time points lie 6 to 7 ps apart there. Netlist changes that leave
+       the settling top electrically the same (the filter's twelve C1 plates as one instance with m=12,
+       one logic clock stage left out) moved the pump's static offset by about 0.2 ps and
+       step_error_pct by up to 2.9 points at tt.
+     - Not mended, and those changes were not kept. Timing each pulse by the injection current's
+       centroid (design review R36) removes the dependence.
+   * - loop testbench, calibration against the divider release
+     - Under injection the whole top cell's tank still runs 0.83 MHz above N times the reference 4 ns
+       after its start, 0.20 MHz at 34 ns and 0.07 MHz at 46 ns, and the threshold is still rising, so
+       a calibration run with the dividers released at 24 ns in place of 40 ns read gamma 0.377 in
+       place of 0.154 at tt. The fit reads the tank's drift as pull.
+     - The release stays at 40 ns. A start from one saved state (design review R35 and R45) is the
+       way to shorten both whole-top-cell runs.
+   * - logic testbench, cost of the wake case
+     - The plant's B sources for the tuning and the pulse position read seven to nine nodes each, and
+       ngspice builds a derivative for each input, so the wake case ran at 8.5 Newton iterations a time
+       point against 3.3 in the other cases and cost 245 CPU s alone.
+     - The linear sums are G sources into 1 ohm, so each B source reads one node. The wake case then
+       runs at 3.8 iterations a point. A 150 ps step bound on the plant's oscillator stalled the wake
+       case at 26.68 us, so the bound is 100 ps.
