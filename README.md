@@ -22,39 +22,37 @@ set where the dips vanish. The IP gives 7.84 to 8.16 GHz and, through a CML divi
 
 ## Results
 
-Figures below come from (C) the signoff section of a clean-clone `.ci/run` at commit ba9b0f0, which
-ran every testbench at every corner it is judged at, (B) the bank testbench at slow and (M) the model
-testbench at tt, each at be15448 through `signoff sim signoff/lastide.toml BENCH --corner NAME` on a
-clean clone. In run C the bank testbench at slow ran past its 60 minutes, because its operating
-points started from a shared solution, which is slow at slow and tt (design failure notes). be15448
-keeps that start to the fast corner, and no circuit or figure of the bank changed with it. Run C was stopped in its fault section
-for the same reason, so no complete `.ci/run` passed on this tree in this work (see Run times). Every
-circuit figure is from the schematic (no block is drawn yet), simulated with the kit's junction areas
-and estimated wire loads. "Worst" is the worst corner, frequency or mismatch sample.
+Figures below come from run H, the signoff section of a clean-clone `.ci/run` at commit 146cacd,
+which ran every testbench at every corner that it is judged at. Run G ran the same commit in another
+clean clone on two cores at the same time, and its figures are the same. Every circuit figure is
+from the schematic (no block is drawn yet), simulated with the kit's junction areas and estimated
+wire loads. "Worst" is the worst corner, frequency or mismatch sample.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| band_low | at most 7.84 GHz | 7.750 GHz | fast | schematic, bank testbench on the loaded tank (C) |
-| band_high | at least 8.16 GHz | 8.454 GHz | slow | schematic, bank testbench (B) |
-| band_overlap | at least 1 code | 1.455 codes | slow | schematic, bank testbench (B) |
-| band_low_mid (vctrl = vdd/2) | at most 7.84 GHz | 7.807 GHz | fast | schematic, bank testbench (C) |
-| band_high_mid (vctrl = vdd/2) | at least 8.16 GHz | 8.369 GHz | slow | schematic, bank testbench (B) |
-| power | at most 40 mW | 29.20 mW | tt | schematic, loop testbench, ten reference cycles after loop closure (C) |
-| lock_count | 0 cycles | 0 | tt, slow, fast | schematic, loop testbench, ten reference cycles started in lock (C) |
-| lock_sign | 1 | 1 | tt, slow, fast | schematic, loop testbench (C) |
-| lock_typical | at most 1000 ns | 450.3 ns | tt | settling run of the fitted phase oscillator and toggle dividers, every other block on transistors (C) |
-| lock_corners | at most 1000 ns | 502.3 ns (394.2 to 502.3) | slow | the same settling run at each corner (C) |
-| model_agreement | at most 20 % | 25.3 % at tt (19.0 at slow, 4.6 at fast) | tt | settling run against the ten transistor cycles (C) |
-| vctrl_ripple (project row) | at most 5 mV | 3.54 mV (3.30 to 3.54) | tt | schematic, loop testbench, ten reference cycles (C) |
-| loop_bandwidth | 2 to 5 MHz | 4.598 MHz (range 3.849 to 4.598) | slow, 8.16 GHz | model on measured schematic pump and node figures, model testbench (C) |
-| phase_margin | at least 55 deg | 60.49 deg | slow, 8.16 GHz | model testbench (C) |
-| jitter | at most 1.5 ps | 0.236 ps | slow | estimate from the model's noise budget (C) |
-| jitter_stretch (stretch) | at most 1.0 ps | 0.236 ps | slow | estimate from the model's noise budget (C) |
-| quadrature_error | at most 2.5 deg | 1.50 deg (sample 18) | tt, 30 mismatch samples | schematic, quadrature testbench (C; the divider is not drawn yet) |
-| duty_cycle | 47.5 to 52.5 % | 49.17 % (range 49.17 to 51.10) | tt, 30 mismatch samples | schematic, the same run |
-| logic_bench | 0 failures | 1 failure (slip case) | one run | RTL through d_cosim around the behavioural plant, logic testbench (C) |
-| logic_reset | 0 unknown outputs | 0 | one run | Icarus reset test (C) |
-| fb_chain_cold (project row) | fb toggles, 32 tank cycles a period | met | slow, -40 C, both supplies 5 % low | schematic, fb chain testbench (C) |
+| band_low | at most 7.84 GHz | 7.708 GHz | fast | schematic, bank testbench on the loaded tank |
+| band_high | at least 8.16 GHz | 8.459 GHz | slow | schematic, bank testbench |
+| band_overlap | at least 1 code | 1.686 codes | slow | schematic, bank testbench |
+| band_low_mid (project row, vctrl = vdd/2) | at most 7.84 GHz | 7.763 GHz | fast | schematic, bank testbench |
+| band_high_mid (project row, vctrl = vdd/2) | at least 8.16 GHz | 8.374 GHz | slow | schematic, bank testbench |
+| cap_bank_step_max (project row) | at most 1.25 LSB | 1.037 LSB | fast | schematic, cap_bank testbench |
+| cap_bank_step_min (project row) | at least 0.001 LSB | 0.943 LSB | slow | schematic, cap_bank testbench |
+| power | at most 40 mW | 29.22 mW | tt | schematic, loop testbench, ten reference cycles after loop closure |
+| lock_count | 0 cycles | 0 | tt, slow, fast | schematic, loop testbench, ten reference cycles started in lock |
+| lock_sign | 1 | 1 | tt, slow, fast | schematic, loop testbench |
+| lock_typical | at most 1000 ns | 250.3 ns | tt | settling run of the fitted phase oscillator and toggle dividers, every other block on transistors |
+| lock_corners | at most 1000 ns | 370.2 ns (250.3 to 370.2) | fast | the same settling run at each corner |
+| model_agreement | at most 20 % | 23.0 % at slow (6.6 at tt, 3.4 at fast) | slow | settling run against the ten transistor cycles |
+| vctrl_ripple (project row) | at most 5 mV | 3.55 mV (3.28 to 3.55) | tt | schematic, loop testbench, ten reference cycles |
+| loop_bandwidth | 2 to 5 MHz | 4.541 MHz (range 3.712 to 4.541) | slow | model on measured schematic pump and node figures, model testbench |
+| phase_margin | at least 55 deg | 60.68 deg | slow | model testbench |
+| jitter | at most 1.5 ps | 0.232 ps | slow | estimate from the model's noise budget |
+| jitter_stretch (stretch) | at most 1.0 ps | 0.232 ps | slow | estimate from the model's noise budget |
+| quadrature_error | at most 2.5 deg | 1.49 deg (sample 18) | tt, 30 mismatch samples | schematic, quadrature testbench (the divider is not drawn yet) |
+| duty_cycle | 47.5 to 52.5 % | 51.10 % (range 49.18 to 51.10) | tt, 30 mismatch samples | schematic, the same run |
+| logic_bench | 0 failures | 1 failure (slip case) | one run | RTL through d_cosim around the behavioural plant, logic testbench |
+| logic_reset | 0 unknown outputs | 0 | one run | Icarus reset test |
+| fb_chain_cold (project row) | fb toggles, 32 tank cycles a period | met | slow, -40 C, both supplies 5 % low | schematic, fb chain testbench |
 | fb_chain_cold_duty (project row) | 45 to 55 % | 63.3 % | slow, -40 C, both supplies 5 % low | schematic, the same run |
 | ref_spur, timing_alignment | -40 dBc, 6 ps | not measured |  | the injection testbench is not in CI (see below) |
 | relock, cold_start | 2 us, 40 us | not measured |  | the model testbench does not run the RTL yet; the logic testbench's behavioural plant reads 1.674 us and 29.29 us, which are not the model's figures |
@@ -75,28 +73,36 @@ count_error, correction_sign, power_mw and ripple_mv.
 
 lock_ns comes from the settling run, in which the tank, cap_bank, coil, output buffer and divider
 chain are replaced by the phase oscillator (model/oscillator.va, built by OpenVAF) and three toggles
-(model/divider.sp), and every other block stays on transistors. The oscillator is fitted at each
+(model/divider.sp). The bias, ref_buffer, delay_line, pulse_generator, pfd, charge_pump and
+loop_filter stay on transistors, because the lock time follows the pump's charge a cycle on the
+loaded node and the injection pulse's charge and timing. The envelope chain and the output buffers
+are left out, because no logic reads the flag in this run and their load on the tank is part of the
+fitted tuning. The oscillator is fitted at each
 corner from the loaded tank's tuning points and from the calibration run, which gives gamma, the
 quiet point and the tank's frequency under injection. The model's charge run gives the pump's static
 offset, and both the settling run and the ten transistor cycles start with fb there. step_error_pct
 compares the first ten cycles after the step in the two runs, each less its first cycle. The model
 runs use trap, and a run that stops on a time-step failure is run again with gear.
 
-The settling run stops 700 ns after the step, which holds the lock and 32 locked cycles after it at
-every corner of run C with a margin of 17 cycles. A run that shows no lock by then is run again to
-900 ns. Note that lock_ns depends on where the run stops, because the offset keeps falling by about
-1 ps between 400 and 900 ns after the step and lock is judged against the last eight cycles. The
-tt settling record of run E reads 434.3 ns when cut at 900 ns and 402.3 ns when cut at 700 ns.
+The settling run stops 700 ns after the step. In the clean-clone run at ba9b0f0 the lock and the 32
+locked cycles after it ended by 630 ns at every corner, and in run H by 498 ns. A run that shows no
+lock by 700 ns is run again to 900 ns. Note that lock_ns depends on where the run stops, because the
+offset keeps falling by about 1 ps between 400 and 900 ns after the step and lock is judged against
+the last eight cycles. The tt settling record of hand run E (Loop testbench cost, below) reads
+434.3 ns when cut at 900 ns and 402.3 ns when cut at 700 ns.
 
-In run C the transistor cycles start with fb +3.81, +15.81 and -21.17 ps after the reference at tt,
-slow and fast, and in the ten checked cycles the fb offset moves from -42.1 to -26.1 ps at tt, from
--32.8 to -17.1 ps at slow and from -68.5 to -43.4 ps at fast. The calibration fit gives gamma 0.154,
-0.145 and 0.142, above the plan's 0.08 to 0.12. The settling run locks 450.3 ns after the step at tt,
-502.3 ns at slow and 394.2 ns at fast, each with no count error from lock on and a final offset
-within 1.2 ps of the pump's static offset. step_error_pct reads 25.3 percent at tt, 19.0 at slow and
-4.6 at fast. At tt the settling run recovers 28.5 ps of the step in the ten checked cycles and the
-transistors 16.0 ps, and the cause is not found. doc/plots/settling_tt.png is the tt settling run
-of run C, drawn by the loop testbench.
+In run H the transistor cycles start with fb +4.00, +16.31 and -21.21 ps after the reference at tt,
+slow and fast, and in the ten checked cycles the fb offset moves from -44.0 to -20.5 ps at tt, from
+-31.7 to -14.0 ps at slow and from -68.8 to -44.6 ps at fast. The calibration fit gives gamma 0.204,
+0.140 and 0.154, above the plan's 0.08 to 0.12, and reads the tank under injection -0.03, +1.71 and
+-1.04 MHz off N times the reference at the preset vctrl. The settling run locks 250.3 ns after the
+step at tt, 354.3 ns at slow and 370.2 ns at fast, each with no count error from lock on.
+step_error_pct reads 6.6 percent at tt, 23.0 at slow and 3.4 at fast. At slow the settling run
+recovers 29.2 ps of the step in the ten checked cycles and the transistors 17.7 ps. There the two
+runs start at different vctrl (0.57477 V for the model, the preset 0.5784 V for the transistors,
+whose tank the calibration read 1.71 MHz above N times the reference under injection), which is the
+start difference of design review R35 and is not mended yet. doc/plots/settling_tt.png is the tt
+settling run of run H, drawn by the loop testbench.
 
 Before the loop was re-sized, the whole transistor settling run (`make loop` at tt on commit 8457b08,
 about 165 CPU minutes) rang near 7 MHz with an overshoot to +28.5 ps and had 9 locked cycles at 600 ns
@@ -106,24 +112,29 @@ transistors' by 4.4 percent of the step.
 
 ### Model testbench
 
-The model testbench measures at each corner, through the corner header and cell netlist, the pump's
-gain and static offset through the real pfd at vctrl 0.3 V, vdd/2 and vdd - 0.3 V, the impedance of
-the loaded vctrl node (filter, pump output and varactor feed, with the varactor's capacitance scaled
-by its measured value with the tank running), and the loaded tank's operating point and slope at
-7.84, 8.0 and 8.16 GHz. The linear loop G(s) = Icp/(2 pi) Z(s) 2 pi Kvco / s / N, with the pfd's half
-period of sampling delay, gives loop_bandwidth and phase_margin. The loop is sized on that node:
-10 pump units (about 630 uA of gain through the pfd), R 3.2 kOhm, C1 79.4 pF and C2 1.65 pF.
-At the three frequencies the loaded tank's slope reads 402 to 435 MHz/V at tt, 386 to 430 at slow and
-408 to 429 at fast, and the pump's gain through the pfd 590 to 666 uA. The loop then reads 4.02 to
-4.41 MHz and 66.5 to 67.2 degrees at tt, 4.14 to 4.60 MHz and 60.5 to 62.9 degrees at slow, and
-3.85 to 4.03 MHz and 67.5 to 67.6 degrees at fast. By hand with a given Kvco, the sizing holds 1.92
-to 4.77 MHz and at least 58.8 degrees over 200 to 450 MHz/V, so the plan's 2.3 to 4.5 MHz over that
-range is missed at its ends. No sizing searched on the measured node met it, because Kvco alone spans
-2.25 times.
+The model testbench measures at each corner, through the corner header and cell netlist, the loaded
+tank's operating point and slope at 7.84, 8.0 and 8.16 GHz, and at the centre of those operating
+points' vctrl the pump's gain and static offset through the real pfd and the impedance of the loaded
+vctrl node (filter, pump output and varactor feed, with the varactor's capacitance scaled by its
+measured value with the tank running). Codes 4 and 28 at vdd/2 give the bank's 1/f^2 against code,
+which predicts each frequency's band. That code is measured at vdd/2, with its neighbour unless the
+frequency lies within a quarter step of it, so the band is the one that the logic's search picks. One
+point where 415 MHz/V puts the frequency and two more 15 mV each side of the line's root give Kvco
+and vctrl. The operating points lie within half a band step of vdd/2, where the pump's gain and the
+node move by well under 1 percent, so the pump and node are measured once. The linear loop
+G(s) = Icp/(2 pi) Z(s) 2 pi Kvco / s / N, with the pfd's half period of sampling delay, gives
+loop_bandwidth and phase_margin. The loop is sized on that node: 10 pump units (about 630 uA of gain
+through the pfd), R 3.2 kOhm, C1 79.4 pF and C2 1.65 pF. In run H the loaded tank's slope reads 378
+to 432 MHz/V at tt, 387 to 425 at slow and 393 to 413 at fast, the pump's up and down gains through
+the pfd 553 to 700 uA, and the loop 3.82 to 4.38 MHz with 66.6 to 67.6 degrees at tt, 4.18 to 4.54
+MHz with 60.7 to 62.7 degrees at slow, and 3.71 to 3.89 MHz with 67.6 degrees at fast. By hand with a given Kvco, the sizing holds
+1.92 to 4.77 MHz and at least 58.8 degrees over 200 to 450 MHz/V, so the plan's 2.3 to 4.5 MHz over
+that range is missed at its ends. No sizing searched on the measured node met it, because Kvco alone
+spans 2.25 times.
 
 jitter_ps is an estimate from the model's noise budget (model/noise.py), not a simulated random
 jitter. The tank's impulse sensitivity comes from 20 small charge kicks in one transistor transient
-of the loaded tank, its device noise from .noise at 12 bias points of the cycle, the pump's and
+of the loaded tank at a 1.25 ps step, its device noise from .noise at 12 bias points of the cycle, the pump's and
 filter's noise from .noise, and the pulse path's edge jitter from .noise of each stage over its slew.
 Each source is shaped by the injection transfer of the envelope-detection dissertation (chapter 4)
 and the linear loop and integrated from 10 kHz to 100 MHz. gamma is not measured in this testbench,
@@ -138,25 +149,28 @@ wake, and the register block behind a four-phase handshake. Yosys synthesises it
 cycles after it. The logic testbench runs the RTL through d_cosim in ngspice, closed around a
 behavioural plant (the phase oscillator with the tt corner's tuning, XSPICE toggles, a behavioural pfd
 and a linear pump into the first-cut filter, and an envelope flag from the pulse's distance to the
-tank's quiet point). Its ten cases and their figures:
+tank's quiet point). The cold starts stop a whole polling round after the first status read with the
+lock bit, and timing_fail a round after the halt. Its ten cases and their figures (hand run at
+9e547d9):
 
 | case | result | figures (behavioural plant) |
 |---|---|---|
-| cold_245 | pass | lock 29.29 us, band 20, window centre 0.40 codes from the plant's, half period 32 codes (31.89) |
-| cold_255 | pass | lock 27.47 us, band 13, centre 1.28 codes off (2.46 allowed with the plant's wander), half period 30 (30.64) |
+| cold_245 | pass | lock 29.29 us, band 20, window centre 0.16 codes from the plant's, half period 32 codes (31.89) |
+| cold_255 | pass | lock 27.47 us, band 13, centre 0.46 codes off (2.46 allowed with the plant's wander), half period 30 (30.64) |
 | band_fail (290 MHz) | pass | band fail set, codes kept at 16 and 32 |
 | timing_fail (no quiet code) | pass | timing fail set, band 17 and delay 32 kept |
 | dead_fb | pass | dead clock at 2.58 us |
 | double_fb | pass | dead clock at 2.58 us |
 | sampling_edge | pass | fb on the falling reference edge, 18 windows held with no loss |
 | slip_10mhz | fail, listed miss | lock never drops within 20 us of the slip |
-| drift_fast_step | pass | 86 ps of drift, vctrl 0.625 to 0.764 V, two wraps of 28 codes (28.28 ideal), centre within 0.17 codes after each check |
+| drift_fast_step | pass | 86 ps of drift, vctrl 0.625 to 0.764 V, one wrap of 27 codes with a half period of 27 (28.28 ideal), worst 1.51 codes off against 4.38 allowed |
 | wake_short_long | pass | relock 0.762 us after a short and 1.674 us after a long standby, codes held |
 
 The slip case fails as a listed miss, because the top cell gives the logic no pfd pulse-width signal
 and an oscillator 10 MHz off moves only 0.32 count a window (design review R12). The band search
 takes 13.7 to 14.3 us, above its 12 us budget, because five windows of 64 and two of 256 logic cycles
-already take 13.3 us.
+already take 13.3 us. The plant's lock times move by several microseconds with numerical detail
+alone (cold_245 locked at 33.16 us in an intermediate version of the testbench's plant).
 
 ### Block testbenches
 
@@ -174,11 +188,14 @@ neighbour, take its current from the bias block and load it with its next stage.
 | varactor feed pole over vctrl (MHz) | vco | 155 to 186 | 130 to 155 | 185 to 224 |
 | varactor feed capacitance with the tank running, vctrl 0.3 to 0.9 V (pF) | loop filter | 0.79 to 0.94 | | |
 | cml_to_cmos duty (%) | fb chain | 50.3 | 50.9 | 49.5 |
-| I/Q error with no mismatch at 8 GHz (deg) | quadrature | 0.04 | 0.17 | 0.05 |
+| I/Q error with no mismatch at 8 GHz (deg) | quadrature | 0.023 | 0.155 | 0.054 |
+| bank capacitance step, largest and smallest (LSB) | cap_bank | 1.031, 0.947 | 1.031, 0.943 | 1.036, 0.944 |
 
-The pfd, pump and vco rows were run after the loop re-size and the larger fixed tank capacitor; the
-feed pole, the fb chain and the quadrature rows before them, on circuits that those changes do not
-touch except through the tank's frequency. At fast the pfd and pump hold +24.4 to +24.8 ps of static
+The pfd, pump and vco rows were run after the loop re-size and the larger fixed tank capacitor, and
+the feed pole and the fb chain rows before them, on circuits that those changes do not touch except
+through the tank's frequency. The quadrature row comes from the signoff quadrature testbench with no
+mismatch at its 4 ps step limit (hand runs at a46b05e), and the cap_bank row from the cap_bank
+testbench of the clean-clone run H below, after the bank's re-trim. At fast the pfd and pump hold +24.4 to +24.8 ps of static
 offset, over the 20 ps of the plan, so design review R24 stays open. With en low at 125 C, vcc
 1.575 V and vdd 1.26 V, no lv device of the pump, pfd, cml_to_cmos, iq_divider or cml_divider sees more
 than 1.26 V (their standby checks). At the crossings, the vco holds the tank peak at 1.932 V and Vbc
@@ -190,42 +207,43 @@ attempts) are not repaired yet, and each attempt is in the design failure notes.
 
 ### Run times
 
-CPU times are single-threaded ngspice runs with the Python around them, read from each testbench's
-own `cpu:` line. With every core busy they run up to twice as long as on a quiet machine. (D) is a
-clean-clone `.ci/run` at dac5b5e, whose bank and model testbenches had finished and whose loop
-testbench was still running when this table was written. Its bank figures equal run C's at tt and
-fast and run B's at slow.
+CPU times are single-threaded ngspice runs with the Python around them. A command testbench prints
+its own `cpu:` line, and a deck testbench records its ngspice process's CPU from the deck's last
+shell command, which its post script prints (lastide/cpu.py). Run H is a clean-clone `.ci/run` at
+146cacd pinned to six cores (`taskset -c 2-7`), while run G ran the same commit in another clean
+clone pinned to the other two (`taskset -c 0,1`), so neither machine was quiet.
+
+| testbench (run H) | tt | slow | fast |
+|---|---|---|---|
+| loop (tuning points, calibration, ten closed cycles, the model's pump and settling runs) | 27.5 CPU min | 27.2 | 30.3 |
+| model (tuning points at three frequencies, pump and node at their centre, noise budget) | 4.1 | 4.0 | 4.8 |
+| bank (end codes and the codes that meet the range) | 5.0 | 4.2 | 5.3 |
+| cap_bank | 0.3 CPU s | 0.3 | 0.3 |
+| quadrature, 30 mismatch samples | 3.9 CPU min (6.6 to 10.2 s a sample) | | |
+| fb chain (slow at -40 C, both supplies 5 % low) | | 1.0 | |
+| logic (ten cases through d_cosim and the reset test, one run) | 5.9 | | |
+| fault: pump (model testbench at every corner) | 4.1 | 4.0 | 5.0 |
+| fault: bank (cap_bank testbench at every corner) | 0.3 CPU s | 0.3 | 0.3 |
+| fault: logic (logic testbench, one run) | 5.6 | | |
+
+The testbenches of run H add up to 123 CPU minutes and its faults to 19, and the whole `.ci/run`
+(pip, pytest, the sizing tables and signoff) used 143 CPU minutes and 32 minutes of wall clock on six
+cores. The loop testbench is 85 of those minutes, and its two runs of the whole top cell (calibration
+and the ten closed cycles, about 90 ns each) are more than half of it. Run G, the same commit on two
+cores, took RUNG_WALL of wall clock and RUNG_CPU CPU minutes. The plan's split puts today's
+testbenches and faults at about 120 CPU minutes, so run H is 22 over it (signoff/pending,
+cpu_budget).
 
 | run | CPU |
 |---|---|
-| whole top cell on transistors | 4.5 to 7.7 s a simulated ns and 11 to 19 ms a time step (E, F below) |
-| settling top (phase oscillator, toggles, other blocks on transistors) | 0.48 to 0.77 s and 53 time points a simulated ns at tt (E, F below) |
-| loop testbench (tuning points, calibration, ten closed cycles, the model's charge and settling runs) | 72, 74 and 76 CPU min at tt, slow and fast (C), about 35 at tt on a busy machine before the settling run was cut to 700 ns (E) and 25 after it on a lighter load (F), up to 3 CPU at a time |
-| model testbench (pump, node, tuning points at three frequencies, noise budget) | 22, 23 and 26 CPU min at tt, slow and fast (D) |
-| bank testbench on the loaded tank | 19, 17 and 18 CPU min at tt, slow and fast (D) |
-| one tuning point of the loaded tank | about 18 CPU s at tt and slow, 25 to 30 at fast with the operating point from the shared start |
-| logic testbench (ten cases through d_cosim) and reset test | 32 CPU min (C) |
-| quadrature testbench | about 55 CPU s a mismatch sample, 30 samples at tt |
-| fb chain testbench (cold crossing row) | about 3.5 CPU min |
-| noise budget alone (`make noise`) | 5 to 6 CPU min a corner |
+| whole top cell on transistors | 4.5 to 7.7 s a simulated ns and 11 to 19 ms a time step (Loop testbench cost, below) |
+| settling top (phase oscillator, toggles, other blocks on transistors) | 0.48 to 0.77 s and 53 time points a simulated ns at tt (Loop testbench cost, below) |
+| one tuning point of the loaded tank | about 7.3 CPU s at tt (684 time points, op 0.95 s, parse 1.1 s; hand run at b5a63d4) |
+| noise measurements of the model testbench | 66 to 90 CPU s a corner (hand runs at b5a63d4); `make noise` was not rerun |
 | whole transistor settling run (`make loop`) | 165 CPU min at tt, before the loop re-size |
 | pfd testbench (block, by hand) | about 9 CPU min a corner |
 | vco testbench (block, by hand) | about 3.5 CPU min a corner |
 | sizing tables (make tables-check) | 85 s |
-
-Run C's signoff section took 4178 s (70 minutes) on 8 cores and about 560 CPU minutes, read from the
-machine's counters over the run, with a few minutes of one hand-run loop testbench inside that. Its
-bank testbench at tt took 56 CPU minutes and at slow more than its 60-minute limit, because of the
-shared operating-point start that be15448 keeps to fast, and its model testbench took 38 CPU minutes
-at tt and slow for the same reason. signoff starts its jobs in the order of the locked rows, so the
-loop testbench starts only after the bank and model testbenches and the 30 quadrature samples have
-their slots, about 17 minutes into the run, and then needs about 50 minutes of wall clock, because
-its calibration and its ten transistor cycles (about 90 ns of the whole top cell each) run one after
-the other. The fault section reruns the bank and model testbenches at every corner and the logic
-testbench once, about 130 CPU minutes. A whole run is therefore expected to take about 90 minutes on
-8 cores, over the 60 minutes that it must stay under and within the 120-minute limit. The last
-complete landing, at a7c7d55, ran 5173 s and failed on the two errors that this work mends (the
-slow loop testbench's time-step failure and the bank testbench's stop under the planted bank fault).
 
 The injection testbench (`make injection`) plans about 540 CPU minutes a corner on transistors. It
 now takes the loop testbench's preset and calibration as they are, but it was not run in this work,
@@ -247,10 +265,11 @@ equal load the change saves the last 200 ns of the settling run, about 7% of the
 
 Both runs give count_error 0, correction_sign 1, power_mw 29.20, ripple_mv 3.54 and step_error_pct
 24.0 at tt. lock_ns reads 434.3 ns in E and 402.3 ns in F, which is E's record cut at 700 ns. The
-change was also run once at slow and at fast. At fast it starts from run C's pump offset (-21.17 ps)
-and gamma (0.142) and repeats run C's ten checked offsets and step_error_pct, and only lock_ns moves,
-from 394.2 to 386.2 ns. At slow the tuning start has changed since run C, so no earlier figure
-compares.
+change was also run once at slow and at fast. At fast it starts from the pump offset (-21.17 ps) and
+gamma (0.142) of the clean-clone run at ba9b0f0 and repeats that run's ten checked offsets and
+step_error_pct, and only lock_ns moves, from 394.2 to 386.2 ns. At slow the tuning start has
+changed since that run, so no earlier figure compares. Runs E and F came before the bank's re-trim,
+so their figures differ from run H's.
 
 | corner | count_error | correction_sign | power_mw | ripple_mv | lock_ns | step_error_pct | `cpu:` s |
 |---|---|---|---|---|---|---|---|
@@ -354,7 +373,7 @@ one corner (`CORNER=slow` or `CORNER=fast` changes it), and `make plots` redraws
 | rtl/, tb/ | the logic in SystemVerilog, its reset test and the d_cosim wrapper |
 | benches/ | signoff testbenches and the scripts that drive them (loop, model, bank, logic, quadrature), the loaded tank, and block testbenches in blocks/ |
 | model/ | the phase oscillator (oscillator.va), the toggle dividers, the settling top, the tuning, pump, node and noise measurements, the linear loop and the fit; behavioural blocks with the transistor blocks' ports in behavioural/ |
-| lastide/ | measurement package (waveforms, edges, spectrum, quadrature, lock) and the ngspice runner |
+| lastide/ | measurement package (waveforms, edges, spectrum, quadrature, lock), the ngspice runner and the decks' CPU record |
 | sizing/ | gm/ID, npn and CML delay tables and the scripts that generate them |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest, cases/, fixtures/ and faults/ |
