@@ -35,21 +35,23 @@ def read_table(path):
 
 
 def plot(tables, output):
-    figure, axis = plt.subplots(figsize=(6.0, 4.0), dpi=100)
-    for label, rows in tables:
+    figure, axes = plt.subplots(1, len(tables), figsize=(3.2 * len(tables), 4.0), dpi=100, sharey=True,
+                                squeeze=False)
+    for axis, (label, rows) in zip(axes[0], tables):
+        # one curve a code over the vctrl points that the bank testbench ran
         codes = sorted({code for code, _, _ in rows})
-        low = [min(f for c, _, f in rows if c == code) for code in codes]
-        high = [max(f for c, _, f in rows if c == code) for code in codes]
-        # the bank testbench runs only the end codes and the codes near the range
-        line = axis.plot(codes, low, linewidth=1, marker=".", label=label)[0]
-        axis.plot(codes, high, linewidth=1, marker=".", color=line.get_color())
-        axis.fill_between(codes, low, high, color=line.get_color(), alpha=0.25)
-    axis.axhspan(*BAND, color="0.85", zorder=0)
-    axis.set_xlabel("band code")
-    axis.set_ylabel("frequency (GHz)")
-    axis.set_title("bank tuning over vctrl 0.3 V to vdd - 0.3 V")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=8)
+        for code in codes:
+            points = sorted((vctrl, freq) for c, vctrl, freq in rows if c == code)
+            axis.plot(*zip(*points), linewidth=0.8, marker=".", markersize=3, color="C0")
+            # codes labelled at the ends of each run of neighbours
+            if code - 1 not in codes or code + 1 not in codes:
+                axis.annotate(str(code), points[-1], fontsize=7, xytext=(2, -2), textcoords="offset points")
+        axis.axhspan(*BAND, color="0.85", zorder=0)
+        axis.set_title(label, fontsize=9)
+        axis.set_xlabel("vctrl (V)")
+        axis.grid(True, linewidth=0.3)
+    axes[0][0].set_ylabel("frequency (GHz)")
+    figure.suptitle("loaded tank tuning by band code", fontsize=10)
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output)

@@ -26,7 +26,8 @@ Figures below come from run H, the signoff section of a clean-clone `.ci/run` at
 which ran every testbench at every corner that it is judged at. Run G ran the same commit in another
 clean clone on two cores at the same time, and its figures are the same. Every circuit figure is
 from the schematic (no block is drawn yet), simulated with the kit's junction areas and estimated
-wire loads. "Worst" is the worst corner, frequency or mismatch sample.
+wire loads. "Worst" is the worst corner, frequency or mismatch sample. doc/plots/tuning.png shows
+the loaded tank's tuning of each code that the bank testbench ran in run H.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
@@ -360,7 +361,7 @@ item is listed in signoff/pending with its reason.
 | `make logic-reset`, `make logic-synth` | the Icarus reset test, and Yosys synthesis checked for latches |
 | `make noise` | the noise budget alone with the first-cut loop values (5 to 6 CPU minutes a corner) |
 
-`make bank`, `make quadrature`, `make model-check` and `make loop-check` run one signoff testbench at
+`make bank`, `make cap_bank`, `make quadrature`, `make model-check` and `make loop-check` run one signoff testbench at
 one corner (`CORNER=slow` or `CORNER=fast` changes it), and `make plots` redraws the tuning curves.
 `make blocks` runs the block testbenches in benches/blocks/ through the project runner
 (`python3 -m lastide.spice DECK --corner NAME --cells LIST`).
