@@ -231,7 +231,8 @@ The testbenches of run H add up to 123 CPU minutes and its faults to 19, and the
 (pip, pytest, the sizing tables and signoff) used 143 CPU minutes and 32 minutes of wall clock on six
 cores. The loop testbench is 85 of those minutes, and its two runs of the whole top cell (calibration
 and the ten closed cycles, about 90 ns each) are more than half of it. Run G, the same commit on two
-cores, took RUNG_WALL of wall clock and RUNG_CPU CPU minutes. The plan's split puts today's
+cores, took 77 minutes of wall clock (1:16:36) and 149 CPU minutes, within the 120 minutes at which
+CI stops. Its benches saw eight cores in os.cpu_count() and so started as many runs as on eight. The plan's split puts today's
 testbenches and faults at about 120 CPU minutes, so run H is 22 over it (signoff/pending,
 cpu_budget).
 
