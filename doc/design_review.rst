@@ -410,7 +410,10 @@ signoff/pending under the key given in the last column.
      - the offset that the PLL holds during the timing search, and the injection bench's held state
      - The pfd testbench reads the offset only after its per-cycle change has stayed under 0.1 ps for ten
        cycles, fails otherwise, and states the drive it used.
-     - the pfd testbench at every corner (not built: ``review_r41``, ``pump_bias_settling``)
+     - the pfd testbench at every corner, which reads the offset after ten cycles under 0.1 ps a cycle
+       and fails otherwise: settled by cycle 26 at every corner, +23.65 to +24.17 ps at fast and -8.22
+       to -11.09 ps at slow over vctrl (hand runs at 1fbd7c9). The step near cycles 10 and 25 was the
+       20 ps time step of the testbench. The review's -22 ps at slow is not reproduced.
    * - R42
      - A sweep of three codes each way at three temperatures and the spur at slow and fast come to 23
        runs of 88 to 104 ns of the tank and pulse path plus five gated calibrations, 130 to 260 CPU

@@ -403,3 +403,14 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - The linear sums are G sources into 1 ohm, so each B source reads one node. The wake case then
        runs at 3.8 iterations a point. A 150 ps step bound on the plant's oscillator stalled the wake
        case at 26.68 us, so the bound is 100 ps.
+   * - pfd testbench, settling and slow offset
+     - With a 20 ps step limit the time points around the clock edges fell differently in some cycles,
+       so fb moved by about 0.6 ps at cycles 10, 25, 55 and 61 at every corner and the charge jumped,
+       which read as a step in the pump's settling. The testbench also turned charge into time with
+       the pump's static current while fb sat 35 ps late at slow, but the charge gain a ps of skew is
+       22 to 35 percent higher, so the slow offsets read about 9 ps high (-1.22 in place of -10.54 ps
+       at vdd/2).
+     - A 5 ps step limit (a 2 ps run agrees within 0.03 ps), the gain measured between two fb
+       positions, and the offset read only after ten cycles under 0.1 ps a cycle (hand runs at
+       1fbd7c9). The pump's replica servo still moves the offset by 0.5 ps at tt and 1.3 ps at slow
+       after that, which the testbench prints as drift_after_settle.

@@ -181,10 +181,11 @@ neighbour, take its current from the bias block and load it with its next stage.
 
 | block and figure | testbench | tt | slow | fast |
 |---|---|---|---|---|
-| pfd and pump static offset at vctrl 0.3 V, vdd/2, vdd - 0.3 V (ps) | pfd | +3.18, +0.45, -0.79 | +1.86, -1.22, -1.43 | +24.4, +24.5, +24.8 |
+| pfd and pump static offset at vctrl 0.3 V, vdd/2, vdd - 0.3 V (ps) | pfd | +1.18, -0.87, -1.95 | -8.22, -10.54, -11.09 | +23.65, +23.73, +24.17 |
+| cycles to settle at the three vctrl points (change under 0.1 ps a cycle for ten cycles) | pfd | 18, 17, 10 | 26, 26, 14 | 11, 11, 12 |
 | pump up and down mismatch, worst over the window (%) | pump | 0.20 | 0.55 | 0.16 |
 | pump current over the window (uA) | pump | 494 to 512 | 455 to 484 | 530 to 543 |
-| pfd up and down overlap (ps) | pfd | 381 | 524 | 273 |
+| pfd up and down overlap (ps) | pfd | 377 to 380 | 532 to 534 | 270 |
 | tank peak, core Vbc (V) | vco | 1.758, 0.171 | 1.626, 0.027 | 1.886, 0.270 |
 | varactor feed pole over vctrl (MHz) | vco | 155 to 186 | 130 to 155 | 185 to 224 |
 | varactor feed capacitance with the tank running, vctrl 0.3 to 0.9 V (pF) | loop filter | 0.79 to 0.94 | | |
@@ -192,13 +193,20 @@ neighbour, take its current from the bias block and load it with its next stage.
 | I/Q error with no mismatch at 8 GHz (deg) | quadrature | 0.023 | 0.155 | 0.054 |
 | bank capacitance step, largest and smallest (LSB) | cap_bank | 1.031, 0.947 | 1.031, 0.943 | 1.036, 0.944 |
 
-The pfd, pump and vco rows were run after the loop re-size and the larger fixed tank capacitor, and
+The pump and vco rows were run after the loop re-size and the larger fixed tank capacitor, and
 the feed pole and the fb chain rows before them, on circuits that those changes do not touch except
 through the tank's frequency. The quadrature row comes from the signoff quadrature testbench with no
 mismatch at its 4 ps step limit (hand runs at a46b05e), and the cap_bank row from the cap_bank
-testbench of the clean-clone run H below, after the bank's re-trim. At fast the pfd and pump hold +24.4 to +24.8 ps of static
-offset, over the 20 ps of the plan, so design review R24 stays open. With en low at 125 C, vcc
-1.575 V and vdd 1.26 V, no lv device of the pump, pfd, cml_to_cmos, iq_divider or cml_divider sees more
+testbench of the clean-clone run H below, after the bank's re-trim.
+
+The pfd rows come from hand runs of the pfd testbench at 1fbd7c9. It drives ref from a 250 MHz source with 50 ps edges through 50 ohm and the real ref_buffer, and fb from a
+500 MHz clock with 30 ps edges through two kit inverters and the real tspc_div2. It reads the
+offset only once the per-cycle change has stayed under 0.1 ps for ten cycles (64 cycles a point),
+and turns charge into time with the charge gain measured between two fb positions, 0.61 to 0.67
+fC/ps, 22 to 35 percent above the pump's static current. At fast the pfd and pump hold +23.65 to
++24.17 ps of static offset, over the 20 ps of the plan, so design review R24 stays open.
+
+With en low at 125 C, vcc 1.575 V and vdd 1.26 V, no lv device of the pump, pfd, cml_to_cmos, iq_divider or cml_divider sees more
 than 1.26 V (their standby checks). At the crossings, the vco holds the tank peak at 1.932 V and Vbc
 at 0.266 V at fast and 125 C with high supplies, and fb toggles with 32 tank cycles a period at all
 three crossings of the fb chain testbench, where the cml_to_cmos duty stays open at slow and -40 C.
@@ -243,7 +251,7 @@ cpu_budget).
 | one tuning point of the loaded tank | about 7.3 CPU s at tt (684 time points, op 0.95 s, parse 1.1 s; hand run at b5a63d4) |
 | noise measurements of the model testbench | 66 to 90 CPU s a corner (hand runs at b5a63d4); `make noise` was not rerun |
 | whole transistor settling run (`make loop`) | 165 CPU min at tt, before the loop re-size |
-| pfd testbench (block, by hand) | about 9 CPU min a corner |
+| pfd testbench (block, by hand) | about 25 to 26.5 min of wall clock a corner on a busy machine, one process at about a whole core (hand runs at 1fbd7c9) |
 | vco testbench (block, by hand) | about 3.5 CPU min a corner |
 | sizing tables (make tables-check) | 85 s |
 
