@@ -19,6 +19,8 @@ GAMMAS = (0.05, 0.1, 0.2)
 # largest up and dn overlap of the pfd testbench over the corners, rounded up
 OVERLAP = 0.6e-9
 RATIO = 32
+# half a band step of vctrl at the lowest Kvco, the farthest an operating point sits from vdd/2
+CENTRE_REACH = 0.05
 BANDS = 32
 
 
@@ -57,7 +59,12 @@ def node_points(setup, operating):
     known = [point.vctrl for point in operating if point.vctrl is not None]
     if not known:
         return node.points(setup.vdd)
-    return (round((min(known) + max(known)) / 2, 4),)
+    centre = round((min(known) + max(known)) / 2, 4)
+    if max(known) - centre > CENTRE_REACH:
+        raise RuntimeError(f"operating points at {', '.join(f'{v:.3f}' for v in known)} V lie more than "
+                           f"{CENTRE_REACH * 1e3:.0f} mV from {centre:.3f} V, so one pump and node "
+                           "measurement there does not stand for them")
+    return (centre,)
 
 
 def loop_points(tables, pumps):

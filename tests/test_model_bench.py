@@ -71,6 +71,13 @@ def test_node_points_at_the_centre_of_the_operating_points(tmp_path):
     assert bench.node_points(setup, [bench.Operating(4e8, None, "")] * 3) == (0.3, 0.6, 0.9)
 
 
+def test_node_points_fail_where_an_operating_point_lies_far_from_the_centre(tmp_path):
+    setup = Setup(tmp_path)
+    for values in ((0.45, 0.60, 0.62), (0.62, 0.60, 0.45)):
+        with pytest.raises(RuntimeError):
+            bench.node_points(setup, [bench.Operating(4e8, vctrl, "") for vctrl in values])
+
+
 def table(vctrl, capacitance):
     f = np.logspace(5, 9, 81)
     s = 2j * np.pi * f
