@@ -105,6 +105,35 @@ def misalignment(pulses, crossings, period):
     return (pulses - nearest) / period
 
 
+def centroids(t, current, ref_edges, start, stop, span=50e-12):
+    """Centroid of the injection current in each reference cycle between start and stop.
+
+    The pulse is timed by its current, the quantity that pulls the tank: the current above its
+    median within span of the cycle's peak is weighted by time. A voltage marker such as injp's
+    extremum moves with the tank's swing, so it would squeeze the timing offsets of a fit.
+    """
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    ref = np.asarray(ref_edges, dtype=float)
+    ref = ref[(ref >= start) & (ref <= stop)]
+    if ref.size < 2:
+        raise ValueError(f"fewer than two reference edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    idle = np.median(current[(t >= start) & (t <= stop)])
+    found = []
+    for first, last in zip(ref[:-1], ref[1:]):
+        inside = np.flatnonzero((t >= first) & (t < last))
+        if inside.size < 3:
+            raise ValueError(f"too few samples between {first * 1e9:.3f} and {last * 1e9:.3f} ns")
+        peak = t[inside[np.argmax(current[inside])]]
+        inside = inside[np.abs(t[inside] - peak) <= span]
+        weight = np.maximum(current[inside] - idle, 0.0)
+        total = np.trapezoid(weight, t[inside])
+        if inside.size < 3 or total <= 0:
+            raise ValueError(f"no injection current after {first * 1e9:.3f} ns")
+        found.append(np.trapezoid(weight * t[inside], t[inside]) / total)
+    return np.array(found)
+
+
 def wrap(value, span):
     return (np.asarray(value) + span / 2) % span - span / 2
 

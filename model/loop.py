@@ -7,7 +7,7 @@ import numpy as np
 from benches import loopdeck
 from benches.loopdeck import TREF, Run, pulse_centres
 from lastide import edges, spice, waveform
-from model.fit import FNOM, circular_mean, wrap
+from model.fit import FNOM, centroids, circular_mean, wrap
 
 RELEASE = 20e-9
 RSENSE = 1.0
@@ -79,20 +79,8 @@ class ModelResult:
         return float(np.mean(means) * TREF), idle
 
     def current_centres(self, start, stop, span=50e-12):
-        """Centroid of the injection current above its median within span of each cycle's peak."""
-        ref = self.ref_edges[(self.ref_edges >= start) & (self.ref_edges <= stop)]
-        idle = np.median(self.current[(self.t >= start) & (self.t <= stop)])
-        centres = []
-        for first, last in zip(ref[:-1], ref[1:]):
-            inside = np.flatnonzero((self.t >= first) & (self.t < last))
-            peak = self.t[inside[np.argmax(self.current[inside])]]
-            inside = inside[np.abs(self.t[inside] - peak) <= span]
-            weight = np.maximum(self.current[inside] - idle, 0.0)
-            total = np.trapezoid(weight, self.t[inside])
-            if total <= 0:
-                raise ValueError(f"no injection current after {first * 1e9:.3f} ns")
-            centres.append(np.trapezoid(weight * self.t[inside], self.t[inside]) / total)
-        return np.array(centres)
+        """Centroid of the injection current in each reference cycle (model.fit.centroids)."""
+        return centroids(self.t, self.current, self.ref_edges, start, stop, span)
 
 
 @dataclass
