@@ -28,6 +28,8 @@ SETTLE = 600e-9
 MODEL_SETTLE = 700e-9
 MODEL_SETTLE_LONG = 900e-9
 FULL_TIMEOUT = 4 * 3600
+# the two runs' pulse misalignment at closure agree within this
+START_LIMIT = 0.5e-12
 
 
 def preset(setup, workers=2):
@@ -40,13 +42,12 @@ def wrap(value, span):
 
 
 def calibrate(setup, band, vctrl):
-    """Delay code, divider release and reference shift that start the loop in lock.
+    """Where fb, the pulses and the tank sit with the pfd held and injection on, and the delay step.
 
-    One run with the pfd held and injection on gives where fb falls against the reference, where
-    the pulses fall against the tank's zero crossings, and, from a code change in the same run, the
-    delay step. The release then moves fb by whole oscillator periods and the reference moves by the
-    rest, and the code puts the pulses back on the zero crossings. The same start and kick give the
-    same tank in the next run, whether the injection pulls it or not.
+    One run at the preset vctrl gives fb against the reference and the pulses (each timed by the
+    injection pair's current centroid) against the tank's zero crossings, and from a code change in
+    the same run the delay step. The same start and kick give the same tank in the next run, so the
+    closed run can move the pulses and the reference against it by known amounts.
     """
     switch = RELEASE + SWITCH
     stop = switch + 8 * TREF
@@ -63,23 +64,24 @@ def calibrate(setup, band, vctrl):
     shift = offset - whole * PERIOD
 
     # pulses against the tank, and the delay step
-    before = result.pulses(switch - 4 * TREF - 1e-12, switch)
-    after = result.pulses(switch + 2 * TREF, stop)
+    before = result.centroids(switch - 4 * TREF - 1e-12, switch)
+    after = result.centroids(switch + 2 * TREF, stop)
     ref_before = result.ref_edges[np.searchsorted(result.ref_edges, before) - 1]
     ref_after = result.ref_edges[np.searchsorted(result.ref_edges, after) - 1]
     slope = (np.mean(after - ref_after) - np.mean(before - ref_before)) / 8
     if abs(slope) < 0.5e-12:
         raise RuntimeError(f"the delay code moves the pulse by only {slope * 1e12:.2f} ps a code")
-    crossings = edges.crossings(result.t, result.tank, 0.0, "both")
-    error = wrap(before[-1] - crossings[np.argmin(np.abs(crossings - before[-1]))], PERIOD / 2)
+    # the tank may still be drifting toward its lock point here, so the pulse that goes with fb's
+    # last edge gives where the tank sits for that edge
+    held = float(result.misalignment(before)[np.argmin(np.abs(before - fb[-1]))])
+    error = wrap(held * PERIOD, PERIOD / 2)
 
     delay = delay_code(error, shift, slope)
     drift = 1 / result.period(RELEASE + 6e-9, switch) - RATIO * FREF
-    print(f"calibration: fb {offset * 1e12:.1f} ps after the reference, pulse {error * 1e12:.1f} ps "
-          f"after a zero crossing, delay step {slope * 1e12:.2f} ps a code, tank "
-          f"{drift / 1e6:+.2f} MHz off N times the reference under injection; delay code {delay}, "
-          f"divider release {(RELEASE - whole * PERIOD) * 1e9:.4f} ns, reference moved {shift * 1e12:.1f} ps")
-    return Calibration(delay, RELEASE - whole * PERIOD, shift, slope, error, result)
+    print(f"calibration: fb {offset * 1e12:.1f} ps after the reference, pulse current centroid "
+          f"{error * 1e12:.2f} ps after a zero crossing, delay step {slope * 1e12:.2f} ps a code, tank "
+          f"{drift / 1e6:+.2f} MHz off N times the reference under injection at {vctrl:.4f} V")
+    return Calibration(delay, RELEASE - whole * PERIOD, shift, slope, error, result, offset, held)
 
 
 def delay_code(error, shift, slope):
@@ -95,24 +97,30 @@ def delay_code(error, shift, slope):
 
 @dataclass
 class Calibration:
+    """delay, release and shift put fb on the reference with the pulses on the zero crossings."""
+
     delay: int
     release: float
     shift: float
     slope: float
     error: float
     result: Result
+    offset: float = 0.0
+    held: float = 0.0
+    fb_phase: float = 0.0
 
 
 def fit_oscillator(points, vctrl, calibration):
     """The phase oscillator and toggle dividers fitted to the held and calibration runs.
 
-    points are the loaded tank's (vctrl, frequency) at the band. The calibration run's pulses give
-    gamma, the quiet point and the tank's drift under injection, which moves f0 from the held fit.
+    points are the loaded tank's (vctrl, frequency) at the band. The calibration run's pulses, each
+    timed by the injection current's centroid, give gamma, the quiet point and the tank's drift
+    under injection, which moves f0 from the held fit.
     """
     f0, kv1, kv2 = fit.tuning(points, vctrl)
     result = calibration.result
     start = RELEASE - 8e-9
-    pulses = result.pulses(start, result.t[-1])
+    pulses = result.centroids(start, result.t[-1])
     crossings = edges.crossings(result.t, result.tank, 0.0, "both")
     period = result.period(start, result.t[-1])
     x = fit.misalignment(pulses, crossings, period)
@@ -120,12 +128,94 @@ def fit_oscillator(points, vctrl, calibration):
     gamma, quiet, drift = fit.injection(x, jumps * fit.FNOM)
     injected = fit.FNOM + drift / TREF
     lag, tspc = fit.chain(result.t, result.tank, *result.chain, result.fb, result.vdd, start)
+    calibration.fb_phase = fb_phase(result.fb_edges[result.fb_edges > start], crossings_rising(result), period)
     print(f"oscillator fit: f0 {f0 / 1e9:.5f} GHz held and {injected / 1e9:.5f} GHz under injection "
           f"at {vctrl:.4f} V, Kvco {kv1 / 1e6:.1f} MHz/V, curvature {kv2 / 1e6:.1f} MHz/V2, gamma "
-          f"{gamma:.4f}, quiet point {quiet * period * 1e12:+.2f} ps after the pulse centre, lag "
-          f"{lag:.3f} cycles, tspc delays " + " ".join(f"{delay * 1e12:.1f}" for delay in tspc) + " ps")
+          f"{gamma:.4f} (sine law about the current centroid, {x.size} pulses), quiet point "
+          f"{quiet * period * 1e12:+.2f} ps after a zero crossing, lag {lag:.3f} cycles, tspc delays "
+          + " ".join(f"{delay * 1e12:.1f}" for delay in tspc) + " ps")
     return fit.Oscillator(f0=injected, kv1=kv1, kv2=kv2, vmid=vctrl, gamma=gamma,
                           quiet=quiet, lag=lag, tspc=tspc)
+
+
+def crossings_rising(result):
+    return edges.crossings(result.t, result.tank, 0.0, "rise")
+
+
+def fb_phase(fb, rising, period):
+    """Where fb's rising edges fall in the tank cycle after its latest rising crossing, in cycles."""
+    fb = np.asarray(fb, dtype=float)
+    fb = fb[(fb > rising[0]) & (fb < rising[-1])]
+    if fb.size == 0:
+        raise ValueError("no fb edge inside the recorded tank crossings")
+    after = (fb - rising[np.searchsorted(rising, fb) - 1]) / period
+    return fit.circular_mean(after, 1.0) % 1.0
+
+
+def divider_delay(model_phase, transistor_phase):
+    """Time by which the model's fb rising edge trails the transistors' against the tank, in s.
+
+    The tspc toggles rise about 45 ps sooner than they fall and the fit keeps the mean of both, and
+    the model's last stage adds its bridge and kit inverter, so the model's fb rising edge sits off
+    the transistors' by up to half a tank period until the last stage's delay takes up the difference.
+    """
+    return float(fit.wrap(model_phase - transistor_phase, 1.0)) * PERIOD
+
+
+@dataclass
+class Plan:
+    """The start that the ten transistor cycles and the settling run share.
+
+    With the pfd held, fb sits at fb and the pulse current's centroid at held (tank cycles after a
+    zero crossing), the quiet point plus residual, where vctrl's free-running error balances the
+    pull. With the pfd running, the pump's ripple moves fb onto the pump's static offset.
+    """
+
+    delay: int
+    vctrl: float
+    residual: float
+    held: float
+    fb: float
+    shift: float
+    release: float
+
+
+def plan(calibration, fitted, static, fb_shift=0.0):
+    """Delay code, vctrl, reference shift and release that start the transistor loop in lock.
+
+    The closed run keeps the calibration run's tank: the reference and the release move fb onto the
+    pump's static offset less the shift that the running pump gives it, and the code places the
+    pulses on the tank at the quiet point, modulo half a tank period because the pull repeats every
+    half cycle. vctrl then puts the free-running frequency where the pull on the code's residual
+    balances it, so the held tank stays where the pulses put it.
+    """
+    fb = static - fb_shift
+    whole = round((calibration.offset - fb) / PERIOD)
+    shift = calibration.offset - fb - whole * PERIOD
+    move = (fitted.quiet - calibration.held) * PERIOD - shift
+    options = [32 + (move + half * PERIOD / 2) / calibration.slope for half in range(-8, 9)]
+    options = [value for value in options if 0 <= round(value) <= 63]
+    if not options:
+        raise ValueError(f"no delay code moves the pulses by {move * 1e12:.1f} ps")
+    exact = min(options, key=lambda value: abs(value - 32))
+    code = int(round(exact))
+    residual = (code - exact) * calibration.slope / PERIOD
+    pull = fitted.gamma * np.sin(4 * np.pi * residual) / (4 * np.pi) / TREF
+    vctrl = float(fitted.vctrl(fit.FNOM + pull))
+    return Plan(code, vctrl, float(residual), float(fitted.quiet + residual), fb, float(shift),
+                RELEASE - whole * PERIOD)
+
+
+def held_state(result, close, release, count=3):
+    """fb offset over the fb edges after the release and pulse misalignment (tank cycles) over the
+    last count cycles before closure."""
+    fb = result.fb_edges[(result.fb_edges > release + 2e-9) & (result.fb_edges < close)][-count:]
+    if fb.size == 0:
+        raise ValueError("no fb edge between the divider release and the loop closure")
+    offsets = [result.offset(edge) for edge in fb]
+    ref = result.ref_edges[result.ref_edges < close - 1e-12][-count - 1:]
+    pulses = result.centroids(ref[0], close)
+    return float(np.mean(offsets)), fit.circular_mean(result.misalignment(pulses))
 
 
 def main():
@@ -149,25 +239,36 @@ def main():
     cells = f"behavioural {', '.join(behavioural)}" if behavioural else "every block on transistors"
     if full:
         calibration = calibrate(setup, band, vctrl)
-        closed = closed_loop(setup, band, vctrl, calibration, SETTLE, FULL_TIMEOUT)
+        start = plan(calibration, fit_oscillator(points, vctrl, calibration), 0.0)
+        report_plan(start)
+        closed = closed_loop(setup, band, start, SETTLE, FULL_TIMEOUT)
         report_full(setup, closed, cells)
     else:
-        # the model's pump run, then the ten transistor cycles and the model's settling run, each
-        # beside a transistor run
+        # the model's pump run beside the calibration, then the ten transistor cycles and the
+        # model's settling run from one planned start
         setup.osdi = fit.compile_model(setup.folder)
         held = fit.Oscillator(*fit.tuning(points, vctrl), vmid=vctrl)
         with ThreadPoolExecutor(max_workers=2) as pool:
-            pump = pool.submit(model_loop.pump, setup, held, band, 32, vctrl)
+            pending = pool.submit(model_loop.pump, setup, held, band, 32, vctrl)
             calibration = calibrate(setup, band, vctrl)
-            transistors = pool.submit(closed_loop, setup, band, vctrl, calibration,
-                                      (CHECK_CYCLES + 1) * TREF, offset=rest(pump))
-            settling = pool.submit(settle_model, setup, points, pump, band, vctrl, calibration)
+            fitted = fit_oscillator(points, vctrl, calibration)
+            pump = rest(pending)
+            if pump is None:
+                start = plan(calibration, fitted, 0.0)
+            else:
+                start = plan(calibration, fitted, pump.static_offset, pump.fb_shift)
+            report_plan(start)
+            transistors = pool.submit(closed_loop, setup, band, start, (CHECK_CYCLES + 1) * TREF)
+            settling = None if pump is None else pool.submit(settle_model, setup, fitted, pump, band, start,
+                                                             calibration.fb_phase)
             closed = transistors.result()
             try:
-                lock_ns, model_offsets, length = settling.result()
+                if settling is None:
+                    raise RuntimeError("the pump run failed")
+                lock_ns, model_offsets, length, model_held = settling.result()
             except (RuntimeError, ValueError) as failure:
                 print(f"model settling failed, so lock_ns and step_error_pct are not measured: {failure}")
-                lock_ns, model_offsets, length = None, None, MODEL_SETTLE
+                lock_ns, model_offsets, length, model_held = None, None, MODEL_SETTLE, None
         report_cycles(setup, closed, cells, kvco)
         print(f"source: lock_ns comes from the settling run of the fitted phase oscillator and toggle "
               f"dividers with every other block on transistors, {length * 1e9:.0f} ns after "
@@ -177,6 +278,7 @@ def main():
         else:
             print(f"lock_ns = {lock_ns:.1f}")
         if model_offsets is not None:
+            report_start_gap(closed.held, model_held)
             report_agreement(closed.cycles.offset, model_offsets)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu: {time.process_time() - started + children.ru_utime + children.ru_stime:.0f} s "
@@ -185,15 +287,23 @@ def main():
 
 
 def rest(pending_pump):
-    """The pump's static offset, where the transistor run starts, or 0 where the pump run failed."""
+    """The model's pump run, or None where it failed and the transistor run starts with fb on the reference."""
     try:
-        static = pending_pump.result().static_offset
+        pump = pending_pump.result()
     except (RuntimeError, ValueError) as failure:
         print(f"the pump run failed, so the ten transistor cycles start with fb on the reference: {failure}")
-        return 0.0
-    print(f"the ten transistor cycles start with fb {static * 1e12:+.2f} ps after the reference, the pump's "
+        return None
+    print(f"the runs start with fb {pump.static_offset * 1e12:+.2f} ps after the reference, the pump's "
           f"static offset from the model's charge run")
-    return static
+    return pump
+
+
+def report_plan(start):
+    print(f"shared start: delay code {start.delay}, vctrl {start.vctrl:.5f} V, pulses "
+          f"{start.residual * PERIOD * 1e12:+.2f} ps from the quiet point in lock; with the pfd held fb "
+          f"{start.fb * 1e12:+.2f} ps after the reference and the pulse current centroid "
+          f"{start.held * PERIOD * 1e12:+.2f} ps after a zero crossing; transistor reference moved "
+          f"{start.shift * 1e12:+.2f} ps, divider release {start.release * 1e9:.4f} ns")
 
 
 @dataclass
@@ -201,26 +311,43 @@ class Closed:
     result: Result
     cycles: lock.Cycles
     close: float
-    kvco: float = 0.0
+    held: float = 0.0
 
 
-def closed_loop(setup, band, vctrl, calibration, settle, timeout=3600, offset=0.0):
-    """The transistor loop started in lock, closed with the reference moved by STEP.
-
-    fb starts offset after the reference (the pump's static offset, where the loop rests), with the
-    delay code moved to keep the pulses on the zero crossings.
-    """
-    shift = calibration.shift - offset
-    delay = delay_code(calibration.error, shift, calibration.slope)
-    edges = loopdeck.reference_edges(Run(stop=calibration.release + 20e-9, band=0, delay=0, vctrl=0,
-                                         shift=shift))
-    close = float(edges[edges > calibration.release + 8e-9][0]) - TREF / 2
-    run = Run(stop=close + settle, band=band, delay=delay, vctrl=vctrl,
-              release=calibration.release, hold=close, close=close, step=STEP, step_at=close,
-              shift=shift, save_from=close - 20e-9)
+def closed_loop(setup, band, start, settle, timeout=3600):
+    """The transistor loop from the shared start, closed with the reference moved by STEP."""
+    sources = loopdeck.reference_edges(Run(stop=start.release + 20e-9, band=0, delay=0, vctrl=0,
+                                           shift=start.shift))
+    close = float(sources[sources > start.release + 8e-9][0]) - TREF / 2
+    run = Run(stop=close + settle, band=band, delay=start.delay, vctrl=start.vctrl,
+              release=start.release, hold=close, close=close, step=STEP, step_at=close,
+              shift=start.shift, save_from=close - 20e-9)
     result = Result(loopdeck.simulate(setup, run, "closed", timeout), setup.vdd)
+    fb, held = held_state(result, close, start.release)
+    report_start("transistor", start, fb, held)
     ref = result.ref_edges[result.ref_edges > close]
-    return Closed(result, lock.cycles(ref, result.fb_edges, result.osc_edges), close)
+    return Closed(result, lock.cycles(ref, result.fb_edges, result.osc_edges), close, held)
+
+
+def report_start(name, start, fb, held):
+    miss = float(fit.wrap(held - start.held, 0.5)) * PERIOD
+    print(f"{name} start at closure: fb {fb * 1e12:+.2f} ps after the reference (planned "
+          f"{start.fb * 1e12:+.2f}), pulse current centroid {held * PERIOD * 1e12:+.2f} ps after a zero "
+          f"crossing (planned {start.held * PERIOD * 1e12:+.2f}, {miss * 1e12:+.2f} ps off the plan"
+          + (", more than 0.5 ps" if abs(miss) > START_LIMIT else "") + ")")
+
+
+def start_gap(transistor, model):
+    """Pulse misalignment of the model's start less the transistors', in seconds."""
+    return float(fit.wrap(model - transistor, 0.5)) * PERIOD
+
+
+def report_start_gap(transistor, model):
+    gap = start_gap(transistor, model)
+    print(f"start_gap_ps = {gap * 1e12:.2f}")
+    if abs(gap) > START_LIMIT:
+        print(f"the two runs start {gap * 1e12:+.2f} ps apart in pulse misalignment, more than "
+              f"{START_LIMIT * 1e12:.1f} ps, so step_error_pct compares different starts")
 
 
 def correction_sign(result, cycles, close, kvco):
@@ -282,12 +409,23 @@ def report_full(setup, closed, cells):
          f"whole transistor loop at {setup.corner}")
 
 
-def settle_model(setup, points, pending_pump, band, vctrl, calibration):
-    """Settling run of the fitted model after the phase step: lock time in ns or None, offsets, length."""
-    fitted = fit_oscillator(points, vctrl, calibration)
-    pump = pending_pump.result()
-    phase = model_loop.phase(setup, fitted, band, calibration.delay, vctrl)
-    begin = model_loop.place(fitted, pump, phase, calibration.slope)
+def settle_model(setup, fitted, pump, band, start, transistor_phase):
+    """Settling run of the fitted model from the shared start: lock time in ns or None, offsets,
+    length and the pulse misalignment at closure."""
+    phase = model_loop.phase(setup, fitted, band, start.delay, start.vctrl)
+    rising = np.interp(np.arange(np.ceil(phase.result.theta[0]), np.floor(phase.result.theta[-1]) + 1),
+                       phase.result.theta, phase.result.t)
+    late = phase.result.fb_edges[phase.result.fb_edges > phase.result.t[-1] - 3 * TREF]
+    delay = divider_delay(fb_phase(late, rising, PERIOD), transistor_phase)
+    first, second, third = fitted.tspc
+    if third - delay <= 0:
+        raise RuntimeError(f"the model's fb trails the transistors' by {delay * 1e12:.1f} ps, more than its "
+                           f"last toggle's {third * 1e12:.1f} ps")
+    fitted = fitted.with_(tspc=(first, second, third - delay))
+    phase.offset -= delay
+    print(f"model divider: fb rises {delay * 1e12:+.2f} ps off the transistors' against the tank, so the "
+          f"last toggle's delay is {(third - delay) * 1e12:.1f} ps")
+    begin = model_loop.place(fitted, pump, phase, start)
     result, close, cycles, length = settle_to_lock(setup, begin, band)
 
     print("model settling offsets every fourth cycle (ps): "
@@ -302,18 +440,9 @@ def settle_model(setup, points, pending_pump, band, vctrl, calibration):
         print(f"model settling: {failure}")
         locked = None
 
-    # the start, before the pfd is released
-    ref = result.ref_edges[(result.ref_edges > begin.release + 4e-9) & (result.ref_edges < close)]
-    offset = float(np.mean(result.fb_offsets(ref)))
-    pulses = result.pulses(ref[0], ref[-1] + TREF / 2)
-    error = fit.circular_mean(result.misalignment(pulses) - fitted.quiet) / fit.FNOM
-    print(f"model settling start: delay code {begin.delay}, vctrl {begin.vctrl:.5f} V, fb "
-          f"{offset * 1e12:.2f} ps after the reference against a pump static offset of "
-          f"{pump.static_offset * 1e12:.2f} ps, pulses {error * 1e12:+.2f} ps from the quiet point "
-          f"({begin.residual * 1e12:+.2f} ps planned)")
-    if abs(offset - pump.static_offset) > 5e-12 or abs(error - begin.residual) > 5e-12:
-        raise RuntimeError("the settling run did not start where it was placed")
-    return (None if locked is None else (locked - close) * 1e9), cycles.offset, length
+    fb, held = held_state(result, close, begin.release)
+    report_start("model", start, fb, held)
+    return (None if locked is None else (locked - close) * 1e9), cycles.offset, length, held
 
 
 def settle_to_lock(setup, begin, band):

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from lastide import edges, spice, waveform
+from model.fit import centroids, misalignment
 
 ROOT = spice.ROOT
 FREF = 250e6
@@ -18,8 +19,10 @@ TOP_PORTS = (
     "ref en inj_en det_en pump_en preset div_rst pfd_rst clear b0 b1 b2 b3 b4 "
     "d0 d1 d2 d3 d4 d5 flag fb lclk out8p out8n ip in qp qn vctrl vcc vdd 0"
 )
+# the injection pair's collector currents time each pulse by the current that pulls the tank
+PAIR = ("@q.xtop.xvco.xq_ip.qnpn13g2[ic]", "@q.xtop.xvco.xq_in.qnpn13g2[ic]")
 SAVED = ("v(xtop.tp) v(xtop.tn) v(xtop.refc) v(fb) v(vctrl) v(xtop.injp) v(flag) i(vvcc) i(vvdd) "
-         "v(xtop.c2) v(xtop.c4) v(xtop.c8)")
+         "v(xtop.c2) v(xtop.c4) v(xtop.c8) " + " ".join(PAIR))
 MODEL_SAVED = ("v(xtop.phase) v(xtop.refc) v(fb) v(vctrl) v(xtop.injp) v(xtop.xtank.sense) v(vcc) "
                "i(vvcc) i(vvdd)")
 MODEL_TMAX = 50e-12
@@ -215,6 +218,13 @@ def deck(run, vdd, title="lastide loop", method="trap"):
     if run.model is None:
         saved, step, tmax = SAVED, 1e-12, TMAX
         lines += [
+            "* varactor gate held at its operating point while the tank starts, as in benches/tank.inc,",
+            "* because its feed would take microseconds to undo the pull of the swing building up",
+            "cgate_memory gate_memory 0 1u",
+            "bgate_memory gate_memory 0 i = (v(gate_memory) - v(xtop.xvco.vg))/1e6*(time < 5e-9 ? 1 : 0)",
+            "bgate_hold xtop.xvco.vg 0 i = (v(xtop.xvco.vg) - v(gate_memory))/100*(time < 5e-9 ? 1 : 0)",
+        ]
+        lines += [
             f".ic v(vctrl)={run.vctrl:.5f} v(xtop.tp)={{vcc{run.kick:+.3f}}} v(xtop.tn)={{vcc{-run.kick:+.3f}}}",
             "* a larger gmin and a small kick clear a VBIC time-step failure at the first time points,",
             "* and the operating point under the kick needs more than the default 100 iterations",
@@ -283,6 +293,7 @@ class Result:
         self.vctrl = columns["v(vctrl)"]
         self.flag = columns["v(flag)"]
         self.injp = columns["v(xtop.injp)"]
+        self.current = sum(columns[name] for name in PAIR)
         self.chain = [columns[f"v(xtop.{name})"] for name in ("c2", "c4", "c8")]
         self.icc = -columns["i(vvcc)"]
         self.idd = -columns["i(vvdd)"]
@@ -295,6 +306,16 @@ class Result:
 
     def pulses(self, start, stop):
         return pulse_centres(self.t, self.injp, self.ref_edges, start, stop)
+
+    def centroids(self, start, stop):
+        """Centroid of the injection pair's current in each reference cycle."""
+        return centroids(self.t, self.current, self.ref_edges, start, stop)
+
+    def misalignment(self, times):
+        """Times against the tank's nearest zero crossing, in tank cycles."""
+        crossings = edges.crossings(self.t, self.tank, 0.0, "both")
+        period = float(np.median(np.diff(crossings))) * 2
+        return misalignment(times, crossings, period)
 
     def offset(self, fb_edge):
         """fb edge less the nearest reference edge at the pfd."""

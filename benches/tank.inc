@@ -76,3 +76,11 @@ cload_ip ip 0 50f
 cload_in in 0 50f
 cload_qp qp 0 50f
 cload_qn qn 0 50f
+
+* varactor gate held at its operating point while the tank starts
+* The gate's feed is a few hundred kOhm on about a picofarad. The swing building up pulls vg about
+* 7 mV low within 2 ns, and the feed then takes microseconds to restore it, with the tank 2.2 MHz
+* high at the start (tt). The memory node keeps the operating point, and both sources stop at 5 ns.
+cgate_memory gate_memory 0 1u
+bgate_memory gate_memory 0 i = (v(gate_memory) - v(xvco.vg))/1e6*(time < 5e-9 ? 1 : 0)
+bgate_hold xvco.vg 0 i = (v(xvco.vg) - v(gate_memory))/100*(time < 5e-9 ? 1 : 0)

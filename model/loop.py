@@ -11,7 +11,6 @@ from model.fit import FNOM, centroids, circular_mean, wrap
 
 RELEASE = 20e-9
 RSENSE = 1.0
-DELAY_CODES = 64
 
 
 class ModelResult:
@@ -82,6 +81,9 @@ class ModelResult:
         """Centroid of the injection current in each reference cycle (model.fit.centroids)."""
         return centroids(self.t, self.current, self.ref_edges, start, stop, span)
 
+    def centroids(self, start, stop):
+        return self.current_centres(start, stop)
+
 
 @dataclass
 class Pump:
@@ -123,18 +125,6 @@ def close_time(release, wait=8e-9):
     return float(reference[reference > release + wait][0]) - TREF / 2
 
 
-def aligned_code(code, error, slope, period):
-    """Delay code nearest the middle of the range that moves the pulses by -error modulo half a period."""
-    candidates = []
-    for half in range(-8, 9):
-        wanted = code - (error + half * period / 2) / slope
-        if 0 <= round(wanted) < DELAY_CODES:
-            candidates.append(int(round(wanted)))
-    if not candidates:
-        raise ValueError(f"no delay code moves the pulses by {error * 1e12:.1f} ps")
-    return min(candidates, key=lambda value: abs(value - DELAY_CODES / 2))
-
-
 def simulate(setup, run, name, timeout=3600):
     folder = setup.folder / name
     for method in ("trap", "gear"):
@@ -158,7 +148,7 @@ def phase(setup, oscillator, band, delay, vctrl, name="model_phase"):
     fb = result.fb_edges[result.fb_edges > RELEASE + 2e-9]
     if fb.size < 2:
         raise RuntimeError(f"only {fb.size} fb edges after the divider release in the model")
-    pulses = result.pulses(stop - 3 * TREF - 1e-12, stop)
+    pulses = result.centroids(stop - 3 * TREF - 1e-12, stop)
     return Phase(free, delay, result.offset(fb[-1]), circular_mean(result.misalignment(pulses)), result)
 
 
@@ -199,7 +189,7 @@ def pump(setup, tuning, band, delay, vctrl, wait=72):
     departure = np.interp(last, second.t, second.theta) - second.oscillator.theta0 - FNOM * last
     moved = float(np.mean(departure))
     fb_shift = static + moved * period
-    pulses = second.pulses(last[0] - TREF / 2, last[-1] + TREF / 2)
+    pulses = second.centroids(last[0] - TREF / 2, last[-1] + TREF / 2)
     pulse_shift = float(wrap(circular_mean(second.misalignment(pulses)) - first.error - turn - moved, 0.5))
     print(f"model pump: static offset {static * 1e12:.2f} ps with {np.mean(current) * 1e6:.3f} uA of net "
           f"current left; the running pump moves fb {fb_shift * 1e12:+.2f} ps and the pulses "
@@ -208,25 +198,21 @@ def pump(setup, tuning, band, delay, vctrl, wait=72):
     return Pump(static, charge, idle, lead, float(fb_shift), pulse_shift)
 
 
-def place(fitted, pump, phase, slope):
-    """Oscillator phase, divider release, delay code and vctrl for the settling run.
+def place(fitted, pump, phase, start):
+    """Oscillator phase and divider release that put the settling run on the shared start.
 
-    fb goes to the pump's static offset and the pulses to the fitted quiet point, each with the
-    shift that the running pump's ripple gives it against the held pfd of the phase run. Moving the
+    start gives the delay code, vctrl and the pulses' residual from the quiet point. The
+    oscillator's phase puts the pulses there with the pfd held, and of the half cycles that do so
+    the one that puts fb nearest the pump's static offset with the pump running. Moving the
     oscillator's phase and the divider release together keeps the same c2 edge first after the
-    release. The code leaves a residual of up to half a step, and vctrl is set so that the
-    injection's pull on that residual is balanced by the free-running frequency from the start.
+    release.
     """
     period = 1 / FNOM
-    turn = (phase.offset + pump.fb_shift - pump.static_offset) / period
-    error = float(wrap(phase.error + pump.pulse_shift - fitted.quiet + turn, 0.5))
-    code = aligned_code(phase.delay, error * period, slope, period)
-    residual = float(wrap(error + (code - phase.delay) * slope / period, 0.5))
-    oscillator = fitted.with_(theta0=turn, idle=pump.idle, charge=pump.charge,
-                              quiet=fitted.quiet + pump.lead * FNOM)
-    pull = oscillator.gamma * np.sin(4 * np.pi * residual) / (4 * np.pi) / TREF
-    vctrl = oscillator.vctrl(FNOM + pull)
-    return Start(oscillator, code, RELEASE - turn * period, float(vctrl), residual * period)
+    first = float(wrap(fitted.quiet + start.residual - phase.error, 0.5))
+    halves = round(2 * ((phase.offset + pump.fb_shift - pump.static_offset) / period - first))
+    turn = first + halves / 2
+    oscillator = fitted.with_(theta0=turn, idle=pump.idle, charge=pump.charge)
+    return Start(oscillator, start.delay, RELEASE - turn * period, start.vctrl, start.residual * period)
 
 
 def settle(setup, begin, band, step, length, timeout=3600):

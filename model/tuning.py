@@ -364,3 +364,4 @@ def vctrl(surface, code, frequency):
 def operating_point(setup, frequency, workers=2):
     """Band code, vctrl, error and Kvco at which the loaded tank runs within 0.2 MHz of frequency."""
     return operating_points(setup, [frequency], workers, verify=True)[0]
+

@@ -103,3 +103,55 @@ def test_circular_mean_across_the_wrap():
         circular_mean([0.0, 0.25])
     with pytest.raises(ValueError):
         circular_mean([])
+
+
+def pulse_record(gamma, quiet, drift, squeeze=0.0):
+    """Tank, injection current and a voltage marker of pulses that pull by the sine law.
+
+    The marker sits squeeze of the way from each current centroid toward the tank's nearest crossing,
+    as injp's extremum does when the tank's swing lifts it.
+    """
+    tref, width, step = 4e-9, 6e-12, 0.25e-12
+    jumps = np.zeros(14)
+    jumps[5], jumps[9] = 0.17, -0.11
+    x = pulled(gamma, quiet, drift, -0.08, jumps)
+    centres = 2e-9 + np.arange(x.size) * tref + np.concatenate([[0.0], np.cumsum(jumps)]) * PERIOD
+    t = np.arange(0.0, centres[-1] + 2e-9, step)
+    tank = np.zeros_like(t)
+    current = np.full_like(t, 0.2e-3)
+    for centre, misaligned in zip(centres, x):
+        inside = np.abs(t - centre) < tref / 2
+        tank[inside] = np.sin(2 * np.pi * (t[inside] - centre + misaligned * PERIOD) / PERIOD)
+        current += 4e-3 * np.exp(-0.5 * ((t - centre) / width) ** 2)
+    reference = centres - tref / 2 - np.concatenate([[0.0], np.cumsum(jumps)]) * PERIOD
+    reference = np.append(reference, reference[-1] + tref)
+    markers = centres - squeeze * x * PERIOD
+    return t, tank, current, reference, markers, jumps
+
+
+@pytest.mark.parametrize("gamma, quiet", [(0.14, 0.012), (0.2, -0.02)])
+def test_current_centroids_recover_gamma_where_a_squeezed_marker_inflates_it(gamma, quiet):
+    from lastide import edges
+    from model.fit import centroids
+
+    t, tank, current, reference, markers, jumps = pulse_record(gamma, quiet, 0.006, squeeze=0.2)
+    crossings = edges.crossings(t, tank, 0.0, "both")
+    centres = centroids(t, current, reference, reference[0], reference[-1])
+    found, place, drift = injection(misalignment(centres, crossings, PERIOD), jumps)
+    assert found == pytest.approx(gamma, rel=0.01)
+    assert place == pytest.approx(quiet, abs=0.001)
+    assert drift == pytest.approx(0.006, abs=0.0005)
+
+    # the marker moved a fifth of the way toward the crossing reads gamma over a tenth high
+    squeezed, _, _ = injection(misalignment(markers, crossings, PERIOD), jumps)
+    assert squeezed > 1.1 * gamma
+
+
+def test_centroids_need_a_pulse_in_each_cycle():
+    from model.fit import centroids
+
+    t, _, current, reference, _, _ = pulse_record(0.14, 0.0, 0.006)
+    with pytest.raises(ValueError):
+        centroids(t, np.full_like(t, 0.2e-3), reference, reference[0], reference[-1])
+    with pytest.raises(ValueError):
+        centroids(t, current, reference[:1], reference[0], reference[-1])

@@ -4,6 +4,8 @@ import numpy as np
 import pytest
 
 from benches import loop
+from model import fit
+from model import loop as model_loop
 from lastide import lock
 
 
@@ -23,13 +25,14 @@ def test_delay_code_stays_in_range_by_half_periods():
     assert (32 - code) * 1.0e-12 == pytest.approx(60e-12 - loop.PERIOD / 2, abs=0.5e-12)
 
 
-def test_rest_takes_the_pump_static_offset_or_zero_after_a_failure():
+def test_rest_takes_the_pump_run_or_none_after_a_failure():
     done = Future()
-    done.set_result(type("Pump", (), {"static_offset": -21.2e-12})())
-    assert loop.rest(done) == pytest.approx(-21.2e-12)
+    pump = type("Pump", (), {"static_offset": -21.2e-12})()
+    done.set_result(pump)
+    assert loop.rest(done) is pump
     failed = Future()
     failed.set_exception(RuntimeError("ngspice failed"))
-    assert loop.rest(failed) == 0.0
+    assert loop.rest(failed) is None
 
 
 class Settled:
@@ -77,3 +80,117 @@ def test_settling_without_lock_in_either_run_fails(settling):
     _, _, cycles, _ = loop.settle_to_lock(None, None, 15)
     with pytest.raises(ValueError):
         lock.lock_time(cycles)
+
+
+class Measured:
+    """A calibration run's held state: fb, the pulse centroid against the tank, and the delay step."""
+
+    def __init__(self, offset, held, slope):
+        self.offset, self.held, self.slope = offset, held, slope
+
+
+def fitted(gamma=0.15, quiet=0.012):
+    return fit.Oscillator(f0=fit.FNOM + 1.7e6, kv1=400e6, kv2=-50e6, vmid=0.578, gamma=gamma, quiet=quiet)
+
+
+def closed_state(calibration, start):
+    """fb and pulse misalignment of the closed run where the tank keeps the calibration run's phase."""
+    moved = start.shift + (start.delay - 32) * calibration.slope
+    held = float(fit.wrap(calibration.held + moved / loop.PERIOD, 0.5))
+    # an earlier release makes every fb edge come as much earlier
+    fb = calibration.offset - start.shift + (start.release - loop.RELEASE)
+    return fb, held
+
+
+@pytest.mark.parametrize("offset, held, slope", [(37.3e-12, 0.041, 1.9e-12), (-60.2e-12, -0.22, 2.6e-12),
+                                                 (3.0e-12, 0.2, -2.2e-12), (190e-12, 0.1, 1.4e-12)])
+def test_plan_puts_fb_and_pulses_where_it_says(offset, held, slope):
+    calibration = Measured(offset, held, slope)
+    oscillator = fitted()
+    start = loop.plan(calibration, oscillator, static=-21.2e-12, fb_shift=1.3e-12)
+    fb, pulses = closed_state(calibration, start)
+    assert 0 <= start.delay <= 63
+    assert fb == pytest.approx(-22.5e-12, abs=1e-15)
+    assert start.fb == pytest.approx(-22.5e-12)
+    assert pulses == pytest.approx(start.held, abs=1e-9)
+    assert start.held == pytest.approx(0.012 + start.residual)
+    assert abs(start.residual) * loop.PERIOD <= abs(slope) / 2 + 1e-18
+    assert abs(start.shift) <= loop.PERIOD / 2
+
+
+def test_plan_balances_the_pull_on_its_residual_with_vctrl():
+    calibration = Measured(10e-12, 0.1, 2.5e-12)
+    oscillator = fitted()
+    start = loop.plan(calibration, oscillator, static=0.0)
+    pull = 0.15 * np.sin(4 * np.pi * start.residual) / (4 * np.pi) / loop.TREF
+    assert oscillator.frequency(start.vctrl) == pytest.approx(fit.FNOM + pull, abs=1.0)
+    # the fitted tank runs 1.7 MHz high, so vctrl falls by about 1.7 MHz over 400 MHz/V
+    assert start.vctrl == pytest.approx(0.578 - 1.7e6 / 400e6 + pull / 400e6, abs=2e-5)
+
+
+@pytest.mark.parametrize("error, offset", [(0.03, 14e-12), (-0.21, -70e-12), (0.24, 55e-12)])
+def test_model_start_meets_the_transistor_start_within_half_a_picosecond(error, offset):
+    calibration = Measured(-8.0e-12, 0.17, 2.1e-12)
+    oscillator = fitted()
+    pump = model_loop.Pump(static_offset=-21.2e-12, charge=90e-15, idle=1e-3, lead=1.5e-12,
+                           fb_shift=1.3e-12, pulse_shift=0.004)
+    start = loop.plan(calibration, oscillator, pump.static_offset, pump.fb_shift)
+    phase = model_loop.Phase(None, start.delay, offset, error, None)
+    begin = model_loop.place(oscillator, pump, phase, start)
+    turn = begin.oscillator.theta0
+
+    # the model's pulses with the pfd held, and fb with the pump running
+    held = float(fit.wrap(phase.error + turn, 0.5))
+    running_fb = phase.offset + pump.fb_shift - turn * loop.PERIOD
+    assert abs(loop.start_gap(start.held, held)) < 0.5e-12
+    assert abs(running_fb - pump.static_offset) <= loop.PERIOD / 4
+    assert begin.vctrl == start.vctrl and begin.delay == start.delay
+    assert begin.release == pytest.approx(model_loop.RELEASE - turn * loop.PERIOD)
+
+
+def test_start_gap_wraps_at_half_a_cycle():
+    assert loop.start_gap(0.249, -0.249) == pytest.approx(0.002 * loop.PERIOD)
+    assert loop.start_gap(0.01, 0.014) == pytest.approx(0.004 * loop.PERIOD)
+    assert loop.start_gap(0.014, 0.01) == pytest.approx(-0.004 * loop.PERIOD)
+
+
+class Held:
+    """Edges of a run whose fb sits 4 ps after the reference and pulses 0.03 cycle after a crossing."""
+
+    def __init__(self, release):
+        self.ref_edges = 1e-9 + np.arange(20) * loop.TREF
+        self.fb_edges = self.ref_edges[self.ref_edges > release + 3e-9] + 4e-12
+
+    def offset(self, edge):
+        return edge - self.ref_edges[np.argmin(np.abs(self.ref_edges - edge))]
+
+    def centroids(self, start, stop):
+        ref = self.ref_edges[(self.ref_edges >= start) & (self.ref_edges <= stop)]
+        return ref[:-1] + 1e-9
+
+    def misalignment(self, times):
+        return np.full(len(times), 0.03)
+
+
+def test_held_state_reads_fb_after_the_release_and_the_last_pulses():
+    result = Held(release=30e-9)
+    fb, held = loop.held_state(result, close=43e-9, release=30e-9)
+    assert fb == pytest.approx(4e-12)
+    assert held == pytest.approx(0.03)
+    with pytest.raises(ValueError):
+        loop.held_state(Held(release=45e-9), close=43e-9, release=45e-9)
+
+
+def test_fb_phase_and_the_model_divider_delay():
+    rising = 1e-9 + np.arange(200) * loop.PERIOD
+    fb = rising[[40, 72, 104]] + 26.9e-12
+    transistor = loop.fb_phase(fb, rising, loop.PERIOD)
+    assert transistor == pytest.approx(26.9 / 125)
+    model = loop.fb_phase(rising[[41, 73]] + 42.6e-12, rising, loop.PERIOD)
+    assert loop.divider_delay(model, transistor) == pytest.approx(15.7e-12)
+    assert loop.divider_delay(transistor, model) == pytest.approx(-15.7e-12)
+    # a model edge just after the next crossing still reads as a short delay, not a near period
+    late = loop.fb_phase(rising[[41]] + 2e-12, rising, loop.PERIOD)
+    assert loop.divider_delay(late, loop.fb_phase(rising[[41]] + 120e-12, rising, loop.PERIOD)) == pytest.approx(7e-12)
+    with pytest.raises(ValueError):
+        loop.fb_phase([rising[-1] + 1e-12], rising, loop.PERIOD)
