@@ -11,11 +11,11 @@ import numpy as np
 
 from benches import loopdeck
 from lastide import spice
-from model import linear, node, noise, tuning
+from model import gamma as strength, linear, node, noise, tuning
 
 FREQUENCIES = (7.84e9, 8.0e9, 8.16e9)
-# the injection strength spans the fits of the loop testbench's calibration runs at the corners
-GAMMAS = (0.05, 0.1, 0.2)
+# gamma is measured at the operating point of the band centre
+CENTRE = 1
 # largest up and dn overlap of the pfd testbench over the corners, rounded up
 OVERLAP = 0.6e-9
 RATIO = 32
@@ -31,6 +31,7 @@ class Operating:
     kvco: float
     vctrl: float | None
     source: str
+    code: int | None = None
 
 
 def given_kvco(value):
@@ -46,7 +47,7 @@ def tuned_kvco(setup):
             raise RuntimeError(f"band {code} falls with vctrl at {vctrl:.3f} V ({slope / 1e6:.0f} MHz/V) "
                                f"for {frequency / 1e9:.2f} GHz")
         operating.append(Operating(slope, vctrl, f"Kvco {slope / 1e6:.0f} MHz/V from the loaded tank's tuning "
-                                                 f"surface, band {code} at vctrl {vctrl:.3f} V"))
+                                                 f"surface, band {code} at vctrl {vctrl:.3f} V", code))
     return operating
 
 
@@ -91,12 +92,20 @@ def report(pumps, tables):
               "(model: reference-rate pump current times the node impedance)")
 
 
-def jitter(sources, table, current, kvco):
-    """Worst estimated jitter over the injection strengths the bench allows, with its gamma."""
+def measure_gamma(setup, point):
+    """The gamma run at an operating point, or the reason it gave no gamma."""
+    if point.vctrl is None or point.code is None:
+        return None, "gamma needs the tuning surface's operating point, and Kvco was given by hand"
+    try:
+        return strength.measure(setup, point.code, point.vctrl, point.kvco), None
+    except (ValueError, RuntimeError) as failure:
+        return None, f"gamma run failed: {failure}"
+
+
+def jitter(sources, table, current, kvco, gamma):
     loop = noise.Loop(current, kvco, table.frequency, table.impedance)
-    results = [(noise.budget(sources, loop, gamma)[:2], gamma) for gamma in GAMMAS]
-    (total, shares), gamma = max(results, key=lambda result: result[0][0])
-    return total, shares, gamma
+    total, shares, _, _ = noise.budget(sources, loop, gamma)
+    return total, shares
 
 
 def main():
@@ -109,14 +118,24 @@ def main():
     spice.share = spice.Share()
     started = time.process_time()
 
-    # noise sources beside the tuning points, then pump and node where the loop sits, never more
-    # than two ngspice runs at a time
+    # noise sources beside the tuning points and the gamma run, then pump and node where the loop
+    # sits, never more than two ngspice runs at a time
     with ThreadPoolExecutor(max_workers=1) as pool:
         sources = pool.submit(noise.measure, setup, OVERLAP)
         operating = given_kvco(args.kvco) if args.kvco else tuned_kvco(setup)
+        injected, missing = measure_gamma(setup, operating[CENTRE])
         sources = sources.result()
     pumps, tables = node.measure(setup, node_points(setup, operating), workers=2)
     report(pumps, tables)
+    if injected is None:
+        print(missing)
+    else:
+        fitted = injected.strength
+        print(f"gamma run at {FREQUENCIES[CENTRE] / 1e9:.2f} GHz (schematic): {injected.summary()}; "
+              f"{fitted.summary()}")
+        print("gamma run pulse offsets x (tank cycles from the nearest crossing): "
+              + " ".join(f"{value:+.4f}" for value in fitted.x))
+    tank_level = noise.free_running_dbc(sources)
 
     failed = False
     for frequency, point in zip(FREQUENCIES, operating):
@@ -134,13 +153,19 @@ def main():
             print(where)
             print(f"phase_margin_deg = {result.margin:.2f}")
 
-            total, shares, gamma = jitter(sources, table, current, point.kvco)
+            if injected is None:
+                failed = True
+                continue
+            total, shares = jitter(sources, table, current, point.kvco, fitted.gamma)
             print(f"{where}; jitter is an estimate from the model's noise budget (tank impulse sensitivity "
                   f"from kicks, pump, filter and pulse path from .noise of the kit's devices, pfd overlap "
                   f"{OVERLAP * 1e12:.0f} ps), 10 kHz to 100 MHz, reference excluded, no divider or pfd noise, "
-                  f"worst of gamma " + ", ".join(f"{value:g}" for value in GAMMAS)
-                  + f" (gamma {gamma:g}; gamma is not measured in this bench)")
+                  f"gamma {fitted.gamma:.4f} measured at this corner by the sine-law fit of the gamma run "
+                  f"at {FREQUENCIES[CENTRE] / 1e9:.2f} GHz (band {injected.code}, {fitted.x.size} pulses, "
+                  "schematic)")
             print("jitter shares (ps rms): " + ", ".join(f"{name} {value * 1e12:.3f}" for name, value in shares.items()))
+            print(f"free-running tank at 1 MHz: {tank_level:.1f} dBc/Hz (the budget's oscillator source, before "
+                  "injection and loop shaping)")
             print(f"jitter_ps = {total * 1e12:.4f}")
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

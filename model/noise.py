@@ -130,6 +130,31 @@ def integrate(f, spectrum, start=START, stop=STOP):
     return float(np.trapezoid(spectrum[inside], f[inside]))
 
 
+def level_dbc(f, phase_spectrum, offset=1e6):
+    """Single-sideband phase noise L (dBc/Hz) at offset, from a one-sided S_phi on a rising grid.
+
+    The spectrum is interpolated on log axes, so a power law between two grid points reads exactly.
+    """
+    f = np.asarray(f, dtype=float)
+    phase_spectrum = np.asarray(phase_spectrum, dtype=float)
+    if f.shape != phase_spectrum.shape or f.ndim != 1 or f.size < 2:
+        raise ValueError("frequency and spectrum must be arrays of one length, at least two points")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise ValueError("the grid must be positive and rising")
+    if not f[0] * (1 - 1e-9) <= offset <= f[-1] * (1 + 1e-9):
+        raise ValueError(f"{offset:g} Hz lies outside the spectrum's {f[0]:g} to {f[-1]:g} Hz")
+    if not np.all(np.isfinite(phase_spectrum)) or np.any(phase_spectrum <= 0):
+        raise ValueError("the spectrum holds a non-positive or non-finite value")
+    density = np.exp(np.interp(np.log(offset), np.log(f), np.log(phase_spectrum)))
+    return float(10 * np.log10(density / 2))
+
+
+def free_running_dbc(sources, offset=1e6, baseband=True):
+    """The tank's own phase noise at offset, before the injection and the loop shape it."""
+    f = np.logspace(np.log10(START), np.log10(STOP), 400)
+    return level_dbc(f, sources.oscillator(f, baseband), offset)
+
+
 def jitter_seconds(f, phase_spectrum, carrier=RATIO * FREF):
     """rms jitter of a one-sided phase spectrum S_phi (rad^2/Hz) at the carrier."""
     return np.sqrt(integrate(f, phase_spectrum)) / (2 * np.pi * carrier)
@@ -564,10 +589,8 @@ def report(total, shares, sources, gamma, loop):
     for name, value in sources.stages.items():
         lines.append(f"pulse path stage {name}: {value * 1e15:.1f} fs rms per edge")
     lines.append(f"pulse path per edge: {np.sqrt(sources.timing) * 1e15:.1f} fs rms")
-    free = sources.oscillator(np.array([1e6]))[0]
-    white = sources.oscillator(np.array([1e6]), baseband=False)[0]
-    lines.append(f"free-running tank at 1 MHz: {10 * np.log10(free / 2):.1f} dBc/Hz, "
-                 f"{10 * np.log10(white / 2):.1f} dBc/Hz from the noise at the carrier alone")
+    lines.append(f"free-running tank at 1 MHz: {free_running_dbc(sources):.1f} dBc/Hz, "
+                 f"{free_running_dbc(sources, baseband=False):.1f} dBc/Hz from the noise at the carrier alone")
     for key, value in sources.notes.items():
         if isinstance(value, list):
             value = " ".join(f"{item:.3g}" for item in value)
@@ -580,7 +603,8 @@ def report(total, shares, sources, gamma, loop):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="noise budget of the loop at one corner")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
-    parser.add_argument("--gamma", type=float, default=0.1)
+    parser.add_argument("--gamma", type=float, required=True,
+                        help="injection strength, as model/gamma.py measures it at the corner")
     parser.add_argument("--icp", type=float, default=400e-6)
     parser.add_argument("--kvco", type=float, default=430e6)
     parser.add_argument("--overlap", type=float, default=0.6e-9, help="pfd up and dn overlap (s)")

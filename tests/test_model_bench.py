@@ -94,3 +94,25 @@ def test_loop_points_at_every_measured_vctrl():
     node = points[1][1]
     assert node(tables[1].frequency[40]) == pytest.approx(tables[1].impedance()[40], rel=1e-6)
     assert [vctrl for vctrl, _, _ in bench.loop_points(tables[1:2], pumps[1:2])] == [0.6]
+
+
+def test_gamma_runs_at_the_centre_operating_point(tuning, tmp_path, monkeypatch):
+    tuning()
+    operating = bench.tuned_kvco(Setup(tmp_path))
+    centre = operating[bench.CENTRE]
+    assert bench.FREQUENCIES[bench.CENTRE] == 8.0e9
+    assert centre.code == round((8.8e9 - 8.0e9) / 36e6)
+    asked = []
+    monkeypatch.setattr(bench.strength, "measure", lambda setup, *point: asked.append(point) or "run")
+    assert bench.measure_gamma(Setup(tmp_path), centre) == ("run", None)
+    assert asked == [(centre.code, centre.vctrl, centre.kvco)]
+
+
+def test_gamma_failure_is_reported_not_defaulted(tmp_path, monkeypatch):
+    def fails(*_):
+        raise ValueError("the pulses sweep 0.124 of a tank cycle")
+    monkeypatch.setattr(bench.strength, "measure", fails)
+    run, reason = bench.measure_gamma(Setup(tmp_path), bench.Operating(4e8, 0.6, "", 15))
+    assert run is None and "0.124" in reason
+    run, reason = bench.measure_gamma(Setup(tmp_path), bench.given_kvco(4e8)[bench.CENTRE])
+    assert run is None and "given by hand" in reason

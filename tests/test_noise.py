@@ -343,3 +343,32 @@ def test_pulse_path_sweeps_from_zero_once():
     assert first.index("dc vref_source 0 $top") < min(sets) and max(sets) < starts[0]
     assert starts == sorted(starts) and starts[0] < first.index("dc vref_source $&low") < starts[1]
     assert first.count("dc vref_source $&low $&high 8e-08") == 4
+
+
+def test_level_reads_a_known_spectrum_between_grid_points():
+    f = np.logspace(4, 8, 40)
+    assert not np.any(np.isclose(f, 1e6))
+    spectrum = 2e-10 * (1e6 / f) ** 2
+    assert noise.level_dbc(f, spectrum) == pytest.approx(-100.0, abs=1e-9)
+    assert noise.level_dbc(f, 2 * spectrum) == pytest.approx(-100.0 + 10 * np.log10(2), abs=1e-9)
+    assert noise.level_dbc(f, spectrum, 1e7) == pytest.approx(-120.0, abs=1e-9)
+
+
+def test_level_rejects_a_bad_spectrum():
+    f = np.logspace(4, 8, 37)
+    spectrum = 1e-10 * (1e6 / f) ** 2
+    with pytest.raises(ValueError):
+        noise.level_dbc(f, spectrum, 1e9)
+    with pytest.raises(ValueError):
+        noise.level_dbc(f[:-1], spectrum)
+    with pytest.raises(ValueError):
+        noise.level_dbc(f, np.where(f > 1e6, 0.0, spectrum))
+    with pytest.raises(ValueError):
+        noise.level_dbc(f[::-1], spectrum)
+
+
+def test_free_running_tank_level_is_the_white_kicks_over_f_squared():
+    sources = synthetic_sources()
+    h = sources.sensitivity.at(sources.phases())
+    expected = np.mean(h**2 * sources.carrier) / (2 * np.pi * 1e6) ** 2
+    assert noise.free_running_dbc(sources) == pytest.approx(10 * np.log10(expected / 2), abs=1e-6)
