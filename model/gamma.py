@@ -20,7 +20,8 @@ DETUNE = 25e6
 PULSES = 8
 # the first reference edge at the source, as benches/tank.inc places it
 FIRST_EDGE = 1e-9
-# pulses before this are left out while the tank's swing and mean frequency settle from the kick
+# the first pulse is left out, because it meets the tank at its unpulsed swing, about 3% above
+# the swing that the pulses hold from the second on
 SETTLE = 2.5e-9
 TMAX = 2.5e-12
 TAIL = 1e-9
@@ -72,7 +73,8 @@ def stop_time(pulses=PULSES, settle=SETTLE):
 
 def deck(code, vctrl, vdd, stop, nodeset=None, tmax=TMAX):
     lines = [f"lastide injection strength, code {code}, vctrl {vctrl:.4f} V",
-             ".include $ROOT/circuits/coil.sp", "", tank_text(), ""]
+             ".include $ROOT/circuits/coil.sp", "", "* benches/tank.inc with the pulse generator enabled",
+             tank_text(), ""]
     lines += [line for line in tuning.tank_lines(code, vctrl, vdd) if not line.startswith(".include")]
     lines += [
         f"ikick tp tn {tuning.KICK}",
@@ -93,11 +95,9 @@ def deck(code, vctrl, vdd, stop, nodeset=None, tmax=TMAX):
 
 
 def column(columns, name):
-    # ngspice writes the device vectors without the @ and in its own case on some versions
-    for key in columns:
-        if key.lower().lstrip("@") == name.lower().lstrip("@"):
-            return columns[key]
-    raise ValueError(f"the run wrote no {name} column")
+    if name not in columns:
+        raise ValueError(f"the run wrote no {name} column")
+    return columns[name]
 
 
 def analyse(t, tank, refc, current, vdd, settle=SETTLE, minimum=8):
@@ -154,8 +154,8 @@ def placed(x, dtheta):
     dtheta = np.asarray(dtheta, dtype=float)
     if x.shape != dtheta.shape or x.ndim != 1 or x.size < 5:
         raise ValueError(f"{x.size} offsets and {dtheta.size} shifts; at least 5 pairs are needed")
-    if distinct(x) < 5:
-        raise ValueError(f"{distinct(x)} distinct timing offsets, at least 5 are needed")
+    if distinct(x) < DISTINCT:
+        raise ValueError(f"{distinct(x)} distinct timing offsets, at least {DISTINCT} are needed")
     angle = 4 * np.pi * x
     basis = np.column_stack([np.ones_like(angle), np.sin(angle), np.cos(angle)])
     (constant, a, b), *_ = np.linalg.lstsq(basis, dtheta, rcond=None)

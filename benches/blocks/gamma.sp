@@ -201,6 +201,7 @@ end
 
 * figures
 * gamma is the crossing shift per unit of pulse timing error, from the pulses at -10 and +10 ps.
+* benches/blocks/gamma_post.py fits the sine law over the five placed pulses from this log.
 * The am sideband treats the deficit area as recurring once per reference cycle of 32 periods.
 let gamma = (shift[4] - shift[2])/(actual[4] - actual[2])
 let width_ps = 1e12*width[3]

@@ -138,8 +138,36 @@ jitter. The tank's impulse sensitivity comes from 20 small charge kicks in one t
 of the loaded tank at a 1.25 ps step, its device noise from .noise at 12 bias points of the cycle, the pump's and
 filter's noise from .noise, and the pulse path's edge jitter from .noise of each stage over its slew.
 Each source is shaped by the injection transfer of the envelope-detection dissertation (chapter 4)
-and the linear loop and integrated from 10 kHz to 100 MHz. gamma is not measured in this testbench,
-so the worst of 0.05, 0.1 and 0.2 is taken, and divider and pfd noise are not counted.
+and the linear loop and integrated from 10 kHz to 100 MHz. Divider and pfd noise are not counted.
+Beside each jitter_ps the testbench prints every source's share and the free-running tank's phase
+noise at 1 MHz, which is the budget's oscillator source before injection and loop shaping.
+
+The injection strength gamma in that budget is measured at the corner (model/gamma.py). gamma is the
+slope of the sine law dtheta = -gamma sin(4 pi (x - q)) / (4 pi), with dtheta the tank's phase
+change per pulse in cycles, x the pulse's misalignment from the nearest tank zero crossing (rising
+or falling) in cycles and q the quiet point. One transient of benches/tank.inc, with the pulse
+generator enabled, runs the band of the 8.0 GHz operating point with vctrl held 25 MHz above it on
+the measured Kvco. The reference reaches the pulse generator through the kit inverters, the ref
+buffer and the delay line at code 32, all fed from the bias block. The tank then drifts against 32
+times the reference by about 0.09 of a cycle a reference cycle, so eight pulses after the first
+sweep more than the sine law's half-cycle period. Each pulse is timed by the centroid of the summed
+collector currents of the injection pair, and gamma, q and the drift are the least-squares fit of
+the change of x from pulse to pulse. The run is 34 ns at the tuning step of 2.5 ps (about 13700
+time points). It fails where the pulses carry no injection current, number fewer than eight, sweep
+less than half a cycle or fall on fewer than five distinct offsets. In hand runs of model/gamma.py at
+tt, the same run at a 1.25 ps step reads gamma 0.160 against 0.155, and a 42 ns run held 22.5 MHz
+off reads 0.155 to 0.164 over its subsets of eight to ten pulses, because the pulse-to-pulse steps
+leave residuals of 0.3 to 0.7 ps that the sine law does not describe. The measured gamma serves all three frequencies of the corner.
+
+The figures of the gamma run and the noise budget below come from hand runs of the model testbench
+at commit ea0c0d8 (schematic), on a machine shared with two to five other ngspice runs, so the CPU
+times read high by up to a factor of two.
+
+| corner | gamma | q (cycle) | drift (cycle) | jitter_ps | tank at 1 MHz (dBc/Hz) | gamma run CPU (s) | testbench CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.155 | -0.021 | +0.092 | 0.179 to 0.184 | -103.9 | 136 | 496 |
+| slow | 0.102 | -0.016 | +0.092 | 0.205 to 0.209 | -101.5 | 98 | 348 |
+| fast | 0.155 | -0.044 | +0.091 | 0.163 to 0.165 | -106.4 | 190 | 569 |
 
 ### Logic
 
