@@ -157,11 +157,16 @@ time points). It fails where the pulses carry no injection current, number fewer
 less than half a cycle or fall on fewer than five distinct offsets. In hand runs of model/gamma.py at
 tt, the same run at a 1.25 ps step reads gamma 0.160 against 0.155, and a 42 ns run held 22.5 MHz
 off reads 0.155 to 0.164 over its subsets of eight to ten pulses, because the pulse-to-pulse steps
-leave residuals of 0.3 to 0.7 ps that the sine law does not describe. The measured gamma serves all three frequencies of the corner.
+leave residuals of 0.3 to 0.7 ps that the sine law does not describe. The measured gamma serves all
+three frequencies of the corner.
 
 The figures of the gamma run and the noise budget below come from hand runs of the model testbench
 at commit ea0c0d8 (schematic), on a machine shared with two to five other ngspice runs, so the CPU
-times read high by up to a factor of two.
+times read high by up to a factor of two. `signoff sim` of the testbench at tt on commit 3062ec2, on
+a less busy machine, gave the same figures in 128 CPU s for the gamma run and 436 s in all. The gamma
+run's cost is set by its time points, because the loaded tank takes about 3.7 Newton iterations a
+point and a longer step moves gamma (3.5 and 5 ps, with vctrl moved to keep the drift, read 0.170
+and 0.188 at tt).
 
 | corner | gamma | q (cycle) | drift (cycle) | jitter_ps | tank at 1 MHz (dBc/Hz) | gamma run CPU (s) | testbench CPU (s) |
 |---|---|---|---|---|---|---|---|
