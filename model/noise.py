@@ -603,8 +603,9 @@ def report(total, shares, sources, gamma, loop):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="noise budget of the loop at one corner")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
-    parser.add_argument("--gamma", type=float, required=True,
-                        help="injection strength, as model/gamma.py measures it at the corner")
+    parser.add_argument("--gamma", type=float, default=0.1,
+                        help="injection strength of this hand run; the model testbench takes the one that "
+                             "model/gamma.py measures at the corner")
     parser.add_argument("--icp", type=float, default=400e-6)
     parser.add_argument("--kvco", type=float, default=430e6)
     parser.add_argument("--overlap", type=float, default=0.6e-9, help="pfd up and dn overlap (s)")
