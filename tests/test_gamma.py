@@ -49,6 +49,9 @@ def test_analysis_recovers_gamma_quiet_and_drift(strength, quiet, drift):
     t, tank, refc, current, x = record(strength, quiet, drift)
     found = gamma.analyse(t, tank, refc, current, VDD, settle=1e-9)
     assert fit.wrap(found.x - x, 0.5) == pytest.approx(np.zeros(x.size), abs=2e-4)
+    # offsets from the nearest crossing of either direction stay within a quarter cycle
+    assert np.max(np.abs(found.x)) <= 0.25 + 1e-9
+    assert np.max(np.abs(found.x)) > 0.2
     assert found.gamma == pytest.approx(strength, rel=0.03)
     assert found.quiet == pytest.approx(quiet, abs=2e-3)
     assert found.drift == pytest.approx(drift, abs=1e-3)
