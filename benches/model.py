@@ -14,7 +14,7 @@ from lastide import spice
 from model import gamma as strength, linear, node, noise, tuning
 
 FREQUENCIES = (7.84e9, 8.0e9, 8.16e9)
-# gamma is measured at the operating point of the band centre
+# gamma is measured at the 8.0 GHz operating point, the middle of the range
 CENTRE = 1
 # largest up and dn overlap of the pfd testbench over the corners, rounded up
 OVERLAP = 0.6e-9
