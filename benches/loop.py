@@ -17,11 +17,13 @@ from model import fit, tuning
 from model import loop as model_loop
 
 STEP = 50e-12
-# The release stays at 40 ns although the bias lines settle within 5 ns, because the tank under
-# injection still drifts (0.2 MHz at 34 ns) and an earlier release moves the fitted gamma and the
-# ripple of the ten cycles.
-RELEASE = 40e-9
+# the bias lines settle within 5 ns, and the varactor gate is held while the tank starts
+RELEASE = 20e-9
 SWITCH = 16e-9
+# after the held cycles the code climbs STAIR codes a reference cycle for STAIRS cycles, so the pulses
+# sweep more than the half tank cycle over which the pull repeats and gamma is fitted over eight offsets
+STAIR = 3
+STAIRS = 8
 PERIOD = 1 / (RATIO * FREF)
 CHECK_CYCLES = 10
 SETTLE = 600e-9
@@ -45,14 +47,15 @@ def calibrate(setup, band, vctrl):
     """Where fb, the pulses and the tank sit with the pfd held and injection on, and the delay step.
 
     One run at the preset vctrl gives fb against the reference and the pulses (each timed by the
-    injection pair's current centroid) against the tank's zero crossings, and from a code change in
-    the same run the delay step. The same start and kick give the same tank in the next run, so the
+    injection pair's current centroid) against the tank's zero crossings, and from a staircase of
+    codes in the same run the delay step and the pulls that the fit takes gamma from. The same start and kick give the same tank in the next run, so the
     closed run can move the pulses and the reference against it by known amounts.
     """
     switch = RELEASE + SWITCH
-    stop = switch + 8 * TREF
+    stop = switch + STAIRS * TREF
+    changes = tuple((switch + step * TREF, 32 + STAIR * (step + 1)) for step in range(STAIRS))
     run = Run(stop=stop, band=band, delay=32, vctrl=vctrl, release=RELEASE,
-              delay_changes=((switch, 40),), save_from=RELEASE - 10e-9)
+              delay_changes=changes, save_from=RELEASE - 10e-9)
     result = Result(loopdeck.simulate(setup, run, "calibrate"), setup.vdd)
 
     # fb against the reference before the code change
@@ -63,12 +66,12 @@ def calibrate(setup, band, vctrl):
     whole = round(offset / PERIOD)
     shift = offset - whole * PERIOD
 
-    # pulses against the tank, and the delay step
+    # pulses against the tank, and the delay step over the staircase
     before = result.centroids(switch - 4 * TREF - 1e-12, switch)
-    after = result.centroids(switch + 2 * TREF, stop)
-    ref_before = result.ref_edges[np.searchsorted(result.ref_edges, before) - 1]
-    ref_after = result.ref_edges[np.searchsorted(result.ref_edges, after) - 1]
-    slope = (np.mean(after - ref_after) - np.mean(before - ref_before)) / 8
+    pulses = result.centroids(switch - 4 * TREF - 1e-12, stop)
+    ref = result.ref_edges[np.searchsorted(result.ref_edges, pulses) - 1]
+    codes = np.array([code_at(changes, edge) for edge in ref])
+    slope = float(np.polyfit(codes, pulses - ref, 1)[0])
     if abs(slope) < 0.5e-12:
         raise RuntimeError(f"the delay code moves the pulse by only {slope * 1e12:.2f} ps a code")
     # the tank may still be drifting toward its lock point here, so the pulse that goes with fb's
@@ -82,6 +85,15 @@ def calibrate(setup, band, vctrl):
           f"{error * 1e12:.2f} ps after a zero crossing, delay step {slope * 1e12:.2f} ps a code, tank "
           f"{drift / 1e6:+.2f} MHz off N times the reference under injection at {vctrl:.4f} V")
     return Calibration(delay, RELEASE - whole * PERIOD, shift, slope, error, result, offset, held)
+
+
+def code_at(changes, time, first=32):
+    """Delay code in force at time, from the run's (time, code) changes in order."""
+    code = first
+    for when, value in changes:
+        if when <= time:
+            code = value
+    return code
 
 
 def delay_code(error, shift, slope):
@@ -209,9 +221,10 @@ def plan(calibration, fitted, static, fb_shift=0.0):
 def held_state(result, close, release, count=3):
     """fb offset over the fb edges after the release and pulse misalignment (tank cycles) over the
     last count cycles before closure."""
-    fb = result.fb_edges[(result.fb_edges > release + 2e-9) & (result.fb_edges < close)][-count:]
+    # the dividers' first edge after the release comes about 38 ps late (tt), so it is left out
+    fb = result.fb_edges[(result.fb_edges > release) & (result.fb_edges < close)][1:][-count:]
     if fb.size == 0:
-        raise ValueError("no fb edge between the divider release and the loop closure")
+        raise ValueError("no fb edge after the first one between the divider release and the loop closure")
     offsets = [result.offset(edge) for edge in fb]
     ref = result.ref_edges[result.ref_edges < close - 1e-12][-count - 1:]
     pulses = result.centroids(ref[0], close)

@@ -414,3 +414,23 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        positions, and the offset read only after ten cycles under 0.1 ps a cycle (hand runs at
        1fbd7c9). The pump's replica servo still moves the offset by 0.5 ps at tt and 1.3 ps at slow
        after that, which the testbench prints as drift_after_settle.
+   * - vco, varactor gate after the tank starts
+     - The varactor gate vg is fed through a few hundred kOhm of rhigh onto about a picofarad. As the
+       swing builds up, the varactors' mean charge pulls vg about 7 mV low within 2 ns, and the feed
+       then restores it over microseconds. A 200 ns run of the loaded tank at code 15 (tt, vctrl held
+       at 0.614 V) read the tank +0.47 MHz off 8 GHz at 2 ns, -0.32 MHz at 40 ns and -1.60 MHz at
+       190 ns, still falling. Every tuning point (1.6 ns) and both whole-top-cell runs of the loop
+       testbench saw a tank that was still drifting, and the calibration fit read the drift as pull.
+     - The testbenches hold vg at its operating point through 100 Ohm for the first 5 ns, with the
+       operating point kept on a memory node (benches/tank.inc and the loop testbench's top cell
+       deck). The same 45 ns run then reads -2.03 MHz at 2 ns and -2.20 to -2.23 MHz from 6 ns on.
+       The tuning points now read about 2.2 MHz lower at tt, and still about 0.9 MHz above the tank at
+       6 ns, because the swing settles over about 6 ns. In the product the loop tracks the drift.
+   * - settling top, divider timing
+     - The tspc toggles rise about 45 ps sooner than they fall, and the fit gave each toggle the mean
+       of both, while the model's last toggle adds its bridge and kit inverter. The model's fb rising
+       edge then fell 15.7 ps off the transistors' against the tank at tt (42.6 against 26.9 ps after
+       a rising crossing, hand run A of the loop testbench), so one start could not put both runs' fb and
+       pulses in the same place.
+     - The model's phase run measures its own fb rising edge against the tank, and its last toggle's
+       delay takes up the difference from the calibration run's.

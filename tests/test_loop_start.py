@@ -160,6 +160,8 @@ class Held:
     def __init__(self, release):
         self.ref_edges = 1e-9 + np.arange(20) * loop.TREF
         self.fb_edges = self.ref_edges[self.ref_edges > release + 3e-9] + 4e-12
+        # the first edge after the release comes late
+        self.fb_edges[0] += 38e-12
 
     def offset(self, edge):
         return edge - self.ref_edges[np.argmin(np.abs(self.ref_edges - edge))]
@@ -194,3 +196,11 @@ def test_fb_phase_and_the_model_divider_delay():
     assert loop.divider_delay(late, loop.fb_phase(rising[[41]] + 120e-12, rising, loop.PERIOD)) == pytest.approx(7e-12)
     with pytest.raises(ValueError):
         loop.fb_phase([rising[-1] + 1e-12], rising, loop.PERIOD)
+
+
+def test_code_at_follows_the_staircase():
+    changes = ((56e-9, 35), (60e-9, 38), (64e-9, 41))
+    assert loop.code_at(changes, 55e-9) == 32
+    assert loop.code_at(changes, 57.2e-9) == 35
+    assert loop.code_at(changes, 64e-9) == 41
+    assert loop.code_at(changes, 90e-9) == 41
