@@ -48,8 +48,9 @@ def calibrate(setup, band, vctrl):
 
     One run at the preset vctrl gives fb against the reference and the pulses (each timed by the
     injection pair's current centroid) against the tank's zero crossings, and from a staircase of
-    codes in the same run the delay step and the pulls that the fit takes gamma from. The same start and kick give the same tank in the next run, so the
-    closed run can move the pulses and the reference against it by known amounts.
+    codes in the same run the delay step and the pulls that the fit takes gamma from. The same start
+    and kick give the same tank in the next run, so the closed run can move the pulses and the
+    reference against it by known amounts.
     """
     switch = RELEASE + SWITCH
     stop = switch + STAIRS * TREF
@@ -231,6 +232,15 @@ def held_state(result, close, release, count=3):
     return float(np.mean(offsets)), fit.circular_mean(result.misalignment(pulses))
 
 
+def held_frequency(result, close, count=3):
+    """Tank frequency's offset from N times the reference over the last count cycles before closure."""
+    ref = result.ref_edges[result.ref_edges < close - 1e-12][-count - 1:]
+    inside = result.osc_edges[(result.osc_edges >= ref[0]) & (result.osc_edges <= ref[-1])]
+    if inside.size < 2:
+        raise ValueError("no tank cycle over the held cycles before closure")
+    return (inside.size - 1) / (inside[-1] - inside[0]) - fit.FNOM
+
+
 def main():
     parser = argparse.ArgumentParser(description="closed loop at one corner")
     parser.add_argument("--corner", help="hand runs only; signoff sets the corner")
@@ -337,14 +347,15 @@ def closed_loop(setup, band, start, settle, timeout=3600):
               shift=start.shift, save_from=close - 20e-9)
     result = Result(loopdeck.simulate(setup, run, "closed", timeout), setup.vdd)
     fb, held = held_state(result, close, start.release)
-    report_start("transistor", start, fb, held)
+    report_start("transistor", start, fb, held, held_frequency(result, close))
     ref = result.ref_edges[result.ref_edges > close]
     return Closed(result, lock.cycles(ref, result.fb_edges, result.osc_edges), close, held)
 
 
-def report_start(name, start, fb, held):
+def report_start(name, start, fb, held, error):
     miss = float(fit.wrap(held - start.held, 0.5)) * PERIOD
-    print(f"{name} start at closure: fb {fb * 1e12:+.2f} ps after the reference (planned "
+    print(f"{name} start at closure: tank {error / 1e6:+.3f} MHz off N times the reference, "
+          f"fb {fb * 1e12:+.2f} ps after the reference (planned "
           f"{start.fb * 1e12:+.2f}), pulse current centroid {held * PERIOD * 1e12:+.2f} ps after a zero "
           f"crossing (planned {start.held * PERIOD * 1e12:+.2f}, {miss * 1e12:+.2f} ps off the plan"
           + (", more than 0.5 ps" if abs(miss) > START_LIMIT else "") + ")")
@@ -454,7 +465,7 @@ def settle_model(setup, fitted, pump, band, start, transistor_phase):
         locked = None
 
     fb, held = held_state(result, close, begin.release)
-    report_start("model", start, fb, held)
+    report_start("model", start, fb, held, held_frequency(result, close))
     return (None if locked is None else (locked - close) * 1e9), cycles.offset, length, held
 
 

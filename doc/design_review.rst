@@ -356,8 +356,8 @@ signoff/pending under the key given in the last column.
      - model_agreement misses at tt, and every figure taken from the model's start is suspect
      - Both runs start from one state, vctrl solved with injection on, and each prints its frequency
        error and pulse misalignment at closure.
-     - the loop testbench's step_error_pct, and a test that holds both starts together (not built:
-       ``review_r35``)
+     - the loop testbench's step_error_pct and its printed start of each run at closure against the
+       plan, and the unit test that holds the two planned starts within 0.5 ps
    * - R36
      - The gamma bench reports a secant between 10 ps each side, the loop fit a sine-law slope with each
        pulse timed by the minimum of injp, 1.5 to 2 ps nearer the zero crossing than the current's
@@ -366,8 +366,11 @@ signoff/pending under the key given in the last column.
        three guessed values
      - gamma is the slope of the sine law about the injection current's centroid, fitted over at least
        five timing offsets, in the gamma bench, the loop fit and the noise budget alike.
-     - a fit unit case with a known gamma and a pulse marker moved toward the crossing, and the gamma
-       bench at every corner (not built: ``review_r36``, ``gamma_corners``)
+     - the fit unit case with a known gamma and a marker moved a fifth of the way toward the crossing
+       (tests/test_fit.py), the loop testbench's calibration staircase and the model testbench's gamma
+       run at every corner, both timed by the current's centroid. The two runs still read different
+       figures at tt (about 0.09 near lock against 0.16 on a tank held 25 MHz off), so
+       ``gamma_corners`` stays open.
    * - R37
      - With no injection the loaded tank's env ripples 3.8 to 7.2 mV peak to peak at twice the tank
        frequency, and its valley leaves 0.47 mV above the threshold at slow, against comparator offsets of
@@ -447,7 +450,8 @@ signoff/pending under the key given in the last column.
      - model_agreement and the injection bench's solved state
      - vctrl is solved on the pulse misalignment, the tank's crossing against the injection current's
        centroid, to within 0.5 ps, and the two runs' starts are held within 0.5 ps of each other.
-     - the loop testbench's printed misalignment at closure and its test (not built: ``review_r45``)
+     - the loop testbench's printed misalignment at closure and start_gap_ps, and the unit test of the
+       planned starts
    * - R46
      - The threshold is set at the amplifier's output, about ten times the depth referred to env, while
        the offset limit and the margin compare figures referred to env against it, so the slow chain of

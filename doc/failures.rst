@@ -394,8 +394,9 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        after its start, 0.20 MHz at 34 ns and 0.07 MHz at 46 ns, and the threshold is still rising, so
        a calibration run with the dividers released at 24 ns in place of 40 ns read gamma 0.377 in
        place of 0.154 at tt. The fit reads the tank's drift as pull.
-     - The release stays at 40 ns. A start from one saved state (design review R35 and R45) is the
-       way to shorten both whole-top-cell runs.
+     - The release stayed at 40 ns until the drift was traced to the varactor gate (the entry on the
+       vco's varactor gate below). With the gate held while the tank starts, the dividers are released
+       at 20 ns in both whole-top-cell runs (hand runs C and D of the loop testbench at tt).
    * - logic testbench, cost of the wake case
      - The plant's B sources for the tuning and the pulse position read seven to nine nodes each, and
        ngspice builds a derivative for each input, so the wake case ran at 8.5 Newton iterations a time
@@ -434,3 +435,12 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        pulses in the same place.
      - The model's phase run measures its own fb rising edge against the tank, and its last toggle's
        delay takes up the difference from the calibration run's.
+   * - loop testbench, gamma from one code change
+     - The calibration moved the delay code once, from 32 to 40, so its pulses fell in two clusters of
+       misalignment, one before the change and one after it, and three sine-law parameters were fitted
+       to two places on the curve. With the varactor gate held the fit read gamma 0.026 at tt (hand
+       run B), and the tank before the change sat near the sine law's unstable point, a quarter of a
+       tank cycle (31 ps) from the stable one.
+     - The code climbs 3 codes a reference cycle for eight cycles, so the fit takes eight offsets over
+       more than half a tank cycle. Hand run D read gamma 0.091 and the quiet point -2.32 ps at tt,
+       against 0.160 and -2.56 ps from the model testbench's gamma run on a tank held 25 MHz off.

@@ -204,3 +204,12 @@ def test_code_at_follows_the_staircase():
     assert loop.code_at(changes, 57.2e-9) == 35
     assert loop.code_at(changes, 64e-9) == 41
     assert loop.code_at(changes, 90e-9) == 41
+
+
+def test_held_frequency_counts_tank_cycles_over_the_held_cycles():
+    result = Held(release=30e-9)
+    result.osc_edges = 1e-9 + np.arange(3000) / (fit.FNOM + 2e6)
+    assert loop.held_frequency(result, close=43e-9) == pytest.approx(2e6, rel=1e-3)
+    result.osc_edges = np.array([1e-9])
+    with pytest.raises(ValueError):
+        loop.held_frequency(result, close=43e-9)

@@ -65,12 +65,33 @@ The loop testbench takes the band code and vctrl from the loaded tank (benches/t
 and cap_bank with the envelope detector, threshold, comparator, output buffer, quadrature divider,
 cml_divider, cml_to_cmos and the idle pulse generator, every block on the bias block). The logic's
 band rule runs on short transients of that tank (model/tuning.py), and vctrl is solved on a parabola
-through the chosen code's points until the tank is within 0.2 MHz of N times the reference. On the
-clean-clone run's commit before the vco change, the loaded tank agreed with the whole top cell's held
-runs within 0.4 MHz at tt (band 18 at 0.60 and 0.65 V). One run of the whole top cell with the pfd
-held then calibrates the delay code, the divider release and the reference phase, and the loop is
-closed with the reference moved 50 ps late. Ten reference cycles of that whole transistor run give
-count_error, correction_sign, power_mw and ripple_mv.
+through the chosen code's points until the tank is within 0.2 MHz of N times the reference. Every
+transistor deck with the vco holds the varactor gate at its operating point through 100 Ohm for the
+first 5 ns, because its feed would otherwise take microseconds to undo the pull of the swing building
+up (design failure notes).
+
+One run of the whole top cell with the pfd held calibrates the start. The dividers are released at
+20 ns. Over four held reference cycles the run gives fb against the reference and each pulse against
+the tank's zero crossings, each pulse timed by the centroid of the injection pair's collector current.
+From 36 ns the delay code then climbs 3 codes a reference cycle for eight cycles, so the pulses sweep
+more than the half tank cycle over which the pull repeats. The delay step is the line through the
+pulse times against the code, and the sine law dtheta = -gamma sin(4 pi (x - q)) / (4 pi) with a
+constant drift, fitted to the pulse-to-pulse steps, gives gamma, the quiet point q and the tank's
+free-running frequency under injection.
+
+Both runs then start from one planned state (benches/loop.py, plan). With the pfd held, fb sits at the
+pump's static offset, less the shift that the running pump gives it, and the pulses sit on the quiet
+point plus the residual that the code's step leaves. vctrl is solved on that misalignment: the fitted
+free-running frequency under injection is moved to N times the reference plus the pull on the
+residual, so the held tank stays where the pulses put it. The closed transistor run keeps the
+calibration run's tank. The reference shift and the release put fb on its place, and the code puts
+the pulses on the tank. The model's phase run measures its own fb rising edge against its tank, its
+last toggle takes up the difference from the transistors' edge, and its oscillator's phase puts its
+pulses on the same misalignment. Both runs print fb and the pulse misalignment over the held cycles
+before closure against the plan, and start_gap_ps is the model's misalignment less the transistors'.
+A unit test holds the two planned starts within 0.5 ps of each other over the wrap, the code range
+and the half-cycle choice. The loop is then closed with the reference moved 50 ps late. Ten reference
+cycles of the whole transistor run give count_error, correction_sign, power_mw and ripple_mv.
 
 lock_ns comes from the settling run, in which the tank, cap_bank, coil, output buffer and divider
 chain are replaced by the phase oscillator (model/oscillator.va, built by OpenVAF) and three toggles
@@ -78,12 +99,9 @@ chain are replaced by the phase oscillator (model/oscillator.va, built by OpenVA
 loop_filter stay on transistors, because the lock time follows the pump's charge a cycle on the
 loaded node and the injection pulse's charge and timing. The envelope chain and the output buffers
 are left out, because no logic reads the flag in this run and their load on the tank is part of the
-fitted tuning. The oscillator is fitted at each
-corner from the loaded tank's tuning points and from the calibration run, which gives gamma, the
-quiet point and the tank's frequency under injection. The model's charge run gives the pump's static
-offset, and both the settling run and the ten transistor cycles start with fb there. step_error_pct
-compares the first ten cycles after the step in the two runs, each less its first cycle. The model
-runs use trap, and a run that stops on a time-step failure is run again with gear.
+fitted tuning. step_error_pct compares the first ten cycles after the step in the two runs, each less
+its first cycle. The model runs use trap, and a run that stops on a time-step failure is run again
+with gear.
 
 The settling run stops 700 ns after the step. In the clean-clone run at ba9b0f0 the lock and the 32
 locked cycles after it ended by 630 ns at every corner, and in run H by 498 ns. A run that shows no
