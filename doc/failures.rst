@@ -444,3 +444,12 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - The code climbs 3 codes a reference cycle for eight cycles, so the fit takes eight offsets over
        more than half a tank cycle. Hand run D read gamma 0.091 and the quiet point -2.32 ps at tt,
        against 0.160 and -2.56 ps from the model testbench's gamma run on a tank held 25 MHz off.
+   * - loop testbench, starts measured against the plan
+     - Measured over the held cycles before closure, the transistor tank sits +0.99, -2.68 and +2.84 ps
+       off the planned misalignment at tt, slow and fast (hand run D), because with gamma 0.06 to 0.12
+       a free-running error of 0.1 to 0.3 MHz moves the lock point by 1 ps, and the fit reads the
+       frequency under injection no closer than that. The model sits -1.45, -0.49 and -1.47 ps off its
+       own placement, because it applies the sine law weighted over the whole current pulse, about a
+       fifth of a tank cycle wide, while gamma and the quiet point are fitted at the pulse's centroid.
+     - Not mended. Both starts and start_gap_ps are printed, and signoff/pending carries the gaps
+       (review_r45). A second closed run from a corrected vctrl would cost about 6 CPU min a corner.

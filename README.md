@@ -110,18 +110,21 @@ offset keeps falling by about 1 ps between 400 and 900 ns after the step and loc
 the last eight cycles. The tt settling record of hand run E (Loop testbench cost, below) reads
 434.3 ns when cut at 900 ns and 402.3 ns when cut at 700 ns.
 
-In run H the transistor cycles start with fb +4.00, +16.31 and -21.21 ps after the reference at tt,
-slow and fast, and in the ten checked cycles the fb offset moves from -44.0 to -20.5 ps at tt, from
--31.7 to -14.0 ps at slow and from -68.8 to -44.6 ps at fast. The calibration fit gives gamma 0.204,
-0.140 and 0.154, above the plan's 0.08 to 0.12, and reads the tank under injection -0.03, +1.71 and
--1.04 MHz off N times the reference at the preset vctrl. The settling run locks 250.3 ns after the
-step at tt, 354.3 ns at slow and 370.2 ns at fast, each with no count error from lock on.
-step_error_pct reads 6.6 percent at tt, 23.0 at slow and 3.4 at fast. At slow the settling run
-recovers 29.2 ps of the step in the ten checked cycles and the transistors 17.7 ps. There the two
-runs start at different vctrl (0.57477 V for the model, the preset 0.5784 V for the transistors,
-whose tank the calibration read 1.71 MHz above N times the reference under injection), which is the
-start difference of design review R35 and is not mended yet. doc/plots/settling_tt.png is the tt
-settling run of run H, drawn by the loop testbench.
+Hand run D of the loop testbench (`python3 -m benches.loop --corner C` at d6a6e94, schematic) gives
+the figures below. The calibration staircase reads gamma 0.091, 0.061 and 0.116 at tt, slow and fast,
+the quiet point -2.32, -3.22 and -2.03 ps after a zero crossing, and the tank under injection -0.33,
++1.02 and -0.48 MHz off N times the reference at the preset vctrl. The model's fb rising edge falls
++14.72, +59.83 and -21.71 ps off the transistors' against the tank before its last toggle takes up
+the difference. Measured over the held cycles, the transistors sit +0.99, -2.68 and +2.84 ps off the
+planned misalignment and the model -1.45, -0.49 and -1.47 ps, so start_gap_ps reads -2.44, +2.19 and
+-4.31 ps (design failure notes). In the ten checked cycles the transistors recover 22.5, 20.5 and
+21.9 ps of the step and the model 31.6, 32.3 and 25.9 ps.
+
+| corner | count_error | correction_sign | power_mw | ripple_mv | lock_ns | step_error_pct | start_gap_ps |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 1 | 29.22 | 3.91 | 402.3 | 18.1 | -2.44 |
+| slow | 0 | 1 | 27.60 | 3.02 | 498.3 | 23.7 | +2.19 |
+| fast | 0 | 1 | 31.07 | 4.16 | 386.2 | 8.2 | -4.31 |
 
 Before the loop was re-sized, the whole transistor settling run (`make loop` at tt on commit 8457b08,
 about 165 CPU minutes) rang near 7 MHz with an overshoot to +28.5 ps and had 9 locked cycles at 600 ns
