@@ -82,6 +82,7 @@ blocks:
 	@for deck in benches/blocks/*.sp; do \
 		$(PYTHON) -m lastide.spice $$deck --corner $(CORNER) > /dev/null || exit 1; \
 	done
+	$(PYTHON) benches/blocks/gamma_post.py $(BLOCKS)/gamma/$(CORNER)/deck.log
 
 clean:
 	rm -rf build

@@ -229,12 +229,21 @@ def compile_wrapper(folder):
     return target
 
 
+def wrapper_path(vvp, folder):
+    """The wrapper as named from the case folder.
+
+    ngspice lowercases the model's sim_args, so an absolute path through a checkout with upper case
+    letters names no file, and the cosim then hangs at its start.
+    """
+    return os.path.relpath(vvp, folder)
+
+
 def run_case(case, vvp, osdi):
     folder = BUILD / case.name
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("events.txt", "analog.txt", "run.log"):
         (folder / stale).unlink(missing_ok=True)
-    (folder / "deck.sp").write_text(deck(case, vvp))
+    (folder / "deck.sp").write_text(deck(case, wrapper_path(vvp, folder)))
     (folder / "commands.txt").write_text("".join(f"{t:.0f} {a} {d}\n" for t, a, d in case.commands))
     (folder / "finish.txt").write_text(f"{FINISH[case.finish]}\n")
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
@@ -242,6 +251,8 @@ def run_case(case, vvp, osdi):
         process = subprocess.Popen(["nice", "ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
+    if "Unable to open input file" in (folder / "run.log").read_text():
+        raise RuntimeError(f"{folder}: the cosim did not find its wrapper")
     cpu = usage.ru_utime + usage.ru_stime
     return Run(case, folder, os.waitstatus_to_exitcode(status), cpu)
 

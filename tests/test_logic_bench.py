@@ -166,3 +166,10 @@ def test_samples_end_at_the_stop(tmp_path):
     run = logic.Run(logic.Case("cold_245", 245e6, 3.0), tmp_path, 0, 0.0)
     with pytest.raises(ValueError):
         run.sample(1, 1e-6)
+
+
+def test_wrapper_is_named_without_the_checkout_path(tmp_path):
+    build = tmp_path / "CheckOut" / "build"
+    name = logic.wrapper_path(build / "cosim_top.vvp", build / "cold_245")
+    assert name == "../cosim_top.vvp"
+    assert name == name.lower()
