@@ -453,3 +453,11 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        fifth of a tank cycle wide, while gamma and the quiet point are fitted at the pulse's centroid.
      - Not mended. Both starts and start_gap_ps are printed, and signoff/pending carries the gaps
        (review_r45). A second closed run from a corrected vctrl would cost about 6 CPU min a corner.
+   * - logic testbench, checkout path
+     - ngspice lowercases the d_cosim model's sim_args, quotes and all, so with the checkout at a path
+       holding an upper case letter the cosim's wrapper was named by a path that does not exist. Icarus
+       printed "Unable to open input file", and some cases then hung with both of ngspice's threads
+       waiting on each other, so the testbench ran past its 45 minutes (clean clones I and J at f87f917,
+       cloned to /work/ciI and /work/ciJ).
+     - The deck names the wrapper by its path from the case folder (../cosim_top.vvp), and a case whose
+       log holds Icarus's message fails. Two cases ran in a clone at an upper case path after the change.

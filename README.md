@@ -22,34 +22,34 @@ set where the dips vanish. The IP gives 7.84 to 8.16 GHz and, through a CML divi
 
 ## Results
 
-Figures below come from run H, the signoff section of a clean-clone `.ci/run` at commit 146cacd,
-which ran every testbench at every corner that it is judged at. Run G ran the same commit in another
-clean clone on two cores at the same time, and its figures are the same. Every circuit figure is
-from the schematic (no block is drawn yet), simulated with the kit's junction areas and estimated
-wire loads. "Worst" is the worst corner, frequency or mismatch sample. doc/plots/tuning.png shows
-the loaded tank's tuning of each code that the bank testbench ran in run H.
+Figures below come from run K, the signoff section of a clean-clone `.ci/run` at commit 403080e on
+the whole machine (eight cores), which ran every testbench at every corner that it is judged at.
+Every circuit figure is from the schematic (no block is drawn yet), simulated with the kit's junction
+areas and estimated wire loads. "Worst" is the worst corner, frequency or mismatch sample.
+doc/plots/tuning.png shows the loaded tank's tuning of each code that the bank testbench ran in run
+H, before the varactor gate hold, which lowers each point by about 2 MHz at tt.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| band_low | at most 7.84 GHz | 7.708 GHz | fast | schematic, bank testbench on the loaded tank |
+| band_low | at most 7.84 GHz | 7.707 GHz | fast | schematic, bank testbench on the loaded tank |
 | band_high | at least 8.16 GHz | 8.459 GHz | slow | schematic, bank testbench |
-| band_overlap | at least 1 code | 1.686 codes | slow | schematic, bank testbench |
-| band_low_mid (project row, vctrl = vdd/2) | at most 7.84 GHz | 7.763 GHz | fast | schematic, bank testbench |
-| band_high_mid (project row, vctrl = vdd/2) | at least 8.16 GHz | 8.374 GHz | slow | schematic, bank testbench |
-| cap_bank_step_max (project row) | at most 1.25 LSB | 1.037 LSB | fast | schematic, cap_bank testbench |
+| band_overlap | at least 1 code | 1.688 codes | slow | schematic, bank testbench |
+| band_low_mid (project row, vctrl = vdd/2) | at most 7.84 GHz | 7.761 GHz | fast | schematic, bank testbench |
+| band_high_mid (project row, vctrl = vdd/2) | at least 8.16 GHz | 8.372 GHz | slow | schematic, bank testbench |
+| cap_bank_step_max (project row) | at most 1.25 LSB | 1.036 LSB | fast | schematic, cap_bank testbench |
 | cap_bank_step_min (project row) | at least 0.001 LSB | 0.943 LSB | slow | schematic, cap_bank testbench |
 | power | at most 40 mW | 29.22 mW | tt | schematic, loop testbench, ten reference cycles after loop closure |
 | lock_count | 0 cycles | 0 | tt, slow, fast | schematic, loop testbench, ten reference cycles started in lock |
 | lock_sign | 1 | 1 | tt, slow, fast | schematic, loop testbench |
-| lock_typical | at most 1000 ns | 250.3 ns | tt | settling run of the fitted phase oscillator and toggle dividers, every other block on transistors |
-| lock_corners | at most 1000 ns | 370.2 ns (250.3 to 370.2) | fast | the same settling run at each corner |
-| model_agreement | at most 20 % | 23.0 % at slow (6.6 at tt, 3.4 at fast) | slow | settling run against the ten transistor cycles |
-| vctrl_ripple (project row) | at most 5 mV | 3.55 mV (3.28 to 3.55) | tt | schematic, loop testbench, ten reference cycles |
-| loop_bandwidth | 2 to 5 MHz | 4.541 MHz (range 3.712 to 4.541) | slow | model on measured schematic pump and node figures, model testbench |
-| phase_margin | at least 55 deg | 60.68 deg | slow | model testbench |
-| jitter | at most 1.5 ps | 0.232 ps | slow | estimate from the model's noise budget |
-| jitter_stretch (stretch) | at most 1.0 ps | 0.232 ps | slow | estimate from the model's noise budget |
-| quadrature_error | at most 2.5 deg | 1.49 deg (sample 18) | tt, 30 mismatch samples | schematic, quadrature testbench (the divider is not drawn yet) |
+| lock_typical | at most 1000 ns | 402.3 ns | tt | settling run of the fitted phase oscillator and toggle dividers, every other block on transistors |
+| lock_corners | at most 1000 ns | 498.3 ns (386.2 to 498.3) | slow | the same settling run at each corner |
+| model_agreement | at most 20 % | 23.7 % at slow (18.1 at tt, 8.2 at fast) | slow | settling run against the ten transistor cycles |
+| vctrl_ripple (project row) | at most 5 mV | 4.16 mV (3.02 to 4.16) | fast | schematic, loop testbench, ten reference cycles |
+| loop_bandwidth | 2 to 5 MHz | 4.488 MHz (range 3.694 to 4.488) | slow | model on measured schematic pump and node figures, model testbench |
+| phase_margin | at least 55 deg | 60.97 deg | slow | model testbench |
+| jitter | at most 1.5 ps | 0.208 ps | slow | estimate from the model's noise budget with the corner's measured gamma |
+| jitter_stretch (stretch) | at most 1.0 ps | 0.208 ps | slow | estimate from the model's noise budget |
+| quadrature_error | at most 2.5 deg | 1.49 deg | tt, 30 mismatch samples | schematic, quadrature testbench (the divider is not drawn yet) |
 | duty_cycle | 47.5 to 52.5 % | 51.10 % (range 49.18 to 51.10) | tt, 30 mismatch samples | schematic, the same run |
 | logic_bench | 0 failures | 1 failure (slip case) | one run | RTL through d_cosim around the behavioural plant, logic testbench |
 | logic_reset | 0 unknown outputs | 0 | one run | Icarus reset test |
@@ -111,7 +111,7 @@ the last eight cycles. The tt settling record of hand run E (Loop testbench cost
 434.3 ns when cut at 900 ns and 402.3 ns when cut at 700 ns.
 
 Hand run D of the loop testbench (`python3 -m benches.loop --corner C` at d6a6e94, schematic) gives
-the figures below. The calibration staircase reads gamma 0.091, 0.061 and 0.116 at tt, slow and fast,
+the figures below, and run K repeated each of them exactly. The calibration staircase reads gamma 0.091, 0.061 and 0.116 at tt, slow and fast,
 the quiet point -2.32, -3.22 and -2.03 ps after a zero crossing, and the tank under injection -0.33,
 +1.02 and -0.48 MHz off N times the reference at the preset vctrl. The model's fb rising edge falls
 +14.72, +59.83 and -21.71 ps off the transistors' against the tank before its last toggle takes up
@@ -146,10 +146,9 @@ and vctrl. The operating points lie within half a band step of vdd/2, where the 
 node move by well under 1 percent, so the pump and node are measured once. The linear loop
 G(s) = Icp/(2 pi) Z(s) 2 pi Kvco / s / N, with the pfd's half period of sampling delay, gives
 loop_bandwidth and phase_margin. The loop is sized on that node: 10 pump units (about 630 uA of gain
-through the pfd), R 3.2 kOhm, C1 79.4 pF and C2 1.65 pF. In run H the loaded tank's slope reads 378
-to 432 MHz/V at tt, 387 to 425 at slow and 393 to 413 at fast, the pump's up and down gains through
-the pfd 553 to 700 uA, and the loop 3.82 to 4.38 MHz with 66.6 to 67.6 degrees at tt, 4.18 to 4.54
-MHz with 60.7 to 62.7 degrees at slow, and 3.71 to 3.89 MHz with 67.6 degrees at fast. By hand with a given Kvco, the sizing holds
+through the pfd), R 3.2 kOhm, C1 79.4 pF and C2 1.65 pF. In run K the loop reads 3.85 to 4.24 MHz with
+66.9 to 67.6 degrees at tt, 4.10 to 4.49 MHz with 61.0 to 63.1 degrees at slow, and 3.69 to 3.79 MHz
+with 67.6 degrees at fast. By hand with a given Kvco, the sizing holds
 1.92 to 4.77 MHz and at least 58.8 degrees over 200 to 450 MHz/V, so the plan's 2.3 to 4.5 MHz over
 that range is missed at its ends. No sizing searched on the measured node met it, because Kvco alone
 spans 2.25 times.
@@ -181,19 +180,19 @@ off reads 0.155 to 0.164 over its subsets of eight to ten pulses, because the pu
 leave residuals of 0.3 to 0.7 ps that the sine law does not describe. The measured gamma serves all
 three frequencies of the corner.
 
-The figures of the gamma run and the noise budget below come from hand runs of the model testbench
-at commit ea0c0d8 (schematic), on a machine shared with two to five other ngspice runs, so the CPU
-times read high by up to a factor of two. `signoff sim` of the testbench at tt on commit 3062ec2, on
-a less busy machine, gave the same figures in 128 CPU s for the gamma run and 436 s in all. The gamma
-run's cost is set by its time points, because the loaded tank takes about 3.7 Newton iterations a
+The gamma run's cost is set by its time points, because the loaded tank takes about 3.7 Newton iterations a
 point and a longer step moves gamma (3.5 and 5 ps, with vctrl moved to keep the drift, read 0.170
 and 0.188 at tt).
 
 | corner | gamma | q (cycle) | drift (cycle) | jitter_ps | tank at 1 MHz (dBc/Hz) | gamma run CPU (s) | testbench CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.155 | -0.021 | +0.092 | 0.179 to 0.184 | -103.9 | 136 | 496 |
-| slow | 0.102 | -0.016 | +0.092 | 0.205 to 0.209 | -101.5 | 98 | 348 |
-| fast | 0.155 | -0.044 | +0.091 | 0.163 to 0.165 | -106.4 | 190 | 569 |
+| tt | 0.160 | -0.021 | +0.093 | 0.180 to 0.183 | -103.9 | 150 | 444 |
+| slow | 0.104 | -0.014 | +0.093 | 0.205 to 0.208 | -101.5 | 155 | 424 |
+| fast | 0.157 | -0.048 | +0.094 | 0.163 to 0.164 | -106.4 | 222 | 542 |
+
+The table is from run K (commit 403080e, schematic), after the varactor gate hold of benches/tank.inc,
+which moved gamma from the 0.155, 0.102 and 0.155 of the hand runs at ea0c0d8. At tt the pump's
+share of the jitter is 0.108 ps, the pulse path's 0.129, the oscillator's 0.061 and the filter's 0.018.
 
 ### Logic
 
@@ -272,31 +271,35 @@ attempts) are not repaired yet, and each attempt is in the design failure notes.
 
 CPU times are single-threaded ngspice runs with the Python around them. A command testbench prints
 its own `cpu:` line, and a deck testbench records its ngspice process's CPU from the deck's last
-shell command, which its post script prints (lastide/cpu.py). Run H is a clean-clone `.ci/run` at
-146cacd pinned to six cores (`taskset -c 2-7`), while run G ran the same commit in another clean
-clone pinned to the other two (`taskset -c 0,1`), so neither machine was quiet.
+shell command, which its post script prints (lastide/cpu.py). Run K is a clean-clone `.ci/run` at
+403080e with an empty HOME on the whole machine (eight cores, nothing else running).
 
-| testbench (run H) | tt | slow | fast |
+| testbench (run K) | tt | slow | fast |
 |---|---|---|---|
-| loop (tuning points, calibration, ten closed cycles, the model's pump and settling runs) | 27.5 CPU min | 27.2 | 30.3 |
-| model (tuning points at three frequencies, pump and node at their centre, noise budget) | 4.1 | 4.0 | 4.8 |
-| bank (end codes and the codes that meet the range) | 5.0 | 4.2 | 5.3 |
-| cap_bank | 0.3 CPU s | 0.3 | 0.3 |
-| quadrature, 30 mismatch samples | 3.9 CPU min (6.6 to 10.2 s a sample) | | |
-| fb chain (slow at -40 C, both supplies 5 % low) | | 1.0 | |
-| logic (ten cases through d_cosim and the reset test, one run) | 5.9 | | |
-| fault: pump (model testbench at every corner) | 4.1 | 4.0 | 5.0 |
-| fault: bank (cap_bank testbench at every corner) | 0.3 CPU s | 0.3 | 0.3 |
-| fault: logic (logic testbench, one run) | 5.6 | | |
+| loop (tuning points, calibration, ten closed cycles, the model's pump and settling runs) | 28.0 CPU min | 28.8 | 30.8 |
+| model (tuning points, pump and node, gamma run, noise budget) | 7.4 | 7.1 | 9.0 |
+| bank (end codes and the codes that meet the range) | 6.5 | 5.3 | 6.8 |
+| cap_bank | 0.5 CPU s | 0.4 | 0.5 |
+| quadrature, 30 mismatch samples | 4.5 CPU min (7.7 to 18 s a sample) | | |
+| fb chain (slow at -40 C, both supplies 5 % low) | | 1.4 | |
+| logic (ten cases through d_cosim and the reset test, one run) | 6.6 | | |
+| fault: pump (model testbench at every corner) | 7.0 | 6.7 | 7.6 |
+| fault: bank (cap_bank testbench at every corner) | 0.4 CPU s | 0.6 | 0.4 |
+| fault: logic (logic testbench, one run) | 6.9 | | |
 
-The testbenches of run H add up to 123 CPU minutes and its faults to 19, and the whole `.ci/run`
-(pip, pytest, the sizing tables and signoff) used 143 CPU minutes and 32 minutes of wall clock on six
-cores. The loop testbench is 85 of those minutes, and its two runs of the whole top cell (calibration
-and the ten closed cycles, about 90 ns each) are more than half of it. Run G, the same commit on two
-cores, took 77 minutes of wall clock (1:16:36) and 149 CPU minutes, within the 120 minutes at which
-CI stops. Its benches saw eight cores in os.cpu_count() and so started as many runs as on eight. The plan's split puts today's
-testbenches and faults at about 120 CPU minutes, so run H is 22 over it (signoff/pending,
-cpu_budget).
+The testbenches of run K add up to 142 CPU minutes and its faults to 28, about 170 in all, against
+about 120 for today's testbenches and faults in the plan's split (signoff/pending, cpu_budget). Its
+signoff section took 34 minutes of wall clock (spec 1439 s, faults 592 s), and the whole `.ci/run`
+ended within 42 minutes of its start. The whole-top-cell runs of the loop testbench are 20 ns shorter
+each than in run H, but the model testbench's gamma run (150 to 222 CPU s a corner, run again under
+the pump fault) and the settling run's rerun with gear at slow take more than that saves.
+
+Run K was not repeated on two cores. Runs I and J, clean clones of f87f917, ran beside each other,
+I pinned to six cores and J to the other two (`taskset -c 0,1`). Both were stopped when their logic
+testbenches hung on the checkout path (design failure notes). By then J, after 66 minutes, had
+finished the bank, model, quadrature, fb chain and cap_bank testbenches and the loop testbench at tt,
+with the loop testbench at slow and fast, the logic testbench and the faults still to run, so at that
+pace it would not have ended within CI's 120 minutes. Run G, on two cores at 146cacd, took 77 minutes.
 
 | run | CPU |
 |---|---|
@@ -316,7 +319,9 @@ and ref_spur and timing_alignment stay open in signoff/pending.
 ### Loop testbench cost
 
 Every deck of the loop testbench ends with ngspice's `rusage all`, so each run's time points,
-Newton iterations and analysis time are in its deck.log. The figures below come from two hand runs
+Newton iterations and analysis time are in its deck.log. Since the varactor gate hold, the dividers
+are released at 20 ns, so the calibration is 68 ns and the ten closed cycles about 74 ns of the whole
+top cell. The figures below come from two hand runs
 of `python3 -m benches.loop --corner tt`. (E) ran at 522d9e8 with the `rusage all` line added and
 with about eight simulations on the eight cores. Its model phase and settling runs had picked up an edited settling top, so those two
 were run again on 522d9e8's settling top from the same fit, and the figures of E are from that
@@ -386,7 +391,7 @@ pulse about 26 ps wide, whose time points lie 6 to 7 ps apart there.
 
 | cut | effect on the run | change at tt |
 |---|---|---|
-| dividers released at 24 ns instead of 40 ns | calibration 72 ns, ten cycles 75 ns | gamma 0.154 to 0.377 |
+| dividers released at 24 ns instead of 40 ns, before the varactor gate hold | calibration 72 ns, ten cycles 75 ns | gamma 0.154 to 0.377 |
 | ten cycles released 16 ns earlier, same calibration | ten cycles 75 ns | response to the step up to 0.7 ps smaller, ripple_mv 3.54 to 3.62 |
 | both logic clock stages out of the settling top, 6 fF on refc | 14% less time an iteration | alternate refc edges 0.4 and 1.6 ps later |
 | second logic clock stage out of the settling top | not separable from the machine's load | pump static offset 3.79 to 3.99 ps, step_error_pct 24.0 to 26.9 |
