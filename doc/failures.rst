@@ -452,7 +452,11 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        own placement, because it applies the sine law weighted over the whole current pulse, about a
        fifth of a tank cycle wide, while gamma and the quiet point are fitted at the pulse's centroid.
      - Not mended. Both starts and start_gap_ps are printed, and signoff/pending carries the gaps
-       (review_r45). A second closed run from a corrected vctrl would cost about 6 CPU min a corner.
+       (review_r45). Run K prints the tanks' frequency over the held cycles: the transistors' runs
+       +0.84, +1.41 and -0.41 MHz off N times the reference and the model's within 0.13 MHz, so the
+       transistor tank under injection still drifts between closure (about 30 ns) and the
+       calibration's staircase (36 to 68 ns). A second closed run from a corrected vctrl would cost
+       about 6 CPU min a corner.
    * - logic testbench, checkout path
      - ngspice lowercases the d_cosim model's sim_args, quotes and all, so with the checkout at a path
        holding an upper case letter the cosim's wrapper was named by a path that does not exist. Icarus
