@@ -301,7 +301,7 @@ finished the bank, model, quadrature, fb chain and cap_bank testbenches and the 
 with the loop testbench at slow and fast, the logic testbench and the faults still to run, so at that
 pace it would not have ended within CI's 120 minutes. Run L, a clean clone of 3763e1b pinned to two
 cores (`taskset -c 0,1`) with the other six mostly idle, had finished the bank, model and quadrature
-testbenches after 22 minutes and was 17 minutes into the loop testbench at tt and slow when it was
+testbenches after 23 minutes and was 17 minutes into the loop testbench at tt and slow when it was
 stopped at 40 minutes, so its whole time was not measured. Run G, on two cores at 146cacd, took 77
 minutes.
 
