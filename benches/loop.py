@@ -339,9 +339,7 @@ class Closed:
 
 def closed_loop(setup, band, start, settle, timeout=3600):
     """The transistor loop from the shared start, closed with the reference moved by STEP."""
-    sources = loopdeck.reference_edges(Run(stop=start.release + 20e-9, band=0, delay=0, vctrl=0,
-                                           shift=start.shift))
-    close = float(sources[sources > start.release + 8e-9][0]) - TREF / 2
+    close = model_loop.shared_close(start.release, start.shift)
     run = Run(stop=close + settle, band=band, delay=start.delay, vctrl=start.vctrl,
               release=start.release, hold=close, close=close, step=STEP, step_at=close,
               shift=start.shift, save_from=close - 20e-9)

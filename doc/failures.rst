@@ -451,12 +451,19 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        frequency under injection no closer than that. The model sits -1.45, -0.49 and -1.47 ps off its
        own placement, because it applies the sine law weighted over the whole current pulse, about a
        fifth of a tank cycle wide, while gamma and the quiet point are fitted at the pulse's centroid.
-     - Not mended. Both starts and start_gap_ps are printed, and signoff/pending carries the gaps
-       (review_r45). Run K prints the tanks' frequency over the held cycles: the transistors' runs
-       +0.84, +1.41 and -0.41 MHz off N times the reference and the model's within 0.13 MHz, so the
-       transistor tank under injection still drifts between closure (about 30 ns) and the
-       calibration's staircase (36 to 68 ns). A second closed run from a corrected vctrl would cost
-       about 6 CPU min a corner.
+     - The model's part is mended (settling top, injection pull over the pulse, below). The
+       transistors' part is not. Both starts and start_gap_ps are printed, and signoff/pending carries
+       the gaps (review_r45). Run K prints the tanks' frequency over the held cycles, the transistors'
+       +0.84, +1.41 and -0.41 MHz off N times the reference and the model's within 0.13 MHz. At slow
+       the tank's phase advance a reference cycle, less the fitted tuning's integral over vctrl, was
+       read cycle by cycle in both whole-top-cell runs of hand run D. Over the same 21 to 33 ns and
+       within 3 mV of vctrl, the closed run's tank ran 1.15 MHz faster than the calibration's beyond
+       what the fitted sine law gives for their pulse offsets (-0.055 and -0.15 cycle). The closed
+       run's own cycles fit gamma 0.076 and the quiet point -0.018 cycle with the tank 0.66 MHz above
+       the fitted tuning, against 0.061 and -0.026 from the calibration's staircase. So the drift is
+       not in time, and its cause, between the two runs' delay codes (32 and 38), pulse offsets,
+       reference shift and release, is not found. A second closed run from a corrected vctrl would
+       cost about 6 CPU min a corner.
    * - logic testbench, checkout path
      - ngspice lowercases the d_cosim model's sim_args, quotes and all, so with the checkout at a path
        holding an upper case letter the cosim's wrapper was named by a path that does not exist. Icarus
@@ -465,3 +472,37 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        cloned to /work/ciI and /work/ciJ).
      - The deck names the wrapper by its path from the case folder (../cosim_top.vvp), and a case whose
        log holds Icarus's message fails. Two cases ran in a clone at an upper case path after the change.
+   * - settling top, injection pull over the pulse
+     - The model pulls its phase by the sine law at each instant of its injection current, while
+       gamma and the quiet point are fitted at the current's centroid. The current spreads over the
+       tank phase. The mean of exp(4 pi i u) over it, u the phase from the centroid, is 0.46, 0.26 and
+       0.67 at tt, slow and fast (hand run N), so one pulse pulled by gamma times that, about a
+       moved quiet point. At slow the step put the pulses 0.11 cycle off the quiet point, where the
+       model pulled 0.0012 cycle a pulse against the fitted law's 0.0047 (hand run D).
+     - The pump's phase run measures the spread on the model's own current (model.fit.spread), and
+       the model card carries gamma over its magnitude and the quiet point moved by its angle, so
+       that one pulse pulls by the fitted law. A unit case pulls a skewed pulse at five offsets.
+   * - loop testbench, closure one reference edge apart
+     - The transistor run closed the loop 8 ns after its divider release and the settling run 16 ns
+       after its own, so the model held one reference cycle more before the step. refc's edges
+       alternated by 1.3 ps (next entry) in opposite phase in the two runs, and at slow the first
+       cycles after the step differed by 3.6 ps, 2.7 ps of it from the alternation (hand run D).
+     - Both runs close before the ninth reference edge from the start (model.loop.shared_close), so
+       they hold the same cycles before the step. A unit test covers the reference shift and the
+       release range.
+   * - top cell, logic clock on refc
+     - The logic clock's first tspc divider was clocked from refc, the pfd's reference input. Its
+       clock pin's load changes with the divider's state, so refc's edges alternated by 1.0 ps at tt
+       (a 150 ns settling run by hand, 0.1 ps with the dividers left out) and 1.3 ps at slow (hand
+       run D). The pfd saw the reference move at half its frequency.
+     - A kit buffer (sg13g2_buf_1) drives the logic clock's dividers from refc, in the top cell and
+       the settling top.
+   * - tank runs, trapezoidal step
+     - With a 2.5 ps step limit, trapezoidal integration reads the tank's frequency low by about
+       (omega h)^2 / 12. The tuning point of code 15 at 0.6174 V and tt reads 8.00000, 8.00766 and
+       8.00959 GHz at 2.5, 1.25 and 0.625 ps, about 10.3 MHz below the h^2 extrapolation of
+       8.0102 GHz (hand runs).
+     - Not mended. Every tuning point, fit and transistor run of the tank takes the same step, so the
+       loop's figures move together. band_low and band_high read about 10 MHz low, inside their
+       margins (7.707 against 7.84 GHz and 8.459 against 8.16 GHz in run K). Halving the step would
+       double the cost of every tank run, and a longer step, which would save CPU, is ruled out.

@@ -31,6 +31,8 @@ class Oscillator:
     lag: float = 0.0
     tspc: tuple = (50e-12, 50e-12, 50e-12)
     fnom: float = FNOM
+    # the model's own injection current, spread over the tank phase about its centroid (spread())
+    spread: complex = 1.0
 
     def frequency(self, vctrl):
         offset = np.asarray(vctrl, dtype=float) - self.vmid
@@ -51,10 +53,21 @@ class Oscillator:
     def with_(self, **changes):
         return replace(self, **changes)
 
+    def pull(self):
+        """gamma and quiet point of the model card, whose pull at each instant of the current gives,
+        over the model's spread pulse, the fitted sine law about the pulse's centroid."""
+        gamma = self.gamma / abs(self.spread)
+        if gamma >= 1:
+            raise ValueError(f"gamma {self.gamma:.4f} over a pulse spread of {abs(self.spread):.3f} needs "
+                             f"{gamma:.3f} on the model card, at or above the card's limit of 1")
+        return gamma, self.quiet + float(np.angle(self.spread)) / (4 * np.pi)
+
     def cards(self, span=None):
         """Model card and delay parameters, with span the run's step limit for the edge bound."""
+        gamma, quiet = self.pull()
+        card = {"gamma": gamma, "quiet": quiet}
         names = ("fnom", "vmid", "f0", "kv1", "kv2", "gamma", "charge", "quiet", "idle", "theta0", "lag")
-        values = " ".join(f"{name}={getattr(self, name):.12g}" for name in names)
+        values = " ".join(f"{name}={card.get(name, getattr(self, name)):.12g}" for name in names)
         if span is not None:
             values += f" span={span:.6g}"
         delays = " ".join(f"tspc{stage}={delay:.6g}" for stage, delay in enumerate(self.tspc, 1))
@@ -132,6 +145,34 @@ def centroids(t, current, ref_edges, start, stop, span=50e-12):
             raise ValueError(f"no injection current after {first * 1e9:.3f} ns")
         found.append(np.trapezoid(weight * t[inside], t[inside]) / total)
     return np.array(found)
+
+
+def spread(t, current, theta, ref_edges, start, stop, idle):
+    """Mean of exp(4 pi i u) over the current above idle, u the tank phase from each pulse's centroid.
+
+    The model pulls its phase by gamma sin(4 pi (theta - quiet)) / (4 pi) at each instant of the
+    injection current. A pulse that spreads over u therefore pulls like one at its centroid with
+    gamma times |S| and its quiet point moved by -arg S / (4 pi); at slow the model's own pulse
+    gives |S| about 0.26. Oscillator.pull() divides by S, so that the model's pull per pulse is
+    the sine law fitted about the transistors' current centroids (design review R36).
+    """
+    t = np.asarray(t, dtype=float)
+    theta = np.asarray(theta, dtype=float)
+    weight = np.maximum(np.asarray(current, dtype=float) - idle, 0.0)
+    ref = np.asarray(ref_edges, dtype=float)
+    ref = ref[(ref >= start) & (ref <= stop)]
+    centres = centroids(t, current, ref, start, stop)
+    values = []
+    for first, last, centre in zip(ref[:-1], ref[1:], centres):
+        inside = (t >= first) & (t < last)
+        total = np.trapezoid(weight[inside], t[inside])
+        u = theta[inside] - np.interp(centre, t, theta)
+        values.append(np.trapezoid(weight[inside] * np.exp(4j * np.pi * u), t[inside]) / total)
+    value = complex(np.mean(values))
+    if abs(value) < 0.05:
+        raise ValueError(f"the injection current spreads over the tank cycle (|S| {abs(value):.3f}), so it "
+                         "has no pulse position to pull about")
+    return value
 
 
 def wrap(value, span):

@@ -24,7 +24,10 @@ xpump up dn vctrl preset pump_en ib_cp vdd vss charge_pump
 xfilter vctrl vss loop_filter
 
 * logic clock
-xref2 refc vss ref2 vdd vss tspc_div2
+* the tspc's clock pin loads refc by its state, which alternated refc's edges at the pfd by 1 ps
+* (tt), so a kit buffer sits between them
+xlclk_buf refl refc vdd vss sg13g2_buf_1
+xref2 refl vss ref2 vdd vss tspc_div2
 xref4 ref2 vss lclk vdd vss tspc_div2
 
 * bias pins of the blocks left out, as their reference diodes

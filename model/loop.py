@@ -7,7 +7,7 @@ import numpy as np
 from benches import loopdeck
 from benches.loopdeck import TREF, Run, pulse_centres
 from lastide import edges, spice, waveform
-from model.fit import FNOM, centroids, circular_mean, wrap
+from model.fit import FNOM, centroids, circular_mean, spread, wrap
 
 RELEASE = 20e-9
 RSENSE = 1.0
@@ -92,9 +92,8 @@ class Pump:
     static_offset: float
     charge: float
     idle: float
-    lead: float
     fb_shift: float
-    pulse_shift: float
+    spread: complex = 1.0
 
 
 @dataclass
@@ -123,6 +122,25 @@ def close_time(release, wait=8e-9):
     """Half a reference cycle before the first reference edge that comes wait after the release."""
     reference = loopdeck.reference_edges(Run(stop=release + wait + 2 * TREF, band=0, delay=0, vctrl=0))
     return float(reference[reference > release + wait][0]) - TREF / 2
+
+
+# The ten transistor cycles and the settling run close the loop before the same reference edge,
+# the ninth from the start, so both hold the same cycles before the step. The ninth edge comes at
+# least 8 ns after the latest divider release that a start can ask for.
+CLOSE_EDGE = 8
+LATEST_RELEASE = RELEASE + 2.5e-9
+
+
+def shared_close(release, shift=0.0, wait=8e-9):
+    """Half a reference cycle before reference edge CLOSE_EDGE, at least wait after the release."""
+    if release > LATEST_RELEASE:
+        raise ValueError(f"divider release at {release * 1e9:.3f} ns, later than {LATEST_RELEASE * 1e9:.1f} ns")
+    reference = loopdeck.reference_edges(Run(stop=(CLOSE_EDGE + 2) * TREF, band=0, delay=0, vctrl=0,
+                                             shift=shift))
+    close = float(reference[CLOSE_EDGE]) - TREF / 2
+    if close < release + wait - TREF / 2:
+        raise ValueError(f"the loop would close {(close - release) * 1e9:.2f} ns after the divider release")
+    return close
 
 
 def simulate(setup, run, name, timeout=3600):
@@ -165,7 +183,8 @@ def pump(setup, tuning, band, delay, vctrl, wait=72):
     first = phase(setup, tuning, band, delay, vctrl, "pump_phase")
     window = (first.result.t[-1] - 3 * TREF - 1e-12, first.result.t[-1])
     charge, idle = first.result.pulse_charge(*window)
-    lead = float(np.mean(first.result.current_centres(*window) - first.result.pulses(*window)))
+    result = first.result
+    pulse_spread = spread(result.t, result.current, result.theta, result.ref_edges, *window, idle)
 
     # fb on the reference, then the pfd released
     turn = first.offset / period
@@ -189,13 +208,11 @@ def pump(setup, tuning, band, delay, vctrl, wait=72):
     departure = np.interp(last, second.t, second.theta) - second.oscillator.theta0 - FNOM * last
     moved = float(np.mean(departure))
     fb_shift = static + moved * period
-    pulses = second.centroids(last[0] - TREF / 2, last[-1] + TREF / 2)
-    pulse_shift = float(wrap(circular_mean(second.misalignment(pulses)) - first.error - turn - moved, 0.5))
     print(f"model pump: static offset {static * 1e12:.2f} ps with {np.mean(current) * 1e6:.3f} uA of net "
-          f"current left; the running pump moves fb {fb_shift * 1e12:+.2f} ps and the pulses "
-          f"{pulse_shift * period * 1e12:+.2f} ps against the tank; pulse charge {charge * 1e15:.1f} fC "
-          f"above {idle * 1e3:.3f} mA, current centre {lead * 1e12:+.2f} ps from the injp centre")
-    return Pump(static, charge, idle, lead, float(fb_shift), pulse_shift)
+          f"current left; the running pump moves fb {fb_shift * 1e12:+.2f} ps against the tank; pulse "
+          f"charge {charge * 1e15:.1f} fC above {idle * 1e3:.3f} mA, spread over the tank phase |S| "
+          f"{abs(pulse_spread):.3f} at {np.angle(pulse_spread):+.3f} rad")
+    return Pump(static, charge, idle, float(fb_shift), pulse_spread)
 
 
 def place(fitted, pump, phase, start):
@@ -211,13 +228,13 @@ def place(fitted, pump, phase, start):
     first = float(wrap(fitted.quiet + start.residual - phase.error, 0.5))
     halves = round(2 * ((phase.offset + pump.fb_shift - pump.static_offset) / period - first))
     turn = first + halves / 2
-    oscillator = fitted.with_(theta0=turn, idle=pump.idle, charge=pump.charge)
+    oscillator = fitted.with_(theta0=turn, idle=pump.idle, charge=pump.charge, spread=pump.spread)
     return Start(oscillator, start.delay, RELEASE - turn * period, start.vctrl, start.residual * period)
 
 
 def settle(setup, begin, band, step, length, timeout=3600):
     """Closed loop from begin with the reference moved by step at loop closure."""
-    close = close_time(begin.release, 16e-9)
+    close = shared_close(begin.release)
     run = Run(stop=close + length, band=band, delay=begin.delay, vctrl=begin.vctrl,
               release=begin.release, hold=close, close=close, step=step, step_at=close,
               save_from=close - 20e-9, model=begin.oscillator)

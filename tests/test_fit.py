@@ -155,3 +155,38 @@ def test_centroids_need_a_pulse_in_each_cycle():
         centroids(t, np.full_like(t, 0.2e-3), reference, reference[0], reference[-1])
     with pytest.raises(ValueError):
         centroids(t, current, reference[:1], reference[0], reference[-1])
+
+
+def test_model_card_pulls_a_spread_pulse_by_the_sine_law_about_its_centroid():
+    """A pulse spread over a good part of the tank cycle, pulled at each instant as the model does,
+    moves the phase by the fitted law about its centroid once the card divides by the spread."""
+    from model.fit import FNOM, Oscillator, centroids, spread
+
+    tref, step, idle = 4e-9, 0.2e-12, 0.1e-3
+    t = np.arange(0.0, 3 * tref, step)
+    theta = FNOM * t
+    reference = np.array([0.0, tref, 2 * tref, 3 * tref])
+    # a skewed pulse: a main lobe and a later tail, 12 ps and 20 ps wide
+    current = np.full_like(t, idle)
+    for start in reference[:-1]:
+        centre = start + tref / 2
+        current += 4e-3 * np.exp(-0.5 * ((t - centre) / 12e-12) ** 2)
+        current += 1.5e-3 * np.exp(-0.5 * ((t - centre - 25e-12) / 20e-12) ** 2)
+    value = spread(t, current, theta, reference, reference[0], reference[-1], idle)
+    assert 0.05 < abs(value) < 0.9
+
+    fitted = Oscillator(f0=FNOM, kv1=400e6, gamma=0.12, quiet=0.015, spread=value)
+    gamma, quiet = fitted.pull()
+    one = (t >= reference[0]) & (t < reference[1])
+    centre = centroids(t, current, reference, reference[0], reference[-1])[0]
+    weight = np.maximum(current[one] - idle, 0.0)
+    charge = np.trapezoid(weight, t[one])
+    for x in (-0.2, -0.1, -0.03, 0.05, 0.16):
+        # the tank phase puts the centroid x cycles after a zero crossing
+        phase = theta[one] - FNOM * centre + x
+        moved = -gamma / charge * np.trapezoid(weight * np.sin(4 * np.pi * (phase - quiet)), t[one]) / (4 * np.pi)
+        assert moved == pytest.approx(-0.12 * np.sin(4 * np.pi * (x - 0.015)) / (4 * np.pi), abs=2e-5)
+
+    # the card stays below its limit of 1 or says why not
+    with pytest.raises(ValueError):
+        Oscillator(f0=FNOM, kv1=400e6, gamma=0.5, spread=0.3).cards()

@@ -6,6 +6,8 @@ import pytest
 from benches import loop
 from model import fit
 from model import loop as model_loop
+from benches import loopdeck
+from benches.loopdeck import Run
 from lastide import lock
 
 
@@ -132,8 +134,8 @@ def test_plan_balances_the_pull_on_its_residual_with_vctrl():
 def test_model_start_meets_the_transistor_start_within_half_a_picosecond(error, offset):
     calibration = Measured(-8.0e-12, 0.17, 2.1e-12)
     oscillator = fitted()
-    pump = model_loop.Pump(static_offset=-21.2e-12, charge=90e-15, idle=1e-3, lead=1.5e-12,
-                           fb_shift=1.3e-12, pulse_shift=0.004)
+    pump = model_loop.Pump(static_offset=-21.2e-12, charge=90e-15, idle=1e-3, fb_shift=1.3e-12,
+                           spread=0.26 * np.exp(-0.17j))
     start = loop.plan(calibration, oscillator, pump.static_offset, pump.fb_shift)
     phase = model_loop.Phase(None, start.delay, offset, error, None)
     begin = model_loop.place(oscillator, pump, phase, start)
@@ -146,6 +148,8 @@ def test_model_start_meets_the_transistor_start_within_half_a_picosecond(error, 
     assert abs(running_fb - pump.static_offset) <= loop.PERIOD / 4
     assert begin.vctrl == start.vctrl and begin.delay == start.delay
     assert begin.release == pytest.approx(model_loop.RELEASE - turn * loop.PERIOD)
+    # the placement works in the fitted law about the centroid; only the card carries the spread
+    assert begin.oscillator.quiet == oscillator.quiet and begin.oscillator.spread == pump.spread
 
 
 def test_start_gap_wraps_at_half_a_cycle():
@@ -213,3 +217,18 @@ def test_held_frequency_counts_tank_cycles_over_the_held_cycles():
     result.osc_edges = np.array([1e-9])
     with pytest.raises(ValueError):
         loop.held_frequency(result, close=43e-9)
+
+
+@pytest.mark.parametrize("release, shift", [(18.0e-9, -56.6e-12), (20.0e-9, 0.0), (22.0e-9, 40e-12)])
+def test_both_runs_close_before_the_same_reference_edge(release, shift):
+    transistor = model_loop.shared_close(release, shift)
+    settling = model_loop.shared_close(release - 1.3e-9)
+    assert transistor - settling == pytest.approx(shift, abs=1e-15)
+    held = loopdeck.reference_edges(Run(stop=transistor, band=0, delay=0, vctrl=0, shift=shift))
+    assert np.sum(held < transistor) == model_loop.CLOSE_EDGE
+    assert transistor - release >= 6e-9
+
+
+def test_a_release_too_late_for_the_shared_closure_fails():
+    with pytest.raises(ValueError):
+        model_loop.shared_close(model_loop.LATEST_RELEASE + 0.1e-9)
