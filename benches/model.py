@@ -131,8 +131,9 @@ def main():
         print(missing)
     else:
         fitted = injected.strength
-        print(f"gamma run at {FREQUENCIES[CENTRE] / 1e9:.2f} GHz (schematic): {injected.summary()}; "
-              f"{fitted.summary()}")
+        print(f"gamma runs at {FREQUENCIES[CENTRE] / 1e9:.2f} GHz, tank held {strength.DETUNE / 1e6:.0f} MHz "
+              f"above and below (schematic): {injected.summary()}")
+        print(f"gamma, one fit over both runs: {fitted.summary()}")
         print("gamma run pulse offsets x (tank cycles from the nearest crossing): "
               + " ".join(f"{value:+.4f}" for value in fitted.x))
     tank_level = noise.free_running_dbc(sources)
@@ -160,9 +161,9 @@ def main():
             print(f"{where}; jitter is an estimate from the model's noise budget (tank impulse sensitivity "
                   f"from kicks, pump, filter and pulse path from .noise of the kit's devices, pfd overlap "
                   f"{OVERLAP * 1e12:.0f} ps), 10 kHz to 100 MHz, reference excluded, no divider or pfd noise, "
-                  f"gamma {fitted.gamma:.4f} measured at this corner by the sine-law fit of the gamma run "
-                  f"at {FREQUENCIES[CENTRE] / 1e9:.2f} GHz (band {injected.code}, {fitted.x.size} pulses, "
-                  "schematic)")
+                  f"gamma {fitted.gamma:.4f} measured at this corner by one sine-law fit over the gamma runs "
+                  f"on both sides of {FREQUENCIES[CENTRE] / 1e9:.2f} GHz (band {injected.code}, "
+                  f"{fitted.x.size} pulses, schematic)")
             print("jitter shares (ps rms): " + ", ".join(f"{name} {value * 1e12:.3f}" for name, value in shares.items()))
             print(f"free-running tank at 1 MHz: {tank_level:.1f} dBc/Hz (the budget's oscillator source, before "
                   "injection and loop shaping)")

@@ -357,7 +357,10 @@ signoff/pending under the key given in the last column.
      - Both runs start from one state, vctrl solved with injection on, and each prints its frequency
        error and pulse misalignment at closure.
      - the loop testbench's step_error_pct and its printed start of each run at closure against the
-       plan, and the unit test that holds the two planned starts within 0.5 ps
+       plan, the unit test that holds the two planned starts within 0.5 ps, and the unit test that
+       closes both runs before the same reference edge. The settling run's model card divides gamma
+       by the spread of its own injection current, so one pulse pulls by the law fitted on the
+       transistors (unit case in tests/test_fit.py).
    * - R36
      - The gamma bench reports a secant between 10 ps each side, the loop fit a sine-law slope with each
        pulse timed by the minimum of injp, 1.5 to 2 ps nearer the zero crossing than the current's
@@ -368,9 +371,10 @@ signoff/pending under the key given in the last column.
        five timing offsets, in the gamma bench, the loop fit and the noise budget alike.
      - the fit unit case with a known gamma and a marker moved a fifth of the way toward the crossing
        (tests/test_fit.py), the loop testbench's calibration staircase and the model testbench's gamma
-       run at every corner, both timed by the current's centroid. The two runs still read different
-       figures at tt (about 0.09 near lock against 0.16 on a tank held 25 MHz off), so
-       ``gamma_corners`` stays open.
+       runs at every corner, all timed by the current's centroid. On one detuned side gamma moves with
+       the detune (0.044, 0.128 and 0.160 at -25, +12.5 and +25 MHz at tt), so the model testbench
+       fits one gamma over runs held 30 MHz above and below the harmonic (unit cases in
+       tests/test_gamma.py). ``gamma_corners`` holds the figures of both testbenches.
    * - R37
      - With no injection the loaded tank's env ripples 3.8 to 7.2 mV peak to peak at twice the tank
        frequency, and its valley leaves 0.47 mV above the threshold at slow, against comparator offsets of

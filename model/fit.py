@@ -198,18 +198,39 @@ def injection(x, jumps):
     constant share of a cycle between pulses, so the step of x is linear in sin 4 pi x and cos 4 pi x.
     """
     x = np.asarray(x, dtype=float)
-    jumps = np.asarray(jumps, dtype=float)
-    if x.size < 5 or jumps.size != x.size - 1:
-        raise ValueError(f"{x.size} pulses with {jumps.size} jumps; at least 5 pulses and one jump each")
-    step = wrap(np.diff(x) - jumps, 0.5)
-    angle = 4 * np.pi * x[:-1]
-    basis = np.column_stack([np.ones_like(angle), np.sin(angle), np.cos(angle)])
-    (drift, a, b), *_ = np.linalg.lstsq(basis, step, rcond=None)
-    if np.linalg.matrix_rank(basis) < 3:
+    if x.size < 5:
+        raise ValueError(f"{x.size} pulses, at least 5 are needed")
+    gamma, quiet, (drift,) = injection_runs([(x, jumps)])
+    return gamma, quiet, drift
+
+
+def injection_runs(runs):
+    """gamma and quiet point shared by several runs of pulses, each run with its own drift.
+
+    runs holds (x, jumps) pairs as injection() takes them. Returns gamma, the quiet point and the
+    drift of each run.
+    """
+    rows, steps = [], []
+    for index, (x, jumps) in enumerate(runs):
+        x = np.asarray(x, dtype=float)
+        jumps = np.asarray(jumps, dtype=float)
+        if x.size < 3 or jumps.size != x.size - 1:
+            raise ValueError(f"{x.size} pulses with {jumps.size} jumps; at least 3 pulses and one jump each")
+        angle = 4 * np.pi * x[:-1]
+        own = np.zeros((angle.size, len(runs)))
+        own[:, index] = 1.0
+        rows.append(np.column_stack([own, np.sin(angle), np.cos(angle)]))
+        steps.append(wrap(np.diff(x) - jumps, 0.5))
+    if not rows:
+        raise ValueError("no runs to fit")
+    basis = np.vstack(rows)
+    if np.linalg.matrix_rank(basis) < basis.shape[1] or basis.shape[0] < basis.shape[1] + 1:
         raise ValueError("the pulses do not spread over enough of the tank cycle to fit gamma")
+    solution, *_ = np.linalg.lstsq(basis, np.concatenate(steps), rcond=None)
+    a, b = solution[-2:]
     gamma = 4 * np.pi * np.hypot(a, b)
     quiet = np.arctan2(b, -a) / (4 * np.pi)
-    return float(gamma), float(quiet), float(drift)
+    return float(gamma), float(quiet), tuple(float(value) for value in solution[:-2])
 
 
 def delays(before, after):

@@ -1,4 +1,4 @@
-"""Injection strength of the loaded tank at the corner, from one transistor run of drifting pulses."""
+"""Injection strength of the loaded tank at the corner, from two transistor runs of drifting pulses."""
 
 import argparse
 import re
@@ -14,10 +14,14 @@ from lastide import edges, spice, waveform
 from model import fit, tuning
 
 FREF = 250e6
-# the tank is held this far off the reference's 32nd harmonic, so successive pulses land about a
-# tenth of a tank cycle apart and eight of them sweep more than the sine law's half-cycle period
-DETUNE = 25e6
-PULSES = 8
+# The tank is held this far above and below the reference's 32nd harmonic, so successive pulses
+# land about an eighth of a tank cycle apart and six of them sweep more than the sine law's
+# half-cycle period. On a detuned tank the fitted gamma moves with the detune, nearly in
+# proportion (0.044, 0.128 and 0.160 at -25, +12.5 and +25 MHz at tt), so the runs on both sides
+# share one gamma and quiet point, each with its own drift, and read the tank near lock.
+DETUNE = 30e6
+DETUNES = (DETUNE, -DETUNE)
+PULSES = 6
 # the first reference edge at the source, as benches/tank.inc places it
 FIRST_EDGE = 1e-9
 # the first pulse is left out, because it meets the tank at its unpulsed swing, about 3% above
@@ -54,6 +58,36 @@ class Strength:
         return (f"gamma {self.gamma:.4f}, quiet point {self.quiet:+.4f} cycle, drift {self.drift:+.4f} cycle "
                 f"a reference cycle, over {self.x.size} pulses sweeping {self.swept:.2f} cycle "
                 f"(tank {self.frequency / 1e9:.5f} GHz)")
+
+
+@dataclass(frozen=True)
+class Shared:
+    """gamma and quiet point fitted over runs on both sides of the harmonic, each with its own drift."""
+
+    gamma: float
+    quiet: float
+    drifts: tuple
+    runs: tuple
+
+    @property
+    def x(self):
+        return np.concatenate([run.x for run in self.runs])
+
+    def summary(self):
+        return (f"gamma {self.gamma:.4f}, quiet point {self.quiet:+.4f} cycle over {self.x.size} pulses of "
+                f"{len(self.runs)} runs (drifts " + ", ".join(f"{drift:+.4f}" for drift in self.drifts)
+                + " cycle a reference cycle)")
+
+
+def shared(runs):
+    """One gamma and quiet point from runs held on both sides of the harmonic."""
+    if len(runs) < 2 or not any(run.drift > 0 for run in runs) or not any(run.drift < 0 for run in runs):
+        raise ValueError("gamma near lock needs runs that drift both ways, drifts "
+                         + ", ".join(f"{run.drift:+.4f}" for run in runs))
+    if distinct(np.concatenate([run.x for run in runs])) < DISTINCT:
+        raise ValueError(f"the runs together hold fewer than {DISTINCT} distinct timing offsets")
+    gamma, quiet, drifts = fit.injection_runs([(run.x, np.zeros(run.x.size - 1)) for run in runs])
+    return Shared(gamma, quiet, drifts, tuple(runs))
 
 
 def tank_text():
@@ -100,7 +134,7 @@ def column(columns, name):
     return columns[name]
 
 
-def analyse(t, tank, refc, current, vdd, settle=SETTLE, minimum=8):
+def analyse(t, tank, refc, current, vdd, settle=SETTLE, minimum=PULSES, offsets=DISTINCT):
     """gamma, quiet point and drift from a run of drifting pulses; fails on too few or no pulses."""
     t, tank, refc, current = waveform.arrays(t, tank, refc, current)
     ref = edges.crossings(t, refc, vdd / 2, "rise")
@@ -129,8 +163,8 @@ def analyse(t, tank, refc, current, vdd, settle=SETTLE, minimum=8):
     if swept < SWEEP:
         raise ValueError(f"the pulses sweep {swept:.3f} of a tank cycle, under the {SWEEP} of the sine law's "
                          "period; the tank is too near the reference's harmonic")
-    if distinct(x) < DISTINCT:
-        raise ValueError(f"{distinct(x)} distinct timing offsets, at least {DISTINCT} are needed")
+    if distinct(x) < offsets:
+        raise ValueError(f"{distinct(x)} distinct timing offsets, at least {offsets} are needed")
     gamma, quiet, drift = fit.injection(x, np.zeros(x.size - 1))
     return Strength(gamma, quiet, drift, x, frequency, swept)
 
@@ -186,6 +220,18 @@ class Run:
                 f"time points, {self.cpu:.0f} CPU s")
 
 
+@dataclass(frozen=True)
+class Runs:
+    """The runs on both sides of the harmonic and their shared fit."""
+
+    runs: tuple
+    strength: Shared
+    code: int
+
+    def summary(self):
+        return "; ".join(f"{run.summary()}: {run.strength.summary()}" for run in self.runs)
+
+
 def cost(log):
     """Accepted time points and analysis CPU seconds from the rusage lines of a run's log."""
     points = re.findall(r"^Transient timepoints = (\d+)", log, re.M)
@@ -195,9 +241,8 @@ def cost(log):
     return int(points[0]), float(seconds[0])
 
 
-def measure(setup, code, vctrl, kvco, pulses=PULSES, tmax=TMAX):
-    """Strength of the loaded tank at band code, its vctrl held DETUNE above vctrl on the slope kvco."""
-    held = detuned(vctrl, kvco)
+def run_once(setup, code, held, pulses=PULSES, tmax=TMAX):
+    """One run of the loaded tank at band code with its vctrl held at held."""
     folder = Path(setup.folder) / "gamma" / f"code{code:02d}_{held:.4f}"
     stop = stop_time(pulses)
     log = spice.run(deck(code, held, setup.vdd, stop, tuning.guess(setup), tmax), folder, setup.header,
@@ -208,11 +253,22 @@ def measure(setup, code, vctrl, kvco, pulses=PULSES, tmax=TMAX):
     tank = column(columns, "v(tp)") - column(columns, "v(tn)")
     current = sum(column(columns, name) for name in CURRENTS)
     try:
-        strength = analyse(t, tank, column(columns, "v(refc)"), current, setup.vdd)
+        # the five distinct offsets are asked of both runs together, which the shared fit takes
+        strength = analyse(t, tank, column(columns, "v(refc)"), current, setup.vdd, minimum=pulses, offsets=3)
         points, seconds = cost(log)
     except ValueError as failure:
         raise ValueError(f"{folder}: {failure}") from failure
     return Run(strength, code, held, stop, points, seconds)
+
+
+def measure(setup, code, vctrl, kvco, pulses=PULSES, tmax=TMAX):
+    """Strength of the loaded tank at band code, its vctrl held DETUNE above and below vctrl on the
+    slope kvco, one run after the other."""
+    runs = tuple(run_once(setup, code, detuned(vctrl, kvco, detune), pulses, tmax) for detune in DETUNES)
+    try:
+        return Runs(runs, shared([run.strength for run in runs]), code)
+    except ValueError as failure:
+        raise ValueError(f"{Path(setup.folder) / 'gamma'}: {failure}") from failure
 
 
 def main(argv=None):
@@ -229,9 +285,10 @@ def main(argv=None):
 
     begin = time.process_time()
     setup = loopdeck.setup("gamma", args.corner, (), args.out)
-    run = measure(setup, args.code, args.vctrl, args.kvco, args.pulses, args.tmax)
-    print(f"{run.summary()}: {run.strength.summary()}")
-    print("x (cycles): " + " ".join(f"{value:+.4f}" for value in run.strength.x))
+    runs = measure(setup, args.code, args.vctrl, args.kvco, args.pulses, args.tmax)
+    print(runs.summary())
+    print(f"shared fit: {runs.strength.summary()}")
+    print("x (cycles): " + " ".join(f"{value:+.4f}" for value in runs.strength.x))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu: {time.process_time() - begin + usage.ru_utime + usage.ru_stime:.0f} s")
     return 0

@@ -2,8 +2,8 @@
 + d0 d1 d2 d3 d4 d5 flag fb lclk out8p out8n ip in qp qn vctrl vcc vdd vss
 * Settling top: the circuits' top cell with the tank, cap_bank and coil replaced by the phase
 * oscillator and the divider chain by toggles. The band is held by the oscillator's fit, so b0 to
-* b4 only see their wire. The detector chain and the output buffers are left out because no
-* logic reads the flag in this run, and their load on the tank is part of the fitted tuning.
+* b4 only see their wire. The detector chain, the output buffers and the logic clock's dividers
+* are left out because no logic runs here, and their load on the tank is part of the fitted tuning.
 
 * bias
 xbias en ib_vco ib_outbuf ib_iq ib_div ib_c2c ib_delay ib_ref ib_pulse ib_env ib_comp ib_cp
@@ -24,11 +24,11 @@ xpump up dn vctrl preset pump_en ib_cp vdd vss charge_pump
 xfilter vctrl vss loop_filter
 
 * logic clock
-* the tspc's clock pin loads refc by its state, which alternated refc's edges at the pfd by 1 ps
-* (tt), so a kit buffer sits between them
+* the buffer stays, so refc carries the top cell's load, and the tspc dividers behind it are left
+* out because no logic runs here (they took 18 percent of a 150 ns settling run at tt)
 xlclk_buf refl refc vdd vss sg13g2_buf_1
-xref2 refl vss ref2 vdd vss tspc_div2
-xref4 ref2 vss lclk vdd vss tspc_div2
+cref2_clock refl vss 5f ; the first tspc's clock pin, four 1 um gates at 0.13 um
+rlclk lclk vss 100k
 
 * bias pins of the blocks left out, as their reference diodes
 xm_outbuf ib_outbuf ib_outbuf vss vss sg13_lv_nmos w=1u l=0.5u

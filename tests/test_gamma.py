@@ -64,8 +64,8 @@ def test_analysis_tells_a_doubled_gamma():
 
 
 def test_too_few_pulses_fail():
-    t, tank, refc, current, _ = record(0.1, 0.0, 0.1, pulses=6)
-    with pytest.raises(ValueError, match="pulses"):
+    t, tank, refc, current, _ = record(0.1, 0.0, 0.15, pulses=gamma.PULSES - 1)
+    with pytest.raises(ValueError, match="at least"):
         gamma.analyse(t, tank, refc, current, VDD, settle=1e-9)
 
 
@@ -82,6 +82,37 @@ def test_a_tank_near_the_harmonic_fails():
     t, tank, refc, current, _ = record(0.1, 0.0, 0.02)
     with pytest.raises(ValueError, match="sweep"):
         gamma.analyse(t, tank, refc, current, VDD, settle=1e-9)
+
+
+@pytest.mark.parametrize("strength, quiet", [(0.1, -0.02), (0.05, 0.03)])
+def test_runs_on_both_sides_share_one_gamma(strength, quiet):
+    found = []
+    for drift, start in ((0.12, 0.07), (-0.12, -0.05)):
+        t, tank, refc, current, _ = record(strength, quiet, drift, pulses=gamma.PULSES, start=start)
+        found.append(gamma.analyse(t, tank, refc, current, VDD, settle=1e-9))
+    both = gamma.shared(found)
+    assert both.gamma == pytest.approx(strength, rel=0.03)
+    assert both.quiet == pytest.approx(quiet, abs=2e-3)
+    assert both.drifts == pytest.approx((0.12, -0.12), abs=1e-3)
+    assert both.x.size == 2 * gamma.PULSES
+
+    # a gamma that grows with the detune reads near its mean from both sides
+    t, tank, refc, current, _ = record(1.5 * strength, quiet, 0.12, pulses=gamma.PULSES, start=0.07)
+    above = gamma.analyse(t, tank, refc, current, VDD, settle=1e-9)
+    t, tank, refc, current, _ = record(0.5 * strength, quiet, -0.12, pulses=gamma.PULSES, start=-0.05)
+    below = gamma.analyse(t, tank, refc, current, VDD, settle=1e-9)
+    assert gamma.shared([above, below]).gamma == pytest.approx(strength, rel=0.2)
+
+
+def test_runs_drifting_one_way_fail():
+    runs = []
+    for start in (0.07, -0.05):
+        t, tank, refc, current, _ = record(0.1, 0.0, 0.12, pulses=gamma.PULSES, start=start)
+        runs.append(gamma.analyse(t, tank, refc, current, VDD, settle=1e-9))
+    with pytest.raises(ValueError, match="both ways"):
+        gamma.shared(runs)
+    with pytest.raises(ValueError):
+        gamma.shared(runs[:1])
 
 
 def test_placed_pulses_give_the_sine_law():
@@ -126,3 +157,10 @@ def test_cost_reads_the_rusage_lines():
         gamma.cost("Transient timepoints = 13702\n")
     with pytest.raises(ValueError):
         gamma.cost(log + log)
+
+
+def test_runs_with_too_few_offsets_together_fail():
+    up = gamma.Strength(0.1, 0.0, 0.1, np.array([0.0, 0.1, 0.2, 0.0, 0.1, 0.2]), 8e9, 0.5)
+    down = gamma.Strength(0.1, 0.0, -0.1, np.array([0.2, 0.1, 0.0, 0.2, 0.1, 0.0]), 8e9, 0.5)
+    with pytest.raises(ValueError, match="distinct"):
+        gamma.shared([up, down])
