@@ -506,3 +506,12 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        loop's figures move together. band_low and band_high read about 10 MHz low, inside their
        margins (7.707 against 7.84 GHz and 8.459 against 8.16 GHz in run K). Halving the step would
        double the cost of every tank run, and a longer step, which would save CPU, is ruled out.
+   * - model testbench, gamma on one side of the harmonic
+     - The gamma run held the tank 25 MHz above the reference's harmonic and read gamma 0.160, 0.104
+       and 0.157 at tt, slow and fast (run K), against 0.091, 0.061 and 0.116 from the loop
+       testbench's staircase near lock. On one side gamma moves with the detune, nearly in
+       proportion. At tt single runs read 0.044, 0.128 and 0.160 held 25 MHz below, 12.5 MHz above
+       and 25 MHz above (hand runs of model/gamma.py).
+     - Two runs, held 30 MHz above and 30 MHz below, share one sine-law fit with a drift each. Hand
+       runs of the model testbench read 0.121, 0.063 and 0.115 at tt, slow and fast. The runs cost
+       about the same as the one before (26 ns each against 34 ns).

@@ -22,6 +22,8 @@ set where the dips vanish. The IP gives 7.84 to 8.16 GHz and, through a CML divi
 
 ## Results
 
+Run Q is a clean-clone `.ci/run` at 90165eb pinned to six cores (`taskset -c 2-7`) while two other simulations shared the machine; it ended SIGNOFF OPEN with 21 of 30 spec items and 2 of 3 faults. The lock and model_agreement rows below are from run Q, the rest from run K.
+
 Figures below come from run K, the signoff section of a clean-clone `.ci/run` at commit 403080e on
 the whole machine (eight cores), which ran every testbench at every corner that it is judged at.
 Every circuit figure is from the schematic (no block is drawn yet), simulated with the kit's junction
@@ -41,9 +43,9 @@ H, before the varactor gate hold, which lowers each point by about 2 MHz at tt.
 | power | at most 40 mW | 29.22 mW | tt | schematic, loop testbench, ten reference cycles after loop closure |
 | lock_count | 0 cycles | 0 | tt, slow, fast | schematic, loop testbench, ten reference cycles started in lock |
 | lock_sign | 1 | 1 | tt, slow, fast | schematic, loop testbench |
-| lock_typical | at most 1000 ns | 402.3 ns | tt | settling run of the fitted phase oscillator and toggle dividers, every other block on transistors |
-| lock_corners | at most 1000 ns | 498.3 ns (386.2 to 498.3) | slow | the same settling run at each corner |
-| model_agreement | at most 20 % | 23.7 % at slow (18.1 at tt, 8.2 at fast) | slow | settling run against the ten transistor cycles |
+| lock_typical | at most 1000 ns | 246.3 ns (run Q) | tt | settling run of the fitted phase oscillator and toggle dividers, every other block on transistors |
+| lock_corners | at most 1000 ns | 322.3 ns (206.2 to 322.3, run Q) | slow | the same settling run at each corner |
+| model_agreement | at most 20 % | 14.5 % at tt (12.7 at slow, 6.3 at fast, run Q) | tt | settling run against the ten transistor cycles |
 | vctrl_ripple (project row) | at most 5 mV | 4.16 mV (3.02 to 4.16) | fast | schematic, loop testbench, ten reference cycles |
 | loop_bandwidth | 2 to 5 MHz | 4.488 MHz (range 3.694 to 4.488) | slow | model on measured schematic pump and node figures, model testbench |
 | phase_margin | at least 55 deg | 60.97 deg | slow | model testbench |
@@ -90,16 +92,27 @@ last toggle takes up the difference from the transistors' edge, and its oscillat
 pulses on the same misalignment. Both runs print fb and the pulse misalignment over the held cycles
 before closure against the plan, and start_gap_ps is the model's misalignment less the transistors'.
 A unit test holds the two planned starts within 0.5 ps of each other over the wrap, the code range
-and the half-cycle choice. The loop is then closed with the reference moved 50 ps late. Ten reference
-cycles of the whole transistor run give count_error, correction_sign, power_mw and ripple_mv.
+and the half-cycle choice. Both runs close the loop before the ninth reference edge from their start,
+so they hold the same cycles before the step, with the reference moved 50 ps late from that edge on.
+Ten reference cycles of the whole transistor run give count_error, correction_sign, power_mw and
+ripple_mv.
+
+The model pulls its phase by the sine law at each instant of its injection current, which spreads
+over a good part of the tank cycle, while gamma and the quiet point are fitted at the current's
+centroid. The pump's phase run therefore measures S, the mean of exp(4 pi i u) over the model's own
+current with u the tank phase from the centroid (|S| is 0.46, 0.26 and 0.67 at tt, slow and fast),
+and the model card carries gamma / |S| and the quiet point moved by arg S / (4 pi), so that one pulse
+pulls by the fitted law.
 
 lock_ns comes from the settling run, in which the tank, cap_bank, coil, output buffer and divider
 chain are replaced by the phase oscillator (model/oscillator.va, built by OpenVAF) and three toggles
 (model/divider.sp). The bias, ref_buffer, delay_line, pulse_generator, pfd, charge_pump and
 loop_filter stay on transistors, because the lock time follows the pump's charge a cycle on the
-loaded node and the injection pulse's charge and timing. The envelope chain and the output buffers
-are left out, because no logic reads the flag in this run and their load on the tank is part of the
-fitted tuning. step_error_pct compares the first ten cycles after the step in the two runs, each less
+loaded node and the injection pulse's charge and timing. The envelope chain, the output buffers and
+the logic clock's two dividers are left out, because no logic runs here and their load on the tank
+is part of the fitted tuning. The kit buffer that drives the logic clock from refc stays, so the pfd
+sees the top cell's reference edge. Leaving the dividers out saved 18 percent of a 150 ns settling
+run at tt (by hand). step_error_pct compares the first ten cycles after the step in the two runs, each less
 its first cycle. The model runs use trap, and a run that stops on a time-step failure is run again
 with gear.
 
@@ -165,24 +178,28 @@ noise at 1 MHz, which is the budget's oscillator source before injection and loo
 The injection strength gamma in that budget is measured at the corner (model/gamma.py). gamma is the
 slope of the sine law dtheta = -gamma sin(4 pi (x - q)) / (4 pi), with dtheta the tank's phase
 change per pulse in cycles, x the pulse's misalignment from the nearest tank zero crossing (rising
-or falling) in cycles and q the quiet point. One transient of benches/tank.inc, with the pulse
-generator enabled, runs the band of the 8.0 GHz operating point with vctrl held 25 MHz above it on
-the measured Kvco. The reference reaches the pulse generator through the kit inverters, the ref
-buffer and the delay line at code 32, all fed from the bias block. The tank then drifts against 32
-times the reference by about 0.09 of a cycle a reference cycle, so eight pulses after the first
-sweep more than the sine law's half-cycle period. Each pulse is timed by the centroid of the summed
-collector currents of the injection pair, and gamma, q and the drift are the least-squares fit of
-the change of x from pulse to pulse. The run is 34 ns at the tuning step of 2.5 ps (about 13700
-time points). It fails where the pulses carry no injection current, number fewer than eight, sweep
-less than half a cycle or fall on fewer than five distinct offsets. In hand runs of model/gamma.py at
-tt, the same run at a 1.25 ps step reads gamma 0.160 against 0.155, and a 42 ns run held 22.5 MHz
-off reads 0.155 to 0.164 over its subsets of eight to ten pulses, because the pulse-to-pulse steps
-leave residuals of 0.3 to 0.7 ps that the sine law does not describe. The measured gamma serves all
-three frequencies of the corner.
+or falling) in cycles and q the quiet point. Two transients of benches/tank.inc, with the pulse
+generator enabled, run the band of the 8.0 GHz operating point with vctrl held 30 MHz above it and
+30 MHz below it on the measured Kvco. The reference reaches the pulse generator through the kit
+inverters, the ref buffer and the delay line at code 32, all fed from the bias block. The tank then
+drifts against 32 times the reference by 0.11 to 0.13 of a cycle a reference cycle, so six pulses
+after the first sweep more than the sine law's half-cycle period. Each pulse is timed by the centroid
+of the summed collector currents of the injection pair, and gamma and q are one least-squares fit of
+the change of x from pulse to pulse over both runs, each run with its own drift.
 
-The gamma run's cost is set by its time points, because the loaded tank takes about 3.7 Newton iterations a
-point and a longer step moves gamma (3.5 and 5 ps, with vctrl moved to keep the drift, read 0.170
-and 0.188 at tt).
+Both sides are needed, because on one side gamma moves with the detune, nearly in proportion. At tt
+single runs read 0.044, 0.128 and 0.160 with the tank held 25 MHz below, 12.5 MHz above and 25 MHz
+above the harmonic (hand runs of model/gamma.py), and the two 30 MHz runs read 0.188 above and 0.071
+below against 0.121 fitted together. The fit over both sides reads the tank near lock, as the loop
+testbench's calibration staircase does (0.091, 0.061 and 0.116 at tt, slow and fast in hand run M of
+the loop testbench). Each run is 26 ns at the tuning step of 2.5 ps (about 10500 time points). A run
+fails where its pulses carry no injection current, number fewer than six or sweep less than half a
+cycle, and the pair fails unless its runs drift both ways and hold at least five distinct offsets
+together. The measured gamma serves all three frequencies of the corner.
+
+The gamma runs' cost is set by their time points, because the loaded tank takes about 3.7 Newton
+iterations a point, and a longer step moves gamma (the single run held 25 MHz above read 0.155, 0.170
+and 0.188 at tt at steps of 2.5, 3.5 and 5 ps, with vctrl moved to keep the drift).
 
 | corner | gamma | q (cycle) | drift (cycle) | jitter_ps | tank at 1 MHz (dBc/Hz) | gamma run CPU (s) | testbench CPU (s) |
 |---|---|---|---|---|---|---|---|
@@ -268,6 +285,8 @@ through the delay line (R16 and R19, two attempts) and the cml_to_cmos duty at t
 attempts) are not repaired yet, and each attempt is in the design failure notes.
 
 ### Run times
+
+Run Q (90165eb, six cores shared with two other simulations, so its CPU reads high) took about 43 minutes for the whole `.ci/run` (spec 1762 s, faults 736 s). Its CPU a corner at tt, slow and fast: loop 28.2, 35.8 and 32.2 min, model 7.4, 7.0 and 9.4, bank 5.4, 4.6 and 5.9, quadrature 4.2 in all, fb chain 1.2, logic 6.9, and under the faults the model testbench 8.1, 7.9 and 8.8 and the logic testbench 6.9, about 180 CPU minutes in all. Run Q was not repeated on two cores. The table below is from run K.
 
 CPU times are single-threaded ngspice runs with the Python around them. A command testbench prints
 its own `cpu:` line, and a deck testbench records its ngspice process's CPU from the deck's last
