@@ -49,8 +49,8 @@ H, before the varactor gate hold, which lowers each point by about 2 MHz at tt.
 | vctrl_ripple (project row) | at most 5 mV | 4.16 mV (3.02 to 4.16) | fast | schematic, loop testbench, ten reference cycles |
 | loop_bandwidth | 2 to 5 MHz | 4.488 MHz (range 3.694 to 4.488) | slow | model on measured schematic pump and node figures, model testbench |
 | phase_margin | at least 55 deg | 60.97 deg | slow | model testbench |
-| jitter | at most 1.5 ps | 0.208 ps | slow | estimate from the model's noise budget with the corner's measured gamma |
-| jitter_stretch (stretch) | at most 1.0 ps | 0.208 ps | slow | estimate from the model's noise budget |
+| jitter | at most 1.5 ps | 0.2145 ps (run Q) | slow | estimate from the model's noise budget with the corner's measured gamma |
+| jitter_stretch (stretch) | at most 1.0 ps | 0.2145 ps (run Q) | slow | estimate from the model's noise budget |
 | quadrature_error | at most 2.5 deg | 1.49 deg | tt, 30 mismatch samples | schematic, quadrature testbench (the divider is not drawn yet) |
 | duty_cycle | 47.5 to 52.5 % | 51.10 % (range 49.18 to 51.10) | tt, 30 mismatch samples | schematic, the same run |
 | logic_bench | 0 failures | 1 failure (slip case) | one run | RTL through d_cosim around the behavioural plant, logic testbench |
@@ -201,15 +201,16 @@ The gamma runs' cost is set by their time points, because the loaded tank takes 
 iterations a point, and a longer step moves gamma (the single run held 25 MHz above read 0.155, 0.170
 and 0.188 at tt at steps of 2.5, 3.5 and 5 ps, with vctrl moved to keep the drift).
 
-| corner | gamma | q (cycle) | drift (cycle) | jitter_ps | tank at 1 MHz (dBc/Hz) | gamma run CPU (s) | testbench CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.160 | -0.021 | +0.093 | 0.180 to 0.183 | -103.9 | 150 | 444 |
-| slow | 0.104 | -0.014 | +0.093 | 0.205 to 0.208 | -101.5 | 155 | 424 |
-| fast | 0.157 | -0.048 | +0.094 | 0.163 to 0.164 | -106.4 | 222 | 542 |
+| corner | gamma | q (cycle) | drifts above, below (cycle) | jitter_ps | tank at 1 MHz (dBc/Hz) | testbench CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 0.121 | -0.048 | +0.110, -0.126 | 0.176 to 0.181 | -103.9 | 443 |
+| slow | 0.063 | -0.018 | +0.111, -0.118 | 0.210 to 0.215 | -101.5 | 422 |
+| fast | 0.115 | -0.072 | +0.111, -0.132 | 0.162 to 0.164 | -106.4 | 564 |
 
-The table is from run K (commit 403080e, schematic), after the varactor gate hold of benches/tank.inc,
-which moved gamma from the 0.155, 0.102 and 0.155 of the hand runs at ea0c0d8. At tt the pump's
-share of the jitter is 0.108 ps, the pulse path's 0.129, the oscillator's 0.061 and the filter's 0.018.
+The table is from run Q (commit 90165eb, schematic, CPU on a shared machine). At tt the pump's share
+of the jitter is 0.122 to 0.129 ps, the pulse path's 0.105 to 0.106, the oscillator's 0.067 to 0.068
+and the filter's 0.020 to 0.022. Run K's single run held 25 MHz above read gamma 0.160, 0.104 and
+0.157 and jitter up to 0.208 ps.
 
 ### Logic
 
