@@ -22,7 +22,7 @@ set where the dips vanish. The IP gives 7.84 to 8.16 GHz and, through a CML divi
 
 ## Results
 
-Run Q is a clean-clone `.ci/run` at 90165eb pinned to six cores (`taskset -c 2-7`) while two other simulations shared the machine; it ended SIGNOFF OPEN with 21 of 30 spec items and 2 of 3 faults. The lock and model_agreement rows below are from run Q, the rest from run K.
+Run Q is a clean-clone `.ci/run` at 90165eb pinned to six cores (`taskset -c 2-7`) while two other simulations shared the machine; it ended SIGNOFF OPEN with 21 of 30 spec items and 2 of 3 faults. The lock, model_agreement and jitter rows below are from run Q, the rest from run K.
 
 Figures below come from run K, the signoff section of a clean-clone `.ci/run` at commit 403080e on
 the whole machine (eight cores), which ran every testbench at every corner that it is judged at.
