@@ -5,6 +5,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 BLOCKS = build/blocks
 
 .PHONY: check test tables tables-check signoff loop settle loop-check model-check injection bank cap_bank quadrature \
+	pulse pump envelope \
 	sweep-injection blocks plots noise logic logic-reset logic-synth clean
 
 check: test tables-check signoff
@@ -44,7 +45,7 @@ settle:
 	cp build/loop/$(CORNER)/lock.png doc/plots/settling_$(CORNER).png
 
 # one signoff bench at one corner
-loop-check model-check bank cap_bank quadrature:
+loop-check model-check bank cap_bank quadrature pulse pump:
 	signoff sim $(CONFIG) $(subst -check,,$@) --corner $(CORNER)
 
 # logic bench: every case of the RTL closed around the behavioural plant, and the reset test
@@ -59,6 +60,10 @@ logic-reset:
 logic-synth:
 	yosys -q -p "read_slang rtl/*.sv --top lastide_logic; synth -top lastide_logic; check -assert; \
 		select -assert-none t:\$$dlatch t:\$$_DLATCH_*"
+
+# envelope bench by hand: gated tests of the detector chain on the loaded tank
+envelope:
+	$(PYTHON) -m benches.envelope --corner $(CORNER)
 
 # injection bench by hand: gated search, spur and least-spur sweep on the whole top cell
 injection:

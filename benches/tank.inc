@@ -48,7 +48,7 @@ xpulse delp deln injp injn inj_en ib_pulse vcc 0 pulse_generator
 
 * envelope detection
 xenv tp tn env det_en ib_env vcc 0 envelope_detector
-xth env vth vcc 0 threshold
+xth vth det_en vdd 0 threshold
 xcomp env vth flag clear det_en ib_comp vcc vdd 0 comparator
 xflag_input flagn flag vddb 0 sg13g2_inv_1 ; the logic's flag input
 

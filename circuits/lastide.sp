@@ -17,7 +17,7 @@ xbank tp tn b0 b1 b2 b3 b4 vdd vss cap_bank
 
 * envelope detection
 xenv tp tn env det_en ib_env vcc vss envelope_detector
-xth env vth vcc vss threshold
+xth vth det_en vdd vss threshold
 xcomp env vth flag clear det_en ib_comp vcc vdd vss comparator
 
 * outputs and divider chain

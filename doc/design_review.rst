@@ -6,7 +6,8 @@ requirements and the plan. They worked concrete cases through it by reading, ari
 cycle-by-cycle phase models, and reported only faults that they could show with a failing case. A second
 reading of the plan added R11 to R15. Later readings of the first transistor loop, of the changed plan and
 of the whole transistor settling run added R16 to R34, and readings of the fitted model, the
-repaired blocks and the changed plan added R35 to R46. Every fix below is part of the plan that the
+repaired blocks and the changed plan added R35 to R46, and a reading of the self-calibration plan
+added R47 to R52. Every fix below is part of the plan that the
 circuits follow. Where the test or run that covers a finding is not built yet, the finding stands in
 signoff/pending under the key given in the last column.
 
@@ -466,3 +467,59 @@ signoff/pending under the key given in the last column.
        corner, and the depth referred to env tracks the tank's swing within 25 percent, or the quiet
        window is shown at each corner.
      - the envelope testbench at tt, slow, fast and slow at -40 C (not built: ``review_r46``)
+   * - R47
+     - The rest of CI uses about 150 CPU minutes, which leaves the injection bench about 60, or 0.8 to
+       1.2 us of its deck. Five gated calibrations of about 22 tests of 17.5 ns and 23 spur codes with
+       check and correction runs come to 170 to 250 CPU minutes.
+     - ref_spur and timing_alignment can't enter CI, or CI stops at 120 minutes on 2 cores
+     - A gated test reads two pulses and the chain's response (about 10 ns). The coarse pass runs on
+       the fitted dip curve and only the tests that set the stored edges run on transistors. A spur run
+       reads 5 to 8 reference periods from a start within 0.5 ps of the PLL-held phase.
+     - the envelope testbench's gated tests of two pulses, and the injection bench's printed CPU (not
+       built: ``review_r42``, ``lastide:spec:ref_spur``)
+   * - R48
+     - Reference-rate ripple of fundamental A on the varactor moves the least-spur delay by
+       s_r T0 / gamma with s_r = Kvco A / (2 fref), 5.7, 8.7 and 4.4 ps at tt, slow and fast at the
+       5 mV that the ripple row allows, where the envelope can't see it. Misalignment PM, ripple PM and
+       the aligned dip's AM add in phase on one sideband.
+     - timing_alignment and ref_spur read met when they are not
+     - The loop bench prints the ripple at the varactor gate and the shift, the injection bench's PLL
+       replays the measured per-cycle vctrl waveform, and spur_dbc is the larger sideband with AM and PM
+       together.
+     - the loop bench's shift row and the injection bench (not built: ``review_r48``)
+   * - R49
+     - Near the quiet point the dip beyond the aligned dip is gamma sin^2(2 pi t / T0), 0.80, 0.52 and
+       1.06 percent of amplitude at 6 ps at tt, slow and fast. A window narrower than the coarse pass's
+       four codes can be stepped over, so the threshold must sit 0.5 to 0.75 percent above the aligned
+       dip, while the margin row subtracted the quiet tank's excursion.
+     - a chain that passes its rows and can't calibrate
+     - The margin is the depth less the aligned code's largest dip with ripple, three offset sigmas and
+       the inj_en step, and must be at least the extra dip two codes off. The narrowest quiet window over
+       the mismatch run must span four codes. Dips are referred to env through the chain's response to
+       one pulse's dip.
+     - envelope testbench rows envelope_margin, envelope_window and envelope_window_mismatch
+   * - R50
+     - A pulse generator that moves the tank by its allowed 0.5 ps and 1 percent on a toggle of inj_en
+       puts 1.0 to 1.6 mV at env, more than the margin that makes a four-code window.
+     - the cold and in-lock reads flag different codes, or slow has no cold window
+     - A toggle moves the tank's amplitude by at most 0.15 percent and its phase by at most 0.2 ps over
+       a test burst.
+     - pulse testbench rows toggle_phase and toggle_amplitude, and envelope testbench row
+       envelope_agreement
+   * - R51
+     - In the clean-clone run of cc49f5e the ten transistor cycles recover 23.3, 21.3 and 19.7 ps of the
+       50 ps step at tt, slow and fast and the model 30.4, 27.7 and 22.8 ps, so the model's early response
+       is up to 30 percent faster while model_agreement reads 14.5, 12.7 and 6.3 percent.
+     - relock and cold start may read short, and the injection bench's held phase moves unlike the
+       product's
+     - Both runs print the phase recovered by cycle ten and the ratio, and the cause is found and mended
+       in the model or carried as a stated margin on relock and cold start.
+     - the loop testbench's printed ratio at every corner (not built: ``review_r51``)
+   * - R52
+     - ripple_mv is read over the ten cycles after the 50 ps step, while the pump still corrects it, and
+       reads 3.93, 3.23 and 4.27 mV at tt, slow and fast. The settling run's last 16 cycles in lock read
+       0.85, 0.67 and 0.96 mV.
+     - the ripple in lock, which sets the spur and R48's shift, has no figure
+     - The vctrl_ripple row keeps its figure and says that it reads the recovery from the step, and a
+       second row judges the ripple in lock at the varactor feed.
+     - the loop testbench's ripple-in-lock row (not built: ``review_r52``)

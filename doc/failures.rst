@@ -515,3 +515,102 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - Two runs, held 30 MHz above and 30 MHz below, share one sine-law fit with a drift each. Hand
        runs of the model testbench read 0.121, 0.063 and 0.115 at tt, slow and fast. The runs cost
        about the same as the one before (26 ns each against 34 ns).
+   * - pump testbench, held states
+     - With up or dn held alone the pump's idle node runs to a rail (the idle branch sinks 500 uA
+       against a 12 uA follower), and the replica servo then rings with a period of about 120 ns at
+       tt and 200 ns at slow. It settles to 0.05 percent only after 300 to 500 ns. In lock both
+       switches idle between short pulses, so the loop never sees this state.
+     - Each held state lasts 800 ns and the current is read over its last 50 ns. The row
+       pump_settling fails where the current still moves by more than 0.1 percent over the last
+       100 ns.
+   * - pump testbench, trapezoidal ringing on the held vctrl
+     - With vctrl held by a source, trap made the source's current alternate by about 14 percent from
+       one time point to the next (436.8 and 574.1 uA around 505.5 uA at tt), so a first reading of
+       single samples gave 437 uA against the 505 uA operating point.
+     - The pump testbench runs with gear and reads time averages.
+   * - pulse_generator gating, third attempt, first cut
+     - A fourth gate input held at vcc by a sink mirrored from ibias, with the tail's base coupled
+       through a 3 ns high-pass, moved the tank by 0.51 ps and 0.55 percent at tt on a toggle. The
+       gate's reference input leaks a different share of the tail in the two states, so kick moved
+       5.6 mV, and the 3 ns coupling turned that into a step of tail current. The sink's mirror drain
+       also coupled its step into ibias.
+     - The sink is set by a resistor from a tap of the vref divider and draws nothing from ibias, and
+       the tail's base coupling is cut to 0.6 ns. The toggle then read 0.10 ps and 0.025 percent at tt.
+   * - pulse_generator gating at slow
+     - The same circuit at slow moved the tank by 0.31 ps, because at 125 C the reference input's leak
+       step grows to 16 mV.
+     - vref is lowered from vcc - 0.17 V to vcc - 0.22 V. The toggle reads 0.155 ps and 0.006 percent
+       at slow (pulse testbench).
+   * - comparator, AC-coupled amplifier, reset switches
+     - With 0.5 um reset switches the amplifier took about 2 ns to settle in reset, against the 1 ns
+       that clear is high (tt, loaded tank).
+     - Switches of 2 um in the amplifier stages and 1 um in the decision stage.
+   * - comparator, first stage biased by its feedback resistor alone
+     - With only a 1 MOhm feedback resistor (20 ns) and no reset, env's rise of 0.1 V as the tank
+       starts left the first stage's output at 0.06 to 0.15 V for tens of nanoseconds, so the early
+       tests saw almost no gain.
+     - clear resets the first stage too.
+   * - comparator, release of the stages
+     - Released within 0.3 ns of each other, the first stage's switch charge settled over about 1 ns
+       and moved amp by 20 to 60 mV during the test.
+     - The stages are released one after another through kit delay cells (about 0.55 ns a stage at
+       tt). About 5 mV/ns of drift remains 1.9 ns after the release.
+   * - comparator, smaller coupling and feedback capacitors
+     - Halving them to speed up the slow corner dropped the gain to about 3 at tt and 4 at slow,
+       because the inverters' own input capacitance then dominates.
+     - Not taken.
+   * - envelope chain at slow and fast, first cut
+     - At slow the chain's latency from the dip to the flag is about 0.9 ns and its release chain ends
+       about 1.1 ns after clear falls, so no dip up to 5.4 mV at env set the flag by a read 1.45 ns
+       after the edge. At fast the decision stage's gain is low, the threshold step lifts its input
+       only to about 0.55 V, and every test flags, the aligned 0.83 percent dip too. At tt the window
+       spans about 4.9 codes but the depth sits about 0.6 mV above the aligned dip plus the extra dip
+       two codes off (hand decks on the loaded tank at band 16).
+     - Open (``review_r18``, ``review_r37``).
+   * - envelope testbench, in-lock tank not held
+     - After the varactor gate's hold ended, the tank ran 1.874 MHz below 32 times the reference, so
+       the in-lock tests drifted by -1.2 ps every 8 ns near the edge of the lock range.
+     - vctrl is corrected on the probe run's own frequency, up to three runs, to within 0.2 MHz
+       (+0.034 MHz after one correction at tt).
+   * - envelope testbench, flag read after the next clear
+     - The clear's reset step on amp (about 50 mV) set the flag before the release chain reset it,
+       and a read just before the clear caught a late decision mid-edge.
+     - The flag counts as set if it rose at any time before the next clear.
+   * - envelope testbench, replay of the recorded tank
+     - PWL sources made the replay cost more than the tank itself (71 against 55 to 61 CPU s for
+       18.5 ns), because every point is a breakpoint, and an XSPICE filesource cost 16.6 CPU s. The
+       replay through 125 Ohm a side reproduces env within 0.35 to 1 mV, but amp falls about 15 mV
+       less in a test, and the replayed ladder read quiet a test that the real run flagged. The cause
+       is not found.
+     - Open. The testbench checks the replay before the ladder and fails with this message, so no
+       depth, offset sigma or mismatch window comes from a replay yet.
+   * - envelope testbench, early tests
+     - The first codes tested in the cold read (at tt) flagged with 11.9 to 21 mV of dip at amp,
+       while later tests stayed quiet at 18.8 mV, so no trip level bracketed the tests and the run
+       stopped before its margin. The chain's level is likely still settling after the start, which
+       is not confirmed.
+     - Open.
+   * - pulse_generator, second pulse on the reference's falling edge
+     - Every reference cycle also made a pulse about 2 ns after the main one, 14 to 26 fC against 27
+       to 105 fC, and at -40 C the two were close in size, so the sine-law fit of gamma saw both. When
+       the reference falls, the delayed copy dp drops at about 15 V/ns while inn is still rising, the
+       gate's shared emitter node cannot follow on its 1 mA tail, and for about 10 ps the yb side
+       carried 0.56 of its 1.03 mA, so yb rose 0.12 V and the kick fired. Slow RC copies of dp on a new
+       gate input left 4.5 to 8 percent of the charge at slow and -40 C or loaded dp, and lowering dp's
+       high level by 60 mV stretched the pulse to 36 ps at slow.
+     - A gate input beside xqg2 whose base follows inp through 5 kOhm and a MIM (about 0.4 ns) holds the
+       tail through the falling edge, and dp's loads hang about 35 mV under vcc so it stays on top. The
+       falling edge now injects at most 1.0 percent of the rising edge's charge at tt, slow, fast and
+       tt at -40 and 125 C (pulse testbench runs).
+   * - pulse_generator width and gamma over corners and temperature, third attempt
+     - With the gating and the single pulse in place, gamma reads 0.1185, 0.071 and 0.095 at tt, slow
+       and fast and 0.198 at tt -40 C, and the width 21.4, 30.2 and 15.7 ps at tt, slow and fast,
+       17.6 ps at -40 C and 25.4 ps at 125 C (pulse testbench runs). The width
+       follows the delay line's edge (28, 36 and 51 ps at fast, tt and slow), and gamma falls with
+       temperature because the kick over Vt shrinks as it warms. At tt 125 C the two gamma runs
+       disagree (0.116 and 0.0375 with different quiet points) and the shared fit reads 0.037, so that
+       figure is not trusted. A temperature-flat ib_pulse was not tried, because the kick over Vt would
+       then grow at cold, where gamma is already high.
+     - Open after three recorded attempts (``gamma_corners``, ``review_r19``). A flat-topped gate pulse
+       whose height a bias current sets through a resistor, and a kick that tracks temperature, are
+       the next candidates.

@@ -214,6 +214,7 @@ class Run:
     stop: float
     points: int
     cpu: float
+    folder: Path | None = None
 
     def summary(self):
         return (f"band {self.code}, vctrl held at {self.vctrl:.4f} V, {self.stop * 1e9:.0f} ns in {self.points} "
@@ -258,7 +259,7 @@ def run_once(setup, code, held, pulses=PULSES, tmax=TMAX):
         points, seconds = cost(log)
     except ValueError as failure:
         raise ValueError(f"{folder}: {failure}") from failure
-    return Run(strength, code, held, stop, points, seconds)
+    return Run(strength, code, held, stop, points, seconds, folder)
 
 
 def measure(setup, code, vctrl, kvco, pulses=PULSES, tmax=TMAX):

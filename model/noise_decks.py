@@ -98,7 +98,7 @@ def tank_loads(full=False):
         "",
         "* envelope detection",
         "xenv tp tn env en ib_env vcc 0 envelope_detector",
-        "xth env vth vcc 0 threshold",
+        "xth vth en vdd 0 threshold",
     ]
     if full:
         lines += [
@@ -109,8 +109,8 @@ def tank_loads(full=False):
         ]
     else:
         lines += [
-            "cl_env env 0 10f ; comparator input estimate",
-            "cl_vth vth 0 10f ; comparator input estimate",
+            "cl_env env 0 120f ; comparator input estimate, its coupling capacitor",
+            "cl_vth vth 0 5f ; comparator input estimate",
         ]
     return "\n".join(lines) + "\n"
 

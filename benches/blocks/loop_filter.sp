@@ -71,7 +71,7 @@ cl_qn qn 0 65f ; dummy input and route estimate
 vclrin clrin 0 {vdd}
 xclr clear clrin vdd 0 sg13g2_inv_1
 xenv tp tn env en ib_env vcc 0 envelope_detector
-xth env vth vcc 0 threshold
+xth vth en vdd 0 threshold
 xcmp env vth flag clear en ib_comp vcc vdd 0 comparator
 xflagload flagn flag vdd 0 sg13g2_inv_1
 

@@ -1,5 +1,3 @@
-.subckt threshold env vth vcc vss
-rav env avg 100k
-cav avg vss 2p
-bth vth vss v = 0.96*v(avg,vss)
+.subckt threshold vth en vdd vss
+bth vth vss v = 0.245*v(vdd,vss)*(v(en,vss) > 0.6 ? 1 : 0)
 .ends threshold
