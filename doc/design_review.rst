@@ -146,9 +146,11 @@ signoff/pending under the key given in the last column.
        about 5 ns, and the first edges inject nothing.
      - breaks every gated test and the in-lock check, and likely the injection testbench's hold check
      - inj_en gates the edge at the input of the pulse gate, and every bias stays on.
-     - inj_en toggle case of the pulse testbench, which passes when the tank moves by less than 0.5 ps
-       and 1 percent. Two attempts passed it at every corner but overstressed an lv cascode, so neither
-       is in the design yet (``review_r16``)
+     - pulse testbench rows toggle_phase (at most 0.2 ps) and toggle_amplitude (at most 0.15 percent)
+       at every corner, with the largest lv voltage of the pulse generator printed. The gate's fourth
+       input is held by an npn sink whose nmos switch sits under an emitter, after two attempts that
+       overstressed an lv cascode. The envelope testbench's cold and in-lock reads are not in the
+       configuration (``review_r16``)
    * - R17
      - At fast with code 31 and vctrl 0.3 V, the bank testbench's 80 fF a side gives 7.744 GHz. The tank
        with its real envelope detector, threshold, comparator, output_buffer and idle pulse generator
@@ -168,8 +170,10 @@ signoff/pending under the key given in the last column.
      - no calibration at slow, nor at slow and -40 C
      - The real tank drives the chain at each corner, the comparator inputs are level-shifted, and the
        depth is sized against the comparator offset.
-     - envelope testbench driven by the tank at every corner, and the slow and cold crossing row. Open
-       after three recorded attempts at the comparator (``review_r18``)
+     - envelope testbench on the loaded tank (rows envelope_margin, envelope_window and
+       envelope_agreement at tt, slow, fast, tt at -40 and 125 C and slow at -40 C). Three DC
+       comparators failed, and the AC-coupled chain that replaced them flags every cold test at tt and
+       slow, so the testbench is run by hand and not in the configuration (``review_r18``)
    * - R19
      - The gamma testbench drives the pulse generator from 50 Ohm with 20 ps edges. Driven by the delay
        line at slow, the pulse is 28.6 ps wide with gamma 0.054, and the dip reads 3.01 percent aligned,
@@ -178,9 +182,9 @@ signoff/pending under the key given in the last column.
      - risks timing_alignment and ref_spur at slow
      - The gamma testbench is driven through the delay line, the pulse is made shorter, and the dip is
        printed against timing on both sides of alignment.
-     - gamma testbench through the delay line at every corner, and the injection testbench. Two
-       attempts read gamma 0.048 at slow through the delay line, so neither is in the design yet
-       (``review_r19``)
+     - pulse testbench rows pulse_gamma and pulse_width at every corner and at tt at -40 and 125 C,
+       driven through the ref_buffer and delay_line on the loaded tank. After three attempts gamma and
+       width still miss at slow and at both temperatures (``review_r19``, ``gamma_corners``)
    * - R20
      - The bias block gives ib_vco from 34 uA at ss and -40 C to 76 uA at ff and 125 C. At ff, 125 C and
        vcc 1.425 V the tail carries 6.2 mA and the core saturates with Vbc at 0.45 V, and at vcc 1.575 V
@@ -385,8 +389,8 @@ signoff/pending under the key given in the last column.
        and an AC-coupled amplifier of about 20 dB feeds the comparator, whose threshold is set against the
        amplifier's own level, as in the envelope-detection dissertation's aligner (chapter 5, section
        5.2.1).
-     - the envelope testbench on the real loaded tank at every corner (not built: ``review_r37``,
-       ``review_r18``)
+     - the envelope testbench on the real loaded tank at every corner, which drives the new chain but
+       finds no cold window yet (``review_r37``, ``review_r18``)
    * - R38
      - The benches took about 410 CPU minutes and the faults 130 to 157 more, about 90 minutes on 8 cores
        against the 60 of the plan, because faults reran the longest benches at every corner, the settling
@@ -446,8 +450,8 @@ signoff/pending under the key given in the last column.
      - false re-centring in lock, and timing error
      - In lock the injection stays on and only the code changes for the test burst, and each burst is
        compared with the amplifier's level sampled just before it.
-     - a row of the envelope testbench that the in-lock and cold tests flag the same codes, and the
-       model's in-lock case (not built: ``review_r44``)
+     - envelope testbench row envelope_agreement, which the hand runs miss by 4 codes at tt and 10 at
+       slow, and the model's in-lock case (not built: ``review_r44``)
    * - R45
      - Under injection the tank reads exactly 32 times the reference anywhere within fref times gamma
        over 4 pi, 1.6 to 2.4 MHz each way, so a start solved in frequency passes a 0.2 MHz test while the
@@ -466,7 +470,8 @@ signoff/pending under the key given in the last column.
      - Depth, ripple, excursion and offset are all referred to env through the gain measured at each
        corner, and the depth referred to env tracks the tank's swing within 25 percent, or the quiet
        window is shown at each corner.
-     - the envelope testbench at tt, slow, fast and slow at -40 C (not built: ``review_r46``)
+     - the envelope testbench at tt, slow, fast and slow at -40 C, which refers each dip to env
+       through the chain's response to one dip but stops before its depth and margin (``review_r46``)
    * - R47
      - The rest of CI uses about 150 CPU minutes, which leaves the injection bench about 60, or 0.8 to
        1.2 us of its deck. Five gated calibrations of about 22 tests of 17.5 ns and 23 spur codes with
@@ -497,7 +502,8 @@ signoff/pending under the key given in the last column.
        the inj_en step, and must be at least the extra dip two codes off. The narrowest quiet window over
        the mismatch run must span four codes. Dips are referred to env through the chain's response to
        one pulse's dip.
-     - envelope testbench rows envelope_margin, envelope_window and envelope_window_mismatch
+     - envelope testbench rows envelope_margin, envelope_window and envelope_window_mismatch, run by
+       hand and not in the configuration yet (``lastide:spec:envelope_margin``)
    * - R50
      - A pulse generator that moves the tank by its allowed 0.5 ps and 1 percent on a toggle of inj_en
        puts 1.0 to 1.6 mV at env, more than the margin that makes a four-code window.
@@ -505,7 +511,7 @@ signoff/pending under the key given in the last column.
      - A toggle moves the tank's amplitude by at most 0.15 percent and its phase by at most 0.2 ps over
        a test burst.
      - pulse testbench rows toggle_phase and toggle_amplitude, and envelope testbench row
-       envelope_agreement
+       envelope_agreement (by hand, ``lastide:spec:envelope_agreement``)
    * - R51
      - In the clean-clone run of cc49f5e the ten transistor cycles recover 23.3, 21.3 and 19.7 ps of the
        50 ps step at tt, slow and fast and the model 30.4, 27.7 and 22.8 ps, so the model's early response

@@ -22,37 +22,47 @@ set where the dips vanish. The IP gives 7.84 to 8.16 GHz and, through a CML divi
 
 ## Results
 
-Run Q is a clean-clone `.ci/run` at 90165eb pinned to six cores (`taskset -c 2-7`) while two other simulations shared the machine; it ended SIGNOFF OPEN with 21 of 30 spec items and 2 of 3 faults. The lock, model_agreement and jitter rows below are from run Q, the rest from run K.
-
-Figures below come from run K, the signoff section of a clean-clone `.ci/run` at commit 403080e on
-the whole machine (eight cores), which ran every testbench at every corner that it is judged at.
-Every circuit figure is from the schematic (no block is drawn yet), simulated with the kit's junction
-areas and estimated wire loads. "Worst" is the worst corner, frequency or mismatch sample.
-doc/plots/tuning.png shows the loaded tank's tuning of each code that the bank testbench ran in run
-H, before the varactor gate hold, which lowers each point by about 2 MHz at tt.
+Figures below come from run V, a clean-clone `.ci/run` at commit 50a7df0 with an empty HOME on the
+whole machine (eight cores, with one loop testbench run of the same commit beside it for its first
+20 minutes). It ran every testbench in the configuration at every corner that it is judged at, and
+ended SIGNOFF OPEN (exit 0) with 26 of 49 spec items and 2 of 3 faults. Every circuit figure is from
+the schematic (no block is drawn yet), simulated with the kit's junction areas and estimated wire
+loads. "Worst" is the worst corner, frequency or mismatch sample. doc/plots/tuning.png shows the
+loaded tank's tuning of each code that the bank testbench ran in run H, before the varactor gate
+hold, which lowers each point by about 2 MHz at tt.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| band_low | at most 7.84 GHz | 7.707 GHz | fast | schematic, bank testbench on the loaded tank |
+| band_low | at most 7.84 GHz | 7.708 GHz | fast | schematic, bank testbench on the loaded tank |
 | band_high | at least 8.16 GHz | 8.459 GHz | slow | schematic, bank testbench |
-| band_overlap | at least 1 code | 1.688 codes | slow | schematic, bank testbench |
-| band_low_mid (project row, vctrl = vdd/2) | at most 7.84 GHz | 7.761 GHz | fast | schematic, bank testbench |
+| band_overlap | at least 1 code | 1.687 codes | slow | schematic, bank testbench |
+| band_low_mid (project row, vctrl = vdd/2) | at most 7.84 GHz | 7.762 GHz | fast | schematic, bank testbench |
 | band_high_mid (project row, vctrl = vdd/2) | at least 8.16 GHz | 8.372 GHz | slow | schematic, bank testbench |
-| cap_bank_step_max (project row) | at most 1.25 LSB | 1.036 LSB | fast | schematic, cap_bank testbench |
+| cap_bank_step_max (project row) | at most 1.25 LSB | 1.037 LSB | fast | schematic, cap_bank testbench |
 | cap_bank_step_min (project row) | at least 0.001 LSB | 0.943 LSB | slow | schematic, cap_bank testbench |
 | power | at most 40 mW | 29.22 mW | tt | schematic, loop testbench, ten reference cycles after loop closure |
 | lock_count | 0 cycles | 0 | tt, slow, fast | schematic, loop testbench, ten reference cycles started in lock |
 | lock_sign | 1 | 1 | tt, slow, fast | schematic, loop testbench |
-| lock_typical | at most 1000 ns | 246.3 ns (run Q) | tt | settling run of the fitted phase oscillator and toggle dividers, every other block on transistors |
-| lock_corners | at most 1000 ns | 322.3 ns (206.2 to 322.3, run Q) | slow | the same settling run at each corner |
-| model_agreement | at most 20 % | 14.5 % at tt (12.7 at slow, 6.3 at fast, run Q) | tt | settling run against the ten transistor cycles |
-| vctrl_ripple (project row) | at most 5 mV | 4.16 mV (3.02 to 4.16) | fast | schematic, loop testbench, ten reference cycles |
-| loop_bandwidth | 2 to 5 MHz | 4.488 MHz (range 3.694 to 4.488) | slow | model on measured schematic pump and node figures, model testbench |
+| lock_typical | at most 1000 ns | 250.3 ns | tt | settling run of the fitted phase oscillator and toggle dividers, every other block on transistors |
+| lock_corners | at most 1000 ns | 322.3 ns (206.2 to 322.3) | slow | the same settling run at each corner |
+| model_agreement | at most 20 % | 12.4 % at slow (8.8 at tt, 6.0 at fast) | slow | settling run against the ten transistor cycles |
+| vctrl_ripple (project row) | at most 5 mV | 4.17 mV (3.26 to 4.17) | fast | schematic, loop testbench, ten reference cycles after the step |
+| pump_icp_r (project row) | 1.36 to 1.84 V | 1.730 V (range 1.517 to 1.730) | slow | schematic, pump testbench |
+| pump_mismatch (project row) | -1 to +1 % | 0.551 % | slow | schematic, pump testbench |
+| pump_settling (project row) | at most 0.1 % | 0.0002 % | slow | schematic, pump testbench |
+| loop_bandwidth | 2 to 5 MHz | 4.489 MHz (range 3.69 to 4.489) | slow | model on measured schematic pump and node figures, model testbench |
 | phase_margin | at least 55 deg | 60.97 deg | slow | model testbench |
-| jitter | at most 1.5 ps | 0.2145 ps (run Q) | slow | estimate from the model's noise budget with the corner's measured gamma |
-| jitter_stretch (stretch) | at most 1.0 ps | 0.2145 ps (run Q) | slow | estimate from the model's noise budget |
-| quadrature_error | at most 2.5 deg | 1.49 deg | tt, 30 mismatch samples | schematic, quadrature testbench (the divider is not drawn yet) |
+| jitter | at most 1.5 ps | 0.2149 ps | slow | estimate from the model's noise budget with the corner's measured gamma |
+| jitter_stretch (stretch) | at most 1.0 ps | 0.2149 ps | slow | estimate from the model's noise budget |
+| quadrature_error | at most 2.5 deg | 1.486 deg | tt, 30 mismatch samples | schematic, quadrature testbench (the divider is not drawn yet) |
 | duty_cycle | 47.5 to 52.5 % | 51.10 % (range 49.18 to 51.10) | tt, 30 mismatch samples | schematic, the same run |
+| pulse_gamma (project row) | 0.08 to 0.12 | 0.0712 (missed; 0.1186 at tt, 0.0963 at fast) | slow | schematic, pulse testbench through the delay line |
+| pulse_gamma_temps (project row) | 0.08 to 0.12 | 0.198 at -40 C, 0.0375 at 125 C (missed) | tt | schematic, pulse testbench |
+| pulse_width (project row) | 15 to 25 ps | 30.26 ps (missed; 21.39 at tt, 15.67 at fast) | slow | schematic, pulse testbench |
+| pulse_width_temps (project row) | 15 to 25 ps | 25.42 ps at 125 C (missed; 17.63 at -40 C) | tt | schematic, pulse testbench |
+| toggle_phase (project row) | at most 0.2 ps | 0.1555 ps | slow | schematic, pulse testbench, inj_en toggled against held |
+| toggle_amplitude (project row) | at most 0.15 % | 0.0494 % | fast | schematic, pulse testbench |
+| envelope_* (project rows) | margin 0 mV, window 4 codes, 0 codes disagreeing | not measured |  | the envelope testbench is run by hand only (Self-calibration testbenches, below) |
 | logic_bench | 0 failures | 1 failure (slip case) | one run | RTL through d_cosim around the behavioural plant, logic testbench |
 | logic_reset | 0 unknown outputs | 0 | one run | Icarus reset test |
 | fb_chain_cold (project row) | fb toggles, 32 tank cycles a period | met | slow, -40 C, both supplies 5 % low | schematic, fb chain testbench |
@@ -212,6 +222,110 @@ of the jitter is 0.122 to 0.129 ps, the pulse path's 0.105 to 0.106, the oscilla
 and the filter's 0.020 to 0.022. Run K's single run held 25 MHz above read gamma 0.160, 0.104 and
 0.157 and jitter up to 0.208 ps.
 
+### Self-calibration testbenches
+
+The injection path and the envelope chain are judged on the loaded tank (benches/tank.inc), with the
+pulse generator driven by the reference through the kit inverters, the ref_buffer and the
+delay_line, every block on the bias block.
+
+#### Pulse generator and pulse testbench
+
+inj_en gates the reference edge at a fourth input of the pulse gate, whose base (hold) rests at vcc
+with injection off and is pulled about 0.5 V low by a sink when inj_en is high. The sink is set by
+a resistor from a tap of the vref divider, its nmos switch sits under an npn emitter and a
+resistor, so no lv drain sees vcc, and it draws nothing from ibias. Every bias current stays on in
+both states. A gate input beside the delayed copy follows inp through about 0.4 ns and holds the
+gate's tail through the reference's falling edge, which made a second pulse of 14 to 26 fC before
+(design failure notes).
+
+The pulse testbench (`make pulse`, benches/pulse.py) runs the two gamma runs of model/gamma.py
+(tank held 30 MHz above and below 8.0 GHz, one sine-law fit about the injection current's
+centroid) and reads the width at half height of the rising-edge pulses from the same runs. The
+toggle case holds the reference still, so no pulse is made, raises inj_en for one 16 ns logic cycle
+and compares the tank's crossings and swing over the next 1.5 ns with a run from the same start
+where inj_en stays low. It also prints the step at env, the largest voltage across any lv device of
+the pulse generator over both runs and its supply power.
+
+The figures below come from run V (the clean-clone `.ci/run` at 50a7df0, schematic), one run of the
+pulse testbench a condition at the band and vctrl of its own operating point search. The last line
+is hand run T of the same testbench with only the toggle case, at fast with 125 C and vcc 1.575 V.
+
+| condition | band, vctrl (V) | gamma | width (ps) | falling edge's charge | toggle phase (ps) | toggle amplitude (%) | largest lv voltage (V) | power, inj_en high and low (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 15, 0.6160 | 0.1186 | 21.39 | 0.77 % | 0.0732 | 0.0411 | 1.239 | 3.22, 3.10 | 342 |
+| slow | 7, 0.5819 | 0.0712 | 30.26 | 0.62 % | 0.1555 | 0.0149 | 1.188 | 3.14, 3.02 | 324 |
+| fast | 25, 0.6745 | 0.0963 | 15.67 | 0.51 % | 0.0466 | 0.0494 | 1.288 | 3.33, 3.19 | 415 |
+| tt, -40 C | 15, 0.5638 | 0.1980 | 17.63 | 1.00 % | 0.0514 | 0.0243 | 1.244 | 2.61, 2.51 | 441 |
+| tt, 125 C | 14, 0.6045 | 0.0375 (not trusted) | 25.42 | 0.55 % | 0.1336 | 0.0832 | 1.233 | 3.96, 3.80 | 333 |
+| fast at 125 C and 1.575 V, toggle only (hand run T) | | | | | 0.053 | 0.108 | 1.284 | 4.96, 4.75 | 144 |
+
+The falling edge's charge is the worst of 12 edges against the rising edge's. The toggle rows hold
+everywhere. gamma misses at slow and at both temperatures and the width at slow and 125 C, because the width follows
+the delay line's edge (28, 36 and 51 ps at fast, tt and slow) and the kick over Vt shrinks as it
+warms. At tt 125 C the two gamma runs of hand run T read 0.116 and 0.0375 with different quiet
+points, so their shared fit is not trusted. The largest lv voltage is always the switch xm_hs from gate to ground,
+the logic level plus its edge. A condition costs 5.4 to 7.4 CPU minutes, about half of it in the two
+gamma runs and a third in the toggle runs. The toggle rows are judged at tt, slow and fast only.
+
+#### Envelope chain and envelope testbench
+
+The chain follows the aligner of the envelope-detection dissertation (chapter 5, sections 5.2.1 and
+5.2.2). The detector keeps its npn followers into a 0.2 pF hold, now behind two sections of
+0.5 kOhm and 40 fF. env is AC-coupled into two self-biased CMOS stages with capacitor feedback on a
+rail that en switches, and the second stage's output (amp) drives a decision inverter through
+60 fF. clear resets all three stages, which are released one after another through kit delay
+cells, so each burst is compared with the level sampled just before it. After the last release a
+small capacitor from the threshold's output vth lifts the decision input, so amp must fall by about
+vth times the capacitor ratio below its sampled level to set the flag. The threshold block is a
+replica of the self-biased stage with an rsil and rhigh divider under it (vth 0.295 V at tt,
+0.222 V at slow, 0.350 V at fast in the hand decks).
+
+The chain's figures come from hand decks on the loaded tank at band 16 and vctrl 0.76 V, with one
+pulse a test. On the pulse generator before the falling-edge fix it flagged correctly at tt, with a
+quiet window of -2.6 to +11.6 ps (about 4.9 codes) and a depth of about 2.9 mV at env against an
+aligned dip of 1.87 mV, and an offset sigma of 0.11 mV at env over five seeded draws of MOS and HBT
+mismatch. At slow nothing flagged by the read 1.45 ns after the edge, and at fast every test
+flagged. With the pulse generator of 50a7df0 the aligned dip grew to 2.74 mV at tt (1.05 percent of
+the swing) and every test flags at tt, slow and fast. The comparator and threshold take 0.60 mW at
+tt from vdd and the detector about 0.3 mW from vcc, and no lv device of the chain sees more than
+1.26 V in standby at fast, 125 C and 1.575 V.
+
+The envelope testbench (`make envelope`, benches/envelope.py) finds the operating point with the
+logic's band rule, corrects vctrl on a probe run's own frequency to within 0.2 MHz, and then runs
+the cold read and the in-lock read from one start, in parallel. Each cold test drops clear and
+raises inj_en one reference period before the gated edge, as the logic does, and reads the flag
+3.5 ns after it. The in-lock read keeps the injection on at the centre code and changes only the
+code for each test. Each test's timing error is the injection current's centroid against the
+tank's nearest zero crossing, measured in the run, and each dip is read from the amplifier's level
+at the decision stage's release. The divider chain behind the output buffer is left out, because a
+comparison run at tt showed it costs 52 percent of the deck and moves the tank by -0.0017 percent in
+frequency and +0.099 percent in swing. In hand runs at 50a7df0 the cold read flagged every code at
+tt and at slow (window_codes 0), while the in-lock read held 4 codes at tt and 10 at slow, so
+disagreeing_codes read 4 and 10. The chain answers the same dip with a gain of about 7.2 in the cold
+read and 5.2 in lock at tt. A condition costs 10 to 12 CPU minutes, so the testbench is not in the
+configuration while it meets no row (signoff/pending).
+
+#### Pump testbench
+
+The pump testbench (benches/pump.sp) holds vctrl at seven points from 0.3 V to vdd - 0.3 V, with the
+pump on the bias block, up and dn from the real pfd (one reference edge gives up alone for 800 ns,
+then a reset and one fb edge give dn alone for 800 ns) and the real loop filter on vctrl. It reads
+each current as the mean of the last 50 ns of its state, and the filter's R from a second instance
+of loop_filter as 1/Re(Y) at 50 MHz. pump_icp_r holds Icp times R within 15 percent of its design
+value of 1.6 V (ten 50 uA units times 3.2 kOhm at typical), pump_mismatch holds up against down
+within 1 percent, and pump_settling holds the current still within 0.1 percent over the last 100 ns
+of each state. The pump fault (the reference unit given the output's multiplier) fails pump_icp_r.
+
+Run U is the pump testbench through `signoff sim` on the pump, pfd, loop filter and bias block that
+50a7df0 holds, each corner with and without the fault (the fault applied to a copy of circuits/),
+schematic. Run V read the same figures without the fault, at 46, 40 and 40 CPU s.
+
+| corner | Icp over the window (uA) | R (Ohm) | Icp times R (V) | mismatch (%) | CPU (s) | Icp times R with the fault (V) |
+|---|---|---|---|---|---|---|
+| tt | 494.0 to 511.5 | 3201.4 | 1.581 to 1.638 | 0.075 to 0.201 | 49 | 0.239 to 0.246 |
+| slow | 455.4 to 482.4 | 3585.9 | 1.633 to 1.730 | 0.120 to 0.551 | 36 | 0.324 to 0.337 |
+| fast | 530.6 to 543.1 | 2859.9 | 1.517 to 1.553 | 0.090 to 0.158 | 43 | 0.194 to 0.199 |
+
 ### Logic
 
 The logic (rtl/, SystemVerilog, clocked by ref/4) holds the start-up sequencer, the band search, the
@@ -281,40 +395,43 @@ With en low at 125 C, vcc 1.575 V and vdd 1.26 V, no lv device of the pump, pfd,
 than 1.26 V (their standby checks). At the crossings, the vco holds the tank peak at 1.932 V and Vbc
 at 0.266 V at fast and 125 C with high supplies, and fb toggles with 32 tank cycles a period at all
 three crossings of the fb chain testbench, where the cml_to_cmos duty stays open at slow and -40 C.
-The envelope chain on the real tank (R18, three attempts), the pulse generator's gating and its gamma
-through the delay line (R16 and R19, two attempts) and the cml_to_cmos duty at the cold crossing (two
-attempts) are not repaired yet, and each attempt is in the design failure notes.
+The envelope chain's window (R18 and R37), gamma and the pulse width at slow and at both temperatures
+(R19, three attempts, Self-calibration testbenches above) and the cml_to_cmos duty at the cold
+crossing (two attempts) are not repaired yet, and each attempt is in the design failure notes.
 
 ### Run times
 
-Run Q (90165eb, six cores shared with two other simulations, so its CPU reads high) took about 43 minutes for the whole `.ci/run` (spec 1762 s, faults 736 s). Its CPU a corner at tt, slow and fast: loop 28.2, 35.8 and 32.2 min, model 7.4, 7.0 and 9.4, bank 5.4, 4.6 and 5.9, quadrature 4.2 in all, fb chain 1.2, logic 6.9, and under the faults the model testbench 8.1, 7.9 and 8.8 and the logic testbench 6.9, about 180 CPU minutes in all. Run Q was not repeated on two cores. The table below is from run K.
-
 CPU times are single-threaded ngspice runs with the Python around them. A command testbench prints
 its own `cpu:` line, and a deck testbench records its ngspice process's CPU from the deck's last
-shell command, which its post script prints (lastide/cpu.py). Run K is a clean-clone `.ci/run` at
-403080e with an empty HOME on the whole machine (eight cores, nothing else running).
+shell command, which its post script prints (lastide/cpu.py). The table is from run V (50a7df0,
+clean clone, empty HOME, eight cores, with a loop testbench run beside it for its first 20 minutes).
 
-| testbench (run K) | tt | slow | fast |
+| testbench (run V) | tt | slow | fast |
 |---|---|---|---|
-| loop (tuning points, calibration, ten closed cycles, the model's pump and settling runs) | 28.0 CPU min | 28.8 | 30.8 |
-| model (tuning points, pump and node, gamma run, noise budget) | 7.4 | 7.1 | 9.0 |
-| bank (end codes and the codes that meet the range) | 6.5 | 5.3 | 6.8 |
-| cap_bank | 0.5 CPU s | 0.4 | 0.5 |
-| quadrature, 30 mismatch samples | 4.5 CPU min (7.7 to 18 s a sample) | | |
-| fb chain (slow at -40 C, both supplies 5 % low) | | 1.4 | |
-| logic (ten cases through d_cosim and the reset test, one run) | 6.6 | | |
-| fault: pump (model testbench at every corner) | 7.0 | 6.7 | 7.6 |
-| fault: bank (cap_bank testbench at every corner) | 0.4 CPU s | 0.6 | 0.4 |
-| fault: logic (logic testbench, one run) | 6.9 | | |
+| loop (tuning points, calibration, ten closed cycles, the model's pump and settling runs) | 21.7 CPU min | 24.3 | 24.2 |
+| model (tuning points, pump and node, gamma run, noise budget) | 7.7 | 7.4 | 8.8 |
+| pulse (operating point, two gamma runs, two toggle runs) | 5.7, and 7.4 at -40 C, 5.6 at 125 C | 5.4 | 6.9 |
+| bank (end codes and the codes that meet the range) | 5.6 | 4.8 | 5.7 |
+| pump | 46 CPU s | 40 | 40 |
+| cap_bank | 0.4 CPU s | 0.4 | 0.4 |
+| quadrature, 30 mismatch samples | 3.8 CPU min (6.0 to 10.7 s a sample) | | |
+| fb chain (slow at -40 C, both supplies 5 % low) | | 1.0 | |
+| logic (ten cases through d_cosim and the reset test, one run) | 7.5 | | |
+| fault: pump (pump testbench at every corner) | 37 CPU s | 38 | 38 |
+| fault: bank (cap_bank testbench at every corner) | 0.4 CPU s | 0.3 | 0.3 |
+| fault: logic (logic testbench, one run) | 8.4 | | |
 
-The testbenches of run K add up to 142 CPU minutes and its faults to 28, about 170 in all, against
-about 120 for today's testbenches and faults in the plan's split (signoff/pending, cpu_budget). Its
-signoff section took 34 minutes of wall clock (spec 1439 s, faults 592 s), and the whole `.ci/run`
-ended within 42 minutes of its start. The whole-top-cell runs of the loop testbench are 20 ns shorter
-each than in run H, but the model testbench's gamma run (150 to 222 CPU s a corner, run again under
-the pump fault) and the settling run's rerun with gear at slow take more than that saves.
+The testbenches of run V add up to 148.5 CPU minutes and its faults to 10.3, with pytest and the
+sizing tables about 160 in all, under the 220 that the plan aims at. The pump fault now costs 1.9
+CPU minutes on its own testbench against 21 when it reran the model testbench, and the pulse
+testbench adds 30.9. Its signoff section took 1696 s of wall clock (spec 1508 s, faults 188 s), and
+the whole `.ci/run` 1752 s (29.2 minutes). Run V was not repeated on two cores, because the session
+ended first. At 160 CPU minutes it would take about 80 minutes there if the cores stayed busy, which
+is not a measurement. The envelope testbench is not in the configuration. By hand it costs 10 to 12
+CPU minutes a condition, about 66 for its six conditions, which would take the whole run to about
+226 CPU minutes.
 
-Run K was not repeated on two cores. Runs I and J, clean clones of f87f917, ran beside each other,
+The earlier run K (403080e) was not repeated on two cores either. Runs I and J, clean clones of f87f917, ran beside each other,
 I pinned to six cores and J to the other two (`taskset -c 0,1`). Both were stopped when their logic
 testbenches hung on the checkout path (design failure notes). By then J, after 66 minutes, had
 finished the bank, model, quadrature, fb chain and cap_bank testbenches and the loop testbench at tt,
@@ -452,8 +569,9 @@ item is listed in signoff/pending with its reason.
 | `make logic` | the logic testbench, every case of the RTL closed around the behavioural plant |
 | `make logic-reset`, `make logic-synth` | the Icarus reset test, and Yosys synthesis checked for latches |
 | `make noise` | the noise budget alone with the first-cut loop values (5 to 6 CPU minutes a corner) |
+| `make envelope` | the envelope testbench at one corner (`CORNER=...`), by hand, 10 to 12 CPU minutes |
 
-`make bank`, `make cap_bank`, `make quadrature`, `make model-check` and `make loop-check` run one signoff testbench at
+`make bank`, `make cap_bank`, `make quadrature`, `make pulse`, `make pump`, `make model-check` and `make loop-check` run one signoff testbench at
 one corner (`CORNER=slow` or `CORNER=fast` changes it), and `make plots` redraws the tuning curves.
 `make blocks` runs the block testbenches in benches/blocks/ through the project runner
 (`python3 -m lastide.spice DECK --corner NAME --cells LIST`).
