@@ -614,3 +614,25 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
      - Open after three recorded attempts (``gamma_corners``, ``review_r19``). A flat-topped gate pulse
        whose height a bias current sets through a resistor, and a kick that tracks temperature, are
        the next candidates.
+   * - envelope chain with the single-pulse generator
+     - With the pulse generator of 50a7df0 the aligned dip grew to 2.74 mV at env at tt (1.05 percent
+       of the swing) and about 3.7 mV at slow, and every test flags at tt, slow and fast in hand decks.
+       Three causes were found. Stages 1 and 2 settle with a time constant of about 0.5 ns after their
+       release at tt (feedback factor about 0.14, gm about 1.5 mS, about 100 fF on amp) and longer at
+       slow, and the decision stage is released only about 0.5 ns after stage 2, so amp still drifts
+       4 to 8 mV during the test. inj_en rising between the releases puts its step into that drift.
+       The flag flip-flop sets only on a rising edge of trig, so a trip made while the flag is still
+       held in reset is lost (dips of 5.4 to 5.6 mV at slow went unflagged that way). A 50 percent
+       larger threshold step, no first-stage feedback resistor, an extra stage and narrower stage-2
+       reset switches each left every test flagged (hand decks and replays).
+     - Open (``review_r18``). A flag latch that sets on trig's level, stages released only after
+       inj_en has risen with about 1.5 ns before the decision stage or a larger feedback factor, and
+       a depth derived again from the single-pulse generator's dips are the next steps.
+   * - envelope testbench, test timing
+     - inj_en rose after the comparator's release, so amp fell 8 to 17 mV before the pulse in the cold
+       tests, and the first cold tests flagged. The logic drops clear and raises inj_en on the same
+       logic clock edge, one reference period before the gated edge.
+     - The testbench now does the same (both 3.0 ns before the edge, clear raised 4.4 ns before it),
+       and the fall before the pulse is 1 to 1.6 mV at tt. The cold read still flags every code at tt
+       and slow, the chain answering one dip with a gain of about 7.2 cold and 5.2 in lock at tt
+       (envelope testbench hand runs at 50a7df0's circuits).
