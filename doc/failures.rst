@@ -582,8 +582,11 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        replay through 125 Ohm a side reproduces env within 0.35 to 1 mV, but amp falls about 15 mV
        less in a test, and the replayed ladder read quiet a test that the real run flagged. The cause
        is not found.
-     - Open. The testbench checks the replay before the ladder and fails with this message, so no
-       depth, offset sigma or mismatch window comes from a replay yet.
+     - The replay is read through a filesource and checked against the recorded run before the ladder.
+       A later replay of one probe run matched env within 0.1 mV and amp within 0.5 mV after the first
+       clear, so the first comparison, which mixed schedules from different runs, leaves its own cause
+       unknown. No depth, offset sigma or mismatch window has come from a replay yet, because the cold
+       read finds no window to replay.
    * - envelope testbench, early tests
      - The first codes tested in the cold read (at tt) flagged with 11.9 to 21 mV of dip at amp,
        while later tests stayed quiet at 18.8 mV, so no trip level bracketed the tests and the run
