@@ -1,14 +1,13 @@
 """Tuning of the end codes and of the codes that meet the range, over the vctrl window, on the loaded tank."""
 
 import argparse
-import resource
 import sys
 import time
 
 import numpy as np
 
 from benches import loopdeck
-from lastide import spice
+from lastide import cpu, spice
 from model import tuning
 
 CODES = 32
@@ -151,9 +150,7 @@ def main():
     print(f"largest varactor half span = {found.pop('span_ghz'):.4f} GHz")
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu: {time.process_time() - started + children.ru_utime + children.ru_stime:.0f} s "
-          f"with the ngspice runs")
+    print(cpu.command(started))
     return 0
 
 

@@ -2,7 +2,6 @@
 
 import argparse
 import re
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import loopdeck
-from lastide import edges, envelope, spice, waveform
+from lastide import cpu, edges, envelope, spice, waveform
 from model import fit, gamma, tuning
 
 FREF = 250e6
@@ -177,25 +176,10 @@ def tank_text(schedule, vdd):
 
 
 def tank_deck(band, vctrl, vdd, schedule, nodeset, title):
-    lines = [f"lastide envelope, {title}", ".include $ROOT/circuits/coil.sp", "",
-             "* benches/tank.inc with inj_en, clear and the delay code switched", tank_text(schedule, vdd), ""]
-    lines += [line for line in tuning.tank_lines(band, vctrl, vdd) if not line.startswith(".include")]
-    lines += [
-        f"ikick tp tn {tuning.KICK}",
-        "",
-        *tuning.start_lines(nodeset),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {' '.join(SAVED)}",
-        f"tran {TMAX:.2e} {schedule.stop:.4e} 0 {TMAX:.2e}",
-        f"wrdata tank.txt {' '.join(SAVED)}",
-        "rusage all",
-        "echo \"envelope run done\"",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return tuning.kicked_deck(f"lastide envelope, {title}",
+                              "* benches/tank.inc with inj_en, clear and the delay code switched",
+                              tank_text(schedule, vdd), band, vctrl, vdd, nodeset, SAVED, TMAX, schedule.stop,
+                              "tank.txt", "envelope run done")
 
 
 def check_probes(netlist):
@@ -527,11 +511,6 @@ def half_cycle_peaks(t, v):
     return np.array(times), np.array(values)
 
 
-def cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return time.process_time() + usage.ru_utime + usage.ru_stime
-
-
 @dataclass
 class Ladder:
     """Graded dips put on consecutive quiet tests of the cold run, replayed from a short segment of it."""
@@ -585,7 +564,7 @@ def main(argv=None):
                         help="the ten seeded mismatch replays (auto: at tt and 27 C only)")
     parser.add_argument("--draws", type=int, default=len(SEEDS), help="mismatch draws of the offset sigma")
     args = parser.parse_args(argv)
-    started = cpu()
+    started = time.process_time()
     setup = loopdeck.setup("envelope", args.corner, (), args.out)
     spice.share = spice.Share()
     failed = False
@@ -631,7 +610,7 @@ def main(argv=None):
     except (RuntimeError, ValueError) as failure:
         print(f"envelope bench failed: {failure}")
         failed = True
-    print(f"cpu: {cpu() - started:.0f} s with the ngspice runs")
+    print(cpu.command(started))
     return 1 if failed else 0
 
 

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ import numpy as np
 
 from benches import loopdeck
 from benches.loopdeck import FREF, RATIO, TREF, Result, Run
-from lastide import edges, lock, spectrum
+from lastide import cpu, edges, lock, spectrum
 from model import fit, tuning
 from model import loop as model_loop
 
@@ -303,9 +302,7 @@ def main():
         if model_offsets is not None:
             report_start_gap(closed.held, model_held)
             report_agreement(closed.cycles.offset, model_offsets)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu: {time.process_time() - started + children.ru_utime + children.ru_stime:.0f} s "
-          f"with the ngspice runs")
+    print(cpu.command(started))
     return 0
 
 

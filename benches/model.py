@@ -1,7 +1,6 @@
 """Loop bandwidth and phase margin from the pump and loaded vctrl node measured at the corner."""
 
 import argparse
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -10,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from benches import loopdeck
-from lastide import spice
+from lastide import cpu, spice
 from model import gamma as strength, linear, node, noise, tuning
 
 FREQUENCIES = (7.84e9, 8.0e9, 8.16e9)
@@ -169,9 +168,7 @@ def main():
                   "injection and loop shaping)")
             print(f"jitter_ps = {total * 1e12:.4f}")
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu: {time.process_time() - started + children.ru_utime + children.ru_stime:.0f} s "
-          f"with the ngspice runs")
+    print(cpu.command(started))
     return 1 if failed else 0
 
 

@@ -2,7 +2,6 @@
 
 import argparse
 import re
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import loopdeck
-from lastide import edges, spice, waveform
+from lastide import cpu, edges, spice, waveform
 from model import gamma as strength, tuning
 
 FREQUENCY = 8.0e9
@@ -216,25 +215,9 @@ class Toggle:
 
 
 def toggle_deck(code, vctrl, vdd, toggled, saved, nodeset):
-    lines = [f"lastide inj_en {'toggled' if toggled else 'held low'}, code {code}, vctrl {vctrl:.4f} V",
-             ".include $ROOT/circuits/coil.sp", "", tank_text(toggled), ""]
-    lines += [line for line in tuning.tank_lines(code, vctrl, vdd) if not line.startswith(".include")]
-    lines += [
-        f"ikick tp tn {tuning.KICK}",
-        "",
-        *tuning.start_lines(nodeset),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {' '.join(saved)}",
-        f"tran {STEP:.2e} {STOP:.4e} 0 {STEP:.2e}",
-        f"wrdata toggle.txt {' '.join(saved)}",
-        "rusage all",
-        "echo \"toggle run done\"",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    state = "toggled" if toggled else "held low"
+    return tuning.kicked_deck(f"lastide inj_en {state}, code {code}, vctrl {vctrl:.4f} V", None, tank_text(toggled),
+                              code, vctrl, vdd, nodeset, saved, STEP, STOP, "toggle.txt", "toggle run done")
 
 
 def run_toggle(setup, code, vctrl):
@@ -412,9 +395,7 @@ def main(argv=None):
               f"at {FREF / 1e6:.0f} MHz (not judged): {(toggle.power_on + through_tank) * 1e3:.3f} mW")
         print(f"CPU of the ngspice runs: gamma {sum(run.cpu for run in runs.runs):.0f} s, toggle {toggle.cpu:.0f} s")
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu: {time.process_time() - started + children.ru_utime + children.ru_stime:.0f} s "
-          f"with the ngspice runs")
+    print(cpu.command(started))
     return 0
 
 

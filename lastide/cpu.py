@@ -1,7 +1,9 @@
 """CPU seconds of a deck's ngspice run, recorded from its own shell command and printed by its post."""
 
 import os
+import resource
 import sys
+import time
 from pathlib import Path
 
 RECORD = "ngspice_cpu.txt"
@@ -35,6 +37,17 @@ def report(folder):
     seconds = float(path.read_text())
     return f"cpu: {seconds:.1f} s of ngspice"
 
+
+
+def spent(started):
+    """CPU seconds of this process since process_time() read started, and of every child that has ended."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() - started + usage.ru_utime + usage.ru_stime
+
+
+def command(started):
+    """The cpu: line that a command testbench prints last."""
+    return f"cpu: {spent(started):.0f} s with the ngspice runs"
 
 def main(argv):
     # ngspice's shell runs "python3 $ROOT/lastide/cpu.py record" in the run folder at the end of

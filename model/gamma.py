@@ -106,26 +106,9 @@ def stop_time(pulses=PULSES, settle=SETTLE):
 
 
 def deck(code, vctrl, vdd, stop, nodeset=None, tmax=TMAX):
-    lines = [f"lastide injection strength, code {code}, vctrl {vctrl:.4f} V",
-             ".include $ROOT/circuits/coil.sp", "", "* benches/tank.inc with the pulse generator enabled",
-             tank_text(), ""]
-    lines += [line for line in tuning.tank_lines(code, vctrl, vdd) if not line.startswith(".include")]
-    lines += [
-        f"ikick tp tn {tuning.KICK}",
-        "",
-        *tuning.start_lines(nodeset),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {' '.join(SAVED)}",
-        f"tran {tmax:.2e} {stop:.4e} 0 {tmax:.2e}",
-        f"wrdata gamma.txt {' '.join(SAVED)}",
-        "rusage all",
-        "echo \"gamma run done\"",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return tuning.kicked_deck(f"lastide injection strength, code {code}, vctrl {vctrl:.4f} V",
+                              "* benches/tank.inc with the pulse generator enabled", tank_text(), code, vctrl, vdd,
+                              nodeset, SAVED, tmax, stop, "gamma.txt", "gamma run done")
 
 
 def column(columns, name):

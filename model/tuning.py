@@ -60,6 +60,30 @@ def start_lines(nodeset):
             ".option method=trap gmin=1e-11 itl1=500"]
 
 
+
+def kicked_deck(title, comment, tank, code, vctrl, vdd, nodeset, saved, step, stop, output, done):
+    """One transient of a changed copy of benches/tank.inc at one code and vctrl, started by the kick."""
+    lines = [title, ".include $ROOT/circuits/coil.sp", ""]
+    lines += [comment] if comment else []
+    lines += [tank, ""]
+    lines += [line for line in tank_lines(code, vctrl, vdd) if not line.startswith(".include")]
+    lines += [
+        f"ikick tp tn {KICK}",
+        "",
+        *start_lines(nodeset),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {' '.join(saved)}",
+        f"tran {step:.2e} {stop:.4e} 0 {step:.2e}",
+        f"wrdata {output} {' '.join(saved)}",
+        "rusage all",
+        f"echo \"{done}\"",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
 def deck(code, vctrls, vdd, nodeset=None):
     """Deck of one code at each vctrl, one transient and one waveform file per point."""
     if not vctrls:

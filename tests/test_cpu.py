@@ -1,4 +1,8 @@
 import os
+import re
+import subprocess
+import sys
+import time
 
 import pytest
 
@@ -46,3 +50,11 @@ def test_missing_or_garbled_record_fails(tmp_path):
     (tmp_path / cpu.RECORD).write_text("twelve\n")
     with pytest.raises(ValueError):
         cpu.report(tmp_path)
+
+
+def test_spent_counts_ended_children():
+    started = time.process_time()
+    burn = "import time\nwhile time.process_time() < 0.4:\n    pass\n"
+    subprocess.run([sys.executable, "-c", burn], check=True)
+    assert 0.4 <= cpu.spent(started) < 0.8
+    assert re.fullmatch(r"cpu: \d+ s with the ngspice runs", cpu.command(started))
