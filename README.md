@@ -431,6 +431,8 @@ is not a measurement. The envelope testbench is not in the configuration. By han
 CPU minutes a condition, about 66 for its six conditions, which would take the whole run to about
 226 CPU minutes.
 
+Run W, a clean-clone `.ci/run` of b4c2d4a (which shares the kicked-tank deck and the cpu line between testbenches, with every deck's text unchanged) on the idle eight cores, gave the same table of figures as run V, exit 0 and SIGNOFF OPEN in 1735 s, with 156.0 CPU minutes in the testbenches and 11.9 in the faults. It was not repeated on two cores either.
+
 The earlier run K (403080e) was not repeated on two cores either. Runs I and J, clean clones of f87f917, ran beside each other,
 I pinned to six cores and J to the other two (`taskset -c 0,1`). Both were stopped when their logic
 testbenches hung on the checkout path (design failure notes). By then J, after 66 minutes, had
