@@ -1,6 +1,5 @@
 """Print the pump's up and down currents, Icp times R and the mismatch at each held vctrl."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lastide import cpu  # noqa: E402
+from lastide import post  # noqa: E402
 from lastide.waveform import arrays, read_wrdata  # noqa: E402
 
 POINTS = 7
@@ -110,23 +109,12 @@ def figures(folder, points=POINTS):
     return results
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        results = figures(folder)
-        spent = cpu.report(folder)
-    except (ValueError, RuntimeError) as error:
-        print(f"pump run: {error}", file=sys.stderr)
-        return 1
+def lines(folder):
+    return [f"{name} = {value:.6g}" for result in figures(folder) for name, value in result.items()]
 
-    for result in results:
-        for name, value in result.items():
-            print(f"{name} = {value:.6g}")
-    print(spent)
-    return 0
+
+def main():
+    return post.run("pump run", lines)
 
 
 if __name__ == "__main__":

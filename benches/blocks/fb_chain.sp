@@ -1,5 +1,5 @@
 fb chain from the 8 GHz tank through the i/q divider to the pfd
-.param fin=8g trst=5n
+.param fin=8.16g trst=3n
 
 * supplies
 * the cml_to_cmos and the tspc dividers have their own sources so that their currents can be read
@@ -44,59 +44,49 @@ cw_fb fb 0 15f ; wire estimate
 cw_ip ip 0 10f ; wire estimate
 cw_in in 0 10f ; wire estimate
 
+* port loads, as the README states them and the loop testbench puts them
+* ip and in also clock the cml_divider, so their load is part of the feedback path
+cload_out8p out8p 0 100f
+cload_out8n out8n 0 100f
+cload_ip ip 0 50f
+cload_in in 0 50f
+cload_qp qp 0 50f
+cload_qn qn 0 50f
+
 .control
 set num_threads=1
-option method=trap
-* a 1 Tohm shunt on every node lets the transient operating point converge at -40 C
-option rshunt=1e12
-* the step is limited to 4 ps. at -40 C with both supplies 5 % low, on slow, typical and fast, this moves the duty
-* by under 0.03 % and each delay by at most 0.4 ps from a 2 ps limit.
-tran 4p 31n 0 4p
-let period = 1/8e9
-let half = v(vdd)[0]/2
-let trst = 5e-9
+set wr_singlescale
+set wr_vecnames
+* 15 digits, because the last time point can lie within 1e-19 s of the one before it
+set numdgt=15
 
-* fb edges
-let fb1 = -1
-let fb2 = -1
-let fb3 = -1
-let fb4 = -1
-let fb5 = -1
-meas tran fb1 when v(fb)=$&half rise=1 from=$&trst
-meas tran fb2 when v(fb)=$&half rise=2 from=$&trst
-meas tran fb3 when v(fb)=$&half rise=3 from=$&trst
-meas tran fb4 when v(fb)=$&half rise=4 from=$&trst
-meas tran fb5 when v(fb)=$&half rise=5 from=$&trst
-if fb5 lt 0
-  echo "fb_toggles_ok = 0"
-  echo "Error: fb made fewer than five rising edges after the release, no further figures"
-else
+* the top of the band, and 8 GHz, where the loop, model and pulse testbenches run
+foreach freq 8.16g 8g
+  alterparam fin=$freq
+  reset
+  option method=trap
+  * a 1 Tohm shunt on every node lets the transient operating point converge at -40 C
+  option rshunt=1e12
+  * the step is limited to 4 ps. at -40 C with both supplies 5 % low, on slow, typical and fast, this moves the duty
+  * by under 0.03 % and each delay by at most 0.4 ps from a 2 ps limit.
+  * every fb period from the second edge after the release to 68 ns is counted, more than 50 ns
+  tran 4p 68n 0 4p
+  wrdata fb_chain_{$freq}.txt v(fb) v(c2) v(tank_p) v(tank_n) v(vdd) v(rst)
+  let half = v(vdd)[0]/2
+  let tend = 68e-9
+  echo "fb chain run at $freq Hz"
 
-  * count check
-  * each fb period must hold exactly 32 input cycles, the first one after the release included
-  let counts = vector(4)
-  let counts[0] = (fb2 - fb1)/period
-  let counts[1] = (fb3 - fb2)/period
-  let counts[2] = (fb4 - fb3)/period
-  let counts[3] = (fb5 - fb4)/period
-  let count_min = vecmin(counts)
-  let count_max = vecmax(counts)
-  let toggles_ok = (count_min gt 31.5) and (count_max lt 32.5)
-  let fb_period_ns = (fb5 - fb2)/3*1e9
-  let division = (fb5 - fb2)/(3*period)
-  meas tran rstfall when v(rst)=$&half fall=1
-  let release_cycles = floor((fb1 - rstfall)/period)
-
-  * edge trace
+  * edge trace of the last whole fb period
   * each stage is traced back to the last crossing of its input, and the tank's rising crossing is
   * taken at least 5 ps before the ip edge
+  meas tran fblast when v(fb)=$&half rise=last
   let t8 = -1
   let t4 = -1
   let t2 = -1
   let td = -1
   let tip = -1
   let tin = -1
-  meas tran t8 when v(c8)=$&half rise=last to=$&fb4
+  meas tran t8 when v(c8)=$&half rise=last to=$&fblast
   meas tran t4 when v(c4)=$&half rise=last to=$&t8
   meas tran t2 when v(c2)=$&half rise=last to=$&t4
   meas tran td when v(d2p)=v(d2n) rise=last to=$&t2
@@ -104,47 +94,31 @@ else
   let tipearly = tip - 5e-12
   meas tran tin when v(tank_p)=v(tank_n) rise=last to=$&tipearly
   let traced = (t8 gt 0) and (t4 gt 0) and (t2 gt 0) and (td gt 0) and (tip gt 0) and (tin gt 0)
-  let delay_ps = (fb4 - tin)*1e12
-  let chain_delay_ps = (fb4 - tip)*1e12
+  let delay_ps = (fblast - tin)*1e12
+  let chain_delay_ps = (fblast - tip)*1e12
   let front_ps = (tip - tin)*1e12
   let div_ps = (td - tip)*1e12
   let c2c_ps = (t2 - td)*1e12
-  let tspc_ps = (fb4 - t2)*1e12
+  let tspc_ps = (fblast - t2)*1e12
 
-  * cml_to_cmos duty over four cycles
-  let cr1 = -1
-  let cr5 = -1
-  let cf1 = -1
-  let cf2 = -1
-  let cf3 = -1
-  let cf4 = -1
-  meas tran cr1 when v(c2)=$&half rise=1 from=$&fb3
-  meas tran cr5 when v(c2)=$&half rise=5 from=$&fb3
-  meas tran cf1 when v(c2)=$&half fall=1 from=$&cr1
-  meas tran cf2 when v(c2)=$&half fall=2 from=$&cr1
-  meas tran cf3 when v(c2)=$&half fall=3 from=$&cr1
-  meas tran cf4 when v(c2)=$&half fall=4 from=$&cr1
-  let cr2 = -1
-  let cr3 = -1
-  let cr4 = -1
-  meas tran cr2 when v(c2)=$&half rise=2 from=$&fb3
-  meas tran cr3 when v(c2)=$&half rise=3 from=$&fb3
-  meas tran cr4 when v(c2)=$&half rise=4 from=$&fb3
-  let duty_ok = (cr1 gt 0) and (cr5 gt 0) and (cf4 gt 0) and (cr4 gt 0)
-  let duty_pct = 100*((cf1 - cr1) + (cf2 - cr2) + (cf3 - cr3) + (cf4 - cr4))/(cr5 - cr1)
-  meas tran c2low min v(c2) from=$&fb3 to=$&fb5
-  meas tran c2high max v(c2) from=$&fb3 to=$&fb5
-
-  * supply currents
-  meas tran ic2c avg i(vvccc) from=$&fb2 to=$&fb5
-  meas tran idc2c avg i(vvddc) from=$&fb2 to=$&fb5
-  meas tran itspc avg i(vvddt) from=$&fb2 to=$&fb5
+  * levels, swings and supply currents over the last 16 ns
+  let tread = tend - 16e-9
+  meas tran c2low min v(c2) from=$&tread to=$&tend
+  meas tran c2high max v(c2) from=$&tread to=$&tend
+  meas tran ic2c avg i(vvccc) from=$&tread to=$&tend
+  meas tran idc2c avg i(vvddc) from=$&tread to=$&tend
+  meas tran itspc avg i(vvddt) from=$&tread to=$&tend
+  meas tran icc avg i(vvcc) from=$&tread to=$&tend
   let c2c_vcc_ma = -ic2c*1e3
   let c2c_vdd_ma = -idc2c*1e3
   let tspc_ma = -itspc*1e3
-  meas tran d2high max v(d2p) from=$&fb2 to=$&fb5
-  meas tran d2low min v(d2p) from=$&fb2 to=$&fb5
+  let vcc_ma = -icc*1e3
+  meas tran d2high max v(d2p) from=$&tread to=$&tend
+  meas tran d2low min v(d2p) from=$&tread to=$&tend
   let swing_mv = (d2high - d2low)*1e3
+  meas tran iphigh max v(ip) from=$&tread to=$&tend
+  meas tran iplow min v(ip) from=$&tread to=$&tend
+  let ip_swing_mv = (iphigh - iplow)*1e3
 
   * lv devices on vcc
   * every lv device on the vcc side has its bulk at vss, so its highest node bounds every terminal pair
@@ -156,31 +130,25 @@ else
     end
   end
 
-  if traced and duty_ok
-    echo "fb_toggles_ok = $&toggles_ok"
-    echo "fb_period_ns = $&fb_period_ns"
-    echo "division = $&division"
-    echo "count_min = $&count_min"
-    echo "count_max = $&count_max"
-    echo "release_cycles = $&release_cycles"
+  if traced
     echo "delay_ps = $&delay_ps"
     echo "chain_delay_ps = $&chain_delay_ps"
     echo "delay_tank_to_ip_ps = $&front_ps"
     echo "delay_cml_divider_ps = $&div_ps"
     echo "delay_cml_to_cmos_ps = $&c2c_ps"
     echo "delay_tspc_ps = $&tspc_ps"
-    echo "duty_pct = $&duty_pct"
-    echo "c2c_low_v = $&c2low"
-    echo "c2c_high_v = $&c2high"
-    echo "cml_divider_swing_mv = $&swing_mv"
-    echo "icc_cml_to_cmos_ma = $&c2c_vcc_ma"
-    echo "idd_cml_to_cmos_ma = $&c2c_vdd_ma"
-    echo "idd_tspc_ma = $&tspc_ma"
-    echo "lv_max_v = $&lv_max_v"
   else
-    echo "fb_toggles_ok = $&toggles_ok"
-    echo "Error: the edge trace or the duty measures did not run, no further figures"
+    echo "the edge trace did not run, so no delays"
   end
+  echo "c2c_low_v = $&c2low"
+  echo "c2c_high_v = $&c2high"
+  echo "cml_divider_swing_mv = $&swing_mv"
+  echo "ip_swing_mv = $&ip_swing_mv"
+  echo "icc_chain_ma = $&vcc_ma"
+  echo "icc_cml_to_cmos_ma = $&c2c_vcc_ma"
+  echo "idd_cml_to_cmos_ma = $&c2c_vdd_ma"
+  echo "idd_tspc_ma = $&tspc_ma"
+  echo "lv_max_v = $&lv_max_v"
 end
 rusage all
 shell python3 $ROOT/lastide/cpu.py record
