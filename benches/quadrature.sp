@@ -43,8 +43,8 @@ rtank_n tank_n tn 125
 * output buffer and divider
 xbuffer tp tn outp outn dp dn en ib_outbuf vcc 0 output_buffer
 xdivider dp dn ip in qp qn rst en ib_iq vcc_divider 0 iq_divider
-cout_p outp 0 100f ; output route estimate
-cout_n outn 0 100f ; output route estimate
+cout_p outp 0 100f ; port load, as the README states it
+cout_n outn 0 100f ; port load, as the README states it
 
 * i load, as in the top cell
 xdiv ip in d2p d2n rst en ib_div vcc 0 cml_divider
@@ -52,6 +52,12 @@ xc2c d2p d2n c2 en ib_c2c vcc vdd 0 cml_to_cmos
 xdiv4 c2 rst c4 vdd 0 tspc_div2
 cw_ip ip 0 10f ; wire estimate, as cw_ip in lastide
 cw_in in 0 10f ; wire estimate, as cw_in in lastide
+
+* port loads, as the README states them
+cload_ip ip 0 50f
+cload_in in 0 50f
+cload_qp qp 0 50f
+cload_qn qn 0 50f
 
 .control
 * window of 14 input cycles, starting 26 input cycles after the reset is released. the error of tt sample 18

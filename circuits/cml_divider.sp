@@ -23,8 +23,8 @@ xqms1 mn outn ems vss npn13G2 Nx=1 selft=0 ; one emitter for 0.33 mA, npn13g2_tt
 xqms2 mp outp ems vss npn13G2 Nx=1 selft=0
 xqmh1 mn mp emh vss npn13G2 Nx=1 selft=0
 xqmh2 mp mn emh vss npn13G2 Nx=1 selft=0
-xmms ems cgp csm vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 2 x reference
-xmmh emh cgn csm vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmms ems cgp csm vss sg13_lv_nmos w=16u l=0.13u ng=8 ; 8 x xmref, the on switch carries the tail at xmref's vgs
+xmmh emh cgn csm vss sg13_lv_nmos w=16u l=0.13u ng=8
 xmmt csm ibias sen vss sg13_lv_nmos w=16u l=0.5u ng=4 ; 8 x foot
 
 * slave latch
@@ -34,17 +34,17 @@ xqss1 outn mp ess vss npn13G2 Nx=1 selft=0
 xqss2 outp mn ess vss npn13G2 Nx=1 selft=0
 xqsh1 outn outp esh vss npn13G2 Nx=1 selft=0
 xqsh2 outp outn esh vss npn13G2 Nx=1 selft=0
-xmss ess cgn css vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmsh esh cgp css vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmss ess cgn css vss sg13_lv_nmos w=16u l=0.13u ng=8
+xmsh esh cgp css vss sg13_lv_nmos w=16u l=0.13u ng=8
 xmst css ibias sen vss sg13_lv_nmos w=16u l=0.5u ng=4
 
 * reset
 * rst at 1.2 V outruns both clock switches and takes the whole tail, so each latch is forced
 * through its own reset transistor whatever the clock does
 xqmr mn vcc emr vss npn13G2 Nx=1 selft=0 ; base at vcc keeps the foot switch below 1 V
-xmmr emr rst csm vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as a clock switch, wins by its 1.2 V gate
+xmmr emr rst csm vss sg13_lv_nmos w=16u l=0.13u ng=8 ; as a clock switch, wins by its 1.2 V gate
 xqsr outn vcc esr vss npn13G2 Nx=1 selft=0
-xmsr esr rst css vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmsr esr rst css vss sg13_lv_nmos w=16u l=0.13u ng=8
 
 * standby pull-downs
 * with en low every emitter floats to within a leakage vbe of vcc, which is more than 1.32 v on the lv drains at

@@ -99,10 +99,10 @@ xcqd_p qp qdp cap_cmim w=12u l=12u ; as xcckp of the cml_divider
 xcqd_n qn qdn cap_cmim w=12u l=12u ; as xcckn
 xrqd_p qdbias qdp vss rhigh w=0.5u l=1.1u ; as xrckp
 xrqd_n qdbias qdn vss rhigh w=0.5u l=1.1u ; as xrckn
-xmqd_ms qde_ms qdp qdtm vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as xmms
-xmqd_mh qde_mh qdn qdtm vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as xmmh
-xmqd_ss qde_ss qdn qdts vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as xmss
-xmqd_sh qde_sh qdp qdts vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as xmsh
+xmqd_ms qde_ms qdp qdtm vss sg13_lv_nmos w=16u l=0.13u ng=8 ; as xmms
+xmqd_mh qde_mh qdn qdtm vss sg13_lv_nmos w=16u l=0.13u ng=8 ; as xmmh
+xmqd_ss qde_ss qdn qdts vss sg13_lv_nmos w=16u l=0.13u ng=8 ; as xmss
+xmqd_sh qde_sh qdp qdts vss sg13_lv_nmos w=16u l=0.13u ng=8 ; as xmsh
 xmqd_mt qdtm qdbias qdsen vss sg13_lv_nmos w=16u l=0.5u ng=4 ; as xmmt
 xmqd_st qdts qdbias qdsen vss sg13_lv_nmos w=16u l=0.5u ng=4 ; as xmst
 xmqd_en qdsen en vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ; as the cml_divider's en switch

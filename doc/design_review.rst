@@ -6,8 +6,8 @@ requirements and the plan. They worked concrete cases through it by reading, ari
 cycle-by-cycle phase models, and reported only faults that they could show with a failing case. A second
 reading of the plan added R11 to R15. Later readings of the first transistor loop, of the changed plan and
 of the whole transistor settling run added R16 to R34, and readings of the fitted model, the
-repaired blocks and the changed plan added R35 to R46, and a reading of the self-calibration plan
-added R47 to R52. Every fix below is part of the plan that the
+repaired blocks and the changed plan added R35 to R46, a reading of the self-calibration plan
+added R47 to R52, and a reading of the divider chain with loaded outputs added R53. Every fix below is part of the plan that the
 circuits follow. Where the test or run that covers a finding is not built yet, the finding stands in
 signoff/pending under the key given in the last column.
 
@@ -222,9 +222,8 @@ signoff/pending under the key given in the last column.
        both supplies 5 percent low fails in the same way.
      - no fb and no lock at a crossing
      - AC coupling onto self-biased inverters, or a smaller level shift.
-     - fb chain testbench from the tank to the pfd, and its rows fb_chain_cold (met) and
-       fb_chain_cold_duty (63.7 percent, open) at slow and -40 C with both supplies 5 percent low
-       (``review_r23``)
+     - fb chain testbench from the tank to the pfd with the I/Q pins loaded, and its rows
+       fb_chain_cold and fb_chain_cold_duty at slow and -40 C with both supplies 5 percent low
    * - R24
      - The kit flip-flops already have a reset path of 311 to 598 ps, and with the added RC the
        overlap is 0.5 to 0.9 ns. Unequal drive paths to the switches then leave a net charge worth -49
@@ -529,3 +528,9 @@ signoff/pending under the key given in the last column.
      - The vctrl_ripple row keeps its figure and says that it reads the recovery from the step, and a
        second row judges the ripple in lock at the varactor feed.
      - the loop testbench's ripple-in-lock row (not built: ``review_r52``)
+   * - R53
+     - 50 fF on ip and in, which clock the cml_divider, at slow, -40 C and low supplies: fb loses
+       edges from 8.0 GHz up.
+     - no lock at a crossing
+     - cml_divider clock switches at 8 times the reference.
+     - fb_chain_cold, pins loaded

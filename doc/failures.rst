@@ -231,6 +231,19 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        fb_chain_cold failed (fb chain testbench).
      - Not taken into the design. A fix must hold c2 quiet until the divider and the converter have
        settled, or settle the divider faster.
+   * - fb chain, I pins loaded at the cold crossing
+     - With 50 fF on each I/Q pin and 100 fF on out8p and out8n, as the loop testbench loads them, at
+       slow, -40 C and both supplies 5 percent low, fb stopped three periods after its first edge at
+       8.0 GHz and made that edge only 102 tank cycles after the release at 8.16 GHz (fb chain
+       testbench, sine source), and on the loaded tank at band 8 it stopped four periods after its
+       first edge. ip and in also clock the cml_divider, whose clock switches were 4 um
+       against the 2 um reference of a tail mirrored at 8 times, so at the clock's gate drive the on
+       switch could not carry the tail's current, and the divider swung only 128 mV. cml_to_cmos then had too little input to hold its duty, which drifted anywhere from
+       44 to 85 percent with the pin load and frequency until the tspc lost edges.
+     - Clock and reset switches of 16 um, 8 times the reference, and the Q dummy in iq_divider to
+       match. There the divider swings 275 mV, the duty is 52.4 percent, and fb keeps 32 tank cycles a
+       period at both frequencies. The fb chain testbench now loads the pins and counts every period
+       for 68 ns at 8.16 and 8.0 GHz.
    * - pulse_generator gating and width, first and second attempts
      - Gating the edge with a fourth input of the pulse gate, whose hold node inj_en pulls to vcc
        through a cascoded switch, kept every bias on, and the toggle case moved the tank by 0.125,

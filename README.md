@@ -20,6 +20,19 @@ set where the dips vanish. The IP gives 7.84 to 8.16 GHz and, through a CML divi
                                           fb ─ tspc_div2 x3 ─ cml_to_cmos ─ cml_divider
 ```
 
+## Outputs
+
+Each output is a CML pair from vcc. The design is simulated with the loads below at every corner
+and at the crossings, and the loaded tank (benches/tank.inc) and the loop, fb chain and quadrature
+testbenches put them on the pins. ip and in also clock the cml_divider of the feedback path, so a
+load beyond the one stated slows the edges that set fb.
+
+| pins | signal | designed load |
+|---|---|---|
+| out8p, out8n | 7.84 to 8.16 GHz | 100 fF on each pin |
+| ip, in | 3.92 to 4.08 GHz, I | 50 fF on each pin, beside the cml_divider's input |
+| qp, qn | 3.92 to 4.08 GHz, Q, 90 degrees after I | 50 fF on each pin |
+
 ## Results
 
 Figures below come from run V, a clean-clone `.ci/run` at commit 50a7df0 with an empty HOME on the
@@ -374,15 +387,18 @@ neighbour, take its current from the bias block and load it with its next stage.
 | tank peak, core Vbc (V) | vco | 1.758, 0.171 | 1.626, 0.027 | 1.886, 0.270 |
 | varactor feed pole over vctrl (MHz) | vco | 155 to 186 | 130 to 155 | 185 to 224 |
 | varactor feed capacitance with the tank running, vctrl 0.3 to 0.9 V (pF) | loop filter | 0.79 to 0.94 | | |
-| cml_to_cmos duty (%) | fb chain | 50.3 | 50.9 | 49.5 |
-| I/Q error with no mismatch at 8 GHz (deg) | quadrature | 0.023 | 0.155 | 0.054 |
+| cml_to_cmos duty, farthest from 50 over the fb periods after the first, 7.84 and 8.16 GHz (%) | fb chain | 49.87, 49.85 | 50.25, 50.29 | 49.94, 49.92 |
+| cml_divider swing, 7.84 and 8.16 GHz (mV) | fb chain | 384, 379 | 397, 390 | 358, 354 |
+| I/Q error with no mismatch at 8 GHz (deg) | quadrature | 0.006 | 0.403 | 0.267 |
 | bank capacitance step, largest and smallest (LSB) | cap_bank | 1.031, 0.947 | 1.031, 0.943 | 1.036, 0.944 |
 
 The pump and vco rows were run after the loop re-size and the larger fixed tank capacitor, and
-the feed pole and the fb chain rows before them, on circuits that those changes do not touch except
-through the tank's frequency. The quadrature row comes from the signoff quadrature testbench with no
-mismatch at its 4 ps step limit (hand runs at a46b05e), and the cap_bank row from the cap_bank
-testbench of the clean-clone run H below, after the bank's re-trim.
+the feed pole row before them, on circuits that those changes do not touch except through the
+tank's frequency. The fb chain rows come from hand runs of the fb chain testbench's deck (below),
+one frequency a run, and the quadrature row from the signoff quadrature testbench with no mismatch
+at its 4 ps step limit, both on the circuits with the 16 um cml_divider clock switches and the
+loaded pins. The cap_bank row comes from the cap_bank testbench of the clean-clone run H below,
+after the bank's re-trim.
 
 The pfd rows come from hand runs of the pfd testbench at 1fbd7c9. It drives ref from a 250 MHz source with 50 ps edges through 50 ohm and the real ref_buffer, and fb from a
 500 MHz clock with 30 ps edges through two kit inverters and the real tspc_div2. It reads the
@@ -393,11 +409,49 @@ fC/ps, 22 to 35 percent above the pump's static current. At fast the pfd and pum
 
 With en low at 125 C, vcc 1.575 V and vdd 1.26 V, no lv device of the pump, pfd, cml_to_cmos, iq_divider or cml_divider sees more
 than 1.26 V (their standby checks). At the crossings, the vco holds the tank peak at 1.932 V and Vbc
-at 0.266 V at fast and 125 C with high supplies, and fb toggles with 32 tank cycles a period at all
-three crossings of the fb chain testbench, where the cml_to_cmos duty stays open at slow and -40 C.
-The envelope chain's window (R18 and R37), gamma and the pulse width at slow and at both temperatures
-(R19, three attempts, Self-calibration testbenches above) and the cml_to_cmos duty at the cold
-crossing (two attempts) are not repaired yet, and each attempt is in the design failure notes.
+at 0.266 V at fast and 125 C with high supplies, and fb keeps 32 tank cycles in every period at the
+crossings of the fb chain testbench below. The envelope chain's window (R18 and R37), gamma and the
+pulse width at slow and at both temperatures (R19, three attempts, Self-calibration testbenches
+above) are not repaired yet, and each attempt is in the design failure notes.
+
+#### fb chain testbench
+
+The fb chain testbench (benches/blocks/fb_chain.sp and benches/fb_chain_post.py) drives the output
+buffer from a 0.4 V peak sine through 125 Ohm a side and runs the chain as the top cell connects it,
+through iq_divider, cml_divider, cml_to_cmos and the three tspc_div2 into the pfd, every block on
+the bias block and the outputs loaded as stated under Outputs. The divider reset falls 3 ns into
+the run, and one run at 8.16 GHz and one at 8.0 GHz each reach 68 ns. Each fb period is counted in
+tank cycles (its length over the tank period, rounded) from the second fb edge after the release to
+the end of the run, and fb_chain_cold is 1 only where at least 13 periods all hold 32 and fb still
+toggles at the end. The first period is left out, because the chain's first edge from reset comes
+up to 0.7 of a tank cycle late and the period reads 31.3 to 32.1 tank cycles in the sine-driven
+runs below (33.2 on the loaded tank at band 2). The
+duty figure is the cml_to_cmos duty farthest from 50 percent over the fb periods after the first. In
+the configuration it runs at slow, -40 C and both supplies 5 percent low.
+
+The table gives hand runs of the same deck, one frequency a run, on this design's circuits
+(schematic). The runs at 8.0 GHz and at 7.84 GHz on slow and -40 C, at 8.16 GHz on tt, slow and slow
+and -40 C and at 7.84 GHz on tt ran to 65 ns and the rest to 68 ns. The loaded-tank rows replace the
+sine by the loaded tank of benches/tank.inc at vctrl = vdd/2 with the rest of the chain added, and
+the band sets the frequency. Every run kept 32 tank cycles in every counted period.
+
+| condition | frequency (GHz) | periods counted | duty (%) | cml_divider swing (mV) |
+|---|---|---|---|---|
+| tt | 7.84, 8.16 | 13, 14 | 49.87, 49.85 | 384, 379 |
+| slow | 7.84, 8.16 | 14, 14 | 50.25, 50.29 | 397, 390 |
+| fast | 7.84, 8.16 | 14, 15 | 49.94, 49.92 | 358, 354 |
+| slow, -40 C, both supplies 5 % low | 7.84, 8.0, 8.16 | 13, 13, 13 | 52.15, 52.27, 52.40 | 279, 277, 275 |
+| fast, 125 C, both supplies 5 % low | 7.84, 8.16 | 14, 15 | 49.79, 49.78 | 447, 443 |
+| tt, -40 C, both supplies 5 % low | 8.16 | 14 | 51.08 | 298 |
+| ss devices, bcs passives and npn, -40 C, both supplies 5 % low | 8.16 | 14 | 52.14 | 284 |
+| ff devices, wcs passives and npn, 125 C, both supplies 5 % low | 8.16 | 15 | 49.58 | 431 |
+| loaded tank, slow, -40 C, both supplies 5 % low, bands 2, 5 and 8 | 8.327, 8.164, 8.010 | 14, 14, 14 | 52.55, 52.41, 52.29 | |
+
+The same deck on the circuits before the repair, whose cml_divider clock switches were a quarter of
+their present width, reads 128 mV of swing at slow, -40 C and both supplies 5 percent low. There fb
+made its first edge 102 tank cycles after the release at 8.16 GHz and stopped three periods after
+its first edge at 8.0 GHz, and on the loaded tank at band 8 it stopped four periods after its first
+edge (design failure notes).
 
 ### Run times
 
@@ -415,7 +469,7 @@ clean clone, empty HOME, eight cores, with a loop testbench run beside it for it
 | pump | 46 CPU s | 40 | 40 |
 | cap_bank | 0.4 CPU s | 0.4 | 0.4 |
 | quadrature, 30 mismatch samples | 3.8 CPU min (6.0 to 10.7 s a sample) | | |
-| fb chain (slow at -40 C, both supplies 5 % low) | | 1.0 | |
+| fb chain (slow at -40 C, both supplies 5 % low, two runs) | | 7.5 | |
 | logic (ten cases through d_cosim and the reset test, one run) | 7.5 | | |
 | fault: pump (pump testbench at every corner) | 37 CPU s | 38 | 38 |
 | fault: bank (cap_bank testbench at every corner) | 0.4 CPU s | 0.3 | 0.3 |
@@ -584,9 +638,9 @@ one corner (`CORNER=slow` or `CORNER=fast` changes it), and `make plots` redraws
 |---|---|
 | circuits/ | one subcircuit a file, lastide.sp on top, and the coil's pi model |
 | rtl/, tb/ | the logic in SystemVerilog, its reset test and the d_cosim wrapper |
-| benches/ | signoff testbenches and the scripts that drive them (loop, model, bank, logic, quadrature), the loaded tank, and block testbenches in blocks/ |
+| benches/ | signoff testbenches and the scripts that drive them (loop, model, bank, logic, pulse, envelope, and the post scripts of the quadrature, pump and fb chain testbenches), the loaded tank, and block testbenches in blocks/ |
 | model/ | the phase oscillator (oscillator.va), the toggle dividers, the settling top, the tuning, pump, node and noise measurements, the linear loop and the fit; behavioural blocks with the transistor blocks' ports in behavioural/ |
-| lastide/ | measurement package (waveforms, edges, spectrum, quadrature, lock), the ngspice runner and the decks' CPU record |
+| lastide/ | measurement package (waveforms, edges, spectrum, quadrature, lock, division counts), the ngspice runner, the post scripts' frame and the decks' CPU record |
 | sizing/ | gm/ID, npn and CML delay tables and the scripts that generate them |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest, cases/, fixtures/ and faults/ |
