@@ -3,6 +3,7 @@
 import argparse
 import contextlib
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -111,9 +112,47 @@ class Share:
 share = None
 
 
+# a loaded tank's transient can stop right after its first point with a time step too small (tt at
+# 125 C with a 25 fs first step), where a shorter first step starts it; such a run is run again once
+STARTED = 1e-12
+SHORTER_FIRST_STEP = 0.4
+STOPPED = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+TRAN = re.compile(r"^(\s*tran\s+)(\S+)(.*)$", re.I)
+
+
+def stopped_at_start(log):
+    """True where a transient stopped on a time step too small before STARTED."""
+    return any(float(time) < STARTED for time in STOPPED.findall(log))
+
+
+def shorter_first_step(deck, factor=SHORTER_FIRST_STEP):
+    """The deck with each transient's first step (tstep) scaled by factor, or None where no tran line has a number there."""
+    lines, changed = [], False
+    for line in deck.splitlines():
+        match = TRAN.match(line)
+        if match:
+            try:
+                step = float(match.group(2))
+            except ValueError:
+                step = None
+            if step is not None:
+                line = f"{match.group(1)}{step * factor:.4e}{match.group(3)}"
+                changed = True
+        lines.append(line)
+    return "\n".join(lines) + "\n" if changed else None
+
+
+def failed(code, log):
+    return code != 0 or any(marker in log for marker in ("Error", "error:", "Timestep too small", "doAnalyses"))
+
+
 def run(deck, folder, header_path=None, netlist_path=None, corner="tt", names=None,
         behavioural=(), timeout=3600, osdi=()):
-    """Run one deck in folder and return its log; raise when ngspice fails."""
+    """Run one deck in folder and return its log; raise when ngspice fails.
+
+    A run that stops at its first points is run again once with a shorter first step, and its log
+    then begins with a line that says so.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if header_path is None:
@@ -125,19 +164,29 @@ def run(deck, folder, header_path=None, netlist_path=None, corner="tt", names=No
     spiceinit(folder, osdi)
     path = folder / "deck.sp"
     path.write_text(compose(deck, header_path, netlist_path))
+    code, log = execute(path, folder, timeout)
+    if failed(code, log) and stopped_at_start(log):
+        again = shorter_first_step(deck)
+        if again is not None:
+            (folder / "stopped_at_start.log").write_text(log)
+            path.write_text(compose(again, header_path, netlist_path))
+            code, log = execute(path, folder, timeout)
+            log = (f"the first run stopped at its start (stopped_at_start.log), so it ran again with the first "
+                   f"step times {SHORTER_FIRST_STEP}\n") + log
+    (folder / "deck.log").write_text(log)
+    if failed(code, log):
+        raise RuntimeError(f"ngspice failed in {folder}:\n{log[-3000:]}")
+    return log
+
+
+def execute(path, folder, timeout):
+    """Exit code and log of ngspice on one deck, while a core is free where the bench shares them."""
     gate = share or contextlib.nullcontext()
     with gate:
         result = subprocess.run(
             ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout
         )
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    failed = result.returncode != 0 or any(
-        marker in log for marker in ("Error", "error:", "Timestep too small", "doAnalyses")
-    )
-    if failed:
-        raise RuntimeError(f"ngspice failed in {folder}:\n{log[-3000:]}")
-    return log
+    return result.returncode, result.stdout + result.stderr
 
 
 def main():
