@@ -35,10 +35,10 @@ load beyond the one stated slows the edges that set fb.
 
 ## Results
 
-Figures below come from run V, a clean-clone `.ci/run` at commit 50a7df0 with an empty HOME on the
-whole machine (eight cores, with one loop testbench run of the same commit beside it for its first
-20 minutes). It ran every testbench in the configuration at every corner that it is judged at, and
-ended SIGNOFF OPEN (exit 0) with 26 of 49 spec items and 2 of 3 faults. Every circuit figure is from
+Figures below come from run Y, a clean-clone `.ci/run` at commit 70e2f90 with an empty HOME on the
+whole machine (eight cores, nothing else running). It ran every testbench in the configuration at
+every corner that it is judged at, and ended SIGNOFF OPEN (exit 0) with 27 of 49 spec items and 2 of
+3 faults. Every circuit figure is from
 the schematic (no block is drawn yet), simulated with the kit's junction areas and estimated wire
 loads. "Worst" is the worst corner, frequency or mismatch sample. doc/plots/tuning.png shows the
 loaded tank's tuning of each code that the bank testbench ran in run H, before the varactor gate
@@ -53,12 +53,12 @@ hold, which lowers each point by about 2 MHz at tt.
 | band_high_mid (project row, vctrl = vdd/2) | at least 8.16 GHz | 8.372 GHz | slow | schematic, bank testbench |
 | cap_bank_step_max (project row) | at most 1.25 LSB | 1.037 LSB | fast | schematic, cap_bank testbench |
 | cap_bank_step_min (project row) | at least 0.001 LSB | 0.943 LSB | slow | schematic, cap_bank testbench |
-| power | at most 40 mW | 29.22 mW | tt | schematic, loop testbench, ten reference cycles after loop closure |
+| power | at most 40 mW | 30.57 mW | tt | schematic, loop testbench, ten reference cycles after loop closure |
 | lock_count | 0 cycles | 0 | tt, slow, fast | schematic, loop testbench, ten reference cycles started in lock |
 | lock_sign | 1 | 1 | tt, slow, fast | schematic, loop testbench |
-| lock_typical | at most 1000 ns | 250.3 ns | tt | settling run of the fitted phase oscillator and toggle dividers, every other block on transistors |
-| lock_corners | at most 1000 ns | 322.3 ns (206.2 to 322.3) | slow | the same settling run at each corner |
-| model_agreement | at most 20 % | 12.4 % at slow (8.8 at tt, 6.0 at fast) | slow | settling run against the ten transistor cycles |
+| lock_typical | at most 1000 ns | 262.3 ns | tt | settling run of the fitted phase oscillator and toggle dividers, every other block on transistors |
+| lock_corners | at most 1000 ns | 314.3 ns (262.3 to 314.3) | slow | the same settling run at each corner |
+| model_agreement | at most 20 % | 12.4 % at slow (8.2 at tt, 5.3 at fast) | slow | settling run against the ten transistor cycles |
 | vctrl_ripple (project row) | at most 5 mV | 4.17 mV (3.26 to 4.17) | fast | schematic, loop testbench, ten reference cycles after the step |
 | pump_icp_r (project row) | 1.36 to 1.84 V | 1.730 V (range 1.517 to 1.730) | slow | schematic, pump testbench |
 | pump_mismatch (project row) | -1 to +1 % | 0.551 % | slow | schematic, pump testbench |
@@ -67,19 +67,19 @@ hold, which lowers each point by about 2 MHz at tt.
 | phase_margin | at least 55 deg | 60.97 deg | slow | model testbench |
 | jitter | at most 1.5 ps | 0.2149 ps | slow | estimate from the model's noise budget with the corner's measured gamma |
 | jitter_stretch (stretch) | at most 1.0 ps | 0.2149 ps | slow | estimate from the model's noise budget |
-| quadrature_error | at most 2.5 deg | 1.486 deg | tt, 30 mismatch samples | schematic, quadrature testbench (the divider is not drawn yet) |
-| duty_cycle | 47.5 to 52.5 % | 51.10 % (range 49.18 to 51.10) | tt, 30 mismatch samples | schematic, the same run |
-| pulse_gamma (project row) | 0.08 to 0.12 | 0.0712 (missed; 0.1186 at tt, 0.0963 at fast) | slow | schematic, pulse testbench through the delay line |
+| quadrature_error | at most 2.5 deg | 1.521 deg | tt, 30 mismatch samples | schematic, quadrature testbench (the divider is not drawn yet) |
+| duty_cycle | 47.5 to 52.5 % | 51.60 % (range 49.06 to 51.60) | tt, 30 mismatch samples | schematic, the same run |
+| pulse_gamma (project row) | 0.08 to 0.12 | 0.0711 (missed; 0.1187 at tt, 0.0963 at fast) | slow | schematic, pulse testbench through the delay line |
 | pulse_gamma_temps (project row) | 0.08 to 0.12 | 0.198 at -40 C, 0.0375 at 125 C (missed) | tt | schematic, pulse testbench |
 | pulse_width (project row) | 15 to 25 ps | 30.26 ps (missed; 21.39 at tt, 15.67 at fast) | slow | schematic, pulse testbench |
-| pulse_width_temps (project row) | 15 to 25 ps | 25.42 ps at 125 C (missed; 17.63 at -40 C) | tt | schematic, pulse testbench |
+| pulse_width_temps (project row) | 15 to 25 ps | 25.43 ps at 125 C (missed; 17.63 at -40 C) | tt | schematic, pulse testbench |
 | toggle_phase (project row) | at most 0.2 ps | 0.1555 ps | slow | schematic, pulse testbench, inj_en toggled against held |
-| toggle_amplitude (project row) | at most 0.15 % | 0.0494 % | fast | schematic, pulse testbench |
+| toggle_amplitude (project row) | at most 0.15 % | 0.0493 % | fast | schematic, pulse testbench |
 | envelope_* (project rows) | margin 0 mV, window 4 codes, 0 codes disagreeing | not measured |  | the envelope testbench is run by hand only (Self-calibration testbenches, below) |
 | logic_bench | 0 failures | 1 failure (slip case) | one run | RTL through d_cosim around the behavioural plant, logic testbench |
 | logic_reset | 0 unknown outputs | 0 | one run | Icarus reset test |
-| fb_chain_cold (project row) | fb toggles, 32 tank cycles a period | met | slow, -40 C, both supplies 5 % low | schematic, fb chain testbench |
-| fb_chain_cold_duty (project row) | 45 to 55 % | 63.3 % | slow, -40 C, both supplies 5 % low | schematic, the same run |
+| fb_chain_cold (project row) | 32 tank cycles in every fb period over more than 50 ns | met at 8.16 and 8.0 GHz | slow, -40 C, both supplies 5 % low, I/Q pins loaded | schematic, fb chain testbench |
+| fb_chain_cold_duty (project row) | 45 to 55 % | 52.40 % (52.27 at 8.0 GHz) | slow, -40 C, both supplies 5 % low, I/Q pins loaded | schematic, the same runs |
 | ref_spur, timing_alignment | -40 dBc, 6 ps | not measured |  | the injection testbench is not in CI (see below) |
 | relock, cold_start | 2 us, 40 us | not measured |  | the model testbench does not run the RTL yet; the logic testbench's behavioural plant reads 1.674 us and 29.29 us, which are not the model's figures |
 | logic_setup, logic_hold, logic_route |  | not measured |  | the logic's OpenROAD flow is not built yet |
@@ -262,6 +262,10 @@ the pulse generator over both runs and its supply power.
 The figures below come from run V (the clean-clone `.ci/run` at 50a7df0, schematic), one run of the
 pulse testbench a condition at the band and vctrl of its own operating point search. The last line
 is hand run T of the same testbench with only the toggle case, at fast with 125 C and vcc 1.575 V.
+Run Y (70e2f90, after the cml_divider change) repeats every gamma and width within 0.0001 and
+0.01 ps and every toggle phase exactly, and reads the toggle amplitude 0.0426 percent at tt and
+0.0180 at slow. At tt and 125 C every loaded-tank run of run Y started only on the runner's second
+try, with a shorter first step (design failure notes).
 
 | condition | band, vctrl (V) | gamma | width (ps) | falling edge's charge | toggle phase (ps) | toggle amplitude (%) | largest lv voltage (V) | power, inj_en high and low (mW) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -457,33 +461,38 @@ edge (design failure notes).
 
 CPU times are single-threaded ngspice runs with the Python around them. A command testbench prints
 its own `cpu:` line, and a deck testbench records its ngspice process's CPU from the deck's last
-shell command, which its post script prints (lastide/cpu.py). The table is from run V (50a7df0,
-clean clone, empty HOME, eight cores, with a loop testbench run beside it for its first 20 minutes).
+shell command, which its post script prints (lastide/cpu.py). The table is from run Y (70e2f90,
+clean clone, empty HOME, eight cores, nothing else running).
 
-| testbench (run V) | tt | slow | fast |
+| testbench (run Y) | tt | slow | fast |
 |---|---|---|---|
-| loop (tuning points, calibration, ten closed cycles, the model's pump and settling runs) | 21.7 CPU min | 24.3 | 24.2 |
-| model (tuning points, pump and node, gamma run, noise budget) | 7.7 | 7.4 | 8.8 |
-| pulse (operating point, two gamma runs, two toggle runs) | 5.7, and 7.4 at -40 C, 5.6 at 125 C | 5.4 | 6.9 |
-| bank (end codes and the codes that meet the range) | 5.6 | 4.8 | 5.7 |
-| pump | 46 CPU s | 40 | 40 |
-| cap_bank | 0.4 CPU s | 0.4 | 0.4 |
-| quadrature, 30 mismatch samples | 3.8 CPU min (6.0 to 10.7 s a sample) | | |
-| fb chain (slow at -40 C, both supplies 5 % low, two runs) | | 7.5 | |
-| logic (ten cases through d_cosim and the reset test, one run) | 7.5 | | |
-| fault: pump (pump testbench at every corner) | 37 CPU s | 38 | 38 |
-| fault: bank (cap_bank testbench at every corner) | 0.4 CPU s | 0.3 | 0.3 |
-| fault: logic (logic testbench, one run) | 8.4 | | |
+| loop (tuning points, calibration, ten closed cycles, the model's pump and settling runs) | 45.9 CPU min | 55.9 | 52.5 |
+| model (tuning points, pump and node, gamma run, noise budget) | 15.4 | 14.7 | 18.1 |
+| pulse (operating point, two gamma runs, two toggle runs) | 13.8, and 15.5 at -40 C, 13.6 at 125 C | 13.2 | 15.3 |
+| bank (end codes and the codes that meet the range) | 11.2 | 9.8 | 11.0 |
+| pump | 81 CPU s | 90 | 91 |
+| cap_bank | 0.8 CPU s | 0.7 | 0.8 |
+| quadrature, 30 mismatch samples | 7.2 CPU min (10.5 to 20.4 s a sample) | | |
+| fb chain (slow at -40 C, both supplies 5 % low, two runs) | | 9.7 | |
+| logic (ten cases through d_cosim and the reset test, one run) | 12.9 | | |
+| fault: pump (pump testbench at every corner) | 76 CPU s | 78 | 89 |
+| fault: bank (cap_bank testbench at every corner) | 0.8 CPU s | 0.5 | 0.8 |
+| fault: logic (logic testbench, one run) | 14.0 | | |
 
-The testbenches of run V add up to 148.5 CPU minutes and its faults to 10.3, with pytest and the
-sizing tables about 160 in all, under the 220 that the plan aims at. The pump fault now costs 1.9
-CPU minutes on its own testbench against 21 when it reran the model testbench, and the pulse
-testbench adds 30.9. Its signoff section took 1696 s of wall clock (spec 1508 s, faults 188 s), and
-the whole `.ci/run` 1752 s (29.2 minutes). Run V was not repeated on two cores, because the session
-ended first. At 160 CPU minutes it would take about 80 minutes there if the cores stayed busy, which
-is not a measurement. The envelope testbench is not in the configuration. By hand it costs 10 to 12
-CPU minutes a condition, about 66 for its six conditions, which would take the whole run to about
-226 CPU minutes.
+The testbenches of run Y add up to 339.9 CPU minutes and its faults to 18.1, and the whole `.ci/run`
+took 3439 s (57.3 minutes) of wall clock. That is over the 300 CPU minutes of the plan as measured.
+The machine ran slower than in run V. Testbenches whose circuits, decks and figures did not
+change took 1.7 to 2.3 times their CPU of run V: the pump testbench 81 to 91 s against 40 to 46, the
+pump fault 76 to 89 s against 37 to 38, and the logic testbench 12.9 minutes against 7.5. A hand run
+of the pump testbench at tt alone on the same machine took 104 s. Scaled by that ratio, run Y comes
+to roughly 155 to 210 CPU minutes at run V's pace, which is an estimate and not a measurement. The
+new fb chain testbench (two 68 ns runs at the cold crossing) is 9.7 of them, against 1.0 for the
+four periods that it read before. Run Y was not repeated on two cores.
+
+Run V, at 50a7df0 on the same eight cores with a loop testbench run beside it for its first 20
+minutes, used 148.5 CPU minutes in the testbenches and 10.3 in the faults, and its whole `.ci/run`
+took 1752 s. The envelope testbench is not in the configuration. By hand it costs 10 to 12 CPU
+minutes a condition at run V's pace, about 66 for its six conditions.
 
 Run W, a clean-clone `.ci/run` of b4c2d4a (which shares the kicked-tank deck and the cpu line between testbenches, with every deck's text unchanged) on the idle eight cores, gave the same table of figures as run V, exit 0 and SIGNOFF OPEN in 1735 s, with 156.0 CPU minutes in the testbenches and 11.9 in the faults. It was not repeated on two cores either.
 
