@@ -245,12 +245,12 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        period at both frequencies. The fb chain testbench now loads the pins and counts every period
        for 68 ns at 8.16 and 8.0 GHz.
    * - pulse testbench at tt and 125 C, start of the loaded tank
-     - With the 16 um cml_divider switches, the tuning runs of codes 4 and 28 at tt and 125 C stopped
-       right after their first point (25 fs) with a time step too small in ref_buffer's npn xq2, with
-       trap and with gear, with gmin of 1e-10 to 1e-12, with the kick moved to 50 ps and with a
-       1 Tohm shunt, while the same deck on the earlier cells ran (clean-clone run X). The operating
-       point of ref_buffer is the same in both. A first step of 10 or 15 fs (tstep 1 or 1.5 ps) starts
-       the run, and 20 and 30 fs do not.
+     - In clean-clone run X of 8b93ed8, with the 16 um cml_divider switches, the tuning runs of codes
+       4 and 28 at tt and 125 C stopped right after their first point (25 fs) with a time step too
+       small in ref_buffer's npn xq2. Hand reruns of that deck stopped the same way with gear, with
+       gmin of 1e-10 to 1e-12, with the kick moved to 50 ps and with a 1 Tohm shunt, while the same
+       deck on the earlier cells ran. The operating point of ref_buffer is the same in both. A first
+       step of 10 or 15 fs (tstep 1 or 1.5 ps) starts the run, and 20 and 30 fs do not.
      - lastide.spice.run runs a deck that stops before 1 ps once more with every tran's first step
        times 0.4, keeps the first log as stopped_at_start.log and says so at the top of the second.
        The maximum step is unchanged, and decks that start are not touched.
