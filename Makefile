@@ -5,7 +5,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 BLOCKS = build/blocks
 
 .PHONY: check test tables tables-check signoff loop settle loop-check model-check injection bank cap_bank quadrature \
-	pulse pump envelope \
+	pulse pump pump_enable envelope \
 	sweep-injection blocks plots noise logic logic-reset logic-synth clean
 
 check: test tables-check signoff
@@ -45,7 +45,7 @@ settle:
 	cp build/loop/$(CORNER)/lock.png doc/plots/settling_$(CORNER).png
 
 # one signoff bench at one corner
-loop-check model-check bank cap_bank quadrature pulse pump:
+loop-check model-check bank cap_bank quadrature pulse pump pump_enable:
 	signoff sim $(CONFIG) $(subst -check,,$@) --corner $(CORNER)
 
 # logic bench: every case of the RTL closed around the behavioural plant, and the reset test

@@ -263,7 +263,7 @@ def main():
         calibration = calibrate(setup, band, vctrl)
         start = plan(calibration, fit_oscillator(points, vctrl, calibration), 0.0)
         report_plan(start)
-        closed = closed_loop(setup, band, start, SETTLE, FULL_TIMEOUT)
+        closed = closed_loop(setup, band, start, SETTLE, FULL_TIMEOUT, sequenced=True)
         report_full(setup, closed, cells)
     else:
         # the model's pump run beside the calibration, then the ten transistor cycles and the
@@ -293,8 +293,8 @@ def main():
                 lock_ns, model_offsets, length, model_held = None, None, MODEL_SETTLE, None
         report_cycles(setup, closed, cells, kvco)
         print(f"source: lock_ns comes from the settling run of the fitted phase oscillator and toggle "
-              f"dividers with every other block on transistors, {length * 1e9:.0f} ns after "
-              f"the phase step")
+              f"dividers with every other block on transistors, pump_en raised with the pfd release "
+              f"as the sequencer drives them, {length * 1e9:.0f} ns after the phase step")
         if lock_ns is None:
             print("no lock_ns from the settling run")
         else:
@@ -334,11 +334,15 @@ class Closed:
     held: float = 0.0
 
 
-def closed_loop(setup, band, start, settle, timeout=3600):
-    """The transistor loop from the shared start, closed with the reference moved by STEP."""
+def closed_loop(setup, band, start, settle, timeout=3600, sequenced=False):
+    """The transistor loop from the shared start, closed with the reference moved by STEP.
+
+    sequenced raises pump_en with the pfd release, as the sequencer drives them; otherwise the pump
+    is enabled from the start.
+    """
     close = model_loop.shared_close(start.release, start.shift)
     run = Run(stop=close + settle, band=band, delay=start.delay, vctrl=start.vctrl,
-              release=start.release, hold=close, close=close, step=STEP, step_at=close,
+              pump_on=close if sequenced else None, release=start.release, hold=close, close=close, step=STEP, step_at=close,
               shift=start.shift, save_from=close - 20e-9)
     result = Result(loopdeck.simulate(setup, run, "closed", timeout), setup.vdd)
     fb, held = held_state(result, close, start.release)
@@ -412,7 +416,7 @@ def vctrl_ripple(result, close):
 def report_full(setup, closed, cells):
     result, cycles, close = closed.result, closed.cycles, closed.close
     print(f"source: every figure comes from the closed loop run of {SETTLE * 1e9:.0f} ns after "
-          f"the phase step at this corner, {cells}")
+          f"the phase step at this corner, {cells}, pump_en raised with the pfd release")
     try:
         locked = lock.lock_time(cycles)
     except ValueError as failure:
@@ -429,8 +433,13 @@ def report_full(setup, closed, cells):
 
 
 def settle_model(setup, fitted, pump, band, start, transistor_phase):
-    """Settling run of the fitted model from the shared start: lock time in ns or None, offsets,
-    length and the pulse misalignment at closure."""
+    """Settling runs of the fitted model from the shared start.
+
+    The step run enables the pump before the pfd release, as the ten transistor cycles do, and its
+    offsets are compared with theirs. The lock run raises pump_en with the pfd release, as the
+    sequencer drives them, and gives the lock time. Returns the lock time in ns or None, the step
+    run's offsets, the lock run's length and the step run's pulse misalignment at closure.
+    """
     phase = model_loop.phase(setup, fitted, band, start.delay, start.vctrl)
     rising = np.interp(np.arange(np.ceil(phase.result.theta[0]), np.floor(phase.result.theta[-1]) + 1),
                        phase.result.theta, phase.result.t)
@@ -445,40 +454,49 @@ def settle_model(setup, fitted, pump, band, start, transistor_phase):
     print(f"model divider: fb rises {delay * 1e12:+.2f} ps off the transistors' against the tank, so the "
           f"last toggle's delay is {(third - delay) * 1e12:.1f} ps")
     begin = model_loop.place(fitted, pump, phase, start)
-    result, close, cycles, length = settle_to_lock(setup, begin, band)
 
-    print("model settling offsets every fourth cycle (ps): "
+    # the step run, over the checked cycles
+    response, close = model_loop.settle(setup, begin, band, STEP, (CHECK_CYCLES + 1) * TREF,
+                                        name="model_step")
+    step = lock.cycles(response.ref_edges[response.ref_edges > close], response.fb_edges,
+                       response.osc_edges)
+    fb, held = held_state(response, close, begin.release)
+    report_start("model", start, fb, held, held_frequency(response, close))
+
+    # the lock run
+    result, close, cycles, length = settle_to_lock(setup, begin, band)
+    print("model lock run offsets every fourth cycle (ps): "
           + " ".join(f"{value * 1e12:.1f}" for value in cycles.offset[::4]))
     plot(result.t, result.vctrl, cycles, close, setup.folder / "lock.png",
-         f"settling run at {setup.corner}: phase oscillator and toggle dividers, other blocks on transistors")
+         f"settling run at {setup.corner}, pump_en raised with the pfd release: phase oscillator and "
+         f"toggle dividers, other blocks on transistors")
     try:
         locked = lock.lock_time(cycles)
-        print(f"model settling: count error {lock.count_error(cycles, locked)} from lock on, final "
+        print(f"model lock run: count error {lock.count_error(cycles, locked)} from lock on, final "
               f"offset {np.median(cycles.offset[-8:]) * 1e12:.2f} ps")
     except ValueError as failure:
-        print(f"model settling: {failure}")
+        print(f"model lock run: {failure}")
         locked = None
-
-    fb, held = held_state(result, close, begin.release)
-    report_start("model", start, fb, held, held_frequency(result, close))
-    return (None if locked is None else (locked - close) * 1e9), cycles.offset, length, held
+    return (None if locked is None else (locked - close) * 1e9), step.offset, length, held
 
 
 def settle_to_lock(setup, begin, band):
-    """The settling run, stopped MODEL_SETTLE after the step and repeated to MODEL_SETTLE_LONG without lock.
+    """The lock run, stopped MODEL_SETTLE after the step and repeated to MODEL_SETTLE_LONG without lock.
 
-    MODEL_SETTLE holds the lock and 32 locked cycles after it at every corner, with a margin.
+    pump_en rises with the pfd release, as the sequencer drives them. MODEL_SETTLE holds the lock and
+    32 locked cycles after it at every corner, with a margin.
     """
     length = MODEL_SETTLE
-    result, close = model_loop.settle(setup, begin, band, STEP, length)
+    result, close = model_loop.settle(setup, begin, band, STEP, length, sequenced=True, name="model_lock")
     cycles = lock.cycles(result.ref_edges[result.ref_edges > close], result.fb_edges, result.osc_edges)
     try:
         lock.lock_time(cycles)
     except ValueError as failure:
-        print(f"model settling: {failure} in {length * 1e9:.0f} ns, so the run is repeated to "
+        print(f"model lock run: {failure} in {length * 1e9:.0f} ns, so the run is repeated to "
               f"{MODEL_SETTLE_LONG * 1e9:.0f} ns")
         length = MODEL_SETTLE_LONG
-        result, close = model_loop.settle(setup, begin, band, STEP, length)
+        result, close = model_loop.settle(setup, begin, band, STEP, length, sequenced=True,
+                                          name="model_lock")
         cycles = lock.cycles(result.ref_edges[result.ref_edges > close], result.fb_edges, result.osc_edges)
     return result, close, cycles, length
 

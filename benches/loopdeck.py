@@ -80,6 +80,9 @@ class Run:
     injection: bool = True
     detector: bool = True
     pump: bool = True
+    # pump_en rises here, low before it, as the sequencer raises it with the pfd release; None holds
+    # it at pump throughout
+    pump_on: float | None = None
     release: float | None = None
     hold: float | None = None
     close: float | None = None
@@ -180,7 +183,10 @@ def deck(run, vdd, title="lastide loop", method="trap"):
     lines.append(control("en", True, vdd))
     lines.append(control("inj_en", run.injection, vdd))
     lines.append(control("det_en", run.detector, vdd))
-    lines.append(control("pump_en", run.pump, vdd))
+    if run.pump_on is None:
+        lines.append(control("pump_en", run.pump, vdd))
+    else:
+        lines.append(control("pump_en", False, vdd, [(run.pump_on, True)]))
     lines.append(control("preset", False, vdd))
     lines.append(control("div_rst", True, vdd, [(run.release, False)] if run.release else []))
     lines.append(control("pfd_rst", True, vdd, [(run.close, False)] if run.close else []))

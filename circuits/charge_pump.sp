@@ -6,14 +6,14 @@
 * corner. the down side carries two more inverters for its polarity, which delay its pulse. the
 * inverters after the nands have the pmos twice the nmos, the drive ratio at mid supply at every
 * corner, so that rise and fall match and no stage narrows one pulse more than the other.
-xupnand upn up en vdd vss sg13g2_nand2_2 ; same cell as on the down side
+xupnand upn up ready vdd vss sg13g2_nand2_2 ; same cell as on the down side
 xupbufn upa upn vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; high while up, inv_2 nmos
 xupbufp upa upn vdd vdd sg13_lv_pmos w=2.96u l=0.13u ng=2 ; twice the nmos for equal edges
 xupinvn upg upa vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; up pmos gate, low while up
 xupinvp upg upa vdd vdd sg13_lv_pmos w=2.96u l=0.13u ng=2 ; as xupbufp
 xuptn upa vdd updg vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; transmission gate of the inverter devices
 xuptp upa vss updg vdd sg13_lv_pmos w=2.96u l=0.13u ng=2 ; idle pmos gate, high while up
-xdnnand dnn dn en vdd vss sg13g2_nand2_2 ; as on the up side
+xdnnand dnn dn ready vdd vss sg13g2_nand2_2 ; as on the up side
 xdnbufn dna dnn vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; high while dn
 xdnbufp dna dnn vdd vdd sg13_lv_pmos w=2.96u l=0.13u ng=2 ; as xupbufp
 xdnlown dnl dna vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; low while dn, drives what upa drives
@@ -86,6 +86,52 @@ xsop gp sna vdd vdd sg13_lv_pmos w=2u l=1u ; output, sources the source diode's 
 xson gp ssn vss vss sg13_lv_nmos w=1u l=1u ; output, sinks the sink diode's current
 xsc gp rep cap_cmim w=36.5u l=36.5u ; 2 pf miller cap, keeps the servo well below the gp pole of the sources
 xsoff gp en vdd vdd sg13_lv_pmos w=1u l=0.13u ; holds the sources off in standby, when the servo has no tail
+
+* turn-on
+* from vdd the servo's 3 ua tails would take about 0.5 us to slew gp through xsc, while the sinks
+* follow gn within about 50 ns. from en until settled, gp is tied to the plain mirror gate gpb, so
+* the sources follow the sinks through the pmos reference, and rep is held at mid supply by the
+* preset divider, so xsc holds about its locked voltage. until ready, both switch pairs stay on
+* their idle side and the keepers are off, so nothing reaches vctrl. ready is set once a tenth of a
+* source unit on gp outruns 0.9 of a tenth of a sink unit on gn, or by the timer, and holds until
+* en falls. the ties open about 40 ns after ready, once the tie has brought the sources to its own
+* level, and the servo trims gp from there. with en held the timer sets ready, so the operating
+* point has one solution with the ties open; the comparator alone gave a loop that source stepping
+* could not solve in the whole top cell at fast.
+xtien gp tie gpb vss sg13_lv_nmos w=4u l=0.13u ; tie, both halves so that it conducts over gp's range
+xtiep gp tieb gpb vdd sg13_lv_pmos w=4u l=0.13u ; as xtien
+xrdp sense gp vdd vdd sg13_lv_pmos w=10u l=1u ; a tenth of a source unit, 5 ua
+xrdn sense gn vss vss sg13_lv_nmos w=3.6u l=2u ; 0.9 of a tenth of a sink unit, 4.5 ua
+xrdr sense enb vss vss sg13_lv_nmos w=1u l=0.13u ; holds sense low in standby, when both copies are off
+xrdbuf outrun sense vdd vss sg13g2_buf_1 ; squares sense for the latch, smallest cell
+xrdor rdyset outrun late vdd vss sg13g2_or2_1 ; the timer below also sets ready
+xrdlat readyb rdyset ready en vdd vss sg13g2_o21ai_1 ; readyb low once rdyset rises, until en falls
+xtmr en tm vss rppd w=0.5u l=500u ; about 280 kohm, with xtmc late about 270 ns after en
+xtmc tm vss cap_cmim w=30u l=30u ; 1.4 pf
+xtmrst tm enb vss vss sg13_lv_nmos w=1u l=0.13u ; empties the timer at once in standby
+xtmbuf late tm vdd vss sg13g2_buf_1 ; smallest cell
+xrdinv ready readyb vdd vss sg13g2_inv_1 ; static, smallest cell
+xtinand tieb en settledb vdd vss sg13g2_nand2_1 ; low from en until settled, smallest cell
+xstr ready st vss rppd w=0.5u l=110u ; about 60 kohm, with xstc settled about 40 ns after ready
+xstc st vss cap_cmim w=26u l=26u ; 1 pf
+xstrst st readyb vss vss sg13_lv_nmos w=1u l=0.13u ; empties it at once while ready is low
+xstinv settledb st vdd vss sg13g2_inv_1 ; smallest cell
+xtiinv tie tieb vdd vss sg13g2_inv_1 ; static, smallest cell
+xrepn rep tie mid vss sg13_lv_nmos w=2u l=0.13u ; holds rep at mid supply, small against the divider's 2.35 kohm
+xrepp rep tieb mid vdd sg13_lv_pmos w=4u l=0.13u ; as xrepn
+
+* helper
+* the reference's 50 ua alone slewed the tied gates in about 130 ns at tt (hand decks). a second sink
+* on gn pulls them too until a second copy pair finds the sources at 0.6 of the sinks, early enough
+* that the tie settles them before ready.
+xhdp hsense gp vdd vdd sg13_lv_pmos w=10u l=1u ; as xrdp
+xhdn hsense gn vss vss sg13_lv_nmos w=2.4u l=2u ; 0.6 of a tenth of a sink unit, 3 ua
+xhdr hsense enb vss vss sg13_lv_nmos w=1u l=0.13u ; as xrdr
+xhnor helpon hsense enb ready vdd vss sg13g2_nor3_1 ; high from en until hsense or ready rises, smallest cell
+xhsw gp helpon hsrc vss sg13_lv_nmos w=4u l=0.13u ; helper switch
+xhsk hsrc gn vss vss sg13_lv_nmos w=15u l=0.5u ; 1.5 times a sink unit's w/l, short and small because only its speed matters
+cw_sense sense vss 2f ; wire estimate
+cw_hsense hsense vss 2f ; wire estimate
 cw_rep rep vss 5f ; wire estimate
 cw_gpb gpb vss 5f ; wire estimate
 
@@ -97,8 +143,10 @@ xmsn cn dng bn vss sg13_lv_nmos w=4u l=0.13u m=10 ; same gate area as the pmos s
 xmsnd cnd dndg bn vss sg13_lv_nmos w=4u l=0.13u m=10 ; equal to xmsn
 xmcn vctrl vcn cn vss sg13_lv_nmos w=20u l=0.3u ng=4 m=10 ; 10 cascode units, saturated from vctrl 0.3 v
 xmcnd idle vcn cnd vss sg13_lv_nmos w=20u l=0.3u ng=4 m=10 ; equal to xmcn, drains to the idle node
-xmkn cn gn vss vss sg13_lv_nmos w=10u l=2u ng=2 ; keeps the cascode on while its switch is off, a quarter unit
-xmknd cnd gn vss vss sg13_lv_nmos w=10u l=2u ng=2 ; equal to xmkn
+xmkn kn gn vss vss sg13_lv_nmos w=10u l=2u ng=2 ; keeps the cascode on while its switch is off, a quarter unit
+xmkns cn ready kn vss sg13_lv_nmos w=2u l=0.13u ; keeper off until ready, so it draws nothing from vctrl
+xmknd knd gn vss vss sg13_lv_nmos w=10u l=2u ng=2 ; equal to xmkn
+xmknds cnd ready knd vss sg13_lv_nmos w=2u l=0.13u ; equal to xmkns
 
 * up current, steered
 xmp bp gp vdd vdd sg13_lv_pmos w=100u l=1u ng=10 m=10 ; 10 source units, 500 ua, as xmn
@@ -106,8 +154,10 @@ xmsp cp upg bp vdd sg13_lv_pmos w=4u l=0.13u m=10 ; about 10 mv drop
 xmspd cpd updg bp vdd sg13_lv_pmos w=4u l=0.13u m=10 ; equal to xmsp
 xmcp vctrl vcp cp vdd sg13_lv_pmos w=20u l=0.3u ng=4 m=10 ; 10 cascode units, saturated to vdd - 0.3 v
 xmcpd idle vcp cpd vdd sg13_lv_pmos w=20u l=0.3u ng=4 m=10 ; equal to xmcp
-xmkp cp gp vdd vdd sg13_lv_pmos w=25u l=1u ng=4 ; keeps the cascode on, a quarter unit, servoed with the sources
-xmkpd cpd gp vdd vdd sg13_lv_pmos w=25u l=1u ng=4 ; equal to xmkp
+xmkp kp gp vdd vdd sg13_lv_pmos w=25u l=1u ng=4 ; keeps the cascode on, a quarter unit, servoed with the sources
+xmkps cp readyb kp vdd sg13_lv_pmos w=4u l=0.13u ; as xmkns
+xmkpd kpd gp vdd vdd sg13_lv_pmos w=25u l=1u ng=4 ; equal to xmkp
+xmkpds cpd readyb kpd vdd sg13_lv_pmos w=4u l=0.13u ; equal to xmkps
 
 * idle node follower
 * the steered current always sees vctrl, so the sources and sinks do not move when the switches
@@ -126,10 +176,12 @@ xcidle idle vss cap_cmim w=30u l=30u ; 1.4 pf, holds idle through edge skew, set
 
 * preset to mid supply
 xprinv presetb preset vdd vss sg13g2_inv_1 ; static, smallest cell
-xmdt dtop presetb vdd vdd sg13_lv_pmos w=4u l=0.13u ; divider off outside preset, 60 ua when on
+xdivg divoff en settledb preset vdd vss sg13g2_a21oi_1 ; divider on in preset and from en until settled
+xdivinv divon divoff vdd vss sg13g2_inv_1 ; static, smallest cell
+xmdt dtop divoff vdd vdd sg13_lv_pmos w=4u l=0.13u ; divider off otherwise, 60 ua when on
 xrdt dtop mid vss rppd w=1u l=18u ; 4.7 kohm, a time constant of about 0.4 us with the 79 pf filter
 xrdb mid dbot vss rppd w=1u l=18u ; equal to xrdt for vdd/2
-xmdb dbot preset vss vss sg13_lv_nmos w=2u l=0.13u ; same drop as xmdt
+xmdb dbot divon vss vss sg13_lv_nmos w=2u l=0.13u ; same drop as xmdt
 xmtn vctrl preset mid vss sg13_lv_nmos w=8u l=0.13u ; transmission gate, both halves see only 0.6 v of drive
 xmtp vctrl presetb mid vdd sg13_lv_pmos w=16u l=0.13u
 

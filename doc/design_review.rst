@@ -7,7 +7,7 @@ cycle-by-cycle phase models, and reported only faults that they could show with 
 reading of the plan added R11 to R15. Later readings of the first transistor loop, of the changed plan and
 of the whole transistor settling run added R16 to R34, and readings of the fitted model, the
 repaired blocks and the changed plan added R35 to R46, a reading of the self-calibration plan
-added R47 to R52, and a reading of the divider chain with loaded outputs added R53. Every fix below is part of the plan that the
+added R47 to R52, a reading of the divider chain with loaded outputs added R53, and a reading of the pump's enable added R54. Every fix below is part of the plan that the
 circuits follow. Where the test or run that covers a finding is not built yet, the finding stands in
 signoff/pending under the key given in the last column.
 
@@ -534,3 +534,9 @@ signoff/pending under the key given in the last column.
      - no lock at a crossing
      - cml_divider clock switches at 8 times the reference.
      - fb_chain_cold, pins loaded
+   * - R54
+     - pump_en rises with the pfd release; down sinks on in 45 ns, up sources in 468 ns: overlaps sink
+       -31 pC, no lock by 900 ns.
+     - no lock
+     - sources tied to the pmos mirror, switches idle until ready.
+     - pump_turn_on, pump_enable_charge, lock_ns

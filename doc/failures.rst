@@ -662,3 +662,28 @@ Each entry gives what failed, its cause and the fix. Entries are kept after the 
        and the fall before the pulse is 1 to 1.6 mV at tt. The cold read still flags every code at tt
        and slow, the chain answering one dip with a gain of about 7.2 cold and 5.2 in lock at tt
        (envelope testbench hand runs at 50a7df0's circuits).
+   * - charge_pump, enabled with the pfd release
+     - The sequencer raises pump_en in the logic cycle in which it releases the pfd. With pump_en low
+       the reference was shorted and xsoff held gp at vdd, so after pump_en the down sinks followed
+       gn within 45 ns while the replica servo's 3 uA tails slewed gp through the 2 pF Miller
+       capacitor for 468 ns (tt, pump enable testbench), and every reset overlap sank the whole down
+       current: -31.3 pC in the first microsecond. The loop testbench enabled the pump from the start
+       of every run and never saw it. Its lock run in the sequencer's order on that pump (hand runs
+       at tt, slow and fast) found no lock within 900 ns, with tank cycles slipped at each corner.
+     - First attempt: gp tied to the plain mirror gate gpb and both switch pairs held on their idle
+       side until a copy pair found the sources at 0.9 of the sinks. Ready came 150 to 205 ns after
+       pump_en; rep railed during the tie, so the Miller capacitor took about 200 ns to recover and
+       the sources overshot 12 percent after the release, and the keepers sank from vctrl while the
+       sources lagged (hand decks: -323 to +270 fC against the run enabled from the start). Second:
+       rep held at mid supply by the preset divider during the tie, a helper sink on the tied gates
+       until the sources reach 0.6 of the sinks, and the keepers off until ready. The sources came on
+       124 to 166 ns after pump_en and lock in the sequencer's order read 402.3 ns at tt and 406.3 ns
+       at slow, but at slow the enable charge read +136 fC, because the servo rang after a release
+       at 0.9 of the sinks, and at fast the whole top cell's operating point failed in source
+       stepping, because the comparator's loop through the tie had no solution path; a timer of about
+       270 ns now also sets ready, so with en held the ties are open. Third, kept: the ties open about
+       40 ns after ready, once the tie has brought the sources to its own level. The pump enable
+       testbench reads turn-on 130.0, 166.5 and 106.4 ns and -51.4, -96.0 and -9.9 fC at tt, slow and
+       fast, and the lock run 358.3, 438.3 and 458.2 ns (hand runs through signoff sim,
+       schematic). A first form of the testbench that searched fb onto the pump's static offset was
+       dropped, because at slow the net current is not monotonic in the offset between 0 and 25 ps.

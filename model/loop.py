@@ -232,10 +232,14 @@ def place(fitted, pump, phase, start):
     return Start(oscillator, start.delay, RELEASE - turn * period, start.vctrl, start.residual * period)
 
 
-def settle(setup, begin, band, step, length, timeout=3600):
-    """Closed loop from begin with the reference moved by step at loop closure."""
+def settle(setup, begin, band, step, length, sequenced=False, name="model_settling", timeout=3600):
+    """Closed loop from begin with the reference moved by step at loop closure.
+
+    sequenced raises pump_en with the pfd release, as the sequencer drives them; otherwise the pump
+    is enabled from the start and the run closes on a pump whose bias has settled.
+    """
     close = shared_close(begin.release)
     run = Run(stop=close + length, band=band, delay=begin.delay, vctrl=begin.vctrl,
-              release=begin.release, hold=close, close=close, step=step, step_at=close,
-              save_from=close - 20e-9, model=begin.oscillator)
-    return simulate(setup, run, "model_settling", timeout), close
+              pump_on=close if sequenced else None, release=begin.release, hold=close, close=close,
+              step=step, step_at=close, save_from=close - 20e-9, model=begin.oscillator)
+    return simulate(setup, run, name, timeout), close

@@ -52,7 +52,8 @@ def settling(monkeypatch):
     def install(locked):
         lengths = []
 
-        def settle(setup, begin, band, step, length):
+        def settle(setup, begin, band, step, length, sequenced=False, name="model_settling"):
+            assert sequenced
             lengths.append(length)
             return Settled(length, locked), 40e-9
 

@@ -54,3 +54,23 @@ def test_reference_step_and_shift():
 @pytest.mark.parametrize("value, expected", [(46.9e-12, -15.6e-12), (-40e-12, 22.5e-12), (10e-12, 10e-12)])
 def test_wrap_to_half_period(value, expected):
     assert wrap(value, 62.5e-12) == pytest.approx(expected)
+
+
+def pump_en_lines(run):
+    from benches.loopdeck import deck
+
+    return [line for line in deck(run, 1.2).split("\n") if "pump_en" in line and not line.startswith("xtop")]
+
+
+def test_pump_enabled_from_the_start_is_held():
+    lines = pump_en_lines(Run(stop=100e-9, band=3, delay=32, vctrl=0.6))
+    assert "vpump_en_source pump_en_source 0 1.2" in lines
+    assert not any("pwl" in line for line in lines)
+
+
+def test_pump_enable_rises_at_its_time_behind_an_inverter():
+    lines = pump_en_lines(Run(stop=100e-9, band=3, delay=32, vctrl=0.6, pump_on=33e-9))
+    source = next(line for line in lines if line.startswith("vpump_en_source"))
+    # the inverter's input is high while pump_en is low, and falls 50 ps after the enable time
+    assert "pwl(0.000000e+00 1.2 3.300000e-08 1.2 3.305000e-08 0)" in source
+    assert any(line.startswith("xpump_en_driver pump_en pump_en_source") for line in lines)

@@ -56,13 +56,15 @@ hold, which lowers each point by about 2 MHz at tt.
 | power | at most 40 mW | 30.57 mW | tt | schematic, loop testbench, ten reference cycles after loop closure |
 | lock_count | 0 cycles | 0 | tt, slow, fast | schematic, loop testbench, ten reference cycles started in lock |
 | lock_sign | 1 | 1 | tt, slow, fast | schematic, loop testbench |
-| lock_typical | at most 1000 ns | 262.3 ns | tt | settling run of the fitted phase oscillator and toggle dividers, every other block on transistors |
-| lock_corners | at most 1000 ns | 314.3 ns (262.3 to 314.3) | slow | the same settling run at each corner |
+| lock_typical | at most 1000 ns | 358.3 ns | tt | lock run of the fitted phase oscillator and toggle dividers, every other block on transistors, pump_en raised with the pfd release as the sequencer drives them (hand run through `signoff sim`) |
+| lock_corners | at most 1000 ns | 458.2 ns (358.3 to 458.2) | fast | the same lock run at each corner (hand runs) |
 | model_agreement | at most 20 % | 12.4 % at slow (8.2 at tt, 5.3 at fast) | slow | settling run against the ten transistor cycles |
 | vctrl_ripple (project row) | at most 5 mV | 4.17 mV (3.26 to 4.17) | fast | schematic, loop testbench, ten reference cycles after the step |
 | pump_icp_r (project row) | 1.36 to 1.84 V | 1.730 V (range 1.517 to 1.730) | slow | schematic, pump testbench |
 | pump_mismatch (project row) | -1 to +1 % | 0.551 % | slow | schematic, pump testbench |
 | pump_settling (project row) | at most 0.1 % | 0.0002 % | slow | schematic, pump testbench |
+| pump_turn_on (project row) | at most 200 ns | 166.5 ns (106.4 to 166.5) | slow | schematic, pump enable testbench, pump_en raised with the pfd release (hand run, see Pump enable testbench) |
+| pump_enable_charge (project row) | -100 to +100 fC | -95.95 fC (-9.92 at fast, -51.38 at tt) | slow | schematic, the same runs |
 | loop_bandwidth | 2 to 5 MHz | 4.489 MHz (range 3.69 to 4.489) | slow | model on measured schematic pump and node figures, model testbench |
 | phase_margin | at least 55 deg | 60.97 deg | slow | model testbench |
 | jitter | at most 1.5 ps | 0.2149 ps | slow | estimate from the model's noise budget with the corner's measured gamma |
@@ -139,15 +141,21 @@ run at tt (by hand). step_error_pct compares the first ten cycles after the step
 its first cycle. The model runs use trap, and a run that stops on a time-step failure is run again
 with gear.
 
-The settling run stops 700 ns after the step. In the clean-clone run at ba9b0f0 the lock and the 32
-locked cycles after it ended by 630 ns at every corner, and in run H by 498 ns. A run that shows no
+The settling top runs twice from the shared start. The step run enables the pump from its start, as
+the ten transistor cycles do, and lasts the ten checked cycles; step_error_pct and the model's start
+come from it. The lock run raises pump_en together with the pfd release, as the sequencer drives
+them, so the pump turns on (Pump enable testbench, below) while the loop starts to act, and lock_ns
+comes from it.
+
+The lock run stops 700 ns after the step. In the clean-clone run at ba9b0f0, whose single settling run
+enabled the pump from its start, the lock and the 32 locked cycles after it ended by 630 ns at every corner, and in run H by 498 ns. A run that shows no
 lock by 700 ns is run again to 900 ns. Note that lock_ns depends on where the run stops, because the
 offset keeps falling by about 1 ps between 400 and 900 ns after the step and lock is judged against
 the last eight cycles. The tt settling record of hand run E (Loop testbench cost, below) reads
 434.3 ns when cut at 900 ns and 402.3 ns when cut at 700 ns.
 
-Hand run D of the loop testbench (`python3 -m benches.loop --corner C` at d6a6e94, schematic) gives
-the figures below, and run K repeated each of them exactly. The calibration staircase reads gamma 0.091, 0.061 and 0.116 at tt, slow and fast,
+Hand run D of the loop testbench (`python3 -m benches.loop --corner C` at d6a6e94, schematic, its
+settling run enabling the pump from its start) gives the figures below, and run K repeated each of them exactly. The calibration staircase reads gamma 0.091, 0.061 and 0.116 at tt, slow and fast,
 the quiet point -2.32, -3.22 and -2.03 ps after a zero crossing, and the tank under injection -0.33,
 +1.02 and -0.48 MHz off N times the reference at the preset vctrl. The model's fb rising edge falls
 +14.72, +59.83 and -21.71 ps off the transistors' against the tank before its last toggle takes up
@@ -342,6 +350,36 @@ schematic. Run V read the same figures without the fault, at 46, 40 and 40 CPU s
 | tt | 494.0 to 511.5 | 3201.4 | 1.581 to 1.638 | 0.075 to 0.201 | 49 | 0.239 to 0.246 |
 | slow | 455.4 to 482.4 | 3585.9 | 1.633 to 1.730 | 0.120 to 0.551 | 36 | 0.324 to 0.337 |
 | fast | 530.6 to 543.1 | 2859.9 | 1.517 to 1.553 | 0.090 to 0.158 | 43 | 0.194 to 0.199 |
+
+#### Pump enable testbench
+
+The sequencer raises pump_en in the logic cycle in which it releases the pfd, and the pump enable
+testbench (benches/pump_enable.sp) does the same, on the bias block, the real pfd and the loop
+filter, with vctrl held at mid supply. Two runs hold the pfd in one state (a ref edge gives up
+alone, an fb edge dn alone) while pump_en rises at 10 ns, and each current's turn-on is the time
+after pump_en from which it stays above 90 percent of its mean over the last 100 ns of the 1 us
+run. pump_turn_on is the later of the two. Two more runs drive ref and fb at 250 MHz with fb 100 ps
+early, so that every cycle on which the pump acts carries about 50 fC, and release the pfd at 10 ns,
+one with pump_en rising then and one with it high from the start. pump_enable_charge counts every
+cycle's net charge in full until the pump first acts, and each cycle after that less the same cycle
+of the run enabled from the start, over 490 ns. A first form of the testbench put fb on the pump's
+static offset by a secant search on the net current, which at slow is not monotonic in the offset
+between 0 and 25 ps, so it was dropped (design failure notes). The pump fault with the up switches'
+nand on en instead of ready fails pump_enable_charge.
+
+The figures below are hand runs through `signoff sim` of the pump enable testbench at the final
+circuit (schematic); the fault row is one hand run at slow with the fault applied to a copy.
+
+| corner | up on (ns) | dn on (ns) | cycles held off | enable charge (fC) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 129.98 | 104.87 | 26 | -51.38 | 234 |
+| slow | 166.52 | 130.63 | 32 | -95.95 | 248 |
+| fast | 106.38 | 87.74 | 22 | -9.92 | 270, beside other runs |
+| slow, with the fault | 127.15 | 130.63 | 33 | +3017.7 | 238 |
+
+The same testbench on the pump before this repair read the up current on 468.1 ns and the down
+current 45.1 ns after pump_en at tt, and -31.3 pC of net charge in the first microsecond against the
+run enabled from the start (the first form of the testbench, fb on the reference).
 
 ### Logic
 
@@ -578,7 +616,7 @@ a step.
 
 | settling top block | PSP MOSFETs | VBIC npn | r3_cmc resistors |
 |---|---|---|---|
-| charge_pump | 85 | 0 | 5 |
+| charge_pump (as in runs E and F; the present circuit, with its turn-on, has 147 and 7) | 85 | 0 | 5 |
 | pfd (two sg13g2_dfrbp_1 of 34 each) | 78 | 0 | 0 |
 | bias | 40 | 2 | 2 |
 | logic clock, two tspc_div2 | 34 | 0 | 0 |
@@ -629,14 +667,14 @@ item is listed in signoff/pending with its reason.
 | command | what it does |
 |---|---|
 | `make check` | the tests, the sizing tables rebuilt and compared, and `signoff run` on every configuration |
-| `make settle` | the loop testbench as signoff runs it, with the model's settling run, writing doc/plots/settling_tt.png |
+| `make settle` | the loop testbench as signoff runs it, writing the model's lock run (pump_en raised with the pfd release) to doc/plots/settling_tt.png; the committed plot is from a hand run of the loop testbench at tt through `signoff sim`, schematic |
 | `make loop` | the whole transistor loop at the typical corner settling after a 50 ps reference step, printing lock time and power and writing doc/plots/lock_tt.png (about 165 CPU minutes on one core; the target allows four hours) |
 | `make logic` | the logic testbench, every case of the RTL closed around the behavioural plant |
 | `make logic-reset`, `make logic-synth` | the Icarus reset test, and Yosys synthesis checked for latches |
 | `make noise` | the noise budget alone with the first-cut loop values (5 to 6 CPU minutes a corner) |
 | `make envelope` | the envelope testbench at one corner (`CORNER=...`), by hand, 10 to 12 CPU minutes |
 
-`make bank`, `make cap_bank`, `make quadrature`, `make pulse`, `make pump`, `make model-check` and `make loop-check` run one signoff testbench at
+`make bank`, `make cap_bank`, `make quadrature`, `make pulse`, `make pump`, `make pump_enable`, `make model-check` and `make loop-check` run one signoff testbench at
 one corner (`CORNER=slow` or `CORNER=fast` changes it), and `make plots` redraws the tuning curves.
 `make blocks` runs the block testbenches in benches/blocks/ through the project runner
 (`python3 -m lastide.spice DECK --corner NAME --cells LIST`).
