@@ -35,10 +35,10 @@ load beyond the one stated slows the edges that set fb.
 
 ## Results
 
-Figures below come from run Y, a clean-clone `.ci/run` at commit 70e2f90 with an empty HOME on the
+Figures below come from run Z, a clean-clone `.ci/run` at commit 0f391e8 with an empty HOME on the
 whole machine (eight cores, nothing else running). It ran every testbench in the configuration at
-every corner that it is judged at, and ended SIGNOFF OPEN (exit 0) with 27 of 49 spec items and 2 of
-3 faults. Every circuit figure is from
+every corner that it is judged at, and ended SIGNOFF OPEN (exit 0) with 29 of 51 spec items and 3 of
+4 faults. Every circuit figure is from
 the schematic (no block is drawn yet), simulated with the kit's junction areas and estimated wire
 loads. "Worst" is the worst corner, frequency or mismatch sample. doc/plots/tuning.png shows the
 loaded tank's tuning of each code that the bank testbench ran in run H, before the varactor gate
@@ -53,22 +53,22 @@ hold, which lowers each point by about 2 MHz at tt.
 | band_high_mid (project row, vctrl = vdd/2) | at least 8.16 GHz | 8.372 GHz | slow | schematic, bank testbench |
 | cap_bank_step_max (project row) | at most 1.25 LSB | 1.037 LSB | fast | schematic, cap_bank testbench |
 | cap_bank_step_min (project row) | at least 0.001 LSB | 0.943 LSB | slow | schematic, cap_bank testbench |
-| power | at most 40 mW | 30.57 mW | tt | schematic, loop testbench, ten reference cycles after loop closure |
+| power | at most 40 mW | 30.58 mW | tt | schematic, loop testbench, ten reference cycles after loop closure |
 | lock_count | 0 cycles | 0 | tt, slow, fast | schematic, loop testbench, ten reference cycles started in lock |
 | lock_sign | 1 | 1 | tt, slow, fast | schematic, loop testbench |
-| lock_typical | at most 1000 ns | 358.3 ns | tt | lock run of the fitted phase oscillator and toggle dividers, every other block on transistors, pump_en raised with the pfd release as the sequencer drives them (hand run through `signoff sim`) |
-| lock_corners | at most 1000 ns | 458.2 ns (358.3 to 458.2) | fast | the same lock run at each corner (hand runs) |
-| model_agreement | at most 20 % | 12.4 % at slow (8.2 at tt, 5.3 at fast) | slow | settling run against the ten transistor cycles |
-| vctrl_ripple (project row) | at most 5 mV | 4.17 mV (3.26 to 4.17) | fast | schematic, loop testbench, ten reference cycles after the step |
+| lock_typical | at most 1000 ns | 358.3 ns | tt | lock run of the fitted phase oscillator and toggle dividers, every other block on transistors, pump_en raised with the pfd release as the sequencer drives them |
+| lock_corners | at most 1000 ns | 458.2 ns (358.3 to 458.2) | fast | the same lock run at each corner |
+| model_agreement | at most 20 % | 9.6 % at slow (6.9 at tt, 5.5 at fast) | slow | step run of the settling top against the ten transistor cycles, both with the pump enabled from the start |
+| vctrl_ripple (project row) | at most 5 mV | 4.26 mV (3.41 to 4.26) | fast | schematic, loop testbench, ten reference cycles after the step |
 | pump_icp_r (project row) | 1.36 to 1.84 V | 1.730 V (range 1.517 to 1.730) | slow | schematic, pump testbench |
-| pump_mismatch (project row) | -1 to +1 % | 0.551 % | slow | schematic, pump testbench |
-| pump_settling (project row) | at most 0.1 % | 0.0002 % | slow | schematic, pump testbench |
-| pump_turn_on (project row) | at most 200 ns | 166.5 ns (106.4 to 166.5) | slow | schematic, pump enable testbench, pump_en raised with the pfd release (hand run, see Pump enable testbench) |
+| pump_mismatch (project row) | -1 to +1 % | 0.538 % | slow | schematic, pump testbench |
+| pump_settling (project row) | at most 0.1 % | 0.0003 % | slow | schematic, pump testbench |
+| pump_turn_on (project row) | at most 200 ns | 166.5 ns (106.4 to 166.5) | slow | schematic, pump enable testbench, pump_en raised with the pfd release |
 | pump_enable_charge (project row) | -100 to +100 fC | -95.95 fC (-9.92 at fast, -51.38 at tt) | slow | schematic, the same runs |
-| loop_bandwidth | 2 to 5 MHz | 4.489 MHz (range 3.69 to 4.489) | slow | model on measured schematic pump and node figures, model testbench |
-| phase_margin | at least 55 deg | 60.97 deg | slow | model testbench |
-| jitter | at most 1.5 ps | 0.2149 ps | slow | estimate from the model's noise budget with the corner's measured gamma |
-| jitter_stretch (stretch) | at most 1.0 ps | 0.2149 ps | slow | estimate from the model's noise budget |
+| loop_bandwidth | 2 to 5 MHz | 4.493 MHz (range 3.703 to 4.493) | slow | model on measured schematic pump and node figures, model testbench |
+| phase_margin | at least 55 deg | 60.75 deg | slow | model testbench |
+| jitter | at most 1.5 ps | 0.2143 ps | slow | estimate from the model's noise budget with the corner's measured gamma |
+| jitter_stretch (stretch) | at most 1.0 ps | 0.2143 ps | slow | estimate from the model's noise budget |
 | quadrature_error | at most 2.5 deg | 1.521 deg | tt, 30 mismatch samples | schematic, quadrature testbench (the divider is not drawn yet) |
 | duty_cycle | 47.5 to 52.5 % | 51.60 % (range 49.06 to 51.60) | tt, 30 mismatch samples | schematic, the same run |
 | pulse_gamma (project row) | 0.08 to 0.12 | 0.0711 (missed; 0.1187 at tt, 0.0963 at fast) | slow | schematic, pulse testbench through the delay line |
@@ -367,14 +367,15 @@ static offset by a secant search on the net current, which at slow is not monoto
 between 0 and 25 ps, so it was dropped (design failure notes). The pump fault with the up switches'
 nand on en instead of ready fails pump_enable_charge.
 
-The figures below are hand runs through `signoff sim` of the pump enable testbench at the final
-circuit (schematic); the fault row is one hand run at slow with the fault applied to a copy.
+The figures below are from run Z (schematic); the fault row is a hand run at slow through `signoff
+sim` with the fault applied to a copy, and run Z's fault runs failed the row at every corner
+(+927.35 to +3017.7 fC).
 
 | corner | up on (ns) | dn on (ns) | cycles held off | enable charge (fC) | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 129.98 | 104.87 | 26 | -51.38 | 234 |
-| slow | 166.52 | 130.63 | 32 | -95.95 | 248 |
-| fast | 106.38 | 87.74 | 22 | -9.92 | 270, beside other runs |
+| tt | 129.98 | 104.87 | 26 | -51.38 | 196 |
+| slow | 166.52 | 130.63 | 32 | -95.95 | 189 |
+| fast | 106.38 | 87.74 | 22 | -9.92 | 214 |
 | slow, with the fault | 127.15 | 130.63 | 33 | +3017.7 | 238 |
 
 The same testbench on the pump before this repair read the up current on 468.1 ns and the down
@@ -499,33 +500,37 @@ edge (design failure notes).
 
 CPU times are single-threaded ngspice runs with the Python around them. A command testbench prints
 its own `cpu:` line, and a deck testbench records its ngspice process's CPU from the deck's last
-shell command, which its post script prints (lastide/cpu.py). The table is from run Y (70e2f90,
+shell command, which its post script prints (lastide/cpu.py). The table is from run Z (0f391e8,
 clean clone, empty HOME, eight cores, nothing else running).
 
-| testbench (run Y) | tt | slow | fast |
+| testbench (run Z) | tt | slow | fast |
 |---|---|---|---|
-| loop (tuning points, calibration, ten closed cycles, the model's pump and settling runs) | 45.9 CPU min | 55.9 | 52.5 |
-| model (tuning points, pump and node, gamma run, noise budget) | 15.4 | 14.7 | 18.1 |
-| pulse (operating point, two gamma runs, two toggle runs) | 13.8, and 15.5 at -40 C, 13.6 at 125 C | 13.2 | 15.3 |
-| bank (end codes and the codes that meet the range) | 11.2 | 9.8 | 11.0 |
-| pump | 81 CPU s | 90 | 91 |
-| cap_bank | 0.8 CPU s | 0.7 | 0.8 |
-| quadrature, 30 mismatch samples | 7.2 CPU min (10.5 to 20.4 s a sample) | | |
-| fb chain (slow at -40 C, both supplies 5 % low, two runs) | | 9.7 | |
-| logic (ten cases through d_cosim and the reset test, one run) | 12.9 | | |
-| fault: pump (pump testbench at every corner) | 76 CPU s | 78 | 89 |
-| fault: bank (cap_bank testbench at every corner) | 0.8 CPU s | 0.5 | 0.8 |
-| fault: logic (logic testbench, one run) | 14.0 | | |
+| loop (tuning points, calibration, ten closed cycles, the model's pump, step and lock runs) | 30.5 CPU min | 35.7 | 39.3 |
+| model (tuning points, pump and node, gamma run, noise budget) | 8.0 | 7.8 | 9.4 |
+| pulse (operating point, two gamma runs, two toggle runs) | 6.9, and 9.8 at -40 C, 8.6 at 125 C | 6.6 | 8.8 |
+| bank (end codes and the codes that meet the range) | 5.9 | 5.5 | 6.1 |
+| pump | 54 CPU s | 46 | 58 |
+| pump enable (two held states, two clocked runs) | 196 CPU s | 189 | 214 |
+| cap_bank | 0.4 CPU s | 0.6 | 0.4 |
+| quadrature, 30 mismatch samples | 4.2 CPU min (6.7 to 11.7 s a sample) | | |
+| fb chain (slow at -40 C, both supplies 5 % low, two runs) | | 4.5 | |
+| logic (ten cases through d_cosim and the reset test, one run) | 9.6 | | |
+| fault: pump reference (pump testbench at every corner) | 104 CPU s | 68 | 76 |
+| fault: pump up enable (pump enable testbench at every corner) | 264 CPU s | 287 | 237 |
+| fault: bank (cap_bank testbench at every corner) | 0.6 CPU s | 0.6 | 0.6 |
+| fault: logic (logic testbench, one run) | 10.4 | | |
 
-The testbenches of run Y add up to 339.9 CPU minutes and its faults to 18.1, and the whole `.ci/run`
-took 3439 s (57.3 minutes) of wall clock. That is over the 300 CPU minutes of the plan as measured.
-The machine ran slower than in run V. Testbenches whose circuits, decks and figures did not
-change took 1.7 to 2.3 times their CPU of run V: the pump testbench 81 to 91 s against 40 to 46, the
-pump fault 76 to 89 s against 37 to 38, and the logic testbench 12.9 minutes against 7.5. A hand run
-of the pump testbench at tt alone on the same machine took 104 s. Scaled by that ratio, run Y comes
-to roughly 155 to 210 CPU minutes at run V's pace, which is an estimate and not a measurement. The
-new fb chain testbench (two 68 ns runs at the cold crossing) is 9.7 of them, against 1.0 for the
-four periods that it read before. Run Y was not repeated on two cores.
+The testbenches of run Z add up to 219.7 CPU minutes by their `cpu:` lines and its faults to 27.7,
+and the shell's time of the whole `.ci/run` read 241.8 CPU minutes of user time and 7.5 of system
+time, with 2605 s (43.4 minutes) of wall clock. That is under the 300 CPU minutes of the plan and
+over its aim of 220. The machine ran faster than in run Y: the unchanged pump testbench took 46 to
+58 s against 81 to 91 in run Y and 40 to 46 in run V. The pump enable testbench and its fault, new
+in run Z, are 10.0 and 13.1 of those minutes, and the loop testbench's step run adds about 80 ns of
+the settling top at each corner. Run Z was not repeated on two cores.
+
+Run Y, at 70e2f90 on the same eight cores, used 339.9 CPU minutes in the testbenches and 18.1 in the
+faults, and its whole `.ci/run` took 3439 s, on a machine that ran the unchanged pump and logic
+testbenches 1.7 to 2.3 times slower than run V.
 
 Run V, at 50a7df0 on the same eight cores with a loop testbench run beside it for its first 20
 minutes, used 148.5 CPU minutes in the testbenches and 10.3 in the faults, and its whole `.ci/run`
